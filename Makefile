@@ -1,0 +1,36 @@
+# daybreak-flash: 16 Gb/s NRZ receiver slice on ASAP7 at 0.7 V.
+#   make lane    the lane on transistors at the typical corner, through signoff sim
+#   make check   the unit tests, then the whole signoff run
+#   make test    the unit tests alone
+#   make plots   the committed PNG plots (docs/)
+
+PY      := .venv/bin/python
+SIGNOFF := signoff
+export PDK_ROOT ?= /opt/pdk
+export TMPDIR ?= /tmp
+
+.PHONY: venv lane check test signoff plots clean
+
+venv: .venv/.done
+.venv/.done: requirements.txt
+	python3 -m venv .venv
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+lane: venv
+	$(SIGNOFF) sim signoff/rx.toml lane --corner tt
+
+test: venv
+	$(PY) -m pytest -q tests
+
+signoff: venv
+	$(SIGNOFF) run signoff/rx.toml
+
+check: test signoff
+
+plots: venv
+	$(PY) -m model.channel --plot docs/channel_loss.png
+
+clean:
+	rm -rf build

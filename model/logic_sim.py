@@ -1,0 +1,129 @@
+"""Run dfe_select under Icarus Verilog and a plain-Python reference of it.
+
+Word layout: words[w, u, k] is comparator k of UI u (u = 0 earliest) in word w,
+k = 0..3 the speculative comparators S(+,+), S(+,-), S(-,+), S(-,-) indexed by
+k = 2*(d[n-1] == -1) + (d[n-2] == -1), and k = 4 the error comparator.
+Bits are 0/1; a 0 decision stands for -1.
+"""
+
+from __future__ import annotations
+
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+NUI = 32
+NCMP = 5
+
+_ROOT = Path(__file__).resolve().parent.parent
+RTL = _ROOT / "logic" / "dfe_select.sv"
+TB = _ROOT / "logic" / "tb" / "dfe_select_file_tb.sv"
+
+_OUT_LINE = re.compile(r"^([0-9a-fA-F]{8}) ([0-9a-fA-F]{8})$")
+_WORDS_LINE = re.compile(r"^words = (\d+)$", re.MULTILINE)
+
+
+def _check_words(words) -> np.ndarray:
+    w = np.asarray(words)
+    if w.ndim != 3 or w.shape[1:] != (NUI, NCMP):
+        raise ValueError(f"words must have shape (n_words, {NUI}, {NCMP}), got {w.shape}")
+    if w.size and not np.isin(w, (0, 1)).all():
+        raise ValueError("words must contain only 0/1")
+    return w.astype(np.uint8)
+
+
+def words_to_hex(words) -> list[str]:
+    """One 40-digit hex string per word, bit 5*u + k = words[w, u, k]."""
+    w = _check_words(words)
+    weights = [1 << i for i in range(NUI * NCMP)]
+    lines = []
+    for word in w.reshape(len(w), NUI * NCMP):
+        v = sum(wt for wt, b in zip(weights, word) if b)
+        lines.append(f"{v:040x}")
+    return lines
+
+
+def _bits32(v: int) -> np.ndarray:
+    return np.array([(v >> u) & 1 for u in range(NUI)], dtype=np.uint8)
+
+
+def run_hex_file(in_path, out_path, timeout: float = 120.0) -> int:
+    """Compile the harness and run it on a hex word file; return the word count it reports.
+
+    Raises RuntimeError on a compile error, a non-zero simulator exit (missing
+    or malformed input) or a missing "words = N" line.
+    """
+    with tempfile.TemporaryDirectory(prefix="dfe_select_") as tmp:
+        vvp = Path(tmp) / "sim.vvp"
+        cmd = ["iverilog", "-g2012", "-s", "dfe_select_file_tb", "-o", str(vvp), str(TB), str(RTL)]
+        _run(cmd, timeout, "iverilog")
+        res = _run(["vvp", "-n", str(vvp), f"+in={in_path}", f"+out={out_path}"], timeout, "vvp")
+    m = _WORDS_LINE.findall(res.stdout)
+    if not m:
+        raise RuntimeError(f"vvp printed no 'words = N' line:\n{res.stdout}")
+    return int(m[-1])
+
+
+def select(words, timeout: float = 120.0) -> tuple[np.ndarray, np.ndarray]:
+    """Clock words through dfe_select in Icarus; return (data, err), each (n_words, 32) uint8.
+
+    The carried decisions start from reset (d[-1] = d[-2] = 0). Raises
+    RuntimeError on a compile or simulation failure or malformed output.
+    """
+    w = _check_words(words)
+    n = len(w)
+    with tempfile.TemporaryDirectory(prefix="dfe_select_") as tmp:
+        inp, out = Path(tmp) / "in.hex", Path(tmp) / "out.txt"
+        inp.write_text("".join(line + "\n" for line in words_to_hex(w)))
+        got = run_hex_file(inp, out, timeout)
+        if got != n:
+            raise RuntimeError(f"vvp reported {got} words, expected {n}")
+        if not out.exists():
+            raise RuntimeError("vvp wrote no output file")
+        lines = out.read_text().splitlines()
+    return parse_output(lines, n)
+
+
+def parse_output(lines: list[str], n: int) -> tuple[np.ndarray, np.ndarray]:
+    """Decode harness output lines into (data, err); RuntimeError if short or malformed."""
+    if len(lines) != n:
+        raise RuntimeError(f"output has {len(lines)} lines, expected {n}")
+    data = np.zeros((n, NUI), dtype=np.uint8)
+    err = np.zeros((n, NUI), dtype=np.uint8)
+    for i, line in enumerate(lines):
+        mm = _OUT_LINE.match(line)
+        if not mm:
+            raise RuntimeError(f"output line {i + 1} malformed: {line!r}")
+        data[i] = _bits32(int(mm.group(1), 16))
+        err[i] = _bits32(int(mm.group(2), 16))
+    return data, err
+
+
+def _run(cmd, timeout, what) -> subprocess.CompletedProcess:
+    try:
+        res = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise RuntimeError(f"{what} failed: {e}") from e
+    if res.returncode != 0:
+        raise RuntimeError(f"{what} exited with {res.returncode}:\n{res.stdout}{res.stderr}")
+    return res
+
+
+def reference_select(words, d1: int = 0, d2: int = 0) -> tuple[np.ndarray, np.ndarray]:
+    """Plain-Python model of dfe_select; d1, d2 are d[-1], d[-2] before the first word (0/1)."""
+    w = _check_words(words)
+    n = len(w)
+    data = np.zeros((n, NUI), dtype=np.uint8)
+    err = np.zeros((n, NUI), dtype=np.uint8)
+    a, b = int(d1), int(d2)  # d[n-1], d[n-2] as bits
+    for i in range(n):
+        for u in range(NUI):
+            k = 2 * (a == 0) + (b == 0)
+            d = int(w[i, u, k])
+            data[i, u] = d
+            err[i, u] = w[i, u, 4]
+            a, b = d, a
+    return data, err
