@@ -27,10 +27,9 @@ CLK_EDGE = 15e-12              # bench clock edges, 0 to 100 %
 MISMATCH_SIGMA = 10.6e-3       # delvtrand sigma on each comparator input device (15 mV on the pair)
 MISMATCH_SEED = 20261          # the lane's named mismatch draw: "die 20261", the same at every corner
 
-# Bisection brackets. The threshold bracket is wider than 63 steps of 4 mV plus a
-# 60 mV offset, so a reference whose end lies beyond it shows as unbracketed.
+# The widest threshold search: wider than 63 steps of 4 mV plus a 60 mV offset, so a
+# reference whose end lies beyond it shows as out of range, not as a crash.
 VTH_BRACKET = 0.32
-VTH_STEPS = 11
 
 
 def mismatch(seed=MISMATCH_SEED):
@@ -45,143 +44,206 @@ def slice_name(index):
 
 
 # ---- the comparator bank on its own ---------------------------------------------------
+#
+# One run holds one operating point and many trials: trial c is decided on the c-th
+# rising edge of the clock, with each slicer's code and input for that trial set
+# during the precharge before it. A search is then a grid of trials per run: a
+# coarse grid brackets the crossing, a fine grid inside the bracket finds it.
 
-def _bank_deck(corner, title, codes, inputs, dvt, clock_start=100e-12, cycles=2, extra=""):
-    """20 slicers, each fed by its own differential input source (a PWL per side,
-    behind 100 ohm), its own static code, and a clock per group of five through a
-    clkbuf as in a way. Latch a is held transparent so qa shows each decision."""
+PERIOD = 250e-12               # a way's 4 GHz clock
+CLOCK_START = 100e-12          # the first rising 50 % crossing of the bench clock
+SETTLE = 80e-12                # codes and inputs move this long before a trial's edge, in precharge
+
+
+def edge(c):
+    """The 50 % crossing of the bench clock source at trial c."""
+    return CLOCK_START + c * PERIOD
+
+
+def _steps(head, values, sign=None):
+    """A bench source holding values[c] through trial c; each step in precharge, 10 ps long."""
+    def level(v):
+        return CM + sign * v / 2 if sign is not None else v
+    points = [(0.0, level(values[0]))]
+    for c in range(1, len(values)):
+        if values[c] != values[c - 1]:
+            t = edge(c) - SETTLE
+            points += [(t - 5e-12, level(values[c - 1])), (t + 5e-12, level(values[c]))]
+    if len(points) == 1:
+        return f"{head} DC {points[0][1]:.6g}"
+    return f"{head} PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE)):
+    """The slicers `part` of the 20, as in the lane (clkbuf per group of five, trunk load, rx_bias at a
+    0.50 V common mode), each with its own codes[c, i] and input levels[c, i] (V,
+    differential, 100 ohm a side) or its own PWL wave. Latch a is held transparent
+    so that qa shows each decision."""
+    trials = codes.shape[0]
     lines = [spicerun.preamble(corner, title, levels=["spice/slicer.sp"])]
-    lines.append("Vdd vdd 0 {vdd}")
-    lines.append("Vhi chi 0 {vdd}")
-    lines.append("Vlo clo 0 0")
-    # bias: 50 uA with 100 kOhm across it; cm from a stiff 0.50 V bench source behind 1 kOhm
-    lines.append("Ib vdd ibias 50u")
-    lines.append("Rb vdd ibias 100k")
-    lines.append(f"Vcm cmsrc 0 {CM}")
-    lines.append("Rcm cmsrc cm 1k")
-    lines.append("Ccm cm 0 1p")
-    lines.append("Xbias ibias cm vbn_ctle vbn_dac vdd 0 rx_bias")
-    period = 250e-12
-    high = period / 2 - CLK_EDGE
-    for group in range(NWAY):
-        lines.append(f"Vck{group} cks{group} 0 PULSE(0 {{vdd}} {clock_start:.6g} {CLK_EDGE:.3g} {CLK_EDGE:.3g} {high:.6g} {period:.6g})")
+    lines += ["Vdd vdd 0 {vdd}", "Vlo clo 0 0", "Vhi chi 0 {vdd}",
+              # bias: 50 uA with 100 kOhm across it; cm from a 0.50 V bench source behind 1 kOhm
+              "Ib vdd_b ibias 50u", "Vb vdd_b 0 {vdd}", "Rb vdd_b ibias 100k",
+              f"Vcm cmsrc 0 {CM}", "Rcm cmsrc cm 1k", "Ccm cm 0 1p",
+              "Xbias ibias cm vbn_ctle vbn_dac vdd 0 rx_bias"]
+    high = PERIOD / 2 - CLK_EDGE
+    for group in sorted({i // NCMP for i in part}):
+        lines.append(f"Vck{group} cks{group} 0 PULSE(0 {{vdd}} {CLOCK_START - CLK_EDGE / 2:.6g} {CLK_EDGE:.3g} "
+                     f"{CLK_EDGE:.3g} {high:.6g} {PERIOD:.6g})")
         lines.append(f"Rck{group} cks{group} ck{group} 50")
         lines.append(f"Xcb{group} ck{group} clk4_{group} vdd 0 clkbuf")
         lines.append(f"Cw_trunk{group} clk4_{group} 0 {{10*cwire}}")
-    for i in range(NSLICE):
-        group = i // NCMP
-        bits = measure.code_bits(int(codes[i]))
-        code_nodes = " ".join("chi" if b else "clo" for b in bits)
-        lines.append(_pwl(f"Vip{i} ip{i}s 0", inputs[i], +1))
-        lines.append(_pwl(f"Vin{i} in{i}s 0", inputs[i], -1))
+    for i in part:
+        bits = np.array([measure.code_bits(int(code)) for code in codes[:, i]])
+        names = ["s", "m5", "m4", "m3", "m2", "m1", "m0"]
+        for b, name in enumerate(names):
+            lines.append(_steps(f"V{name}_{i} {name}_{i} 0", [float(v) * corner.vdd for v in bits[:, b]]))
+        if waves is None:
+            lines.append(_steps(f"Vip{i} ip{i}s 0", list(levels[:, i]), +1))
+            lines.append(_steps(f"Vin{i} in{i}s 0", list(levels[:, i]), -1))
+        else:
+            for side, sign in (("p", 1), ("n", -1)):
+                text = " ".join(f"{t:.6g} {CM + sign * v / 2:.6g}" for t, v in waves[i])
+                lines.append(f"Vi{side}{i} i{side}{i}s 0 PWL({text})")
         lines.append(f"Rip{i} ip{i}s ip{i} 100")
         lines.append(f"Rin{i} in{i}s in{i} 100")
-        lines.append(f"Xs{i} ip{i} in{i} clk4_{group} chi clo {code_nodes} vbn_dac qa{i} qb{i} vdd 0 slicer "
+        code_nodes = " ".join(f"{name}_{i}" for name in names)
+        lines.append(f"Xs{i} ip{i} in{i} clk4_{i // NCMP} chi clo {code_nodes} vbn_dac qa{i} qb{i} vdd 0 slicer "
                      f"dvtp={dvt[i, 0]:.6g} dvtn={dvt[i, 1]:.6g}")
-    stop = clock_start + cycles * period + 60e-12
-    read_at = [clock_start + c * period + 0.95 * period / 2 + CLK_EDGE for c in range(cycles)]
-    lines.append(extra)
-    lines.append(f".tran 1p {stop:.6g} 0 1p")
+    stop = edge(trials - 1) + PERIOD
+    lines.append(f".tran {TSTEP:.3g} {stop:.6g} 0 {TSTEP:.3g}")
     lines.append(".control")
     lines.append("run")
-    for c, when in enumerate(read_at):
-        for i in range(NSLICE):
-            lines.append(f"meas tran dq{c}_{i} find v(qa{i}) at={when:.6g}")
+    for c in range(trials):
+        for i in part:
+            lines.append(f"meas tran dq{c}_{i} find v(qa{i}) at={edge(c) + READ:.6g}")
     lines.append(f"echo {spicerun.DONE}")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def _pwl(head, wave, sign):
-    """A bench source: one side of a differential input, CM +- v/2. wave is a
-    number (DC) or a list of (time, volts differential)."""
-    if np.isscalar(wave):
-        return f"{head} DC {CM + sign * float(wave) / 2:.6g}"
-    points = " ".join(f"{t:.6g} {CM + sign * v / 2:.6g}" for t, v in wave)
-    return f"{head} PWL({points})"
+READ = 230e-12                 # a trial's decision is read this long after its edge, before the next
+TSTEP = 2e-12                  # largest time step of every transient here
 
 
-def _read_decisions(text, cycles, vdd):
-    values = np.full((cycles, NSLICE), np.nan)
-    for c, i, value in re.findall(r"(?m)^dq(\d+)_(\d+)\s*=\s*(\S+)", text):
-        values[int(c), int(i)] = float(value)
+def bank_run(corner, name, codes, levels, dvt, waves=None):
+    """Decisions [trial, slicer] of one run. An unsettled line is an error.
+
+    The first evaluation after the operating point is not a fair trial (it leans
+    to 1 on this bank), so every run starts with a warm-up trial, a copy of the
+    first, whose decision is dropped."""
+    codes = np.asarray(codes)
+    codes = np.concatenate([codes[:1], codes])
+    if waves is None:
+        levels = np.asarray(levels, float)
+        levels = np.concatenate([levels[:1], levels])
+    # Two decks of ten slicers (two ways each) run side by side, one thread each.
+    parts = [range(0, NSLICE // 2), range(NSLICE // 2, NSLICE)]
+    decks = [(f"{name}_{k}", _bank_deck(corner, f"{name}_{k}", codes, levels, dvt, waves, part)) for k, part in enumerate(parts)]
+    trials = codes.shape[0]
+    values = np.full((trials, NSLICE), np.nan)
+    for text, _ in spicerun.run_many(corner, decks, minutes=20):
+        for c, i, value in re.findall(r"(?m)^dq(\d+)_(\d+)\s*=\s*(\S+)", text):
+            values[int(c), int(i)] = float(value)
     if np.isnan(values).any():
-        raise MeasureError("a comparator decision is missing from the bank run's log")
-    bits, unsettled = measure.to_bits(values, vdd, band=0.2)
-    if unsettled.any():
-        raise MeasureError(f"comparator {slice_name(int(np.nonzero(unsettled.any(0))[0][0]))} left its line unsettled")
-    return bits
+        raise MeasureError(f"{name}: a comparator decision is missing from the log")
+    bits, unsettled = measure.to_bits(values, corner.vdd, band=0.2)
+    if unsettled[1:].any():
+        c, i = np.argwhere(unsettled[1:])[0]
+        raise MeasureError(f"{name}: {slice_name(int(i))} left its line unsettled in trial {int(c)}")
+    return bits[1:]
 
 
-def bank_decisions(corner, codes, inputs, dvt, name, cycles=2):
-    """The decision of each slicer (the last of `cycles` evaluations) for its code and input."""
-    deck = _bank_deck(corner, name, codes, inputs, dvt, cycles=cycles)
-    text, _ = spicerun.run(corner, name, deck, minutes=10)
-    return _read_decisions(text, cycles, corner.vdd)[-1]
+def crossing(grid, decided, rising=True):
+    """For a grid of trial values (increasing along axis 0) and decisions [trial, slicer],
+    the index a of the last trial before the decision turns (1 -> 0 if not rising,
+    0 -> 1 if rising), so that the crossing lies in (grid[a], grid[a+1]].
+    Raises if a slicer never turns inside the grid or turns more than once."""
+    d = decided if rising else 1 - decided
+    found = []
+    for i in range(d.shape[1]):
+        column = d[:, i]
+        if column[0] != 0 or column[-1] != 1:
+            raise MeasureError(f"{slice_name(i)}: the crossing lies outside the searched range")
+        turns = np.nonzero(np.diff(column) != 0)[0]
+        if len(turns) != 1:
+            raise MeasureError(f"{slice_name(i)}: the decision turns {len(turns)} times across the range (not monotonic)")
+        found.append(int(turns[0]))
+    return np.array(found)
 
 
-def zero_codes(corner, dvt):
-    """For each comparator the least code whose decision at 0 V input is 0 (its
-    threshold has passed 0 V), by bisection over -63..64. An end passed is an error."""
-    lo = np.full(NSLICE, -63)          # decision 1 expected here (threshold below 0 V)
-    hi = np.full(NSLICE, 64)           # "64": past the end
-    ends = bank_decisions(corner, np.full(NSLICE, 63), np.zeros(NSLICE), dvt, "zero_end_hi")
-    if ends.any():
-        raise MeasureError(f"end of reach: comparator {slice_name(int(np.argmax(ends)))} still decides 1 at code +63 with 0 V in")
-    ends = bank_decisions(corner, np.full(NSLICE, -63), np.zeros(NSLICE), dvt, "zero_end_lo")
-    if not ends.all():
-        raise MeasureError(f"end of reach: comparator {slice_name(int(np.argmin(ends)))} decides 0 at code -63 with 0 V in")
-    hi[:] = 63
-    step = 0
-    while np.any(hi - lo > 1):
-        mid = (lo + hi) // 2
-        got = bank_decisions(corner, mid, np.zeros(NSLICE), dvt, f"zero_search{step}")
-        lo = np.where(got == 1, mid, lo)
-        hi = np.where(got == 1, hi, mid)
-        step += 1
-    return hi
+def thresholds(corner, codes, dvt, name, center=None, half=24e-3, coarse=13, fine=11, resolution=0.35e-3):
+    """Each comparator's threshold (V) at its fixed code: a coarse grid of input
+    levels about `center` (V), then grids inside the step where the decision
+    turned, until the step is below `resolution`. Where the crossing is not inside
+    the first grid, or no center is given, the search spans the whole bracket
+    (+-VTH_BRACKET), outside which a threshold is an error. Codes never change
+    within a run: a code change disturbs the reference for longer than a period."""
+    codes = np.asarray(codes)
+    whole = center is None
+    if whole:
+        center, half = np.zeros(NSLICE), VTH_BRACKET
+    grid = center[None, :] + np.linspace(-half, half, coarse)[:, None]
+    got = bank_run(corner, f"{name}0", np.repeat(codes[None, :], coarse, 0), grid, dvt)
+    try:
+        a = crossing(grid, got)
+    except MeasureError:
+        if whole:
+            raise
+        return thresholds(corner, codes, dvt, name + "w", None, coarse=coarse, fine=fine, resolution=resolution)
+    lo = grid[a, np.arange(NSLICE)]
+    width = grid[1] - grid[0]
+    stage = 1
+    while np.max(width) > resolution:
+        sub = width / (fine + 1)
+        grid = lo[None, :] + sub[None, :] * np.arange(1, fine + 1)[:, None]
+        got = bank_run(corner, f"{name}{stage}", np.repeat(codes[None, :], fine, 0), grid, dvt)
+        for i in range(NSLICE):
+            ones = np.nonzero(got[:, i] == 1)[0]
+            first = int(ones[0]) if len(ones) else fine
+            if np.any(got[first:, i] == 0):
+                raise MeasureError(f"{slice_name(i)}: the decision turns more than once near its threshold")
+            lo[i] += sub[i] * first
+        width = sub
+        stage += 1
+    return lo + width / 2
 
 
-def thresholds(corner, codes, dvt, name):
-    """Each comparator's threshold in volts at its code, by bisection of its input."""
-    lo = np.full(NSLICE, -VTH_BRACKET)
-    hi = np.full(NSLICE, VTH_BRACKET)
-    ends = bank_decisions(corner, codes, hi, dvt, f"{name}_top")
-    if not ends.all():
-        raise MeasureError(f"{slice_name(int(np.argmin(ends)))}: threshold above +{VTH_BRACKET * 1e3:.0f} mV, unbracketed")
-    ends = bank_decisions(corner, codes, lo, dvt, f"{name}_bottom")
-    if ends.any():
-        raise MeasureError(f"{slice_name(int(np.argmax(ends)))}: threshold below -{VTH_BRACKET * 1e3:.0f} mV, unbracketed")
-    for step in range(VTH_STEPS):
-        mid = (lo + hi) / 2
-        got = bank_decisions(corner, codes, mid, dvt, f"{name}{step}")
-        hi = np.where(got == 1, mid, hi)
-        lo = np.where(got == 1, lo, mid)
-    return (lo + hi) / 2
+def aperture(corner, codes, vth, dvt, swing=0.03, ramp=10e-12, coarse=17, fine=13):
+    """The sampling instant of each comparator after the 50 % crossing of its bench
+    clock: the time of a +-swing/2 step about its threshold (`ramp` long) at which
+    the decision turns. Coarse then fine grid of step times; returns seconds."""
+    codes = np.asarray(codes)
 
+    def waves_for(offsets):
+        # trial c (after the warm-up, trial 0, a copy of trial 1): low until the step
+        # at edge + offset, high until the decision is in, low again
+        offsets = np.concatenate([offsets[:1], offsets])
+        out = []
+        for i in range(NSLICE):
+            low, high = vth[i] - swing / 2, vth[i] + swing / 2
+            points = [(0.0, low)]
+            for c, off in enumerate(offsets[:, i]):
+                t = edge(c) + off
+                points += [(t - ramp / 2, low), (t + ramp / 2, high), (edge(c) + 150e-12, high), (edge(c) + 160e-12, low)]
+            out.append(points)
+        return out
 
-def aperture(corner, codes, vth, dvt, clock_start=100e-12, swing=0.03, ramp=10e-12):
-    """The sampling instant of each comparator after the 50 % crossing of its raw
-    bench clock: the step time (a +-swing/2 step about its threshold, `ramp` long)
-    at which the decision turns, by bisection. Returns seconds."""
-    period = 250e-12
-    edge = clock_start + period + CLK_EDGE / 2                 # second clock edge, 50 % of the bench source
-    lo = np.full(NSLICE, edge - 60e-12)                          # step this early: decided 1
-    hi = np.full(NSLICE, edge + 80e-12)                          # step this late: decided 0
-    for step in range(8):
-        mid = (lo + hi) / 2
-        waves = [[(0, vth[i] - swing / 2), (mid[i] - ramp / 2, vth[i] - swing / 2),
-                  (mid[i] + ramp / 2, vth[i] + swing / 2), (1e-9, vth[i] + swing / 2)] for i in range(NSLICE)]
-        deck = _bank_deck(corner, f"aperture{step}", codes, waves, dvt, clock_start=clock_start, cycles=2)
-        text, _ = spicerun.run(corner, f"aperture{step}", deck, minutes=10)
-        got = _read_decisions(text, 2, corner.vdd)[-1]
-        lo = np.where(got == 1, mid, lo)
-        hi = np.where(got == 1, hi, mid)
-    if np.any(hi - lo > 2e-12) or np.any(lo <= edge - 59e-12) or np.any(hi >= edge + 79e-12):
-        raise MeasureError("the sampling instant was not bracketed")
-    # The raw clock crosses 50 % at the node behind its 50 ohm within a ps of the source's.
-    return (lo + hi) / 2 - edge
+    grid = np.repeat(np.linspace(-60e-12, 80e-12, coarse)[:, None], NSLICE, 1)
+    got = bank_run(corner, "aperture_coarse", np.repeat(codes[None, :], coarse, 0), None, dvt, waves_for(grid))
+    a = crossing(grid, got, rising=False)
+    lo = grid[a, 0]
+    step = grid[1, 0] - grid[0, 0]
+    fgrid = lo[None, :] + step * (np.arange(1, fine + 1)[:, None] / (fine + 1))
+    got = bank_run(corner, "aperture_fine", np.repeat(codes[None, :], fine, 0), None, dvt, waves_for(fgrid))
+    out = np.empty(NSLICE)
+    for i in range(NSLICE):
+        zeros = np.nonzero(got[:, i] == 0)[0]
+        upper = fgrid[zeros[0], i] if len(zeros) else lo[i] + step
+        lower = fgrid[zeros[0] - 1, i] if len(zeros) and zeros[0] > 0 else lo[i]
+        out[i] = (upper + lower) / 2
+    return out
 
 
 # ---- the transmitter and the front end ------------------------------------------------
@@ -216,7 +278,8 @@ def pulse_pattern(run=32):
 
 def frontend_pulses(corner, t0=100e-12, run=32):
     """The front end's response at the comparator inputs to full-swing single-bit
-    pulses of both polarities (R1). The bank is in place with its clocks held low.
+    pulses of both polarities (R1). The bank's load is its 20 comparators' input
+    pairs held in precharge (the DACs and latches behind them do not load the inputs).
 
     Returns dict with t (s), v (V, differential at the bank), and the pulse times.
     """
@@ -228,14 +291,15 @@ def frontend_pulses(corner, t0=100e-12, run=32):
     lines += _ip_supplies()
     lines += tx_lines(bits, t0)
     lines.append("Xch txp txn padp padn channel")
-    lines += _static_bank_controls()
-    lines.append(_rx_instance(codes=np.zeros(NSLICE, int), dvt=np.zeros((NSLICE, 2)),
-                              clocks=["clo"] * 12))
+    lines.append("Xfront padp padn clo ibias outp outn vbn_dac vdd 0 rx_front")
+    # The bank as load: the 20 comparators' input pairs, held in precharge.
+    for i in range(NSLICE):
+        lines.append(f"Xld{i} outp outn clo ldp{i} ldn{i} lop{i} lon{i} vdd 0 sa_comp")
     stop = t0 + len(bits) * UI + channel.fit_delay() + 0.8e-9
-    lines.append(f".tran 1p {stop:.6g} 0 1p")
+    lines.append(f".tran {TSTEP:.3g} {stop:.6g} 0 {TSTEP:.3g}")
     lines.append(".control")
     lines.append("run")
-    lines.append("wrdata frontend.txt v(xrx.outp) v(xrx.outn) v(padp) v(padn)")
+    lines.append("wrdata frontend.txt v(outp) v(outn) v(padp) v(padn)")
     lines.append(f"echo {spicerun.DONE}")
     lines.append(".endc")
     lines.append(".end")
@@ -291,10 +355,6 @@ def _ip_supplies():
             "Vb vdd_b 0 {vdd}",
             "Rb vdd_b ibias 100k",       # ...with 100 kOhm across the source
             "Vss_b vss_b 0 0"]
-
-
-def _static_bank_controls():
-    return ["* calibration switch off"]
 
 
 def _rx_instance(codes, dvt, clocks):

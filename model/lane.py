@@ -34,6 +34,7 @@ TX_START = 100e-12              # first bit leaves the transmitter here
 TX_BITS = 200                   # bits sent; the first word (32 UI) is warm-up
 FIRST_COMPARED = 32             # the sync and the comparison start here, after the DFE has its history
 BIT_RATE = 16e9
+OFFSET_SPAN = 80e-3             # the first search for an offset: +-80 mV (over 5 sigma of 15 mV), then the whole bracket
 
 
 def targets(cur):
@@ -48,24 +49,30 @@ def targets(cur):
 
 
 def train_codes(corner, dvt, target):
-    """Codes nearest to each target threshold, checked by measured thresholds.
+    """Codes nearest to each target threshold, from measured thresholds.
 
-    Returns (zero codes, codes, thresholds at the codes) with thresholds in V."""
-    zero = blocks.zero_codes(corner, dvt)
-    codes = np.array([zero[i] + measure.to_code(target[i] * 1e3, LSB_DESIGN * 1e3) for i in range(NSLICE)])
-    for i in range(NSLICE):
-        measure.code_bits(int(codes[i]))           # end of reach is an error, never a clamp
-    vth = blocks.thresholds(corner, codes, dvt, "vth_a")
-    step = np.array([measure.to_code((target[i] - vth[i]) * 1e3, LSB_DESIGN * 1e3) for i in range(NSLICE)])
+    The threshold at code 0 (the offset, whole bracket), then at the code that the
+    designed step predicts; each comparator's own step from the two; one correction
+    and its measurement where a code moves. Returns (zero codes, codes, thresholds
+    at the codes, offsets at code 0, steps), volts."""
+    vth0 = blocks.thresholds(corner, np.zeros(NSLICE, int), dvt, "vth_zero", center=np.zeros(NSLICE),
+                             half=OFFSET_SPAN, resolution=1.2e-3)
+    codes = np.array([measure.to_code((target[i] - vth0[i]) * 1e3, LSB_DESIGN * 1e3) for i in range(NSLICE)])
+    vth = blocks.thresholds(corner, codes, dvt, "vth_first", center=target)
+    lsb = np.where(np.abs(codes) >= 4, (vth - vth0) / np.where(codes == 0, 1, codes), LSB_DESIGN)
+    if np.any(lsb <= 0):
+        raise MeasureError(f"a reference moves against its code: {blocks.slice_name(int(np.argmin(lsb)))}")
+    step = np.array([measure.to_code((target[i] - vth[i]) * 1e3, lsb[i] * 1e3) for i in range(NSLICE)])
     if np.any(step != 0):
         second = codes + step
         for i in range(NSLICE):
-            measure.code_bits(int(second[i]))
-        vth2 = blocks.thresholds(corner, second, dvt, "vth_b")
+            measure.code_bits(int(second[i]))        # end of reach is an error, never a clamp
+        vth2 = blocks.thresholds(corner, second, dvt, "vth_second", center=target)
         better = np.abs(vth2 - target) < np.abs(vth - target)
         codes = np.where(better, second, codes)
         vth = np.where(better, vth2, vth)
-    return zero, codes, vth
+    zero = np.array([measure.to_code(-vth0[i] * 1e3, lsb[i] * 1e3) for i in range(NSLICE)])
+    return zero, codes, vth, vth0, lsb
 
 
 def clock_plan(edge0):
@@ -116,7 +123,7 @@ def lane_deck(corner, codes, dvt, bits, plan, stop):
                 lines.append(f"Cq{w}{k}{s} q{w}{k}{s} 0 {{0.5f + 20*cwire}}")
     vectors = ["v(xrx.outp)", "v(xrx.outn)", "v(clk_logic)", "i(vdd)"] + [f"v(ck4_{w})" for w in range(NWAY)]
     vectors += [f"v(q{w}{k}{s})" for w in range(NWAY) for k in range(NCMP) for s in "ab"]
-    lines.append(f".tran 1p {stop:.6g} 0 1p")
+    lines.append(f".tran {blocks.TSTEP:.3g} {stop:.6g} 0 {blocks.TSTEP:.3g}")
     lines.append(".control")
     lines.append("run")
     lines.append("wrdata lane.txt " + " ".join(vectors))
@@ -172,7 +179,7 @@ def main():
     pulses = blocks.frontend_pulses(corner)
     cur = blocks.cursors(pulses)
     target = targets(cur)
-    zero, codes, vth = train_codes(corner, dvt, target)
+    zero, codes, vth, vth0, lsb = train_codes(corner, dvt, target)
     t_ap = blocks.aperture(corner, codes, vth, dvt)
 
     # Way 0's first clock edge: the main cursor of TX bit 0 at the bank, less the sampling delay.

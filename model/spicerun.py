@@ -75,7 +75,6 @@ def run(corner, name, deck, minutes=20):
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     path.write_text(deck)
-    start = time.process_time()
     begin = time.time()
     try:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, capture_output=True, text=True,
@@ -91,7 +90,15 @@ def run(corner, name, deck, minutes=20):
     if done.returncode != 0:
         raise MeasureError(f"{name}: ngspice exited {done.returncode}; see {log}")
     cpu = _cpu_seconds(text)
-    return text, cpu if cpu is not None else time.time() - begin + 0 * start
+    return text, cpu if cpu is not None else time.time() - begin
+
+
+def run_many(corner, decks, minutes=20):
+    """Run several (name, deck) side by side, one ngspice thread each. Results in order."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        futures = [pool.submit(run, corner, name, deck, minutes) for name, deck in decks]
+        return [future.result() for future in futures]
 
 
 def _cpu_seconds(text):

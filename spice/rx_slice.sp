@@ -43,23 +43,8 @@
 + dp20=0 dn20=0 dp21=0 dn21=0 dp22=0 dn22=0 dp23=0 dn23=0 dp24=0 dn24=0
 + dp30=0 dn30=0 dp31=0 dn31=0 dp32=0 dn32=0 dp33=0 dn33=0 dp34=0 dn34=0
 
-* Pad, termination and the calibration short; taps at 0.35 of the pad swing.
-Xterm padp padn tapp tapn vcm vdd vss rx_term
-Xcal tapp tapn cal_en vdd vss cal_switch
-* Pad to CTLE: about 10 um of wire each side.
-Cw_tapp tapp vss {10*cwire}
-Cw_tapn tapn vss {10*cwire}
-Cw_vcm vcm vss {cwire}
-
-* Bias: CTLE tails from the outside current; DAC unit current from a replica at the
-* bank common mode, taken from the termination's centre tap (0.50 V).
-Xbias ibias vcm vbn_ctle vbn_dac vdd vss rx_bias
-Cw_vbn_ctle vbn_ctle vss {10*cwire}
-Cw_vbn_dac vbn_dac vss {20*cwire}
-
-* Three-stage CTLE; its output runs across the bank (the {20*cwire} of that
-* run is inside ctle).
-Xctle tapp tapn outp outn vbn_ctle vdd vss ctle
+* The front end: pads to the bank's input, with bias.
+Xfront padp padn cal_en ibias outp outn vbn_dac vdd vss rx_front
 
 * The four ways.
 Xway0 outp outn ck4_0 ck2a_0 ck2b_0 vbn_dac
@@ -103,3 +88,25 @@ Xway3 outp outn ck4_3 ck2a_3 ck2b_3 vbn_dac
 + dvtp0={dp30} dvtn0={dn30} dvtp1={dp31} dvtn1={dn31} dvtp2={dp32} dvtn2={dn32} dvtp3={dp33} dvtn3={dn33} dvtp4={dp34} dvtn4={dn34}
 
 .ends rx_slice
+
+* rx_front: pads, termination, calibration switch, bias and the three-stage CTLE,
+* up to the bank's input outp/outn; also the DAC bias for the bank.
+.subckt rx_front padp padn cal_en ibias outp outn vbn_dac vdd vss
+* Pad, termination and the calibration short; taps at 0.35 of the pad swing.
+Xterm padp padn tapp tapn vcm vdd vss rx_term
+Xcal tapp tapn cal_en vdd vss cal_switch
+* Pad to CTLE: about 10 um of wire each side.
+Cw_tapp tapp vss {10*cwire}
+Cw_tapn tapn vss {10*cwire}
+Cw_vcm vcm vss {cwire}
+
+* Bias: CTLE tails from the outside current; DAC unit current from a replica at the
+* bank common mode, taken from the termination's centre tap (0.50 V).
+Xbias ibias vcm vbn_ctle vbn_dac vdd vss rx_bias
+Cw_vbn_ctle vbn_ctle vss {10*cwire}
+Cw_vbn_dac vbn_dac vss {20*cwire}
+
+* Three-stage CTLE; its output runs across the bank (the {20*cwire} of that
+* run is inside ctle).
+Xctle tapp tapn outp outn vbn_ctle vdd vss ctle
+.ends rx_front

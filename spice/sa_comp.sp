@@ -5,8 +5,8 @@
 * Junction areas per fin: 27 nm x 54 nm.
 .subckt sa_comp inp inn clk dp dn outp outn vdd vss dvtp=0 dvtn=0
 * input pair: 4 fins sets gm against the dp/dn load for <= 50 ps at ss; kept small for the bank's CTLE load
-Nin_p dp inp tail vss nmos_lvt l=20n nfin=4 delvtrand={dvtp} asej={4*1.458e-15} adej={4*1.458e-15} psej={2*(4*27e-9+54e-9)} pdej={2*(4*27e-9+54e-9)}
-Nin_n dn inn tail vss nmos_lvt l=20n nfin=4 delvtrand={dvtn} asej={4*1.458e-15} adej={4*1.458e-15} psej={2*(4*27e-9+54e-9)} pdej={2*(4*27e-9+54e-9)}
+Nin_p dp inp tail vss nmos_slvt l=20n nfin=2 delvtrand={dvtp} asej={2*1.458e-15} adej={2*1.458e-15} psej={2*(2*27e-9+54e-9)} pdej={2*(2*27e-9+54e-9)}
+Nin_n dn inn tail vss nmos_slvt l=20n nfin=2 delvtrand={dvtn} asej={2*1.458e-15} adej={2*1.458e-15} psej={2*(2*27e-9+54e-9)} pdej={2*(2*27e-9+54e-9)}
 * tail switch: 1.5x the pair's fins so the common source settles near vss early in evaluation
 Ntail tail clk vss vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={2*(6*27e-9+54e-9)} pdej={2*(6*27e-9+54e-9)}
 * cross-coupled nmos: 3 fins, regeneration gm on the output nodes

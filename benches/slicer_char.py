@@ -1,0 +1,347 @@
+#!/usr/bin/env python3
+"""Slicer characterisation (hand-run): threshold against code, decision time, sampling
+instant, energy and input capacitance of the comparator bank cells.
+
+Each run builds a deck in a scratch folder, runs ngspice once (one thread) and prints
+its figures. Decks include the leaf blocks from this repository's spice/ folder, so a
+run always measures the cells as they are.
+
+Bench conventions
+  * clocks from pulse sources with 18 ps edges through 50 ohm (4 GHz ck4, 2 GHz
+    ck2a/ck2b in fixed phase: ck2a rises with the even ck4 edges);
+  * every group of five slicers has its own clkbuf per clock, with the way's
+    {10*cwire} trunks, so each clock buffer sees a way's load;
+  * vbn_dac from rx_bias fed by 50 uA with 100 kOhm across the source, cm = 0.50 V;
+  * inputs from ideal sources around 0.50 V; each latch line loaded by 1 fF (logic).
+
+Usage
+  slicer_char.py thr    CORNER [--codes 0,-0,1,-1,...] [--dv DVTP,DVTN]
+  slicer_char.py timing CORNER            decision time, SR and t_d at 20 mV
+  slicer_char.py aperture CORNER          effective sampling instant (step bisection)
+  slicer_char.py energy CORNER            supply currents at 4 GHz
+  slicer_char.py cin CORNER               input capacitance at inp
+CORNER: tt, ss or ff.  --keep leaves the deck and log in the scratch folder.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SPICE = os.path.normpath(os.path.join(HERE, '..', 'spice'))
+MODELS = os.environ.get('ASAP7_MODELS', '/opt/pdk/asap7/models')
+LEAVES = ['sa_comp', 'ref_dac7', 'rx_bias', 'sr_latch', 'demux_latch', 'clkbuf']
+CORNERS = {
+    'tt': ('TT', 0.70, 25, 1.0),
+    'ss': ('SS', 0.665, 105, 1.15),
+    'ff': ('FF', 0.735, -40, 0.85),
+}
+T4 = 250e-12          # 4 GHz period
+T0 = 100e-12          # first ck4 rising edge starts here (source)
+EDGE = 18e-12
+
+
+def header(corner, extra_inc=()):
+    p, vdd, temp, rs = CORNERS[corner]
+    h = [f'* slicer characterisation, corner {corner}',
+         f'.include {MODELS}/ngspice/7nm_{p}.pm',
+         f'.temp {temp}',
+         f'.param vdd={vdd} rscale={rs} cscale={rs} cwire=0.15e-15']
+    for leaf in LEAVES:
+        h.append(f'.include {SPICE}/{leaf}.sp')
+    h.append(f'.include {SPICE}/slicer.sp')
+    for f in extra_inc:
+        h.append(f'.include {SPICE}/{f}.sp')
+    h.append('.option method=gear maxord=2')
+    return h
+
+
+def sources(ncyc=4):
+    """supplies, bias, clocks (raw, at the way's pins)"""
+    hi = '{vdd}'
+    w = T4 / 2 - EDGE
+    s = ['Vdd vdd 0 {vdd}',
+         'Vcm cm 0 0.5',
+         'Iib 0 ibias 50u', 'Rib ibias 0 100k',
+         'Xbias ibias cm vbn_ctle vbn_dac vdd 0 rx_bias',
+         'Cw_vbn vbn_dac 0 {20*cwire}',
+         f'Vck4 ck4s 0 pulse(0 {hi} {T0:.4g} {EDGE:.4g} {EDGE:.4g} {w:.4g} {T4:.4g})',
+         'Rck4 ck4s ck4 50',
+         f'Vck2a ck2as 0 pulse(0 {hi} {T0:.4g} {EDGE:.4g} {EDGE:.4g} {T4 - EDGE:.4g} {2 * T4:.4g})',
+         'Rck2a ck2as ck2a 50',
+         f'Vck2b ck2bs 0 pulse({hi} 0 {T0:.4g} {EDGE:.4g} {EDGE:.4g} {T4 - EDGE:.4g} {2 * T4:.4g})',
+         'Rck2b ck2bs ck2b 50']
+    return s
+
+
+def code_bits(code):
+    neg = code.strip().startswith('-')
+    m = abs(int(code))
+    return (1 if neg else 0), [(m >> b) & 1 for b in range(5, -1, -1)]
+
+
+def group_clocks(g, vsup='vdd'):
+    """one way's clock buffers and trunks for slicer group g"""
+    return [f'Xcb4_{g} ck4 c4_{g} {vsup} 0 clkbuf', f'Xcb2a_{g} ck2a c2a_{g} {vsup} 0 clkbuf',
+            f'Xcb2b_{g} ck2b c2b_{g} {vsup} 0 clkbuf',
+            f'Cw_c4_{g} c4_{g} 0 {{10*cwire}}', f'Cw_c2a_{g} c2a_{g} 0 {{10*cwire}}',
+            f'Cw_c2b_{g} c2b_{g} 0 {{10*cwire}}']
+
+
+def slicer_line(k, inp, inn, code, dv=('0', '0'), vsup='vdd'):
+    g = k // 5
+    s, bits = code_bits(code)
+    lines = [f'Vs{k} s{k} 0 {{{s}*vdd}}']
+    for i, b in zip(range(5, -1, -1), bits):
+        lines.append(f'Vm{k}_{i} m{k}_{i} 0 {{{b}*vdd}}')
+    lines.append(f'X{k} {inp} {inn} c4_{g} c2a_{g} c2b_{g} s{k} ' +
+                 ' '.join(f'm{k}_{i}' for i in range(5, -1, -1)) +
+                 f' vbn_dac qa{k} qb{k} {vsup} 0 slicer dvtp={dv[0]} dvtn={dv[1]}')
+    lines += [f'Cl_a{k} qa{k} 0 1f', f'Cl_b{k} qb{k} 0 1f']
+    return lines
+
+
+def run(deck, keep, tag):
+    d = tempfile.mkdtemp(prefix='slicer_char_')
+    with open(os.path.join(d, '.spiceinit'), 'w') as f:
+        f.write('set num_threads=1\nset ng_nomodcheck\n'
+                f'osdi {MODELS}/osdi/bsimcmg.osdi\n')
+    fn = os.path.join(d, f'{tag}.sp')
+    with open(fn, 'w') as f:
+        f.write('\n'.join(deck) + '\n')
+    r = subprocess.run(['ngspice', '-b', fn], capture_output=True, text=True, cwd=d,
+                       env=dict(os.environ, SPICE_USERINIT_DIR=d))
+    out = r.stdout + r.stderr
+    with open(os.path.join(d, f'{tag}.log'), 'w') as f:
+        f.write(out)
+    bad = [l for l in out.splitlines() if re.search(r'error|aborted|timestep too small', l, re.I)]
+    if bad:
+        print('ngspice reported:', *bad[:5], sep='\n  ', file=sys.stderr)
+        print('deck and log kept in', d, file=sys.stderr)
+    elif keep:
+        print('deck and log in', d)
+    return out
+
+
+def bisect_control(n, lo, hi, iters, params, decide, tstop, step='0.5p'):
+    """vectorised bisection: params[k] is the .param name of instance k;
+    decide(k) is an expression (in the transient plot, named by {$tp}) > 0 for 'above'"""
+    c = ['.control', 'setplot const', f'let lo = vector({n})*0+({lo})', f'let hi = vector({n})*0+({hi})',
+         f'repeat {iters}', 'setplot const', 'let mid = (lo+hi)/2']
+    for k in range(n):
+        c += [f'let mm{k} = mid[{k}]', f'alterparam {params[k]} = $&mm{k}']
+    c += ['reset', f'tran {step} {tstop} 0 {step}', 'set tp = "$curplot"', 'setplot const', f'let d = vector({n})']
+    for k in range(n):
+        c.append(f'let d[{k}] = {decide(k)}')
+    c += ['let up = d gt 0', 'let hi = up*mid + (1-up)*hi', 'let lo = up*lo + (1-up)*mid',
+          'destroy $tp', 'end', 'let res = (lo+hi)/2', 'print res', '.endc', '.end']
+    return c
+
+
+def parse_vec(out):
+    return [float(l.split()[1]) for l in out.splitlines()
+            if len(l.split()) == 2 and l.split()[0].isdigit()]
+
+
+# ---------------------------------------------------------------------------------
+def cmd_thr(a):
+    codes = a.codes.split(',')
+    n = len(codes)
+    ng = (n + 4) // 5
+    deck = header(a.corner) + sources()
+    for g in range(ng):
+        deck += group_clocks(g)
+    # fill the last group with idle slicers so that every clock buffer sees a way's load
+    deck += ['Vpad_p inpad 0 0.51', 'Vpad_n innad 0 0.49']
+    for k in range(n, 5 * ng):
+        deck += slicer_line(k, 'inpad', 'innad', '0')
+    for k, c in enumerate(codes):
+        deck.append(f'.param v{k}=0')
+        deck += [f'Vp{k} inp{k} 0 {{0.5+v{k}/2}}', f'Vn{k} inn{k} 0 {{0.5-v{k}/2}}']
+        deck += slicer_line(k, f'inp{k}', f'inn{k}', c, tuple(a.dv.split(',')))
+    # decision of the second evaluation (ck4 edge at T0+T4), read on the SR latch,
+    # which holds it through precharge, just before the third edge
+    tstop = T0 + 2 * T4 - 10e-12
+    deck += bisect_control(n, -a.span, a.span, a.iters, [f'v{k}' for k in range(n)],
+                           lambda k: f'{{$tp}}.v(x{k}.q)[length({{$tp}}.time)-1] - 0.5*{CORNERS[a.corner][1]}',
+                           f'{tstop:.4g}')
+    out = run(deck, a.keep, f'thr_{a.corner}')
+    th = [v * 1e3 for v in parse_vec(out)]
+    if len(th) != n:
+        sys.exit('no result')
+    res = dict(zip(codes, th))
+    print(f'corner {a.corner}: threshold (mV) by code, dvtp,dvtn = {a.dv}')
+    for c in codes:
+        flag = '  (at search limit)' if abs(abs(res[c]) - a.span * 1e3) < 1 else ''
+        print(f'  {c:>4s}  {res[c]:9.3f}{flag}')
+    def val(c):
+        return res.get(c)
+    order = sorted(codes, key=lambda c: (int(c), 0 if c.startswith('-') else 1))
+    steps = [(order[i], order[i + 1], res[order[i + 1]] - res[order[i]]) for i in range(len(order) - 1)
+             if abs(int(order[i + 1]) - int(order[i])) <= 1]
+    for c0, c1, st in steps:
+        print(f'  step {c0:>4s} -> {c1:>4s}: {st:7.3f} mV')
+    rev = [s for s in steps if s[2] < 0]
+    print(f'  reversals among the adjacent pairs: {len(rev)}')
+    ends = [c for c in ('63', '-63') if c in res]
+    if len(ends) == 2:
+        lsb = (res['63'] - res['-63']) / 126
+        z = res.get('0', (res['63'] + res['-63']) / 2)
+        print(f'  LSB (end to end / 126) = {lsb:.3f} mV;  reach from 0 V: +{res["63"]:.1f} / {res["-63"]:.1f} mV'
+              f'  (from code 0: +{res["63"] - z:.1f} / {res["-63"] - z:.1f})')
+
+
+def cmd_timing(a):
+    """one way (raw ck4 at its pin), 20 mV overdrive at code 0; both polarities"""
+    vdd = CORNERS[a.corner][1]
+    deck = header(a.corner, ['way']) + sources()
+    pol = '+' if a.neg == 0 else '-'
+    # inputs: alternate sign every 4 GHz cycle so that every edge changes the decision
+    per = T4
+    ed = 5e-12
+    pts = []
+    t = 0.0
+    sgn = 1
+    for i in range(12):
+        pts += [(t, sgn * 0.01), (t + per - ed, sgn * 0.01)]
+        t += per
+        sgn = -sgn
+    pw = ' '.join(f'{x:.4g} {y:.4g}' for x, y in pts)
+    # the input changes 125 ps before each ck4 rising edge
+    deck += [f'Vdif dif 0 pwl({pw}) td={T0 - per / 2:.4g}',
+             'Bp inp 0 V=0.5+v(dif)', 'Bn inn 0 V=0.5-v(dif)']
+    zero = ' '.join(['0'] * 7)
+    codes = ' '.join([zero] * 5)
+    deck += [f'Xway inp inn ck4 ck2a ck2b vbn_dac {codes} ' +
+             ' '.join(f'q{k}a q{k}b' for k in range(5)) + ' vdd 0 way']
+    deck += [f'Cl{k}{s} q{k}{s} 0 1f' for k in range(5) for s in 'ab']
+    tstop = T0 + 8 * T4
+    vh = vdd / 2
+    deck += ['.control', f'tran 0.25p {tstop:.4g} 0 0.25p']
+    # evaluation edges 2..7 (k = 2..7): ck4 raw crosses vdd/2, comparator clk crosses vdd/2
+    for e in range(3, 8):
+        deck += [f'meas tran tck{e} when v(ck4)={vh} rise={e}',
+                 f'meas tran tcl{e} when v(xway.clk4)={vh} rise={e}',
+                 f'meas tran tdec{e} when v(xway.xs0.outn)={vh} fall={(e + 1) // 2}' if e % 2 == 1 else
+                 f'meas tran tdec{e} when v(xway.xs0.outp)={vh} fall={e // 2}',
+                 ]
+    deck += [f'meas tran tqr when v(xway.xs0.q)={vh} rise=2',
+             f'meas tran tqf when v(xway.xs0.q)={vh} fall=2',
+             f'meas tran tqar when v(q0a)={vh} rise=2',
+             f'meas tran tqbf when v(q0b)={vh} fall=2',
+             f'meas tran tqaf when v(q0a)={vh} fall=1',
+             f'meas tran tqbr when v(q0b)={vh} rise=2',
+             'wrdata timing.dat v(ck4) v(xway.clk4) v(xway.xs0.outp) v(xway.xs0.outn) v(xway.xs0.q) v(q0a) v(q0b) v(ck2a) v(xway.clk2a)',
+             '.endc', '.end']
+    out = run(deck, a.keep, f'timing_{a.corner}')
+    m = dict(re.findall(r'^(\w+)\s*=\s*([-\d.e+]+)', out, re.M))
+    print(f'corner {a.corner}: timing at 20 mV overdrive (code 0)')
+    for e in range(3, 8):
+        try:
+            tck, tcl, tdec = float(m[f'tck{e}']), float(m[f'tcl{e}']), float(m[f'tdec{e}'])
+        except KeyError:
+            continue
+        print(f'  edge {e}: clkbuf {1e12 * (tcl - tck):5.1f} ps, comparator (clk 50% -> falling output 50%) '
+              f'{1e12 * (tdec - tcl):5.1f} ps')
+    print('  SR q / latch lines: ' + ', '.join(f'{k}={float(v) * 1e12:.1f}ps' for k, v in m.items()
+                                               if k.startswith('tq')))
+    return m
+
+
+def cmd_aperture(a):
+    """step of +-5 mV at time ts (relative to the raw ck4 50 % point of edge 2); bisection on ts"""
+    vdd = CORNERS[a.corner][1]
+    deck = header(a.corner) + sources()
+    deck += group_clocks(0)
+    t50 = T0 + T4 + EDGE / 2      # raw ck4 50 % crossing of the second edge (source side)
+    deck += ['.param ts=0', f'Vdif dif 0 pwl(0 -{a.step} {{{t50}+ts}} -{a.step} {{{t50}+ts+1e-13}} {a.step})',
+             'Bp inp 0 V=0.5+v(dif)', 'Bn inn 0 V=0.5-v(dif)']
+    deck += slicer_line(0, 'inp', 'inn', '0')
+    tstop = T0 + 2 * T4 - 10e-12
+    deck += bisect_control(1, -60e-12, 60e-12, 16, ['ts'],
+                           lambda k: f'{{$tp}}.v(x0.q)[length({{$tp}}.time)-1] - 0.5*{vdd}',
+                           f'{tstop:.4g}', step='0.25p')
+    out = run(deck, a.keep, f'aperture_{a.corner}')
+    r = parse_vec(out)
+    # decision 1 when the step (to +) comes early enough: flip point is where q changes
+    print(f'corner {a.corner}: +-{a.step * 1e3:.0f} mV step; decision follows the step if it arrives before '
+          f'{r[0] * 1e12:.2f} ps after the raw ck4 50 % crossing (source side of the 50 ohm)')
+
+
+def cmd_energy(a):
+    """one way, codes at mid (+32) on all five, random-like input; separate supplies"""
+    vdd = CORNERS[a.corner][1]
+    deck = header(a.corner, ['way']) + sources()
+    deck[deck.index('Xbias ibias cm vbn_ctle vbn_dac vdd 0 rx_bias')] = 'Xbias ibias cm vbn_ctle vbn_dac vddb 0 rx_bias'
+    deck += ['Vddb vddb 0 {vdd}', 'Vdds vdds 0 {vdd}', 'Vddc4 vddc4 0 {vdd}', 'Vddc2 vddc2 0 {vdd}']
+    deck += group_clocks(0, 'vddc4')
+    deck = [l.replace('Xcb2a_0 ck2a c2a_0 vddc4', 'Xcb2a_0 ck2a c2a_0 vddc2')
+             .replace('Xcb2b_0 ck2b c2b_0 vddc4', 'Xcb2b_0 ck2b c2b_0 vddc2') for l in deck]
+    # input: a PRBS-like +-40 mV pattern, one value per 4 GHz cycle
+    bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 1, 1]
+    pts = []
+    for i, b in enumerate(bits):
+        v = 0.04 if b else -0.04
+        pts += [(i * T4, v), ((i + 1) * T4 - 5e-12, v)]
+    pw = ' '.join(f'{x:.4g} {y:.4g}' for x, y in pts)
+    deck += [f'Vdif dif 0 pwl({pw}) td={T0 - T4 / 2:.4g}', 'Bp inp 0 V=0.5+v(dif)', 'Bn inn 0 V=0.5-v(dif)']
+    for k in range(5):
+        ln = slicer_line(k, 'inp', 'inn', '32', vsup='vdds' if k == 0 else 'vdd')
+        deck += ln
+    t1, t2 = T0 + 4 * T4, T0 + 12 * T4
+    deck += ['.control', f'tran 0.5p {t2 + 1e-12:.4g} 0 0.5p',
+             f'meas tran is avg i(vdds) from={t1:.4g} to={t2:.4g}',
+             f'meas tran ic4 avg i(vddc4) from={t1:.4g} to={t2:.4g}',
+             f'meas tran ic2 avg i(vddc2) from={t1:.4g} to={t2:.4g}',
+             f'meas tran ib avg i(vddb) from={t1:.4g} to={t2:.4g}',
+             f'meas tran iall avg i(vdd) from={t1:.4g} to={t2:.4g}',
+             '.endc', '.end']
+    out = run(deck, a.keep, f'energy_{a.corner}')
+    m = {k: -float(v) for k, v in re.findall(r'^(i\w+)\s*=\s*([-\d.e+]+)', out, re.M)}
+    print(f'corner {a.corner}: average supply currents over 8 cycles at 4 GHz (codes +32)')
+    print(f'  one slicer (DAC + comparator + SR + 2 latches): {m["is"] * 1e6:7.1f} uA  ({m["is"] * vdd * 1e6:6.1f} uW)')
+    print(f'  4 GHz clkbuf with 5 slicers + trunk:             {m["ic4"] * 1e6:7.1f} uA  ({m["ic4"] * vdd * 1e6:6.1f} uW)')
+    print(f'  two 2 GHz clkbufs with 5 latches each + trunks:  {m["ic2"] * 1e6:7.1f} uA  ({m["ic2"] * vdd * 1e6:6.1f} uW)')
+    print(f'  rx_bias (servo, replica; bench 50 uA not incl.): {m["ib"] * 1e6:7.1f} uA')
+    print(f'  other four slicers together:                     {m["iall"] * 1e6:7.1f} uA')
+
+
+def cmd_cin(a):
+    """charge drawn at inp of one slicer while the clocks run: slow ramp, 16 cycles"""
+    vdd = CORNERS[a.corner][1]
+    deck = header(a.corner) + sources()
+    deck += group_clocks(0)
+    t1, t2 = T0 + 2 * T4, T0 + 18 * T4
+    dv = 0.04
+    deck += [f'Vp inp 0 pwl(0 0.48 {t1:.4g} 0.48 {t2:.4g} {0.48 + dv} {t2 + 1e-9:.4g} {0.48 + dv})',
+             'Vn inn 0 0.5']
+    deck += slicer_line(0, 'inp', 'inn', '0')
+    deck += ['.control', f'tran 0.5p {t2:.4g} 0 0.5p',
+             f'meas tran q integ i(vp) from={t1:.4g} to={t2:.4g}',
+             '.endc', '.end']
+    out = run(deck, a.keep, f'cin_{a.corner}')
+    q = float(re.search(r'^q\s*=\s*([-\d.e+]+)', out, re.M).group(1))
+    print(f'corner {a.corner}: input capacitance at inp (clocks running, ramp 0.48 -> 0.52 V) '
+          f'{-q / dv * 1e15:.2f} fF')
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument('mode', choices=['thr', 'timing', 'aperture', 'energy', 'cin'])
+    ap.add_argument('corner', choices=list(CORNERS))
+    ap.add_argument('--codes', default='0,-0,1,-1,15,16,-15,-16,31,32,-31,-32,62,63,-62,-63')
+    ap.add_argument('--dv', default='0,0', help='dvtp,dvtn of the comparators (V)')
+    ap.add_argument('--span', type=float, default=0.30, help='search bracket +-V for thresholds')
+    ap.add_argument('--iters', type=int, default=15)
+    ap.add_argument('--step', type=float, default=0.005, help='aperture step amplitude (V, each side)')
+    ap.add_argument('--neg', type=int, default=0)
+    ap.add_argument('--keep', action='store_true')
+    a = ap.parse_args()
+    {'thr': cmd_thr, 'timing': cmd_timing, 'aperture': cmd_aperture, 'energy': cmd_energy,
+     'cin': cmd_cin}[a.mode](a)
+
+
+if __name__ == '__main__':
+    main()
