@@ -1,9 +1,11 @@
 * ctle bench: transmitter -> rx_term -> cal_switch (off) -> ctle -> comparator bank load
-* Prints boost_db, boost1_db, boost2_db, flat_droop_db, dc_gain_db, out_cm_v,
-* compression_db, power_mw, delay_ps, cin_tap_ff and noise_out_mv.
+* Prints boost_db, boost1_db, boost2_db, flat_droop_db, dc_gain_db, ctle_dc_gain_db,
+* out_cm_v, compression_db, power_mw, delay_ps, cin_tap_ff, cin_tap_8g_ff, noise_out_mv.
 * Models, temperature, vdd/rscale/cscale/cwire and the leaf cells come from the run's header.
 .include spice/ctle.sp
 .options method=gear maxord=2
+* .noise needs the Sparse solver (KLU breaks it)
+.options sparse
 
 * supplies: the CTLE has its own source so that its power is measured alone
 Vddc vddc 0 {vdd}
@@ -76,29 +78,29 @@ meas ac gs2_lf find gs2 at=1e7
 meas ac gs2_hf find gs2 at=8e9
 meas ac gs3_lf find gs3 at=1e7
 meas ac gs3_hf find gs3 at=8e9
-meas ac ph1 find phch at=1e9
-meas ac ph8 find phch at=8e9
+meas ac phlo find phch at=7.9e9
+meas ac phhi find phch at=8.1e9
 meas ac ctap1 find ctap at=1e9
 meas ac ctap8 find ctap at=8e9
 let boost = gch_hf-gch_lf
 let boost1 = gs1_hf-gs1_lf
 let boost2 = gs2_hf-gs2_lf
 let droop = gs3_lf-gs3_hf
-* mean group delay over 1-8 GHz, tap to output
-let dly = -(ph8-ph1)/(2*pi*7e9)*1e12
 echo "boost_db = $&boost"
 echo "boost1_db = $&boost1"
 echo "boost2_db = $&boost2"
 echo "flat_droop_db = $&droop"
 echo "dc_gain_db = $&gpad_lf"
 echo "ctle_dc_gain_db = $&gch_lf"
+* group delay tap to output at 8 GHz (the zeros lead the phase below ~3 GHz)
+let dly = -(phhi-phlo)/(2*pi*0.2e9)*1e12
 echo "delay_ps = $&dly"
 echo "cin_tap_ff = $&ctap1"
 echo "cin_tap_8g_ff = $&ctap8"
 
 * large signal: DC sweep to +-400 mV differential at the pad; compression is the
 * drop of the large-signal gain against the small-signal gain at zero
-dc vtx -0.9 0.9 0.01
+dc vtx -1.0 1.0 0.01
 let vpad = v(padp)-v(padn)
 let vout = v(outp)-v(outn)
 let gss = deriv(vout)/deriv(vpad)

@@ -194,22 +194,18 @@ def cmd_thr(a):
 
 
 def cmd_timing(a):
-    """one way (raw ck4 at its pin), 20 mV overdrive at code 0; both polarities"""
+    """one way (raw ck4 at its pin), 20 mV overdrive at code 0, input pattern ++-- so that
+    the SR latch and both latch lines change on every second edge"""
     vdd = CORNERS[a.corner][1]
     deck = header(a.corner, ['way']) + sources()
-    pol = '+' if a.neg == 0 else '-'
-    # inputs: alternate sign every 4 GHz cycle so that every edge changes the decision
     per = T4
     ed = 5e-12
     pts = []
-    t = 0.0
-    sgn = 1
-    for i in range(12):
-        pts += [(t, sgn * 0.01), (t + per - ed, sgn * 0.01)]
-        t += per
-        sgn = -sgn
+    for n in range(12):
+        v = 0.01 if n % 4 in (0, 1) else -0.01
+        pts += [(n * per, v), ((n + 1) * per - ed, v)]
     pw = ' '.join(f'{x:.4g} {y:.4g}' for x, y in pts)
-    # the input changes 125 ps before each ck4 rising edge
+    # input for edge n settles 125 ps before the edge
     deck += [f'Vdif dif 0 pwl({pw}) td={T0 - per / 2:.4g}',
              'Bp inp 0 V=0.5+v(dif)', 'Bn inn 0 V=0.5-v(dif)']
     zero = ' '.join(['0'] * 7)
@@ -217,36 +213,31 @@ def cmd_timing(a):
     deck += [f'Xway inp inn ck4 ck2a ck2b vbn_dac {codes} ' +
              ' '.join(f'q{k}a q{k}b' for k in range(5)) + ' vdd 0 way']
     deck += [f'Cl{k}{s} q{k}{s} 0 1f' for k in range(5) for s in 'ab']
-    tstop = T0 + 8 * T4
+    edges = [4, 5, 6, 7]
+    tstop = T0 + (edges[-1] + 1) * T4
     vh = vdd / 2
     deck += ['.control', f'tran 0.25p {tstop:.4g} 0 0.25p']
-    # evaluation edges 2..7 (k = 2..7): ck4 raw crosses vdd/2, comparator clk crosses vdd/2
-    for e in range(3, 8):
-        deck += [f'meas tran tck{e} when v(ck4)={vh} rise={e}',
-                 f'meas tran tcl{e} when v(xway.clk4)={vh} rise={e}',
-                 f'meas tran tdec{e} when v(xway.xs0.outn)={vh} fall={(e + 1) // 2}' if e % 2 == 1 else
-                 f'meas tran tdec{e} when v(xway.xs0.outp)={vh} fall={e // 2}',
-                 ]
-    deck += [f'meas tran tqr when v(xway.xs0.q)={vh} rise=2',
-             f'meas tran tqf when v(xway.xs0.q)={vh} fall=2',
-             f'meas tran tqar when v(q0a)={vh} rise=2',
-             f'meas tran tqbf when v(q0b)={vh} fall=2',
-             f'meas tran tqaf when v(q0a)={vh} fall=1',
-             f'meas tran tqbr when v(q0b)={vh} rise=2',
-             'wrdata timing.dat v(ck4) v(xway.clk4) v(xway.xs0.outp) v(xway.xs0.outn) v(xway.xs0.q) v(q0a) v(q0b) v(ck2a) v(xway.clk2a)',
-             '.endc', '.end']
+    for n in edges:
+        te = T0 + n * T4 - 20e-12
+        pos = n % 4 in (0, 1)
+        out = 'outn' if pos else 'outp'
+        line = 'q0a' if n % 2 == 0 else 'q0b'
+        tr = f'trig v(ck4) val={vh} td={te:.4g} rise=1'
+        trc = f'trig v(xway.clk4) val={vh} td={te:.4g} rise=1'
+        deck += [f'meas tran cb{n} {tr} targ v(xway.clk4) val={vh} td={te:.4g} rise=1',
+                 f'meas tran cmp{n} {trc} targ v(xway.xs0.{out}) val={vh} td={te:.4g} fall=1',
+                 f'meas tran td{n} {tr} targ v({line}) val={vh} td={te:.4g} cross=1']
+        if n % 2 == 0:
+            deck.append(f'meas tran sr{n} {trc} targ v(xway.xs0.q) val={vh} td={te:.4g} cross=1')
+    deck += ['.endc', '.end']
     out = run(deck, a.keep, f'timing_{a.corner}')
-    m = dict(re.findall(r'^(\w+)\s*=\s*([-\d.e+]+)', out, re.M))
-    print(f'corner {a.corner}: timing at 20 mV overdrive (code 0)')
-    for e in range(3, 8):
-        try:
-            tck, tcl, tdec = float(m[f'tck{e}']), float(m[f'tcl{e}']), float(m[f'tdec{e}'])
-        except KeyError:
-            continue
-        print(f'  edge {e}: clkbuf {1e12 * (tcl - tck):5.1f} ps, comparator (clk 50% -> falling output 50%) '
-              f'{1e12 * (tdec - tcl):5.1f} ps')
-    print('  SR q / latch lines: ' + ', '.join(f'{k}={float(v) * 1e12:.1f}ps' for k, v in m.items()
-                                               if k.startswith('tq')))
+    m = {k: float(v) for k, v in re.findall(r'^(\w+)\s*=\s*([-\d.e+]+)', out, re.M)}
+    print(f'corner {a.corner}: timing at 20 mV overdrive (code 0), ps')
+    print('  edge  clkbuf  cmp(clk50->out50)  SR q(clk50->q50)  t_d(raw ck4 50% -> latch line 50%)')
+    for n in edges:
+        g = lambda k: (f'{m[k] * 1e12:6.1f}' if k in m else '     -')
+        print(f'  {n:4d}  {g(f"cb{n}")}  {g(f"cmp{n}")}             {g(f"sr{n}")}            {g(f"td{n}")}'
+              f'   ({"qa" if n % 2 == 0 else "qb"})')
     return m
 
 

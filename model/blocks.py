@@ -30,6 +30,8 @@ MISMATCH_SEED = 20261          # the lane's named mismatch draw: "die 20261", th
 # The widest threshold search: wider than 63 steps of 4 mV plus a 60 mV offset, so a
 # reference whose end lies beyond it shows as out of range, not as a crash.
 VTH_BRACKET = 0.32
+HYSTERESIS_MAX = 2e-3          # widest band of interleaved decisions taken as one crossing
+MAX_STAGES = 4                 # a search ends after this many grids, its last band being the crossing
 
 
 def mismatch(seed=MISMATCH_SEED):
@@ -124,7 +126,8 @@ def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE)
 
 
 READ = 230e-12                 # a trial's decision is read this long after its edge, before the next
-TSTEP = 2e-12                  # largest time step of every transient here
+TSTEP = 2e-12                  # largest time step of the bank's own runs
+TSTEP_LINE = 1e-12             # largest time step of decks with the transmitter and channel (2 ps stalls at their edges)
 
 
 def bank_run(corner, name, codes, levels, dvt, waves=None):
@@ -195,19 +198,24 @@ def thresholds(corner, codes, dvt, name, center=None, half=24e-3, coarse=13, fin
     lo = grid[a, np.arange(NSLICE)]
     width = grid[1] - grid[0]
     stage = 1
-    while np.max(width) > resolution:
+    while np.max(width) > resolution and stage < MAX_STAGES:
         sub = width / (fine + 1)
         grid = lo[None, :] + sub[None, :] * np.arange(1, fine + 1)[:, None]
         got = bank_run(corner, f"{name}{stage}", np.repeat(codes[None, :], fine, 0), grid, dvt)
+        hi = lo + width
         for i in range(NSLICE):
             ones = np.nonzero(got[:, i] == 1)[0]
-            first = int(ones[0]) if len(ones) else fine
-            if np.any(got[first:, i] == 0):
-                raise MeasureError(f"{slice_name(i)}: the decision turns more than once near its threshold")
-            lo[i] += sub[i] * first
-        width = sub
+            zeros = np.nonzero(got[:, i] == 0)[0]
+            # A comparator's memory of the trial before can blur the last fraction of a
+            # mV: where the decisions interleave, the crossing spans the blurred band.
+            new_lo = lo[i] + sub[i] * (ones[0] if len(ones) else fine)
+            new_hi = lo[i] + sub[i] * (zeros[-1] + 2 if len(zeros) else 1)
+            if new_hi - new_lo - sub[i] > HYSTERESIS_MAX:
+                raise MeasureError(f"{slice_name(i)}: its decisions interleave over {(new_hi - new_lo - sub[i]) * 1e3:.2f} mV near its threshold")
+            lo[i], hi[i] = min(new_lo, new_hi - sub[i]), max(new_hi, new_lo + sub[i])
+        width = hi - lo
         stage += 1
-    return lo + width / 2
+    return (lo + hi) / 2
 
 
 def aperture(corner, codes, vth, dvt, swing=0.03, ramp=10e-12, coarse=17, fine=13):
@@ -296,7 +304,7 @@ def frontend_pulses(corner, t0=100e-12, run=32):
     for i in range(NSLICE):
         lines.append(f"Xld{i} outp outn clo ldp{i} ldn{i} lop{i} lon{i} vdd 0 sa_comp")
     stop = t0 + len(bits) * UI + channel.fit_delay() + 0.8e-9
-    lines.append(f".tran {TSTEP:.3g} {stop:.6g} 0 {TSTEP:.3g}")
+    lines.append(f".tran {TSTEP_LINE:.3g} {stop:.6g} 0 {TSTEP_LINE:.3g}")
     lines.append(".control")
     lines.append("run")
     lines.append("wrdata frontend.txt v(outp) v(outn) v(padp) v(padn)")

@@ -31,7 +31,7 @@ LSB_DESIGN = 3.35e-3            # the reference's designed step, V; the codes ar
 T_D = 80e-12                    # design delay, raw clock edge to settled latch line at ss (decision + SR + latch)
 SKEW = 1e-12                    # way 1's clock is 1 ps late: the interleave skew the model assumes
 TX_START = 100e-12              # first bit leaves the transmitter here
-TX_BITS = 200                   # bits sent; the first word (32 UI) is warm-up
+TX_BITS = 168                   # bits sent: five whole words captured, the first (32 UI) warm-up, 128 compared
 FIRST_COMPARED = 32             # the sync and the comparison start here, after the DFE has its history
 BIT_RATE = 16e9
 OFFSET_SPAN = 80e-3             # the first search for an offset: +-80 mV (over 5 sigma of 15 mV), then the whole bracket
@@ -58,7 +58,10 @@ def train_codes(corner, dvt, target):
     vth0 = blocks.thresholds(corner, np.zeros(NSLICE, int), dvt, "vth_zero", center=np.zeros(NSLICE),
                              half=OFFSET_SPAN, resolution=1.2e-3)
     codes = np.array([measure.to_code((target[i] - vth0[i]) * 1e3, LSB_DESIGN * 1e3) for i in range(NSLICE)])
-    vth = blocks.thresholds(corner, codes, dvt, "vth_first", center=target)
+    # The first search spans the designed step's prediction with room for a step 50 % off.
+    predicted = vth0 + codes * LSB_DESIGN
+    vth = blocks.thresholds(corner, codes, dvt, "vth_first", center=predicted,
+                            half=24e-3 + 0.5 * np.max(np.abs(codes)) * LSB_DESIGN)
     lsb = np.where(np.abs(codes) >= 4, (vth - vth0) / np.where(codes == 0, 1, codes), LSB_DESIGN)
     if np.any(lsb <= 0):
         raise MeasureError(f"a reference moves against its code: {blocks.slice_name(int(np.argmin(lsb)))}")
@@ -67,7 +70,7 @@ def train_codes(corner, dvt, target):
         second = codes + step
         for i in range(NSLICE):
             measure.code_bits(int(second[i]))        # end of reach is an error, never a clamp
-        vth2 = blocks.thresholds(corner, second, dvt, "vth_second", center=target)
+        vth2 = blocks.thresholds(corner, second, dvt, "vth_second", center=vth + step * lsb)
         better = np.abs(vth2 - target) < np.abs(vth - target)
         codes = np.where(better, second, codes)
         vth = np.where(better, vth2, vth)
@@ -123,7 +126,7 @@ def lane_deck(corner, codes, dvt, bits, plan, stop):
                 lines.append(f"Cq{w}{k}{s} q{w}{k}{s} 0 {{0.5f + 20*cwire}}")
     vectors = ["v(xrx.outp)", "v(xrx.outn)", "v(clk_logic)", "i(vdd)"] + [f"v(ck4_{w})" for w in range(NWAY)]
     vectors += [f"v(q{w}{k}{s})" for w in range(NWAY) for k in range(NCMP) for s in "ab"]
-    lines.append(f".tran {blocks.TSTEP:.3g} {stop:.6g} 0 {blocks.TSTEP:.3g}")
+    lines.append(f".tran {blocks.TSTEP_LINE:.3g} {stop:.6g} 0 {blocks.TSTEP_LINE:.3g}")
     lines.append(".control")
     lines.append("run")
     lines.append("wrdata lane.txt " + " ".join(vectors))

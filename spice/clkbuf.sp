@@ -3,10 +3,10 @@
 * about 12 fF); on a 2 GHz latch clock (5 demux latches) it is faster still.
 * Junction areas per fin: 27 nm x 54 nm.
 .subckt clkbuf in out vdd vss
-* first stage: small input load on the bench/clock-tree net, fan-out ~4
-Nc1_n mid in vss vss nmos_lvt l=20n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={2*(8*27e-9+54e-9)} pdej={2*(8*27e-9+54e-9)}
-Nc1_p mid in vdd vdd pmos_lvt l=20n nfin=10 asej={10*1.458e-15} adej={10*1.458e-15} psej={2*(10*27e-9+54e-9)} pdej={2*(10*27e-9+54e-9)}
-* output stage: ~10 ps edges into ~12 fF; pmos 1.25x nmos for equal edges
+* first stage: fan-out ~2 into the output stage (delay), 1.8 fF on the clock-tree net
+Nc1_n mid in vss vss nmos_lvt l=20n nfin=16 asej={16*1.458e-15} adej={16*1.458e-15} psej={2*(16*27e-9+54e-9)} pdej={2*(16*27e-9+54e-9)}
+Nc1_p mid in vdd vdd pmos_lvt l=20n nfin=20 asej={20*1.458e-15} adej={20*1.458e-15} psej={2*(20*27e-9+54e-9)} pdej={2*(20*27e-9+54e-9)}
+* output stage: ~8 ps edges into ~12 fF; pmos 1.25x nmos for equal edges
 Nc2_n out mid vss vss nmos_lvt l=20n nfin=32 asej={32*1.458e-15} adej={32*1.458e-15} psej={2*(32*27e-9+54e-9)} pdej={2*(32*27e-9+54e-9)}
 Nc2_p out mid vdd vdd pmos_lvt l=20n nfin=40 asej={40*1.458e-15} adej={40*1.458e-15} psej={2*(40*27e-9+54e-9)} pdej={2*(40*27e-9+54e-9)}
 Cw_mid mid vss {cwire}
