@@ -242,23 +242,40 @@ def cmd_timing(a):
 
 
 def cmd_aperture(a):
-    """step of +-5 mV at time ts (relative to the raw ck4 50 % point of edge 2); bisection on ts"""
+    """effective sampling instant: a differential step from -A to +A at t50 + ts, where t50
+    is the 50 % crossing of the raw ck4 at the way's pin for the second edge; bisection on
+    ts finds the latest step that still reaches the decision (the 50 % point of the step
+    response). Two slicers: A = 5 mV and A = 20 mV."""
     vdd = CORNERS[a.corner][1]
     deck = header(a.corner) + sources()
     deck += group_clocks(0)
-    t50 = T0 + T4 + EDGE / 2      # raw ck4 50 % crossing of the second edge (source side)
-    deck += ['.param ts=0', f'Vdif dif 0 pwl(0 -{a.step} {{{t50}+ts}} -{a.step} {{{t50}+ts+1e-13}} {a.step})',
-             'Bp inp 0 V=0.5+v(dif)', 'Bn inn 0 V=0.5-v(dif)']
-    deck += slicer_line(0, 'inp', 'inn', '0')
+    # 50 % crossing of the raw clock at the pin: measured in a first short run
+    pre = header(a.corner) + sources() + group_clocks(0)
+    pre += ['Vpad_p inpad 0 0.51', 'Vpad_n innad 0 0.49']
+    for k in range(5):
+        pre += slicer_line(k, 'inpad', 'innad', '0')
+    pre += ['.control', f'tran 0.25p {T0 + T4 + 40e-12:.4g} 0 0.25p',
+            f'meas tran t50 when v(ck4)={vdd / 2} rise=2', '.endc', '.end']
+    out = run(pre, a.keep, f'aperture_pre_{a.corner}')
+    t50 = float(re.search(r'^t50\s*=\s*([-\d.e+]+)', out, re.M).group(1))
+    amps = [0.005, 0.02]
+    for k, amp in enumerate(amps):
+        deck += [f'.param ts{k}=0',
+                 f'Vdif{k} dif{k} 0 pwl(0 -{amp} {{{t50}+ts{k}-0.5p}} -{amp} {{{t50}+ts{k}+0.5p}} {amp})',
+                 f'Bp{k} inp{k} 0 V=0.5+v(dif{k})', f'Bn{k} inn{k} 0 V=0.5-v(dif{k})']
+        deck += slicer_line(k, f'inp{k}', f'inn{k}', '0')
+    deck += ['Vpad_p inpad 0 0.51', 'Vpad_n innad 0 0.49']
+    for k in range(len(amps), 5):
+        deck += slicer_line(k, 'inpad', 'innad', '0')
     tstop = T0 + 2 * T4 - 10e-12
-    deck += bisect_control(1, -60e-12, 60e-12, 16, ['ts'],
-                           lambda k: f'{{$tp}}.v(x0.q)[length({{$tp}}.time)-1] - 0.5*{vdd}',
+    deck += bisect_control(len(amps), -40e-12, 60e-12, 16, [f'ts{k}' for k in range(len(amps))],
+                           lambda k: f'0.5*{vdd} - {{$tp}}.v(x{k}.q)[length({{$tp}}.time)-1]',
                            f'{tstop:.4g}', step='0.25p')
     out = run(deck, a.keep, f'aperture_{a.corner}')
     r = parse_vec(out)
-    # decision 1 when the step (to +) comes early enough: flip point is where q changes
-    print(f'corner {a.corner}: +-{a.step * 1e3:.0f} mV step; decision follows the step if it arrives before '
-          f'{r[0] * 1e12:.2f} ps after the raw ck4 50 % crossing (source side of the 50 ohm)')
+    print(f'corner {a.corner}: effective sampling instant after the raw ck4 50 % crossing at the way pin')
+    for amp, v in zip(amps, r):
+        print(f'  step +-{amp * 1e3:.0f} mV: {v * 1e12:6.2f} ps')
 
 
 def cmd_energy(a):

@@ -83,17 +83,17 @@ def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE)
     so that qa shows each decision."""
     trials = codes.shape[0]
     lines = [spicerun.preamble(corner, title, levels=["spice/slicer.sp"])]
-    lines += ["Vdd vdd 0 {vdd}", "Vlo clo 0 0", "Vhi chi 0 {vdd}",
+    lines += ["Vdd vdd_ip 0 {vdd}", "Vlo clo 0 0", "Vhi chi 0 {vdd}",
               # bias: 50 uA with 100 kOhm across it; cm from a 0.50 V bench source behind 1 kOhm
               "Ib vdd_b ibias 50u", "Vb vdd_b 0 {vdd}", "Rb vdd_b ibias 100k",
               f"Vcm cmsrc 0 {CM}", "Rcm cmsrc cm 1k", "Ccm cm 0 1p",
-              "Xbias ibias cm vbn_ctle vbn_dac vdd 0 rx_bias"]
+              "Xbias ibias cm vbn_ctle vbn_dac vdd_ip 0 rx_bias"]
     high = PERIOD / 2 - CLK_EDGE
     for group in sorted({i // NCMP for i in part}):
         lines.append(f"Vck{group} cks{group} 0 PULSE(0 {{vdd}} {CLOCK_START - CLK_EDGE / 2:.6g} {CLK_EDGE:.3g} "
                      f"{CLK_EDGE:.3g} {high:.6g} {PERIOD:.6g})")
         lines.append(f"Rck{group} cks{group} ck{group} 50")
-        lines.append(f"Xcb{group} ck{group} clk4_{group} vdd 0 clkbuf")
+        lines.append(f"Xcb{group} ck{group} clk4_{group} vdd_ip 0 clkbuf")
         lines.append(f"Cw_trunk{group} clk4_{group} 0 {{10*cwire}}")
     for i in part:
         bits = np.array([measure.code_bits(int(code)) for code in codes[:, i]])
@@ -110,7 +110,7 @@ def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE)
         lines.append(f"Rip{i} ip{i}s ip{i} 100")
         lines.append(f"Rin{i} in{i}s in{i} 100")
         code_nodes = " ".join(f"{name}_{i}" for name in names)
-        lines.append(f"Xs{i} ip{i} in{i} clk4_{i // NCMP} chi clo {code_nodes} vbn_dac qa{i} qb{i} vdd 0 slicer "
+        lines.append(f"Xs{i} ip{i} in{i} clk4_{i // NCMP} chi clo {code_nodes} vbn_dac qa{i} qb{i} vdd_ip 0 slicer "
                      f"dvtp={dvt[i, 0]:.6g} dvtn={dvt[i, 1]:.6g}")
     stop = edge(trials - 1) + PERIOD
     lines.append(f".tran {TSTEP:.3g} {stop:.6g} 0 {TSTEP:.3g}")
@@ -127,7 +127,8 @@ def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE)
 
 READ = 230e-12                 # a trial's decision is read this long after its edge, before the next
 TSTEP = 2e-12                  # largest time step of the bank's own runs
-TSTEP_LINE = 1e-12             # largest time step of decks with the transmitter and channel (2 ps stalls at their edges)
+TSTEP_LINE = 1.5e-12           # largest time step of decks with the transmitter and channel (2 ps stalls at their edges)
+TSTEP_RETRY = 1e-12            # taken once where a line deck stopped with "Timestep too small"
 
 
 def bank_run(corner, name, codes, levels, dvt, waves=None):
@@ -299,10 +300,10 @@ def frontend_pulses(corner, t0=100e-12, run=32):
     lines += _ip_supplies()
     lines += tx_lines(bits, t0)
     lines.append("Xch txp txn padp padn channel")
-    lines.append("Xfront padp padn clo ibias outp outn vbn_dac vdd 0 rx_front")
+    lines.append("Xfront padp padn clo ibias outp outn vbn_dac vdd_ip 0 rx_front")
     # The bank as load: the 20 comparators' input pairs, held in precharge.
     for i in range(NSLICE):
-        lines.append(f"Xld{i} outp outn clo ldp{i} ldn{i} lop{i} lon{i} vdd 0 sa_comp")
+        lines.append(f"Xld{i} outp outn clo ldp{i} ldn{i} lop{i} lon{i} vdd_ip 0 sa_comp")
     stop = t0 + len(bits) * UI + channel.fit_delay() + 0.8e-9
     lines.append(f".tran {TSTEP_LINE:.3g} {stop:.6g} 0 {TSTEP_LINE:.3g}")
     lines.append(".control")
@@ -311,7 +312,7 @@ def frontend_pulses(corner, t0=100e-12, run=32):
     lines.append(f"echo {spicerun.DONE}")
     lines.append(".endc")
     lines.append(".end")
-    spicerun.run(corner, "frontend", "\n".join(lines) + "\n", minutes=20)
+    spicerun.run_line_deck(corner, "frontend", "\n".join(lines) + "\n", TSTEP_LINE, TSTEP_RETRY, minutes=20)
     t, vec = measure.read_wrdata(corner.folder / "frontend.txt", ["op", "on", "pp", "pn"])
     return {"t": t, "v": vec["op"] - vec["on"], "pad": vec["pp"] - vec["pn"], "t_pos": t0 + first * UI,
             "t_neg": t0 + second * UI, "run": run, "delay": channel.fit_delay()}
@@ -356,7 +357,7 @@ def cursors(pulses, ui=UI, span=(-1, 6)):
 
 
 def _ip_supplies():
-    return ["Vdd vdd 0 {vdd}",          # the IP's supply, alone on this source
+    return ["Vdd vdd_ip 0 {vdd}",       # the IP's supply, alone on this source (a node named as a parameter can be taken for it)
             "Vhi chi 0 {vdd}",          # static logic 1 for the codes, from the logic's supply
             "Vlo clo 0 0",
             "Ib vss_b ibias 50u",        # bench bias current into ibias...
@@ -373,7 +374,7 @@ def _rx_instance(codes, dvt, clocks):
     lines = [f"q{w}{k}{s}" for w in range(NWAY) for k in range(NCMP) for s in "ab"]
     params = " ".join(f"dp{w}{k}={dvt[w * NCMP + k, 0]:.6g} dn{w}{k}={dvt[w * NCMP + k, 1]:.6g}"
                       for w in range(NWAY) for k in range(NCMP))
-    nodes = ["padp", "padn", "clo", "ibias", *clocks, *code_nodes, *lines, "vdd", "0"]
+    nodes = ["padp", "padn", "clo", "ibias", *clocks, *code_nodes, *lines, "vdd_ip", "0"]
     text = "Xrx " + " ".join(nodes[:16])
     for start in range(16, len(nodes), 16):
         text += "\n+ " + " ".join(nodes[start:start + 16])

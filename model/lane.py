@@ -193,7 +193,7 @@ def main():
     sent = measure.prbs7(TX_BITS + 64)
     stop = TX_START + TX_BITS * UI + cur["t_peak"] + 2 * PERIOD4 + T_D + 200e-12
     deck, names = lane_deck(corner, codes, dvt, sent, plan, stop)
-    text, cpu = spicerun.run(corner, "lane", deck, minutes=40)
+    text, cpu = spicerun.run_line_deck(corner, "lane", deck, blocks.TSTEP_LINE, blocks.TSTEP_RETRY, minutes=80)
     t, vec = measure.read_wrdata(corner.folder / "lane.txt", names)
 
     s, unsettled, filled, slack = capture(t, vec, corner.vdd, plan)

@@ -93,6 +93,21 @@ def run(corner, name, deck, minutes=20):
     return text, cpu if cpu is not None else time.time() - begin
 
 
+def run_line_deck(corner, name, deck, step, retry, minutes=20):
+    """Run a deck whose .tran uses `step` as its time step and largest step; where
+    ngspice stops with "Timestep too small", run it once more with `retry`."""
+    tran = f"{step:.3g} "
+    if deck.count(f".tran {tran}") != 1:
+        raise MeasureError(f"{name}: the deck's .tran does not use the step {step:.3g}")
+    try:
+        return run(corner, name, deck, minutes)
+    except MeasureError as error:
+        if "Timestep too small" not in str(error):
+            raise
+    again = deck.replace(f".tran {tran}", f".tran {retry:.3g} ").replace(f" 0 {step:.3g}\n", f" 0 {retry:.3g}\n")
+    return run(corner, name + "_retry", again, minutes)
+
+
 def run_many(corner, decks, minutes=20):
     """Run several (name, deck) side by side, one ngspice thread each. Results in order."""
     from concurrent.futures import ThreadPoolExecutor

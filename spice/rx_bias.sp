@@ -2,15 +2,17 @@
 * vbn_ctle: gate-drain node of a diode-connected nmos_lvt (nfin=2) carrying the bench
 *   current at ibias (50 uA); CTLE tails mirror it (nfin = 2 * I_tail / 50 uA).
 * vbn_dac: unit-current bias of the reference DACs (one stacked unit fin per LSB).
-*   The unit current comes from a replica of the comparator's input pair (half size,
+*   The unit current comes from a replica of the comparator's input pair (1/3 size,
 *   same devices, same tail switch held on) at the bank common mode cm, driven by
 *   +-dV/2 around cm; a servo loop sinks the replica's difference current
 *   I(cm+dV/2) - I(cm-dV/2) through NS stacked unit fins whose gates are vbn_dac,
 *   so one DAC unit carries that difference / NS and a DAC step in volts is set by
 *   dV and NS, not by gm.
-*   dV = 0.21*cm - 0.05*vdd (resistor ratios, 70 mV at 0.70 V): the replica pair
-*   follows the comparator's gm; the small negative vdd share offsets the reference
-*   DAC's integration window, which widens with vdd relative to the comparator's.
+*   dV = 0.056*vdd + 0.079*cm (resistor ratios, 78.8 mV at 0.70 V, cm = 0.50 V): half
+*   of it a fraction of vdd, half a fraction of the bank CM. The replica follows the
+*   comparator's gm; the DAC's share of the comparator's integration window grows
+*   with vdd, so a step that followed vdd in full would spread +-6 % over the corners,
+*   this split +-3 %.
 * Junction areas per fin: 27 nm x 54 nm.
 .subckt rx_bias ibias cm vbn_ctle vbn_dac vdd vss
 * ---- CTLE bias (contract node) ----
@@ -22,16 +24,16 @@ Cctle vbn_ctle vss {200f*cscale}
 Nt1 t1 vbn_ctle vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={2*(1*27e-9+54e-9)} pdej={2*(1*27e-9+54e-9)}
 Nt2 t2 vbn_ctle vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={2*(1*27e-9+54e-9)} pdej={2*(1*27e-9+54e-9)}
 * ---- replica gate voltages around cm (m is held at cm by OTA1) ----
-* a = m + 0.175*(vdd - m): tap of the upper string (50 kOhm, 4 uA)
-Rt vdd a {41.25k*rscale}
-Rda a m {8.75k*rscale}
+* a = m + 0.197*(vdd - m): tap of the upper string (50 kOhm, 4 uA)
+Rt vdd a {40.15k*rscale}
+Rda a m {9.85k*rscale}
 * m to vss: 50 kOhm, so the pass pmos always sources (~6 uA net)
 Rm m vss {50k*rscale}
-* b = 0.225*vdd + 0.615*m (0.16 to vss): three-resistor node
-Rb1 vdd b {88.9k*rscale}
-Rb2 m b {32.5k*rscale}
-Rb3 b vss {125k*rscale}
-* dV = a - b = 0.21*cm - 0.05*vdd = 70 mV at 0.70 V, centred on cm
+* b = 0.141*vdd + 0.724*m (0.135 to vss): three-resistor node
+Rb1 vdd b {142.1k*rscale}
+Rb2 m b {27.62k*rscale}
+Rb3 b vss {148k*rscale}
+* dV = a - b = 0.056*vdd + 0.079*cm = 78.8 mV at 0.70 V, centred on cm
 Ca a vss {100f*cscale}
 Cb b vss {100f*cscale}
 * OTA1 (m vs cm) drives the pmos that supplies the string's 6 uA difference; gate-only load on cm
@@ -43,16 +45,16 @@ N1pb o1 d1 vdd vdd pmos_lvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458e-15} p
 * dominant pole of the m loop
 Co1 o1 vdd {1p*cscale}
 Npass m o1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*(2*27e-9+54e-9)} pdej={2*(2*27e-9+54e-9)}
-* ---- replica: half of the comparator's input pair (slvt, 1 fin) and tail (3 fins, gate vdd) ----
+* ---- replica: a third of the comparator's input pair (slvt, 1 fin) and tail (4 fins, gate vdd) ----
 NRa xa a rt vss nmos_slvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={2*(1*27e-9+54e-9)} pdej={2*(1*27e-9+54e-9)}
 NRb xb b rt vss nmos_slvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={2*(1*27e-9+54e-9)} pdej={2*(1*27e-9+54e-9)}
-NRt rt vdd vss vss nmos_lvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458e-15} psej={2*(3*27e-9+54e-9)} pdej={2*(3*27e-9+54e-9)}
+NRt rt vdd vss vss nmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={2*(4*27e-9+54e-9)} pdej={2*(4*27e-9+54e-9)}
 * loads: matched pmos mirror, 4 fins keeps the replica drains near 0.35 V
 NLa xa xa vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={2*(4*27e-9+54e-9)} pdej={2*(4*27e-9+54e-9)}
 NLb xb xa vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={2*(4*27e-9+54e-9)} pdej={2*(4*27e-9+54e-9)}
-* sink of the difference current: NS = 10 stacked unit fins, gates on vbn_dac
-NSu xb vbn_dac qs vss nmos_lvt l=20n nfin=10 asej={10*1.458e-15} adej={10*1.458e-15} psej={2*(10*27e-9+54e-9)} pdej={2*(10*27e-9+54e-9)}
-NSl qs vbn_dac vss vss nmos_lvt l=20n nfin=10 asej={10*1.458e-15} adej={10*1.458e-15} psej={2*(10*27e-9+54e-9)} pdej={2*(10*27e-9+54e-9)}
+* sink of the difference current: NS = 6 stacked unit fins, gates on vbn_dac
+NSu xb vbn_dac qs vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={2*(6*27e-9+54e-9)} pdej={2*(6*27e-9+54e-9)}
+NSl qs vbn_dac vss vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={2*(6*27e-9+54e-9)} pdej={2*(6*27e-9+54e-9)}
 * OTA2 (xb vs xa) sets vbn_dac so that xb = xa: the mirror then balances exactly; slvt inputs for headroom at 0.35 V
 N2a d2 xb t2 vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*(2*27e-9+54e-9)} pdej={2*(2*27e-9+54e-9)}
 N2b vbn_dac xa t2 vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*(2*27e-9+54e-9)} pdej={2*(2*27e-9+54e-9)}

@@ -1,0 +1,16 @@
+# A code change disturbs the reference for longer than a clock period
+
+**Seen.** A zero-code search that stepped each comparator's code from trial to
+trial (code bits moved 80 ps before the trial's edge, in precharge) gave decisions
+that were not monotonic in the code: 1 at code -16, 0 at -24 and 1 again at -8.
+The same codes held fixed through a whole run gave monotonic decisions.
+
+**Cause.** A code change switches large parts of `ref_dac7`'s magnitude array; the
+cascode gate and the array's drain node take of the order of a nanosecond to
+return, so the next few decisions see a reference between the old code and the new.
+
+**Fix.** The lane's searches never change a code within a run: the code is fixed
+and the input level is stepped (`model/blocks.py`, `thresholds`). The same effect
+bears on live code updates in the trained state (second review, case 1): a
+comparator deciding while its code settles can see a wrong threshold. That case
+stays open on the pending list until codes are retimed and the update is simulated.
