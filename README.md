@@ -28,7 +28,10 @@ estimated wire loads, no layout); **schematic** = one block's own bench on
 transistors; **model** = Python. Runs: *signoff 6238eeb* is the whole `signoff run
 signoff/rx.toml` of CI on commit 6238eeb (the lane bench at tt, ss and ff, the
 ctle bench at ss); *ctle-sim* is `signoff sim signoff/rx.toml ctle --corner tt,ff`
-on the same sources; *pytest* is `make test`.
+on the same sources; *wire2-tt* is `signoff sim signoff/rx.toml lane --corner tt
+--at cwire=0.3e-15` on the same sources (0 errors in 128 bits, h0 78.1 mV, 0.276
+pJ/bit); *pytest* is `make test`. A second CI run, on commit 26f3aa7 (same
+circuits and scripts), gave the same lane figures.
 
 | figure | tt | ss | ff | limit | from | run |
 |---|---|---|---|---|---|---|
@@ -38,6 +41,7 @@ on the same sources; *pytest* is `make test`.
 | analog energy (all that the IP draws from vdd) | 0.268 pJ/bit | 0.219 | 0.322 | ≤ 1.2 at tt | lane | signoff 6238eeb |
 | main cursor h0 / h1 / h2 at the bank | 79.7 / −16.1 / −4.1 mV | 70.6 / −10.6 / −7.5 | 67.7 / −12.4 / 0.4 | h0 70–80 (plan) | lane's block simulation | signoff 6238eeb |
 | capture window at the logic's instants (setup + hold) | 257 ps (112 + 145) | 234 (79 + 154) | 269 (130 + 139) | > 0 | lane | signoff 6238eeb |
+| vertical margin with every wire load doubled | 60.3 mV | not run | not run | (report) | lane | wire2-tt |
 | CPU time a bit of the lane deck | 4.97 s | 4.74 s | 5.29 s | — | lane | signoff 6238eeb |
 | CTLE boost at 8 GHz over DC, into the bank | 16.2 dB | 15.3 dB | 15.6 dB | ≥ 12 at ss | schematic | ss: signoff 6238eeb; tt, ff: ctle-sim |
 | CTLE per-stage boost (1 / 2) | 8.1 / 8.2 dB | 7.7 / 7.7 | 7.9 / 7.9 | ≥ 7.5 (plan) | schematic | as above |

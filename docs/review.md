@@ -20,7 +20,7 @@ the same sources; **pytest** is `make test`.
 | R6 calibration switch can't short; no guard | the switch and the keeper are in every front-end and lane deck (`spice/rx_slice.sp` instantiates `cal_switch` and `rx_term`); the offset bench and the cocotb cases with the transmitter active and absent | switch and keeper are in every front-end and lane deck (signoff 6238eeb). The offset bench and the logic's cases are not built (pending `bench_offset`, `logic_offset_cal`). By hand: each tap's source impedance is about 13 Ω, so a switch of a few hundred ohms across the taps leaves most of a steady far-end signal in place (second review S2, open) |
 | R7 no single 2 GHz edge captures all 40 lines | the lane samples the 40 lines at the logic's capture instants, even lines on the rising edge of the logic's 2 GHz clock, odd lines on the falling edge (`model/lane.py`, `capture`; tested in `tests/test_capture.py`) and prints the capture window | the lane at each corner samples at the logic's instants and prints the window (signoff 6238eeb): setup + hold 112 + 145 ps (tt), 79 + 154 (ss), 130 + 139 (ff); 0 errors at every corner. The SDC input delays and the cocotb case with a late 500 MHz clock are not built (pending `bench_flow`, `bench_logic`) |
 | R8 end of reach clamped silently | code rounding raises at the end of reach (`model/measure.py`, `to_code`; tested); the lane's threshold search fails on an unbracketed end; the logic's causes are not built | partly: the lane's code rounding and searches (pytest passes); the logic's causes not yet built |
-| R9 CI time | CI's own time printed at the end of `.ci/run`; the lane's `bench_minutes` | CI took 1804 s (30.1 min) on 8 cores (signoff 6238eeb); the lane bench took 26.7 / 28.8 / 29.6 min at tt / ss / ff side by side, at 5 CPU s a bit; the bench's `minutes` is 100 for its longest corner with margin. Just over the 30-minute aim: not met yet |
+| R9 CI time | CI's own time printed at the end of `.ci/run`; the lane's `bench_minutes` | CI took 1804 s (30.1 min) on 8 cores (signoff 6238eeb), and 1875 s on commit 26f3aa7; the lane bench took 26.7 / 28.8 / 29.6 min at tt / ss / ff side by side, at 5 CPU s a bit; the bench's `minutes` is 100 for its longest corner with margin. Just over the 30-minute aim: not met yet |
 | S1 live code updates can put a false threshold on a payload bit | retiming of each code at its DAC on the edge that starts precharge, with a simulated live 15/16 and 31/32 change | not built yet: the lane holds its codes fixed and ss_adapt is not built (pending `review2_live_code_update`) |
 | S2 the calibration switch does not short the input; a steady input passes the quiet check | calibration with a static 1 and a 1010 pattern at the far end | not built yet: offset_cal is not built (pending `review2_cal_short`) |
 | S3 comparator noise fails the unanimous quiet check on a good link | the logic bench's calibration with comparator and CTLE noise | not built yet: offset_cal and the logic bench are not built (pending `review2_quiet_check_noise`) |
