@@ -131,4 +131,4 @@ its reason; CI prints it at the end of every run.
 - `signoff/` configuration, the locked limits' copy and `pending`.
 - `tests/` unit tests (`cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere).
 - `notes/` design failures met on the way, each with its cause and fix.
-- `docs/` the review table (`review.md`) and plots.
+- `docs/` the datasheet (`datasheet.md`: conditions, interface, the figures above), the review table (`review.md`) and plots.
