@@ -2,7 +2,7 @@
 #   make lane    the lane on transistors at the typical corner, through signoff sim
 #   make check   the unit tests, then the whole signoff run
 #   make test    the unit tests alone
-#   make plots   the committed PNG plots (docs/)
+#   make plots   the committed PNG plots (doc/)
 
 PY      := .venv/bin/python
 SIGNOFF := signoff
@@ -30,7 +30,7 @@ signoff: venv
 check: test signoff
 
 plots: venv
-	$(PY) -m model.channel --plot docs/channel_loss.png
+	$(PY) -m model.channel --plot doc/channel_loss.png
 
 clean:
 	rm -rf build

@@ -1,20 +1,15 @@
-"""Block simulations at the corner, for the lane and the model.
+"""Block simulations at the corner: the comparator bank and the bench transmitter.
 
-- The comparator bank (20 slicers, each with its own mismatch, input and code):
-  decisions for given inputs and codes, one decision a step in noiseless
-  transient, all 20 comparators side by side in one run. On it: the zero code of
-  each comparator by a code search at 0 V, each threshold by bisection of the input,
-  and the sampling instant (aperture) by bisection of the time of a small step.
-- The front end's full-swing pulse responses of both polarities at the comparator
-  inputs, through bench transmitter, channel, pads, termination, switch and CTLE
-  into the bank (design review R1).
+The bank (any of the 20 slicers, each with its own mismatch, input and code)
+decides one trial a clock period in noiseless transient; a threshold is found by
+grids of input levels at a fixed code.
 """
 
 import re
 
 import numpy as np
 
-from . import channel, measure, spicerun
+from . import measure, spicerun
 from .measure import MeasureError
 
 UI = 62.5e-12
@@ -76,11 +71,12 @@ def _steps(head, values, sign=None):
     return f"{head} PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE)):
+def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE), extra=(), control=()):
     """The slicers `part` of the 20, as in the lane (clkbuf per group of five, trunk load, rx_bias at a
     0.50 V common mode), each with its own codes[c, i] and input levels[c, i] (V,
     differential, 100 ohm a side) or its own PWL wave. Latch a is held transparent
-    so that qa shows each decision."""
+    so that qa shows each decision. `extra` lines join the circuit and `control`
+    lines follow the run."""
     trials = codes.shape[0]
     lines = [spicerun.preamble(corner, title, levels=["spice/slicer.sp"])]
     lines += ["Vdd vdd_ip 0 {vdd}", "Vlo clo 0 0", "Vhi chi 0 {vdd}",
@@ -112,10 +108,12 @@ def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE)
         code_nodes = " ".join(f"{name}_{i}" for name in names)
         lines.append(f"Xs{i} ip{i} in{i} clk4_{i // NCMP} chi clo {code_nodes} vbn_dac qa{i} qb{i} vdd_ip 0 slicer "
                      f"dvtp={dvt[i, 0]:.6g} dvtn={dvt[i, 1]:.6g}")
+    lines += list(extra)
     stop = edge(trials - 1) + PERIOD
     lines.append(f".tran {TSTEP:.3g} {stop:.6g} 0 {TSTEP:.3g}")
     lines.append(".control")
     lines.append("run")
+    lines += list(control)
     for c in range(trials):
         for i in part:
             lines.append(f"meas tran dq{c}_{i} find v(qa{i}) at={edge(c) + READ:.6g}")
@@ -219,42 +217,6 @@ def thresholds(corner, codes, dvt, name, center=None, half=24e-3, coarse=13, fin
     return (lo + hi) / 2
 
 
-def aperture(corner, codes, vth, dvt, swing=0.03, ramp=10e-12, coarse=17, fine=13):
-    """The sampling instant of each comparator after the 50 % crossing of its bench
-    clock: the time of a +-swing/2 step about its threshold (`ramp` long) at which
-    the decision turns. Coarse then fine grid of step times; returns seconds."""
-    codes = np.asarray(codes)
-
-    def waves_for(offsets):
-        # trial c (after the warm-up, trial 0, a copy of trial 1): low until the step
-        # at edge + offset, high until the decision is in, low again
-        offsets = np.concatenate([offsets[:1], offsets])
-        out = []
-        for i in range(NSLICE):
-            low, high = vth[i] - swing / 2, vth[i] + swing / 2
-            points = [(0.0, low)]
-            for c, off in enumerate(offsets[:, i]):
-                t = edge(c) + off
-                points += [(t - ramp / 2, low), (t + ramp / 2, high), (edge(c) + 150e-12, high), (edge(c) + 160e-12, low)]
-            out.append(points)
-        return out
-
-    grid = np.repeat(np.linspace(-60e-12, 80e-12, coarse)[:, None], NSLICE, 1)
-    got = bank_run(corner, "aperture_coarse", np.repeat(codes[None, :], coarse, 0), None, dvt, waves_for(grid))
-    a = crossing(grid, got, rising=False)
-    lo = grid[a, 0]
-    step = grid[1, 0] - grid[0, 0]
-    fgrid = lo[None, :] + step * (np.arange(1, fine + 1)[:, None] / (fine + 1))
-    got = bank_run(corner, "aperture_fine", np.repeat(codes[None, :], fine, 0), None, dvt, waves_for(fgrid))
-    out = np.empty(NSLICE)
-    for i in range(NSLICE):
-        zeros = np.nonzero(got[:, i] == 0)[0]
-        upper = fgrid[zeros[0], i] if len(zeros) else lo[i] + step
-        lower = fgrid[zeros[0] - 1, i] if len(zeros) and zeros[0] > 0 else lo[i]
-        out[i] = (upper + lower) / 2
-    return out
-
-
 # ---- the transmitter and the front end ------------------------------------------------
 
 def tx_lines(bits, t0, name="tx"):
@@ -277,83 +239,6 @@ def tx_lines(bits, t0, name="tx"):
         lines.append(f"R{name}{side} {name}{side}_s {name}{side} 50")
         lines.append(f"C{name}{side} {name}{side} 0 150f")
     return lines
-
-
-def pulse_pattern(run=32):
-    """Full-swing pulses of both polarities: a lone 1 after a run of 0s, then a lone 0 after a run of 1s."""
-    bits = [0] * run + [1] + [0] * run + [1] * run + [0] + [1] * run
-    return np.array(bits, np.uint8), run, 2 * run + 1 + run
-
-
-def frontend_pulses(corner, t0=100e-12, run=32):
-    """The front end's response at the comparator inputs to full-swing single-bit
-    pulses of both polarities (R1). The bank's load is its 20 comparators' input
-    pairs held in precharge (the DACs and latches behind them do not load the inputs).
-
-    Returns dict with t (s), v (V, differential at the bank), and the pulse times.
-    """
-    bits, first, second = pulse_pattern(run)
-    chan = corner.folder / "channel.sp"
-    channel.write_spice(chan)
-    lines = [spicerun.preamble(corner, "front-end pulses")]
-    lines.append(f'.include "{chan}"')
-    lines += _ip_supplies()
-    lines += tx_lines(bits, t0)
-    lines.append("Xch txp txn padp padn channel")
-    lines.append("Xfront padp padn clo ibias outp outn vbn_dac vdd_ip 0 rx_front")
-    # The bank as load: the 20 comparators' input pairs, held in precharge.
-    for i in range(NSLICE):
-        lines.append(f"Xld{i} outp outn clo ldp{i} ldn{i} lop{i} lon{i} vdd_ip 0 sa_comp")
-    stop = t0 + len(bits) * UI + channel.fit_delay() + 0.8e-9
-    lines.append(f".tran {TSTEP_LINE:.3g} {stop:.6g} 0 {TSTEP_LINE:.3g}")
-    lines.append(".control")
-    lines.append("run")
-    lines.append("wrdata frontend.txt v(outp) v(outn) v(padp) v(padn)")
-    lines.append(f"echo {spicerun.DONE}")
-    lines.append(".endc")
-    lines.append(".end")
-    spicerun.run_line_deck(corner, "frontend", "\n".join(lines) + "\n", TSTEP_LINE, TSTEP_RETRY, minutes=20)
-    t, vec = measure.read_wrdata(corner.folder / "frontend.txt", ["op", "on", "pp", "pn"])
-    return {"t": t, "v": vec["op"] - vec["on"], "pad": vec["pp"] - vec["pn"], "t_pos": t0 + first * UI,
-            "t_neg": t0 + second * UI, "run": run, "delay": channel.fit_delay()}
-
-
-def cursors(pulses, ui=UI, span=(-1, 6)):
-    """Cursors of the full-swing pulse responses at the bank.
-
-    p+(tau): half the lone 1 against the settled all-0 level; p-(tau): half the
-    settled all-1 level against the lone 0, so that a level is sum(d_k h_k) with
-    d_k = +-1. Their mean is the pulse response used for the thresholds; the mid level (mean of the settled levels) is the front end's offset.
-    The main cursor sits at the peak of the mean. Returns a dict of figures in volts.
-    """
-    t, v = pulses["t"], pulses["v"]
-    # The channel's own delay (taken out of its fit) places the pulse; the search
-    # for the main cursor stays within a few UI of it, before the next run arrives.
-    delay = pulses["delay"]
-    if not (pulses["run"] - 2) * ui > 8 * ui:
-        raise MeasureError("the pulse pattern's runs are too short for the cursors")
-    tau = np.arange(delay - 2 * ui, delay + 10 * ui, 0.25e-12)
-    # Settled levels: all 0s as the lone 1 leaves the transmitter (the bank still
-    # shows the long run before it), all 1s at the end of the run, long after the lone 0.
-    low = float(np.mean(measure.sample(t, v, pulses["t_pos"] - np.linspace(0, 2 * ui, 9))))
-    high = float(np.mean(measure.sample(t, v, t[-1] - np.linspace(0, 200e-12, 9))))
-    if not high - low > 0.02:
-        raise MeasureError(f"the front end's settled levels are {low * 1e3:.1f} and {high * 1e3:.1f} mV: no signal")
-    # Flipping one bit from -1 to +1 moves the bank by twice its cursor: halve.
-    plus = (measure.sample(t, v, pulses["t_pos"] + tau) - low) / 2
-    minus = (high - measure.sample(t, v, pulses["t_neg"] + tau)) / 2
-    mean = (plus + minus) / 2
-    near = (tau >= delay - ui) & (tau <= delay + 6 * ui)
-    peak = int(np.argmax(np.where(near, mean, -np.inf)))
-    t_peak = float(tau[peak])
-    def at(p, k):
-        return float(np.interp(t_peak + k * ui, tau, p))
-    out = {"t_peak": t_peak, "mid": (high + low) / 2, "level": (high - low) / 2}
-    for k in range(span[0], span[1]):
-        out[f"h{k}"] = at(mean, k)
-        out[f"h{k}_pos"] = at(plus, k)
-        out[f"h{k}_neg"] = at(minus, k)
-    return out
 
 
 def _ip_supplies():

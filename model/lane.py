@@ -1,81 +1,37 @@
 """The lane on transistors at one corner: PRBS7 from the bench transmitter through
 the channel, pads, termination, calibration switch and CTLE into the four-way bank,
-every comparator on its own reference.
+every comparator on the code that the logic found on the model at the same corner.
 
-Run by signoff as the command of bench `lane` (`signoff sim signoff/rx.toml lane
---corner tt`). Steps:
- 1. block simulations at the corner: the front end's full-swing pulse responses
-    at the bank (R1); each comparator's zero code by a code search at 0 V; its
-    thresholds by bisection; its sampling instant;
- 2. codes: zero code plus T(a,b) = mid + a*h1 + b*h2 (E at mid + h0), rounded to
-    the reference's steps and checked against the measured thresholds;
- 3. the whole transistor deck with those codes;
- 4. the 40 latch lines sampled at the logic's capture instants, even lines on the
-    rising edge of the logic's 2 GHz clock and odd lines on the falling edge (R7);
-    the unrolled selection in logic/dfe_select.sv under Icarus; the lag found once
-    by the pattern's sync; every bit after it compared.
-Prints errors, bits, margin_mv, energy_pj_bit, the capture window and cpu_s_per_bit.
+`run_lane` follows the model's part of `model.bench` (bench `lane`): each
+comparator's threshold is searched at its trained code from the model's
+prediction, the whole transistor deck runs, and the 40 latch lines are sampled at
+the logic's capture instants, even lines on the rising edge of its 2 GHz clock and
+odd lines on the falling edge. The unrolled selection runs in logic/dfe_select.sv
+under Icarus, the lag is found once by the pattern's sync, and every bit after it
+is compared. The eye halves of the lane and of the model, both noiseless on the
+same bits, codes and clock phase, give the model's agreement.
 """
 
-import sys
-import time
+import dataclasses
 
 import numpy as np
 
-from . import blocks, channel, logic_sim, measure, spicerun
+from . import blocks, channel, logic_sim, measure, spicerun, stateye
 from .blocks import NCMP, NSLICE, NWAY, UI
 from .measure import MeasureError
 
 PERIOD4 = 4 * UI                # a way's clock period, 250 ps
-LSB_DESIGN = 3.35e-3            # the reference's designed step, V; the codes are then checked by measured thresholds
 T_D = 80e-12                    # design delay, raw clock edge to settled latch line at ss (decision + SR + latch)
 SKEW = 1e-12                    # way 1's clock is 1 ps late: the interleave skew the model assumes
 TX_START = 100e-12              # first bit leaves the transmitter here
-TX_BITS = 168                   # bits sent: five whole words captured, the first (32 UI) warm-up, 128 compared
-FIRST_COMPARED = 32             # the sync and the comparison start here, after the DFE has its history
+TX_BITS = 128                   # UIs simulated after the first bit, less the 8 that the capture runs on past them
+FIRST_COMPARED = 8              # the sync and the comparison start here, after the DFE has its history (128 bits compared)
 BIT_RATE = 16e9
-OFFSET_SPAN = 80e-3             # the first search for an offset: +-80 mV (over 5 sigma of 15 mV), then the whole bracket
 
-
-def targets(cur):
-    """Target thresholds (V) of the five comparators of a way: S(a,b) = mid + a h1 + b h2, E = mid + h0."""
-    out = []
-    for k in range(NCMP - 1):
-        a = 1 if k < 2 else -1
-        b = 1 if k % 2 == 0 else -1
-        out.append(cur["mid"] + a * cur["h1"] + b * cur["h2"])
-    out.append(cur["mid"] + cur["h0"])
-    return np.array(out * NWAY)
-
-
-def train_codes(corner, dvt, target):
-    """Codes nearest to each target threshold, from measured thresholds.
-
-    The threshold at code 0 (the offset, whole bracket), then at the code that the
-    designed step predicts; each comparator's own step from the two; one correction
-    and its measurement where a code moves. Returns (zero codes, codes, thresholds
-    at the codes, offsets at code 0, steps), volts."""
-    vth0 = blocks.thresholds(corner, np.zeros(NSLICE, int), dvt, "vth_zero", center=np.zeros(NSLICE),
-                             half=OFFSET_SPAN, resolution=1.2e-3)
-    codes = np.array([measure.to_code((target[i] - vth0[i]) * 1e3, LSB_DESIGN * 1e3) for i in range(NSLICE)])
-    # The first search spans the designed step's prediction with room for a step 50 % off.
-    predicted = vth0 + codes * LSB_DESIGN
-    vth = blocks.thresholds(corner, codes, dvt, "vth_first", center=predicted,
-                            half=24e-3 + 0.5 * np.max(np.abs(codes)) * LSB_DESIGN)
-    lsb = np.where(np.abs(codes) >= 4, (vth - vth0) / np.where(codes == 0, 1, codes), LSB_DESIGN)
-    if np.any(lsb <= 0):
-        raise MeasureError(f"a reference moves against its code: {blocks.slice_name(int(np.argmin(lsb)))}")
-    step = np.array([measure.to_code((target[i] - vth[i]) * 1e3, lsb[i] * 1e3) for i in range(NSLICE)])
-    if np.any(step != 0):
-        second = codes + step
-        for i in range(NSLICE):
-            measure.code_bits(int(second[i]))        # end of reach is an error, never a clamp
-        vth2 = blocks.thresholds(corner, second, dvt, "vth_second", center=vth + step * lsb)
-        better = np.abs(vth2 - target) < np.abs(vth - target)
-        codes = np.where(better, second, codes)
-        vth = np.where(better, vth2, vth)
-    zero = np.array([measure.to_code(-vth0[i] * 1e3, lsb[i] * 1e3) for i in range(NSLICE)])
-    return zero, codes, vth, vth0, lsb
+# threshold search at the trained codes, about the model's prediction
+SEARCH_HALF = 6e-3
+SEARCH_COARSE = 7
+SEARCH_FINE = 9
 
 
 def clock_plan(edge0):
@@ -174,92 +130,108 @@ def capture(t, vec, vdd, plan):
     return s[:last], unsettled[:last], filled[:last], slack
 
 
-def main():
-    begin = time.time()
-    corner = spicerun.corner_from_env()
+@dataclasses.dataclass
+class Decisions:
+    received: np.ndarray        # the logic's data bits, UI 0 on
+    unsettled: np.ndarray       # [UI, comparator] lines caught within a quarter of vdd of mid-rail
+    slack: dict                 # worst setup and hold of the captured lines at the logic's instants
+
+
+def decide(t, vec, vdd, plan):
+    """The logic's decisions from the latch lines: capture at its instants, then the
+    unrolled selection of logic/dfe_select.sv under Icarus. A trailing part word is
+    padded for the selection and left out of the result."""
+    s, unsettled, filled, slack = capture(t, vec, vdd, plan)
+    if len(s) < 2 * 32 or not filled.all():
+        raise MeasureError("the capture left UIs without a decision")
+    words = -(-len(s) // 32)
+    padded = np.zeros((words * 32, NCMP), np.uint8)
+    padded[:len(s)] = s
+    data, _ = logic_sim.select(padded.reshape(words, 32, NCMP))
+    return Decisions(data.reshape(-1)[:len(s)], unsettled, slack)
+
+
+def chosen_slices(sent, lag, uis):
+    """The comparator whose branch the two previous bits sent choose, for each UI."""
+    a, b = sent[uis - 1 - lag], sent[uis - 2 - lag]
+    return (uis % NWAY) * NCMP + 2 * (a == 0) + (b == 0)
+
+
+def transistor_run(corner, codes, dvt, edge0, sent):
+    """The whole transistor deck with fixed codes. Returns (t, vectors, plan, cpu seconds)."""
+    plan = clock_plan(edge0)
+    stop = edge0 + TX_BITS * UI + 2 * PERIOD4 + T_D + 200e-12
+    deck, names = lane_deck(corner, codes, dvt, sent, plan, stop)
+    _, cpu = spicerun.run_line_deck(corner, "lane", deck, blocks.TSTEP_LINE, blocks.TSTEP_RETRY, minutes=40)
+    t, vec = measure.read_wrdata(corner.folder / "lane.txt", names)
+    return t, vec, plan, cpu
+
+
+def run_lane(corner, model):
+    """The lane with the codes that the logic found on the model; prints its figures."""
     dvt = blocks.mismatch()
+    params = model.params
+    codes = np.asarray(model.training.codes, int)
+    predicted = params.offsets + params.lsb * codes
+    vth = blocks.thresholds(corner, codes, dvt, "vth", center=predicted.copy(), half=SEARCH_HALF,
+                            coarse=SEARCH_COARSE, fine=SEARCH_FINE)
 
-    pulses = blocks.frontend_pulses(corner)
-    cur = blocks.cursors(pulses)
-    target = targets(cur)
-    zero, codes, vth, vth0, lsb = train_codes(corner, dvt, target)
-    t_ap = blocks.aperture(corner, codes, vth, dvt)
-
-    # Way 0's first clock edge: the main cursor of TX bit 0 at the bank, less the sampling delay.
-    edge0 = TX_START + cur["t_peak"] - float(np.mean(t_ap))
+    # way 0's first edge: the main cursor of bit 0 at the bank, less the sampling delay
+    edge0 = TX_START + model.t_peak - model.aperture
     if edge0 < 100e-12:
         raise MeasureError(f"way 0's first edge would fall at {edge0 * 1e12:.0f} ps, before the circuit has settled")
-    plan = clock_plan(edge0)
     sent = measure.prbs7(TX_BITS + 64)
-    stop = TX_START + TX_BITS * UI + cur["t_peak"] + 2 * PERIOD4 + T_D + 200e-12
-    deck, names = lane_deck(corner, codes, dvt, sent, plan, stop)
-    text, cpu = spicerun.run_line_deck(corner, "lane", deck, blocks.TSTEP_LINE, blocks.TSTEP_RETRY, minutes=80)
-    t, vec = measure.read_wrdata(corner.folder / "lane.txt", names)
+    t, vec, plan, cpu = transistor_run(corner, codes, dvt, edge0, sent)
 
-    s, unsettled, filled, slack = capture(t, vec, corner.vdd, plan)
-    n_words = (len(s) // 32)
-    if n_words < 2 or not filled[:n_words * 32].all():
-        raise MeasureError("the capture left UIs without a decision")
-    words = s[:n_words * 32].reshape(n_words, 32, NCMP)
-    data, _ = logic_sim.select(words)
-    received = data.reshape(-1)
-    lag = measure.sync_lag(received, sent, FIRST_COMPARED)
-    errors, bits = measure.count_errors(received, sent, lag, FIRST_COMPARED)
-    stop_n = FIRST_COMPARED + bits
-    # A line caught unsettled on the chosen branch counts as an error too.
-    chosen = []
-    for n in range(FIRST_COMPARED, stop_n):
-        a, b = sent[n - 1 - lag], sent[n - 2 - lag]
-        chosen.append(2 * (a == 0) + (b == 0))
-    chosen = np.array(chosen)
-    bad_lines = int(np.count_nonzero(unsettled[np.arange(FIRST_COMPARED, stop_n), chosen]))
+    # bits
+    decisions = decide(t, vec, corner.vdd, plan)
+    lag = measure.sync_lag(decisions.received, sent, FIRST_COMPARED)
+    errors, bits = measure.count_errors(decisions.received, sent, lag, FIRST_COMPARED)
+    uis = np.arange(FIRST_COMPARED, FIRST_COMPARED + bits)
+    slices = chosen_slices(sent, lag, uis)
+    unsettled = int(np.count_nonzero(decisions.unsettled[uis, slices % NCMP]))
+    want = sent[uis - lag]
 
-    # Margin: the bank's input at each chosen comparator's sampling instant against its threshold.
+    # margin and eye halves at each comparator's sampling instant
     diff = vec["op"] - vec["on"]
-    signal, thresh, want = [], [], []
     edges = {w: measure.crossings(t, vec[f"ck4_{w}"], corner.vdd / 2, "rise") for w in range(NWAY)}
-    for n, k in zip(range(FIRST_COMPARED, stop_n), chosen):
-        w, j = n % 4, n // 4
-        i = w * NCMP + k
-        signal.append(measure.sample(t, diff, [edges[w][j] + t_ap[i]])[0])
-        thresh.append(vth[i])
-        want.append(sent[n - lag])
-    margin, worst = measure.worst_margin(np.array(signal), np.array(thresh), np.array(want))
-    t0 = edges[FIRST_COMPARED % 4][FIRST_COMPARED // 4]
-    t1 = t0 + bits * UI
-    energy = measure.energy_per_bit(t, vec["idd"], corner.vdd, t0, t1, BIT_RATE)
+    instants = np.array([edges[n % NWAY][n // NWAY] for n in uis]) + model.aperture
+    signal = measure.sample(t, diff, instants)
+    margin, worst = measure.worst_margin(signal, vth[slices], want)
+    lane_halves = measure.eye_halves(signal, vth[slices], want, uis % NWAY)
+    aligned = np.concatenate([np.full(lag, sent[0]), sent])
+    levels = stateye.levels(params, aligned, int(uis[0]), int(uis[-1]) + 1)
+    model_halves = measure.eye_halves(levels, predicted[slices], want, uis % NWAY)
+    error_pct = measure.eye_error_pct(model_halves, lane_halves)
 
-    print(f"lane at corner {corner.name}: vdd {corner.vdd} V, {corner.temp} C")
-    print("front end (full-swing pulse responses at the bank, mV):")
-    print(f"  h0 {cur['h0'] * 1e3:.1f}  h1 {cur['h1'] * 1e3:.1f}  h2 {cur['h2'] * 1e3:.1f}  h3 {cur['h3'] * 1e3:.1f}"
-          f"  h-1 {cur['h-1'] * 1e3:.1f}  level {cur['level'] * 1e3:.1f}  mid {cur['mid'] * 1e3:.2f}"
-          f"  peak at {cur['t_peak'] * 1e12:.1f} ps")
-    print(f"  h0 of + and - pulses {cur['h0_pos'] * 1e3:.1f} / {cur['h0_neg'] * 1e3:.1f}")
-    print("comparators (offset drawn = dvtp - dvtn; thresholds measured at the final codes):")
-    print("  slice  offset_drawn_mV  zero_code  target_mV  code  threshold_mV  aperture_ps")
-    for i in range(NSLICE):
-        print(f"  {blocks.slice_name(i)}  {(dvt[i, 0] - dvt[i, 1]) * 1e3:+7.2f}  {int(zero[i]):+4d}"
-              f"  {target[i] * 1e3:+7.2f}  {int(codes[i]):+4d}  {vth[i] * 1e3:+7.2f}  {t_ap[i] * 1e12:6.2f}")
-    print(f"sync lag {lag} bits; compared UI {FIRST_COMPARED} to {stop_n - 1}; unsettled chosen lines {bad_lines}")
-    print(f"worst margin at UI {FIRST_COMPARED + worst}")
-    print(f"h0_mv = {cur['h0'] * 1e3:.2f}")
-    print(f"h1_mv = {cur['h1'] * 1e3:.2f}")
-    print(f"h2_mv = {cur['h2'] * 1e3:.2f}")
-    print(f"errors = {errors + bad_lines}")
+    energy = measure.energy_per_bit(t, vec["idd"], corner.vdd, instants[0], instants[0] + bits * UI, BIT_RATE)
+
+    report(corner, model, dvt, codes, predicted, vth, lane_halves, model_halves)
+    print(f"sync lag {lag} bits; compared UI {uis[0]} to {uis[-1]}; worst margin at UI {uis[worst]}")
+    print(f"errors = {errors + unsettled}")
     print(f"bits = {bits}")
+    print(f"unsettled_lines = {unsettled}")
     print(f"margin_mv = {margin * 1e3:.2f}")
+    print(f"eye_error_pct = {error_pct:.2f}")
+    print(f"threshold_error_mv = {np.max(np.abs(vth - predicted)) * 1e3:.2f}")
     print(f"energy_pj_bit = {energy * 1e12:.4f}")
-    print(f"capture_setup_ps = {slack['setup'] * 1e12:.1f}")
-    print(f"capture_hold_ps = {slack['hold'] * 1e12:.1f}")
-    print(f"capture_window_ps = {(slack['setup'] + slack['hold']) * 1e12:.1f}")
+    print(f"capture_setup_ps = {decisions.slack['setup'] * 1e12:.1f}")
+    print(f"capture_hold_ps = {decisions.slack['hold'] * 1e12:.1f}")
+    print(f"capture_window_ps = {(decisions.slack['setup'] + decisions.slack['hold']) * 1e12:.1f}")
     print(f"cpu_s_per_bit = {cpu / TX_BITS:.3f}")
-    print(f"bench_minutes = {(time.time() - begin) / 60:.2f}")
-    return 0
+    return errors + unsettled
 
 
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as error:
-        print(f"lane failed: {error}", file=sys.stderr)
-        sys.exit(1)
+def report(corner, model, dvt, codes, predicted, vth, lane_halves, model_halves):
+    print(f"lane at corner {corner.name}: vdd {corner.vdd} V, {corner.temp} C")
+    print("comparators (offset drawn = dvtp - dvtn; thresholds predicted by the model and measured at the codes):")
+    print("  slice  offset_drawn_mV  zero_code  code  predicted_mV  threshold_mV")
+    for i in range(NSLICE):
+        print(f"  {blocks.slice_name(i)}  {(dvt[i, 0] - dvt[i, 1]) * 1e3:+7.2f}  {int(model.training.zero[i]):+4d}"
+              f"  {int(codes[i]):+4d}  {predicted[i] * 1e3:+7.2f}  {vth[i] * 1e3:+7.2f}")
+    print("eye halves, noiseless, mV (worst 1 over its threshold / worst 0 under it):")
+    for w in range(NWAY):
+        print(f"  way {w}: lane {lane_halves[w, 0] * 1e3:6.2f} / {lane_halves[w, 1] * 1e3:6.2f}"
+              f"   model {model_halves[w, 0] * 1e3:6.2f} / {model_halves[w, 1] * 1e3:6.2f}")
+        print(f"lane_eye_w{w}_one_mv = {lane_halves[w, 0] * 1e3:.2f}")
+        print(f"lane_eye_w{w}_zero_mv = {lane_halves[w, 1] * 1e3:.2f}")

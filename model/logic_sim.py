@@ -1,4 +1,5 @@
-"""Run dfe_select under Icarus Verilog and a plain-Python reference of it.
+"""Run the receiver logic under Icarus Verilog: dfe_select against a plain-Python
+reference of it, the logic's benches, and the reset test of rx_logic.
 
 Word layout: words[w, u, k] is comparator k of UI u (u = 0 earliest) in word w,
 k = 0..3 the speculative comparators S(+,+), S(+,-), S(-,+), S(-,-) indexed by
@@ -22,8 +23,23 @@ _ROOT = Path(__file__).resolve().parent.parent
 RTL = _ROOT / "logic" / "dfe_select.sv"
 TB = _ROOT / "logic" / "tb" / "dfe_select_file_tb.sv"
 
+RTL_FILES = [_ROOT / "logic" / name for name in (
+    "dfe_select.sv",
+    "rx_deser.sv",
+    "prbs7.sv",
+    "offset_cal.sv",
+    "ss_adapt.sv",
+    "train_seq.sv",
+    "rx_regs.sv",
+    "rx_logic.sv",
+)]
+RESET_TB = _ROOT / "logic" / "tb" / "rx_logic_reset_tb.sv"
+RESET_TOP = "rx_logic_reset_tb"
+MIN_RESET_CYCLES = 2000
+
 _OUT_LINE = re.compile(r"^([0-9a-fA-F]{8}) ([0-9a-fA-F]{8})$")
 _WORDS_LINE = re.compile(r"^words = (\d+)$", re.MULTILINE)
+_FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
 def _check_words(words) -> np.ndarray:
@@ -127,3 +143,47 @@ def reference_select(words, d1: int = 0, d2: int = 0) -> tuple[np.ndarray, np.nd
             err[i, u] = w[i, u, 4]
             a, b = d, a
     return data, err
+
+
+def simulate(top, sources, folder, plusargs=(), timeout: float = 600.0) -> str:
+    """Compile sources with top as the root under Icarus in folder, run it, return its output.
+
+    The output is also kept in folder/<top>.log. Raises RuntimeError on a compile
+    error or a non-zero exit of the simulator ($fatal, a crash).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / f"{top}.vvp"
+    _run(["iverilog", "-g2012", "-s", top, "-o", str(vvp), *map(str, sources)], timeout, "iverilog")
+    res = _run(["vvp", "-n", str(vvp), *(f"+{arg}" for arg in plusargs)], timeout, "vvp")
+    (folder / f"{top}.log").write_text(res.stdout + res.stderr)
+    return res.stdout
+
+
+def figures(text: str) -> dict[str, str]:
+    """The "name = value" lines of a bench's output, the last one of each name."""
+    return dict(_FIGURE_LINE.findall(text))
+
+
+def figure(found: dict[str, str], name: str) -> int:
+    """An integer figure (decimal or 0x hex); RuntimeError if missing or garbled."""
+    if name not in found:
+        raise RuntimeError(f"the bench printed no '{name} = N' line")
+    try:
+        return int(found[name], 0)
+    except ValueError:
+        raise RuntimeError(f"'{name} = {found[name]}' is not an integer") from None
+
+
+def run_reset_test(folder, sources=RTL_FILES, testbench=RESET_TB, timeout: float = 600.0) -> int:
+    """Run rx_logic from power up through reset and training in Icarus; the count of
+    output bits seen unknown, summed over every clock edge after reset release.
+
+    Raises RuntimeError on a compile error, a crash, a missing or garbled
+    unknown_outputs or reset_test_cycles line, or fewer than 2000 clk500 cycles checked.
+    """
+    found = figures(simulate(RESET_TOP, [*sources, testbench], folder, timeout=timeout))
+    cycles = figure(found, "reset_test_cycles")
+    if cycles < MIN_RESET_CYCLES:
+        raise RuntimeError(f"the reset test checked {cycles} clk500 cycles, fewer than {MIN_RESET_CYCLES}")
+    return figure(found, "unknown_outputs")

@@ -226,3 +226,37 @@ def code_bits(code):
     sign = 1 if code < 0 else 0
     mag = abs(code)
     return [sign] + [(mag >> b) & 1 for b in range(5, -1, -1)]
+
+
+def eye_halves(signal, thresholds, bits, ways, nway=4):
+    """Each way's two eye halves: the worst 1 over its threshold and the worst 0
+    under it, positive when open. Returns an array (nway, 2): column 0 the 1s,
+    column 1 the 0s."""
+    signal, thresholds = np.asarray(signal, float), np.asarray(thresholds, float)
+    bits, ways = np.asarray(bits), np.asarray(ways)
+    if not (signal.shape == thresholds.shape == bits.shape == ways.shape) or signal.size == 0:
+        raise MeasureError("eye halves need equal, non-empty arrays of signal, threshold, bit and way")
+    if not np.all(np.isfinite(signal)) or not np.all(np.isfinite(thresholds)):
+        raise MeasureError("a signal or threshold is NaN")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("bits must be 0 or 1")
+    halves = np.empty((nway, 2))
+    for w in range(nway):
+        for column, bit, sign in ((0, 1, 1.0), (1, 0, -1.0)):
+            mine = (ways == w) & (bits == bit)
+            if not mine.any():
+                raise MeasureError(f"way {w} has no {bit} among the compared bits")
+            halves[w, column] = np.min(sign * (signal[mine] - thresholds[mine]))
+    return halves
+
+
+def eye_error_pct(model, lane):
+    """The largest error of the model's eye halves against the lane's, in percent of the lane's."""
+    model, lane = np.asarray(model, float), np.asarray(lane, float)
+    if model.shape != lane.shape or model.size == 0:
+        raise MeasureError("the model's and the lane's eye halves differ in shape")
+    if not np.all(np.isfinite(model)) or not np.all(np.isfinite(lane)):
+        raise MeasureError("an eye half is NaN")
+    if np.any(lane <= 0):
+        raise MeasureError("a lane eye half is closed: no error in percent of it")
+    return float(np.max(np.abs(model - lane) / lane) * 100)

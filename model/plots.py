@@ -1,31 +1,37 @@
-"""Plots for the datasheet, from a lane run's own folder (no simulation here).
+"""Plots for the datasheet, from a lane bench's run folder (no simulation here).
 
-    python -m model.plots eye RUN_FOLDER docs/lane_eye_tt.png
+    python -m model.plots eye RUN_FOLDER doc/lane_eye_tt.png
+    python -m model.plots bathtub RUN_FOLDER doc/model_bathtub_tt.png
+    python -m model.plots training RUN_FOLDER doc/training_tt.png
 
-The eye: the differential signal at the bank's input, folded on the way clocks'
-edges (each UI from its own way's clock), with each comparator's threshold marked.
+The eye is the differential signal at the bank's input, folded on the way clocks'
+edges, with the comparators' sampling instant marked. The bathtub is the model's
+error probability against sampling phase with the trained codes, and the training
+trace the 20 codes that the logic drove from reset.
 """
 
+import json
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, stateye
 from .blocks import NCMP, NWAY, UI
 from .lane import FIRST_COMPARED, TX_BITS
+from .params import ModelParams
 
 NAMES = ["op", "on", "clk", "idd"] + [f"ck4_{w}" for w in range(NWAY)]
 NAMES += [f"q{w}{k}{s}" for w in range(NWAY) for k in range(NCMP) for s in "ab"]
 
 
-def _mean_aperture(log):
-    """The mean sampling instant after the way clock's edge, from the lane's printed table."""
-    rows = [line.split() for line in Path(log).read_text().splitlines() if line.strip().startswith("w") and "k" in line.split()[0]]
-    values = [float(row[-1]) for row in rows if len(row) == 7]
-    if len(values) != NWAY * NCMP:
-        raise measure.MeasureError(f"{log}: the comparator table has {len(values)} rows, not {NWAY * NCMP}")
-    return float(np.mean(values)) * 1e-12
+def _aperture(log):
+    """The sampling instant after the way clock's edge, as the bench printed it."""
+    found = re.findall(r"^aperture_ps = ([-\d.eE+]+)$", Path(log).read_text(), re.M)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{log}: {len(found)} lines give aperture_ps, not one")
+    return float(found[0]) * 1e-12
 
 
 def eye(folder, out, vdd=0.7):
@@ -47,7 +53,7 @@ def eye(folder, out, vdd=0.7):
             trace = np.interp(edge + window, t, diff)
             ax.plot(window * 1e12, trace, color="tab:red" if sent[n] else "tab:blue", lw=0.4, alpha=0.5)
     ax.axvline(0, color="k", lw=0.6)
-    aperture = _mean_aperture(Path(folder) / "command.log")
+    aperture = _aperture(Path(folder) / "command.log")
     ax.axvline(aperture * 1e12, color="k", lw=0.8, ls="--")
     ax.text(aperture * 1e12 + 1, ax.get_ylim()[0] * 0.9, f"sampling instant (+{aperture * 1e12:.1f} ps)", fontsize=7)
     ax.set_xlabel("time from the way's clock edge at its input (ps)")
@@ -59,7 +65,62 @@ def eye(folder, out, vdd=0.7):
     print(f"wrote {out}")
 
 
+def _figure():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt.subplots(figsize=(5.5, 3.6), dpi=90)
+
+
+def _training_result(folder):
+    path = Path(folder) / "training" / "result.json"
+    if not path.is_file():
+        raise measure.MeasureError(f"no training result in {folder}")
+    return json.loads(path.read_text())
+
+
+def bathtub(folder, out):
+    params = ModelParams.from_json(Path(folder) / "params.json")
+    codes = np.array(_training_result(folder)["codes"])
+    eye = stateye.statistical_eye(params, codes)
+    fig, ax = _figure()
+    for w in range(NWAY):
+        ax.semilogy(eye.phases * 1e12, np.maximum(eye.bathtub[w], 1e-40), lw=1, label=f"way {w}")
+    ax.axhline(stateye.TARGET, color="k", lw=0.6, ls="--")
+    ax.set_ylim(1e-40, 1)
+    ax.set_xlabel("sampling phase from the bench clock phase (ps)")
+    ax.set_ylabel("error probability (estimate)")
+    ax.set_title(f"model at {params.corner}: opening {eye.h_open_ui:.2f} UI at 1e-12", fontsize=9)
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"wrote {out}")
+
+
+def training(folder, out):
+    trace = _training_result(folder)["trace"]
+    if len(trace) < 2:
+        raise measure.MeasureError(f"the training trace in {folder} has fewer than two points")
+    times = np.array([point[0] for point in trace])
+    codes = np.array([point[1] for point in trace])
+    fig, ax = _figure()
+    for i in range(codes.shape[1]):
+        way, k = divmod(i, NCMP)
+        ax.step(times, codes[:, i], where="post", lw=0.7, color=f"C{k}", label=f"k{k}" if way == 0 else None)
+    ax.set_xlabel("link time from reset release (us)")
+    ax.set_ylabel("code")
+    ax.set_title("training on the model: the 20 codes (colour: comparator k of its way)", fontsize=9)
+    ax.legend(fontsize=7, ncol=5)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"wrote {out}")
+
+
+PLOTS = {"eye": eye, "bathtub": bathtub, "training": training}
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] != "eye":
-        sys.exit("usage: python -m model.plots eye RUN_FOLDER OUT.png")
-    eye(sys.argv[2], sys.argv[3])
+    if len(sys.argv) != 4 or sys.argv[1] not in PLOTS:
+        sys.exit("usage: python -m model.plots eye|bathtub|training RUN_FOLDER OUT.png")
+    PLOTS[sys.argv[1]](sys.argv[2], sys.argv[3])

@@ -15,7 +15,8 @@
 *   this split +-3 %.
 * Junction areas per fin: 27 nm x 54 nm.
 .subckt rx_bias ibias cm vbn_ctle vbn_dac vdd vss
-* ---- CTLE bias (contract node) ----
+* ---- CTLE bias ----
+* ibias feeds the diode through 100 ohm; the diode's gate-drain node is vbn_ctle
 Rtie ibias vbn_ctle {100*rscale}
 * diode: nfin=2 at 50 uA, the reference for every CTLE tail
 Nctle vbn_ctle vbn_ctle vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*(2*27e-9+54e-9)} pdej={2*(2*27e-9+54e-9)}
@@ -64,6 +65,8 @@ N2pb vbn_dac d2 vdd vdd pmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-
 * vbn_dac reservoir: dominant pole of the loop and charge for the DACs' gate kicks
 Cdac vbn_dac vss {2p*cscale}
 * wire
+Cw_vbn_ctle vbn_ctle vss {cwire}
+Cw_vbn_dac vbn_dac vss {cwire}
 Cw_t1 t1 vss {cwire}
 Cw_t2 t2 vss {cwire}
 Cw_a a vss {cwire}

@@ -77,7 +77,11 @@ def test_capture_without_clock_fails():
         lane.capture(t, vec, VDD, plan)
 
 
-def test_targets_follow_the_branch_signs():
-    cur = {"mid": 0.002, "h0": 0.075, "h1": 0.030, "h2": 0.010}
-    got = lane.targets(cur)[:NCMP]
-    assert got == pytest.approx([0.042, 0.022, -0.018, -0.038, 0.077])
+def test_chosen_branch_follows_the_two_previous_bits():
+    sent = np.array([1, 1, 0, 1, 0, 0, 1, 1], np.uint8)
+    uis = np.arange(2, 8)
+    # (a, b) = (d[n-1], d[n-2]): k = 2*(a == 0) + (b == 0), way n mod 4
+    want = [2 * 5 + 0, 3 * 5 + 2, 0 * 5 + 1, 1 * 5 + 2, 2 * 5 + 3, 3 * 5 + 1]
+    assert list(lane.chosen_slices(sent, 0, uis)) == want
+    # a lag of one bit reads each branch one bit earlier
+    assert list(lane.chosen_slices(sent, 1, uis[1:])) == [3 * 5 + 0, 0 * 5 + 2, 1 * 5 + 1, 2 * 5 + 2, 3 * 5 + 3]

@@ -3,7 +3,6 @@ handling, and a Yosys synthesis check."""
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,11 +22,6 @@ from model.logic_sim import (  # noqa: E402
     words_to_hex,
 )
 
-needs_iverilog = pytest.mark.skipif(
-    shutil.which("iverilog") is None or shutil.which("vvp") is None,
-    reason="Icarus Verilog not on PATH",
-)
-needs_yosys = pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys not on PATH")
 
 
 def swapped_select(words, d1=0, d2=0):
@@ -99,7 +93,6 @@ def test_words_to_hex_layout():
 
 # --- Icarus ----------------------------------------------------------------
 
-@needs_iverilog
 def test_rtl_hand_case():
     data, err = select(hand_word())
     assert bits_to_int(data[0]) == 0x33333333
@@ -107,7 +100,6 @@ def test_rtl_hand_case():
     assert not np.array_equal(data, swapped_select(hand_word()))
 
 
-@needs_iverilog
 def test_rtl_matches_reference_random():
     w = random_words(200)
     data, err = select(w)
@@ -120,7 +112,6 @@ def test_rtl_matches_reference_random():
     assert not np.array_equal(data, restarted)
 
 
-@needs_iverilog
 def test_rtl_carry_forced_patterns():
     # Word 0 ends with each (d[31], d[30]) combination; word 1 reads it back.
     cases = []
@@ -140,14 +131,12 @@ def test_rtl_carry_forced_patterns():
         assert data[2 * i + 1, 0] == (0, 1, 0, 1)[k]
 
 
-@needs_iverilog
 def test_rtl_empty_input(tmp_path):
     inp = tmp_path / "in.hex"
     inp.write_text("")
     assert run_hex_file(inp, tmp_path / "out.txt") == 0
 
 
-@needs_iverilog
 @pytest.mark.parametrize("bad", ["0" * 39, "0" * 41, "g" + "0" * 39, "", "0" * 20 + " " + "0" * 19])
 def test_harness_rejects_garbled_line(tmp_path, bad):
     inp = tmp_path / "in.hex"
@@ -156,7 +145,6 @@ def test_harness_rejects_garbled_line(tmp_path, bad):
         run_hex_file(inp, tmp_path / "out.txt")
 
 
-@needs_iverilog
 def test_harness_rejects_missing_input(tmp_path):
     with pytest.raises(RuntimeError):
         run_hex_file(tmp_path / "does_not_exist.hex", tmp_path / "out.txt")
@@ -181,7 +169,6 @@ def test_select_rejects_bad_shape():
 
 # --- synthesis -------------------------------------------------------------
 
-@needs_yosys
 def test_yosys_synth_clean():
     # check -assert: logic loops, multiple drivers, used-but-undriven wires.
     # No latch cells. setundef marks undriven bits (including output ports)

@@ -135,3 +135,47 @@ def test_wrdata_reading(tmp_path):
     path.write_text("0 1 0 x\n")
     with pytest.raises(MeasureError):
         m.read_wrdata(path, ["a", "b"])
+
+
+def test_eye_halves_known_answer_and_worst_either_order():
+    ways = np.array([0, 0, 1, 1, 0, 1, 0, 1])
+    bits = np.array([1, 0, 1, 0, 1, 0, 0, 1])
+    thresholds = np.full(8, 0.010)
+    signal = np.array([0.070, -0.050, 0.060, -0.040, 0.050, -0.030, -0.060, 0.080])
+    halves = m.eye_halves(signal, thresholds, bits, ways, nway=2)
+    assert halves == pytest.approx(np.array([[0.040, 0.060], [0.050, 0.040]]))
+    order = np.arange(8)[::-1]
+    again = m.eye_halves(signal[order], thresholds[order], bits[order], ways[order], nway=2)
+    assert again == pytest.approx(halves)
+    # a threshold moved up by 20 mV opens the 0s by as much as it closes the 1s
+    moved = m.eye_halves(signal, thresholds + 0.020, bits, ways, nway=2)
+    assert moved[:, 0] == pytest.approx(halves[:, 0] - 0.020)
+    assert moved[:, 1] == pytest.approx(halves[:, 1] + 0.020)
+
+
+def test_eye_halves_fail_without_a_bit_of_each_kind():
+    with pytest.raises(MeasureError):
+        m.eye_halves([0.05, 0.06], [0.0, 0.0], [1, 1], [0, 0], nway=1)
+    with pytest.raises(MeasureError):
+        m.eye_halves([0.05, np.nan], [0.0, 0.0], [1, 0], [0, 0], nway=1)
+    with pytest.raises(MeasureError):
+        m.eye_halves([0.05], [0.0, 0.0], [1, 0], [0, 0], nway=1)
+
+
+def test_eye_error_takes_the_worst_half_either_order():
+    lane = np.array([[0.060, 0.050], [0.040, 0.080]])
+    model = np.array([[0.066, 0.050], [0.030, 0.080]])
+    assert m.eye_error_pct(model, lane) == pytest.approx(25.0)
+    assert m.eye_error_pct(model[::-1], lane[::-1]) == pytest.approx(25.0)
+    # a common threshold error moves the halves apart though their sum holds
+    shifted = lane + np.array([[0.020, -0.020]])
+    assert m.eye_error_pct(shifted, lane) == pytest.approx(50.0)
+
+
+def test_eye_error_refuses_closed_or_garbled_halves():
+    with pytest.raises(MeasureError):
+        m.eye_error_pct([[0.01, 0.02]], [[0.0, 0.02]])
+    with pytest.raises(MeasureError):
+        m.eye_error_pct([[0.01, 0.02]], [[0.01, 0.02], [0.01, 0.02]])
+    with pytest.raises(MeasureError):
+        m.eye_error_pct([[np.nan, 0.02]], [[0.01, 0.02]])

@@ -91,7 +91,7 @@ M = 2·(a = −1) + (b = −1), M = 4 the error comparator.
 | w3k3 | -19.71 | -6 | +19.49 | +0 | +19.50 |
 | w3k4 | +8.40 | +2 | +79.04 | +25 | +77.66 |
 
-![channel loss](docs/channel_loss.png) ![lane eye at tt](docs/lane_eye_tt.png)
+![channel loss](doc/channel_loss.png) ![lane eye at tt](doc/lane_eye_tt.png)
 
 The eye is the bank's input in the lane at tt (signoff 6238eeb), folded on each
 way's clock edge, red for a 1 sent and blue for a 0; the dashed line is the
@@ -131,4 +131,4 @@ its reason; CI prints it at the end of every run.
 - `signoff/` configuration, the locked limits' copy and `pending`.
 - `tests/` unit tests (`cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere).
 - `notes/` design failures met on the way, each with its cause and fix.
-- `docs/` the datasheet (`datasheet.md`: conditions, interface, the figures above), the review table (`review.md`) and plots.
+- `doc/` the datasheet (`datasheet.md`: conditions, interface, the figures above), the review table (`review.md`) and plots.

@@ -13,4 +13,4 @@ first edge leans the comparator to one side.
 
 **Fix.** Every bank run starts with a warm-up trial, a copy of its first trial,
 whose decision is dropped (`model/blocks.py`, `bank_run`). The lane itself
-compares bits only after its first 32-UI word.
+compares bits only after its first eight UIs.
