@@ -2,7 +2,7 @@
 #   make lane    the lane on transistors at the typical corner, through signoff sim
 #   make check   the unit tests, then the whole signoff run
 #   make test    the unit tests alone
-#   make plots   the committed PNG plots (doc/)
+#   make plots   the committed PNG plots (doc/), from the lane run that make lane left
 
 PY      := .venv/bin/python
 SIGNOFF := signoff
@@ -29,8 +29,13 @@ signoff: venv
 
 check: test signoff
 
+LANE_RUN ?= build/signoff/rx.sim.lane/spec/lane/tt
+
 plots: venv
 	$(PY) -m model.channel --plot doc/channel_loss.png
+	$(PY) -m model.plots eye $(LANE_RUN) doc/lane_eye_tt.png
+	$(PY) -m model.plots bathtub $(LANE_RUN) doc/model_bathtub_tt.png
+	$(PY) -m model.plots training $(LANE_RUN) doc/training_tt.png
 
 clean:
 	rm -rf build

@@ -32,6 +32,7 @@ BIT_RATE = 16e9
 SEARCH_HALF = 6e-3
 SEARCH_COARSE = 7
 SEARCH_FINE = 9
+SEARCH_RESOLUTION = 1e-3      # at ss the decisions interleave over about 0.6 mV near a threshold
 
 
 def clock_plan(edge0):
@@ -174,7 +175,7 @@ def run_lane(corner, model):
     codes = np.asarray(model.training.codes, int)
     predicted = params.offsets + params.lsb * codes
     vth = blocks.thresholds(corner, codes, dvt, "vth", center=predicted.copy(), half=SEARCH_HALF,
-                            coarse=SEARCH_COARSE, fine=SEARCH_FINE)
+                            coarse=SEARCH_COARSE, fine=SEARCH_FINE, resolution=SEARCH_RESOLUTION)
 
     # way 0's first edge: the main cursor of bit 0 at the bank, less the sampling delay
     edge0 = TX_START + model.t_peak - model.aperture
