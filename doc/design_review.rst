@@ -30,7 +30,7 @@ noise and jitter that the model assumes; figures from the lane are on transistor
      - high
      - Tapped termination, CTLE1 on taps at 0.35. The model takes the front end's pulse responses from full-swing transients of both polarities, each from its own settled level, through termination, switch, CTLE and the bank's load.
      - ``ctle`` bench compression at ss and ff; ``model_agreement`` at every corner
-     - Compression 0.28 dB at ss (CI c6fa193), 0.06 dB at ff (ctle-sim). Model against lane, worst eye half 13.9 / 12.9 / 16.2 % at tt / ss / ff, row met (CI c6fa193).
+     - Compression 0.28 dB at ss (CI c6fa193), 0.06 dB at ff (ctle-sim). Model against lane, worst eye half 13.9 / 12.9 / 16.2 % at tt / ss / ff, row met (CI c6fa193). The model's pulse responses still take the bank in precharge only, 0.26 to 0.35 dB optimistic at 8 GHz (pending ``model_bank_load``).
    * - R2
      - Two boost stages of 6.5 dB less a flat-stage pole at 10 GHz give 10.9 dB at tt and less at ss, short of the 12 dB row.
      - high
