@@ -143,18 +143,24 @@ def bank_run(corner, name, codes, levels, dvt, waves=None):
     # Two decks of ten slicers (two ways each) run side by side, one thread each.
     parts = [range(0, NSLICE // 2), range(NSLICE // 2, NSLICE)]
     decks = [(f"{name}_{k}", _bank_deck(corner, f"{name}_{k}", codes, levels, dvt, waves, part)) for k, part in enumerate(parts)]
-    trials = codes.shape[0]
-    values = np.full((trials, NSLICE), np.nan)
-    for text, _ in spicerun.run_many(corner, decks, minutes=20):
+    texts = [text for text, _ in spicerun.run_many(corner, decks, minutes=20)]
+    return decisions(texts, codes.shape[0], NSLICE, corner.vdd, name)[1:]
+
+
+def decisions(texts, trials, slicers, vdd, name):
+    """Decisions [trial, slicer] from the dq lines that bank decks print. A missing
+    decision, or a line unsettled after the warm-up trial, is an error."""
+    values = np.full((trials, slicers), np.nan)
+    for text in texts:
         for c, i, value in re.findall(r"(?m)^dq(\d+)_(\d+)\s*=\s*(\S+)", text):
             values[int(c), int(i)] = float(value)
     if np.isnan(values).any():
         raise MeasureError(f"{name}: a comparator decision is missing from the log")
-    bits, unsettled = measure.to_bits(values, corner.vdd, band=0.2)
+    bits, unsettled = measure.to_bits(values, vdd, band=0.2)
     if unsettled[1:].any():
         c, i = np.argwhere(unsettled[1:])[0]
         raise MeasureError(f"{name}: {slice_name(int(i))} left its line unsettled in trial {int(c)}")
-    return bits[1:]
+    return bits
 
 
 def crossing(grid, decided, rising=True):

@@ -246,14 +246,7 @@ def group_run(corner, name, codes, dvt, levels=None, shapes=None):
     text, _ = spicerun.run(corner, name, deck)
     t, data = measure.read_wrdata(corner.folder / f"{name}.txt", names)
 
-    values = np.full((trials + 1, NCMP), np.nan)
-    for c, i, value in re.findall(r"(?m)^dq(\d+)_(\d+)\s*=\s*(\S+)", text):
-        values[int(c), int(i)] = float(value)
-    if np.isnan(values).any():
-        raise MeasureError(f"{name}: a comparator decision is missing from the log")
-    decision, unsettled = measure.to_bits(values, corner.vdd, band=0.2)
-    if unsettled[1:].any():
-        raise MeasureError(f"{name}: a latch line is unsettled when read")
+    decision = blocks.decisions([text], trials + 1, NCMP, corner.vdd, name)
     out = [[readout(t, data[f"outp{i}"], data[f"outn{i}"], blocks.edge(c), corner.vdd) for i in range(NCMP)]
            for c in range(1, trials + 1)]
     return GroupRun(np.array(out), decision[1:], t, data)

@@ -74,3 +74,15 @@ def test_crossing_direction_and_monotonic():
     bumpy[1] = 1
     with pytest.raises(MeasureError):
         blocks.crossing(grid, bumpy)
+
+
+def test_decisions_read_from_the_bank_logs():
+    texts = ["dq0_0 = 0.69\ndq0_1 = 0.01\ndq1_0 = 0.02\n", "dq1_1 = 0.70\n"]
+    got = blocks.decisions(texts, 2, 2, 0.7, "run")
+    assert got.tolist() == [[1, 0], [0, 1]]
+    with pytest.raises(MeasureError):
+        blocks.decisions(texts[:1], 2, 2, 0.7, "run")
+    # a line near mid-rail after the warm-up trial is an error; in the warm-up it is dropped later
+    assert blocks.decisions(["dq0_0 = 0.35\ndq1_0 = 0.7\n"], 2, 1, 0.7, "run").shape == (2, 1)
+    with pytest.raises(MeasureError):
+        blocks.decisions(["dq0_0 = 0.7\ndq1_0 = 0.35\n"], 2, 1, 0.7, "run")
