@@ -3,28 +3,30 @@
 .options method=gear maxord=2
 * .noise needs the Sparse solver (KLU breaks it)
 .options sparse
+* line common mode; signoff sim --at line_cm=0.47 overrides it
+.param line_cm=0.5
 
 * front end and bank, the bank's clock held at ck and its complement at ckb
-.subckt front_bank vtx ck ckb vddc vdda
-* transmitter: 50 ohm per side, line common mode 0.50 V, DC-coupled.
+.subckt front_bank vtx ck ckb cal vddc vdda
+* transmitter: 50 ohm per side, line common mode line_cm, DC-coupled.
 * vtx is the open-circuit differential voltage; the pad sees about half of it.
-Vtxcm txcm 0 0.5
+Vtxcm txcm 0 {line_cm}
 Etxp txp txcm vtx 0 0.5
 Etxn txn txcm vtx 0 -0.5
 Rtxp txp padp 50
 Rtxn txn padn 50
 
 Xterm padp padn tapp tapn vcm vdda 0 rx_term
-* zero-volt probes: current into the CTLE and the switch, for the tap capacitance
+* zero-volt probes: current into the switch and the CTLE, for the tap capacitance
 Vprp tapp tpp 0
 Vprn tapn tpn 0
-* pad to CTLE wire, about 10 um
+* taps to the switch beside CTLE1, about 10 um; CTLE1's gates local
 Cw_tpp tpp 0 {10*cwire}
 Cw_tpn tpn 0 {10*cwire}
-Cw_vcm vcm 0 {cwire}
-* calibration switch held off
-Vcal cal_en 0 0
-Xcal tpp tpn cal_en vdda 0 cal_switch
+Cw_vcm vcm 0 {10*cwire}
+Xcal tpp tpn vcm inp inn cal vdda 0 cal_switch
+Cw_inp inp 0 {cwire}
+Cw_inn inn 0 {cwire}
 
 * bias: 50 uA with 100 kohm across the source, cm from the centre tap, vbn_dac
 * with only its reservoir
@@ -34,7 +36,7 @@ Xbias ibias vcm vbn vbn_dac vdda 0 rx_bias
 Cw_vbn vbn 0 {10*cwire}
 Cw_vbn_dac vbn_dac 0 {20*cwire}
 
-Xctle tpp tpn outp outn vbn vddc 0 ctle
+Xctle inp inn outp outn vbn vddc 0 ctle
 
 * way clocks: 50 ohm source, buffer and trunk
 Rck0 ck ck0 50
@@ -76,42 +78,47 @@ Cw_slicep outp 0 {20*cwire}
 Cw_slicen outn 0 {20*cwire}
 
 * in evaluation the operating point would leave each latch at its metastable
-* point. 10 kohm from one output to the clock's complement settles it on a side
-* and carries no current in either state once settled.
-Rside00 on00 ckb 10k
-Rside01 op01 ckb 10k
-Rside02 on02 ckb 10k
-Rside03 op03 ckb 10k
-Rside04 on04 ckb 10k
-Rside10 op10 ckb 10k
-Rside11 on11 ckb 10k
-Rside12 op12 ckb 10k
-Rside13 on13 ckb 10k
-Rside14 op14 ckb 10k
-Rside20 on20 ckb 10k
-Rside21 op21 ckb 10k
-Rside22 on22 ckb 10k
-Rside23 op23 ckb 10k
-Rside24 on24 ckb 10k
-Rside30 op30 ckb 10k
-Rside31 on31 ckb 10k
-Rside32 op32 ckb 10k
-Rside33 on33 ckb 10k
-Rside34 op34 ckb 10k
+* point. 1 kohm from one output to the clock's complement settles it on a side
+* and carries no current in either state once settled. With 10 kohm the latch
+* could still hold that output high (0.48 V at ff, 105 C and 0.665 V).
+Rside00 on00 ckb 1k
+Rside01 op01 ckb 1k
+Rside02 on02 ckb 1k
+Rside03 op03 ckb 1k
+Rside04 on04 ckb 1k
+Rside10 op10 ckb 1k
+Rside11 on11 ckb 1k
+Rside12 op12 ckb 1k
+Rside13 on13 ckb 1k
+Rside14 op14 ckb 1k
+Rside20 on20 ckb 1k
+Rside21 op21 ckb 1k
+Rside22 on22 ckb 1k
+Rside23 op23 ckb 1k
+Rside24 on24 ckb 1k
+Rside30 op30 ckb 1k
+Rside31 on31 ckb 1k
+Rside32 op32 ckb 1k
+Rside33 on33 ckb 1k
+Rside34 op34 ckb 1k
 .ends front_bank
 
-Vtx vtx 0 dc 0 ac 1
+* the far end: a pulse for the 1010 at 16 Gb/s (8 GHz, 15 ps edges) with the
+* input short on; the other analyses take its dc and ac values
+Vtx vtx 0 dc 0 ac 1 pulse(0.8 -0.8 50p 15p 15p 47.5p 125p)
 Vck_pre ck_pre 0 0
 Vckb_pre ckb_pre 0 {vdd}
 Vck_eval ck_eval 0 {vdd}
 Vckb_eval ckb_eval 0 0
+* input short off until the leakage at the end
+Vcal cal_en 0 0
 * each CTLE on its own supply, so that its power is measured alone
 Vddc_pre vddc_pre 0 {vdd}
 Vddc_eval vddc_eval 0 {vdd}
 Vdda vdda 0 {vdd}
 
-Xpre vtx ck_pre ckb_pre vddc_pre vdda front_bank
-Xeval vtx ck_eval ckb_eval vddc_eval vdda front_bank
+Xpre vtx ck_pre ckb_pre cal_en vddc_pre vdda front_bank
+Xeval vtx ck_eval ckb_eval cal_en vddc_eval vdda front_bank
 
 .control
 * operating point, the same for both CTLEs as the bank's gates draw no DC current
@@ -120,6 +127,7 @@ let out_cm = (v(xpre.outp)+v(xpre.outn))/2
 let pwr = -i(vddc_pre)*v(vddc_pre)*1000
 echo "out_cm_v = $&out_cm"
 echo "power_mw = $&pwr"
+set vdd_value = $&v(vdda)
 
 * every evaluating comparator resolved
 let unresolved = 0
@@ -142,6 +150,7 @@ foreach s pre eval
   let gs1 = db(vo1/vtap)
   let gs2 = db(vo2/vo1)
   let gs3 = db(vo3/vo2)
+  let gsw = db((v(x{$s}.inp)-v(x{$s}.inn))/vtap)
   let phch = unwrap(ph(vo3/vtap))
   let ctap = imag(i(v.x{$s}.vprp)/v(x{$s}.tpp))/(2*pi*frequency)*1e15
   meas ac gpad_lf_{$s} find gpad at=1e7
@@ -153,6 +162,9 @@ foreach s pre eval
   meas ac gs2_hf_{$s} find gs2 at=8e9
   meas ac gs3_lf_{$s} find gs3 at=1e7
   meas ac gs3_hf_{$s} find gs3 at=8e9
+  meas ac gsw_lf_{$s} find gsw at=1e7
+  meas ac gsw_hf_{$s} find gsw at=8e9
+  meas ac gsw_top_{$s} find gsw at=4e10
   meas ac phlo_{$s} find phch at=7.9e9
   meas ac phhi_{$s} find phch at=8.1e9
   meas ac ctap1_{$s} find ctap at=1e9
@@ -188,6 +200,12 @@ let dly = -(phhi_{$worse}-phlo_{$worse})/(2*pi*0.2e9)*1e12
 echo "delay_ps = $&dly"
 echo "cin_tap_ff = $&cin"
 echo "cin_tap_8g_ff = $&cin8"
+* the series switch into CTLE1's gate, tap to gate against DC; above -3 dB at
+* 40 GHz keeps the input pole above it
+let sw8 = gsw_hf_{$worse}-gsw_lf_{$worse}
+let sw40 = gsw_top_{$worse}-gsw_lf_{$worse}
+echo "switch_8g_db = $&sw8"
+echo "switch_40g_db = $&sw40"
 
 * large signal: DC sweep to +-400 mV differential at the pad; compression is the
 * drop of the large-signal gain against the small-signal gain at zero
@@ -211,5 +229,38 @@ let npre = {$noise_pre}.onoise_total*1000
 let neval = onoise_total*1000
 let nout = npre gt neval ? npre : neval
 echo "noise_out_mv = $&nout"
+
+* leakage with the input short on, in both states of the bank: a static 1 at the
+* far end (operating point), then 1010, where the worst |outp-outn| over four
+* periods after the first 0.5 ns bounds what a comparator samples at any phase
+alter vcal dc = $vdd_value
+alter vtx dc = 0.8
+op
+let tap_static = (v(xpre.tpp)-v(xpre.tpn))*1000
+let leak_pre = (v(xpre.outp)-v(xpre.outn))*1000
+let leak_eval = (v(xeval.outp)-v(xeval.outn))*1000
+let leak_static = abs(leak_eval) gt abs(leak_pre) ? leak_eval : leak_pre
+let leakg_pre = (v(xpre.inp)-v(xpre.inn))*1000
+let leakg_eval = (v(xeval.inp)-v(xeval.inn))*1000
+let leak_gate_static = abs(leakg_eval) gt abs(leakg_pre) ? leakg_eval : leakg_pre
+echo "cal_tap_static_mv = $&tap_static"
+echo "leak_static_mv = $&leak_static"
+echo "leak_gate_static_mv = $&leak_gate_static"
+
+tran 2p 1n 0 2p
+let vtap = v(xpre.tpp)-v(xpre.tpn)
+meas tran tap_hi max vtap from=0.5n to=1n
+foreach s pre eval
+  let lk = abs(v(x{$s}.outp)-v(x{$s}.outn))
+  let lkg = abs(v(x{$s}.inp)-v(x{$s}.inn))
+  meas tran lk_{$s} max lk from=0.5n to=1n
+  meas tran lkg_{$s} max lkg from=0.5n to=1n
+end
+let leak_1010 = (lk_eval gt lk_pre ? lk_eval : lk_pre)*1000
+let leak_gate_1010 = (lkg_eval gt lkg_pre ? lkg_eval : lkg_pre)*1000
+let tap_1010 = tap_hi*1000
+echo "cal_tap_1010_mv = $&tap_1010"
+echo "leak_1010_mv = $&leak_1010"
+echo "leak_gate_1010_mv = $&leak_gate_1010"
 .endc
 .end

@@ -54,7 +54,7 @@ module rx_regs (
   localparam logic [7:0] CODE_BASE     = 8'h40;
   localparam logic [7:0] ZERO_BASE     = 8'h90;
 
-  localparam logic [7:0]  WAIT_RESET          = 8'd4;
+  localparam logic [7:0]  WAIT_RESET          = 8'd3;
   localparam logic [15:0] TIMEOUT_CAL_RESET   = 16'd4096;
   localparam logic [15:0] TIMEOUT_ADAPT_RESET = 16'd65535;
   localparam logic [15:0] TIMEOUT_CHECK_RESET = 16'd4096;
@@ -131,7 +131,7 @@ module rx_regs (
   // writes
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      bg_adapt_q      <= 1'b0;
+      bg_adapt_q      <= 1'b1;
       code_override_q <= 1'b0;
       auto_start_q    <= 1'b1;
       restart_q       <= 1'b0;

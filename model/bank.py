@@ -68,6 +68,13 @@ def target_thresholds(params):
     return targets
 
 
+def error_levels(params):
+    """The eight levels mid + d0 h0 + a h1 + b h2 that each way's E tracks, (NWAY, 8)."""
+    signs = [(d0, a, b) for d0 in (1, -1) for a in (1, -1) for b in (1, -1)]
+    return np.array([[params.mid + d0 * params.h(w, 0) + a * params.h(w, 1) + b * params.h(w, 2)
+                      for d0, a, b in signs] for w in range(NWAY)])
+
+
 def threshold_errors(params, codes):
     """Each threshold's distance from its target at these codes, in LSB."""
     codes = np.asarray(codes)

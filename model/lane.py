@@ -16,7 +16,9 @@ import dataclasses
 
 import numpy as np
 
-from . import blocks, channel, logic_sim, measure, spicerun, stateye
+from concurrent.futures import ThreadPoolExecutor
+
+from . import blocks, channel, logic_sim, measure, sar, spicerun, stateye
 from .blocks import NCMP, NSLICE, NWAY, UI
 from .measure import MeasureError
 
@@ -28,11 +30,14 @@ TX_BITS = 128                   # UIs simulated after the first bit, less the 8 
 FIRST_COMPARED = 8              # the sync and the comparison start here, after the DFE has its history (128 bits compared)
 BIT_RATE = 16e9
 
-# threshold search at the trained codes, about the model's prediction
+# threshold search at the trained codes, about the model's prediction: bisection
+# to 0.1 mV, and where a bisection can't finish, grids to 1 mV (at ss the decisions
+# interleave over about 0.6 mV near a threshold)
 SEARCH_HALF = 6e-3
+SEARCH_STEPS = 6
 SEARCH_COARSE = 7
 SEARCH_FINE = 9
-SEARCH_RESOLUTION = 1e-3      # at ss the decisions interleave over about 0.6 mV near a threshold
+SEARCH_RESOLUTION = 1e-3
 
 
 def clock_plan(edge0):
@@ -168,21 +173,35 @@ def transistor_run(corner, codes, dvt, edge0, sent):
     return t, vec, plan, cpu
 
 
+def search(corner, codes, dvt, predicted):
+    """Thresholds at the trained codes by bisection about the prediction; grids where
+    a bisection ends at its bracket or a decision resolves late."""
+    try:
+        return sar.input_search(corner, "vth", codes, dvt, predicted.copy(), SEARCH_HALF, SEARCH_STEPS)
+    except MeasureError as error:
+        print(f"bisection: {error}; thresholds by grids instead")
+    return blocks.thresholds(corner, codes, dvt, "vth", center=predicted.copy(), half=SEARCH_HALF,
+                             coarse=SEARCH_COARSE, fine=SEARCH_FINE, resolution=SEARCH_RESOLUTION)
+
+
 def run_lane(corner, model):
     """The lane with the codes that the logic found on the model; prints its figures."""
     dvt = blocks.mismatch()
     params = model.params
     codes = np.asarray(model.training.codes, int)
     predicted = params.offsets + params.lsb * codes
-    vth = blocks.thresholds(corner, codes, dvt, "vth", center=predicted.copy(), half=SEARCH_HALF,
-                            coarse=SEARCH_COARSE, fine=SEARCH_FINE, resolution=SEARCH_RESOLUTION)
 
     # way 0's first edge: the main cursor of bit 0 at the bank, less the sampling delay
     edge0 = TX_START + model.t_peak - model.aperture
     if edge0 < 100e-12:
         raise MeasureError(f"way 0's first edge would fall at {edge0 * 1e12:.0f} ps, before the circuit has settled")
     sent = measure.prbs7(TX_BITS + 64)
-    t, vec, plan, cpu = transistor_run(corner, codes, dvt, edge0, sent)
+
+    # the search and the whole deck side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        lane_run = pool.submit(transistor_run, corner, codes, dvt, edge0, sent)
+        vth = search(corner, codes, dvt, predicted)
+        t, vec, plan, cpu = lane_run.result()
 
     # bits
     decisions = decide(t, vec, corner.vdd, plan)

@@ -1,15 +1,29 @@
-* cal_switch: PMOS short across the taps for offset calibration (cal_en high = on).
-* The taps sit at about 0.50 V, so a PMOS with its gate at vss has about 0.5 V of
-* drive where an NMOS would have only vdd - 0.5 V. The gate is driven by its own
-* inverter, so cal_en high pulls the gate low and closes the switch.
-.subckt cal_switch tapp tapn cal_en vdd vss
-* switch: 32 fins slvt, about 280 ohm at tt (400 ohm ss, 200 ohm ff) with the taps
-* at 0.50 V; off, about 1.4 fF per side of junction and overlap on each tap
-Nsw tapp calg tapn vdd pmos_slvt l=20n nfin=32 asej={32*1.458e-15} adej={32*1.458e-15} psej={2*(32*27e-9+54e-9)} pdej={2*(32*27e-9+54e-9)}
-* gate inverter: 2 fins each drive the ~1.5 fF switch gate in a few ps; the
-* gate only moves when calibration starts or ends
-Ngp calg cal_en vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*(2*27e-9+54e-9)} pdej={2*(2*27e-9+54e-9)}
-Ngn calg cal_en vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*(2*27e-9+54e-9)} pdej={2*(2*27e-9+54e-9)}
+* cal_switch: the input short for offset calibration. With cal_en low the series
+* switches join each tap to CTLE1's gate; with cal_en high they open and the shunts
+* tie both gates to the centre tap, so a far end that keeps sending reaches CTLE1
+* only through the open series switches.
+* Every switch is a PMOS: at the line's 0.50 V a PMOS with its gate at vss has about
+* 0.5 V of drive, an NMOS with its gate at vdd only 0.17-0.24 V.
+.subckt cal_switch tapp tapn vcm inp inn cal_en vdd vss
+* series: 80 fins slvt, about 155 ohm at ss (110 tt, 80 ff) and 4 fF to each side;
+* with the tap's 13 ohm and CTLE1's gate the input pole stays near 70 GHz at ss
+Nsp tapp serg inp vdd pmos_slvt l=20n nfin=80 asej={80*1.458e-15} adej={80*1.458e-15} psej={2*(80*27e-9+54e-9)} pdej={2*(80*27e-9+54e-9)}
+* series, other side; one gate net for both, so what the taps couple into it is common mode
+Nsn tapn serg inn vdd pmos_slvt l=20n nfin=80 asej={80*1.458e-15} adej={80*1.458e-15} psej={2*(80*27e-9+54e-9)} pdej={2*(80*27e-9+54e-9)}
+* shunt: 80 fins slvt, about 155 ohm at ss to the centre tap, so CTLE1 sees about
+* the same source noise in calibration as in normal operation; an open series
+* switch leaves 4 Mohm or more at 105 C. Off, it adds about 3 fF to the gate
+Nhp inp shg vcm vdd pmos_slvt l=20n nfin=80 asej={80*1.458e-15} adej={80*1.458e-15} psej={2*(80*27e-9+54e-9)} pdej={2*(80*27e-9+54e-9)}
+* shunt, other side, on the same gate net
+Nhn inn shg vcm vdd pmos_slvt l=20n nfin=80 asej={80*1.458e-15} adej={80*1.458e-15} psej={2*(80*27e-9+54e-9)} pdej={2*(80*27e-9+54e-9)}
+* shunt gate driver: 4 fins for the shunts' 4-13 fF of gate; cal_en high pulls shg low
+Nap shg cal_en vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={2*(4*27e-9+54e-9)} pdej={2*(4*27e-9+54e-9)}
+Nan shg cal_en vss vss nmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={2*(4*27e-9+54e-9)} pdej={2*(4*27e-9+54e-9)}
+* series gate driver: 4 fins for the series switches' 4-13 fF of gate; holds serg at
+* vdd in calibration and at vss otherwise
+Nbp serg shg vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={2*(4*27e-9+54e-9)} pdej={2*(4*27e-9+54e-9)}
+Nbn serg shg vss vss nmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={2*(4*27e-9+54e-9)} pdej={2*(4*27e-9+54e-9)}
 * wire load on every local net
-Cw_calg calg vss {cwire}
+Cw_serg serg vss {cwire}
+Cw_shg shg vss {cwire}
 .ends cal_switch

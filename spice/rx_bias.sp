@@ -6,9 +6,9 @@
 *   same devices, same tail switch held on) at the bank common mode cm, driven by
 *   +-dV/2 around cm; a servo loop sinks the replica's difference current
 *   I(cm+dV/2) - I(cm-dV/2) through NS stacked unit fins whose gates are vbn_dac,
-*   so one DAC unit carries that difference / NS and a DAC step in volts is set by
-*   dV and NS, not by gm.
-*   dV = 0.056*vdd + 0.079*cm (resistor ratios, 78.8 mV at 0.70 V, cm = 0.50 V): half
+*   with the DAC's switch between the two devices, so one DAC unit carries that
+*   difference / NS and a DAC step in volts is set by dV and NS, not by gm.
+*   dV = 0.059*vdd + 0.084*cm (resistor ratios, 83.5 mV at 0.70 V, cm = 0.50 V): half
 *   of it a fraction of vdd, half a fraction of the bank CM. The replica follows the
 *   comparator's gm; the DAC's share of the comparator's integration window grows
 *   with vdd, so a step that followed vdd in full would spread +-6 % over the corners,
@@ -25,16 +25,16 @@ Cctle vbn_ctle vss {200f*cscale}
 Nt1 t1 vbn_ctle vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={2*(1*27e-9+54e-9)} pdej={2*(1*27e-9+54e-9)}
 Nt2 t2 vbn_ctle vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={2*(1*27e-9+54e-9)} pdej={2*(1*27e-9+54e-9)}
 * ---- replica gate voltages around cm (m is held at cm by OTA1) ----
-* a = m + 0.197*(vdd - m): tap of the upper string (50 kOhm, 4 uA)
-Rt vdd a {40.15k*rscale}
-Rda a m {9.85k*rscale}
+* a = m + 0.209*(vdd - m): tap of the upper string (50 kOhm, 4 uA)
+Rt vdd a {39.55k*rscale}
+Rda a m {10.45k*rscale}
 * m to vss: 50 kOhm, so the pass pmos always sources (~6 uA net)
 Rm m vss {50k*rscale}
-* b = 0.141*vdd + 0.724*m (0.135 to vss): three-resistor node
-Rb1 vdd b {142.1k*rscale}
-Rb2 m b {27.62k*rscale}
-Rb3 b vss {148k*rscale}
-* dV = a - b = 0.056*vdd + 0.079*cm = 78.8 mV at 0.70 V, centred on cm
+* b = 0.150*vdd + 0.707*m (0.143 to vss): three-resistor node
+Rb1 vdd b {133.7k*rscale}
+Rb2 m b {28.28k*rscale}
+Rb3 b vss {139.6k*rscale}
+* dV = a - b = 0.059*vdd + 0.084*cm = 83.5 mV at 0.70 V, centred on cm
 Ca a vss {100f*cscale}
 Cb b vss {100f*cscale}
 * OTA1 (m vs cm) drives the pmos that supplies the string's 6 uA difference; gate-only load on cm
@@ -53,17 +53,21 @@ NRt rt vdd vss vss nmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} p
 * loads: matched pmos mirror, 4 fins keeps the replica drains near 0.35 V
 NLa xa xa vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={2*(4*27e-9+54e-9)} pdej={2*(4*27e-9+54e-9)}
 NLb xb xa vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={2*(4*27e-9+54e-9)} pdej={2*(4*27e-9+54e-9)}
-* sink of the difference current: NS = 6 stacked unit fins, gates on vbn_dac
+* sink of the difference current: NS = 6 stacked unit fins, gates on vbn_dac, and a closed copy of the DAC's unit switch between them
 NSu xb vbn_dac qs vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={2*(6*27e-9+54e-9)} pdej={2*(6*27e-9+54e-9)}
-NSl qs vbn_dac vss vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={2*(6*27e-9+54e-9)} pdej={2*(6*27e-9+54e-9)}
+NSw qs vdd rs vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={2*(6*27e-9+54e-9)} pdej={2*(6*27e-9+54e-9)}
+NSl rs vbn_dac vss vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={2*(6*27e-9+54e-9)} pdej={2*(6*27e-9+54e-9)}
 * OTA2 (xb vs xa) sets vbn_dac so that xb = xa: the mirror then balances exactly; slvt inputs for headroom at 0.35 V
 N2a d2 xb t2 vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*(2*27e-9+54e-9)} pdej={2*(2*27e-9+54e-9)}
 N2b vbn_dac xa t2 vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*(2*27e-9+54e-9)} pdej={2*(2*27e-9+54e-9)}
 * OTA2 loads: rvt, 1 fin, so d2 sits near vbn_dac (~0.25 V) and xb - xa stays within 5 mV
 N2pa d2 d2 vdd vdd pmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={2*(1*27e-9+54e-9)} pdej={2*(1*27e-9+54e-9)}
 N2pb vbn_dac d2 vdd vdd pmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={2*(1*27e-9+54e-9)} pdej={2*(1*27e-9+54e-9)}
-* vbn_dac reservoir: dominant pole of the loop and charge for the DACs' gate kicks
-Cdac vbn_dac vss {2p*cscale}
+* vbn_dac reservoir and dominant pole of the loop. 10 pF: the DACs' nodes fall in every
+* evaluation and pull vbn_dac down through their gate overlaps (2.6 mV a period with 2 pF
+* at ff), and the loop's slow answer moved the DACs' current by 0.3 % a nanosecond
+* after power-up; with 10 pF the dip is 0.5 mV and the drift a tenth.
+Cdac vbn_dac vss {10p*cscale}
 * wire
 Cw_vbn_ctle vbn_ctle vss {cwire}
 Cw_vbn_dac vbn_dac vss {cwire}
@@ -78,5 +82,6 @@ Cw_rt rt vss {cwire}
 Cw_xa xa vss {cwire}
 Cw_xb xb vss {cwire}
 Cw_qs qs vss {cwire}
+Cw_rs rs vss {cwire}
 Cw_d2 d2 vss {cwire}
 .ends rx_bias

@@ -3,7 +3,8 @@
 * four-way bank (way w samples UI n = w mod 4 on clock phase ck4_w). Leaf blocks
 * and the levels below (ctle, slicer, way) are included by the deck.
 *
-* Ports: pads; cal_en (high: inputs shorted); ibias (50 uA from outside);
+* Ports: pads; cal_en (high: CTLE1's inputs off the taps and tied to the centre
+* tap); ibias (50 uA from outside);
 * ck4_w, the way's 4 GHz clock; ck2a_w / ck2b_w, its complementary 2 GHz latch
 * clocks; cwk* the 7-bit sign-magnitude code of comparator k of way w (s, m5..m0);
 * qwka / qwkb its two latch lines; vdd vss.
@@ -94,11 +95,14 @@ Xway3 outp outn ck4_3 ck2a_3 ck2b_3 vbn_dac
 .subckt rx_front padp padn cal_en ibias outp outn vbn_dac vdd vss
 * Pad, termination and the calibration short; taps at 0.35 of the pad swing.
 Xterm padp padn tapp tapn vcm vdd vss rx_term
-Xcal tapp tapn cal_en vdd vss cal_switch
-* Pad to CTLE: about 10 um of wire each side.
+* Taps and centre tap to the switch: about 10 um of wire each. The switch sits at
+* CTLE1, so that the gate nets it isolates in calibration stay short.
 Cw_tapp tapp vss {10*cwire}
 Cw_tapn tapn vss {10*cwire}
-Cw_vcm vcm vss {cwire}
+Cw_vcm vcm vss {10*cwire}
+Xcal tapp tapn vcm inp inn cal_en vdd vss cal_switch
+Cw_inp inp vss {cwire}
+Cw_inn inn vss {cwire}
 
 * Bias: CTLE tails from the outside current; DAC unit current from a replica at the
 * bank common mode, taken from the termination's centre tap (0.50 V).
@@ -108,5 +112,5 @@ Cw_vbn_dac vbn_dac vss {20*cwire}
 
 * Three-stage CTLE; its output runs across the bank (the {20*cwire} of that
 * run is inside ctle).
-Xctle tapp tapn outp outn vbn_ctle vdd vss ctle
+Xctle inp inn outp outn vbn_ctle vdd vss ctle
 .ends rx_front

@@ -185,10 +185,10 @@ module rx_regs_tb;
     #(PERIOD) rst_n = 1'b1;
 
     // reset values
-    expect_read(CTRL, 32'h8, "reset");
+    expect_read(CTRL, 32'hA, "reset");
     expect_read(STATUS, 32'h0, "reset");
     expect_read(CAUSE, 32'h0, "reset");
-    expect_read(WAIT, 32'd4, "reset");
+    expect_read(WAIT, 32'd3, "reset");
     expect_read(TIMEOUT_CAL, 32'd4096, "reset");
     expect_read(TIMEOUT_ADAPT, 32'd65535, "reset");
     expect_read(TIMEOUT_CHECK, 32'd4096, "reset");
@@ -201,7 +201,7 @@ module rx_regs_tb;
       expect_read(CODE_BASE + 8'(4*i), 32'h0, "reset");
       expect_read(ZERO_BASE + 8'(4*i), 32'h0, "reset");
     end
-    check(auto_start && !bg_adapt && !code_override && wait_cycles == 4
+    check(auto_start && bg_adapt && !code_override && wait_cycles == 3
           && timeout_cal == 4096 && timeout_adapt == 65535 && timeout_check == 4096
           && check_words == 64 && min_eye == 8 && override_code == '0,
           "control outputs at reset");

@@ -8,6 +8,7 @@ from cocotb.triggers import Timer
 
 from harness import (
     AUTO_START,
+    BG_ADAPT,
     CODE_BASE,
     CTRL,
     PRBS_ERRORS,
@@ -23,7 +24,7 @@ from harness import (
     bits_of_words,
     prbs7_violations,
 )
-from model.bank import Bank, ideal_zero_codes, threshold_errors, zero_code_errors
+from model.bank import Bank, error_levels, ideal_zero_codes, threshold_errors, zero_code_errors
 from model.params import FIRST_CURSOR, NCMP, ModelParams
 
 CASE_FOLDER = Path(__file__).resolve().parents[2] / "tests" / "cases"
@@ -112,12 +113,21 @@ async def check_trained(link, status):
     """TRAINED with every threshold at its target; a summary."""
     assert status.state == "TRAINED", f"ended in {status}"
     params = link.bank.params
-    errors = threshold_errors(params, link.driven_codes())
+    codes = link.driven_codes()
+    errors = threshold_errors(params, codes)
     worst_s = np.max(np.abs(speculative(errors)))
-    worst_e = np.max(np.abs(error_comparators(errors)))
     listed = np.round(errors, 2).tolist()
     assert worst_s <= THRESHOLD_LIMIT_LSB, f"an S threshold {worst_s:.2f} LSB from its midpoint: {listed}"
-    assert worst_e <= THRESHOLD_LIMIT_LSB, f"an E threshold {worst_e:.2f} LSB from mid + h0: {listed}"
+
+    # with background adaptation E keeps visiting its way's eight levels
+    if await link.read(CTRL) & BG_ADAPT:
+        e = error_comparators(params.offsets + params.lsb * codes)
+        e_errors = np.min(np.abs(e[:, None] - error_levels(params)), axis=1) / error_comparators(params.lsb * np.ones(len(codes)))
+        worst_e = np.max(e_errors)
+        assert worst_e <= THRESHOLD_LIMIT_LSB, f"an E threshold {worst_e:.2f} LSB from its nearest level: {np.round(e_errors, 2).tolist()}"
+    else:
+        worst_e = np.max(np.abs(error_comparators(errors)))
+        assert worst_e <= THRESHOLD_LIMIT_LSB, f"an E threshold {worst_e:.2f} LSB from mid + h0: {listed}"
     cycles = await link.read(TRAIN_CYCLES)
     return f"TRAINED in {cycles * WORD_PS * 1e-6:.2f} us, S within {worst_s:.2f} LSB, E within {worst_e:.2f} LSB"
 
@@ -139,9 +149,13 @@ async def normal_training(dut, case):
     status = await train(link)
     summary = await check_trained(link, status)
     zeros = await check_zeros(link)
+
+    # background adaptation held while the 20 registers are read, so that they are one snapshot
+    await link.write(CTRL, AUTO_START)
     registers = await link.register_codes(CODE_BASE)
     driven = link.driven_codes()
     assert np.array_equal(registers, driven), f"CODE registers {registers.tolist()} against dac_code {driven.tolist()}"
+    await link.write(CTRL, AUTO_START | BG_ADAPT)
 
     words = -(-case["bits"] // 32)
     await link.write(PRBS_ERRORS, 0)

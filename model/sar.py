@@ -1,0 +1,222 @@
+"""Threshold search by bisection in one run: each slicer's input follows its own
+successive-approximation loop in the netlist, one decision a trial.
+
+The loop of slicer i is a state capacitor whose voltage is the input level, fed by a
+behavioural current that the shared pulse source `push` gates in precharge and
+scales by the step, its sign set by latch a (a 0 raises the input, a 1 lowers it).
+The first step is half / (1 - 2**-(steps - 1)) / 2 and each one after it half the
+one before, so that the last trial reaches an end of the bracket
+[center - half, center + half] exactly: a threshold beyond an end is then seen as
+such, not taken for one in the last step before it.
+"""
+
+import dataclasses
+import re
+
+import numpy as np
+
+from . import blocks, measure, spicerun
+from .blocks import CM, NSLICE
+from .measure import MeasureError
+
+STATE_C = 1e-12                # state capacitor, F; its voltage is the slicer's input level
+STATE_R = 1e9                  # to the center, for the operating point; 1 ms, a few nV of drift in a run
+WINDOW = 20e-12                # an update lasts this long, 5 ps ramps at each end
+WINDOW_RAMP = 5e-12
+SIGN_WIDTH = 0.025             # of vdd, the width of the smooth sign of latch a
+LEVEL_TOLERANCE = 0.01         # of the step, a level's largest distance from its schedule
+LEVEL_FLOOR = 2e-6             # V, and at least this
+
+
+def window_start(c):
+    """Start of the update that follows trial c (warm-up counted), in precharge: it is
+    centred where bank_run's level steps are, blocks.SETTLE before the next edge."""
+    return blocks.edge(c + 1) - blocks.SETTLE - WINDOW / 2
+
+
+def fractions(steps):
+    """The step after each of the trials 1..steps-1, as a fraction of `half`."""
+    if steps < 2:
+        raise MeasureError(f"a bisection needs two trials or more, not {steps}")
+    j = np.arange(1, steps)
+    return 2.0 ** -j / (1 - 2.0 ** -(steps - 1))
+
+
+def resolution(half, steps):
+    """Half the width of the last bracket: a threshold's uncertainty, V."""
+    return np.asarray(half, float) * fractions(steps)[-1] / 2
+
+
+def push_line(steps, warmup=1):
+    """The shared gate of every loop: a trapezoid after the search's trial j (j >= 1)
+    whose area is the step's fraction of half. Nothing moves in the warm-up."""
+    top = WINDOW - 2 * WINDOW_RAMP
+    points = [(0.0, 0.0)]
+    for j, fraction in enumerate(fractions(steps), start=1):
+        height = fraction / (top + WINDOW_RAMP)
+        start = window_start(warmup - 1 + j)
+        points += [(start, 0.0), (start + WINDOW_RAMP, height), (start + WINDOW_RAMP + top, height),
+                   (start + WINDOW, 0.0)]
+    return "Vpush push 0 PWL(" + " ".join(f"{t:.6g} {v:.8g}" for t, v in points) + ")"
+
+
+def loop_lines(i, center, half, vdd):
+    """Slicer i's loop and its input sources, nets ip{i}s and in{i}s about CM."""
+    sign = f"tanh(({vdd / 2:.6g} - v(qa{i})) / {SIGN_WIDTH * vdd:.6g})"
+    return [f"Vctr{i} ctr{i} 0 {center:.9g}",
+            f"Rst{i} st{i} ctr{i} {STATE_R:.3g}",
+            f"Cst{i} st{i} 0 {STATE_C:.3g}",
+            # held at the center for the operating point, against the decks' node shunts
+            f".ic v(st{i})={center:.9g}",
+            f"Bst{i} 0 st{i} I = {STATE_C * half:.9g} * v(push) * {sign}",
+            f"Bip{i} ip{i}s 0 V = {CM} + v(st{i}) / 2",
+            f"Bin{i} in{i}s 0 V = {CM} - v(st{i}) / 2"]
+
+
+def measure_lines(trials, part):
+    """Each trial's level at its edge and latch a at the start and the end of the
+    update after it (the warm-up's included, then dropped)."""
+    lines = []
+    for c in range(trials):
+        start = window_start(c)
+        for i in part:
+            lines.append(f"meas tran lv{c}_{i} find v(st{i}) at={blocks.edge(c):.6g}")
+            lines.append(f"meas tran qs{c}_{i} find v(qa{i}) at={start:.6g}")
+            lines.append(f"meas tran qe{c}_{i} find v(qa{i}) at={start + WINDOW:.6g}")
+    return lines
+
+
+def read_log(texts, trials, part, vdd, name, warmup=1):
+    """(levels, decisions) [trial, slicer] from the logs, the warm-up dropped. A missing
+    or garbled line, or a decision that is not settled and the same at the update's
+    start, its end and bank_run's read, is an error naming the slicer."""
+    part = list(part)
+    values = {kind: np.full((trials, NSLICE), np.nan) for kind in ("lv", "qs", "qe", "dq")}
+    for text in texts:
+        for kind, c, i, value in re.findall(r"(?m)^(lv|qs|qe|dq)(\d+)_(\d+)\s*=\s*(\S+)", text):
+            try:
+                values[kind][int(c), int(i)] = float(value)
+            except (ValueError, IndexError):
+                raise MeasureError(f"{name}: garbled line {kind}{c}_{i} = {value}") from None
+    for kind, table in values.items():
+        missing = np.isnan(table[:, part])
+        if missing.any():
+            c, k = np.argwhere(missing)[0]
+            raise MeasureError(f"{name}: {blocks.slice_name(part[k])} has no {kind} for trial {c} in the log")
+    bits = {}
+    for kind in ("qs", "qe", "dq"):
+        got, unsettled = measure.to_bits(values[kind][warmup:, part], vdd, band=0.2)
+        if unsettled.any():
+            c, k = np.argwhere(unsettled)[0]
+            raise MeasureError(f"{name}: {blocks.slice_name(part[k])} had not settled its decision of trial "
+                               f"{c + warmup} ({kind} {values[kind][c + warmup, part[k]]:.3f} V)")
+        bits[kind] = got
+    changed = (bits["qs"] != bits["qe"]) | (bits["qs"] != bits["dq"])
+    if changed.any():
+        c, k = np.argwhere(changed)[0]
+        raise MeasureError(f"{name}: {blocks.slice_name(part[k])} changed its decision of trial {c + warmup} "
+                           "during the update after it")
+    levels = np.full((trials - warmup, NSLICE), np.nan)
+    decided = np.zeros((trials - warmup, NSLICE), np.uint8)
+    levels[:, part] = values["lv"][warmup:, part]
+    decided[:, part] = bits["qs"]
+    return levels, decided
+
+
+def settle(levels, decided, center, half, steps, part, name="search"):
+    """Each slicer's threshold from its levels and decisions [trial, slicer] (warm-up
+    dropped), the middle of its last bracket, and the end of the bracket it reached
+    (-1 or +1, else 0), where the threshold reads as that end. A level off its
+    schedule is an error naming the slicer."""
+    levels, decided = np.asarray(levels, float), np.asarray(decided)
+    center, half = np.broadcast_to(center, NSLICE), np.broadcast_to(half, NSLICE)
+    fraction = fractions(steps)
+    if levels.shape != (steps, NSLICE) or decided.shape != (steps, NSLICE):
+        raise MeasureError(f"{name}: {levels.shape[0]} trials read where the search has {steps}")
+    found = np.full(NSLICE, np.nan)
+    end = np.zeros(NSLICE, np.int8)
+    for i in part:
+        want = center[i]
+        for c in range(steps):
+            step = half[i] * fraction[c - 1] if c else 0.0
+            if not abs(levels[c, i] - want) <= max(LEVEL_TOLERANCE * step, LEVEL_FLOOR):
+                raise MeasureError(f"{name}: {blocks.slice_name(i)} saw {levels[c, i] * 1e3:.4f} mV in trial {c + 1} "
+                                   f"where its schedule had {want * 1e3:.4f} mV")
+            if c < steps - 1:
+                want = levels[c, i] + (-1 if decided[c, i] else 1) * half[i] * fraction[c]
+        ones, zeros = levels[decided[:, i] == 1, i], levels[decided[:, i] == 0, i]
+        if not len(zeros):
+            end[i], found[i] = -1, center[i] - half[i]
+        elif not len(ones):
+            end[i], found[i] = 1, center[i] + half[i]
+        else:
+            found[i] = (zeros.max() + ones.min()) / 2
+    return found, end
+
+
+def check_ends(found, end, name="search"):
+    """Raise where a search reached an end of its bracket, naming the slicers."""
+    beyond = [f"{blocks.slice_name(i)} {'below' if end[i] < 0 else 'above'} {found[i] * 1e3:+.2f} mV"
+              for i in np.nonzero(end)[0]]
+    if beyond:
+        raise MeasureError(f"{name}: threshold beyond the end of the bracket: {', '.join(beyond)}")
+
+
+def search_deck(corner, name, codes, negative, dvt, center, half, steps, part, warmup=1):
+    """A bank deck of the slicers `part` whose inputs follow their loops; `negative`
+    marks the slicers whose zero code is -0."""
+    trials = warmup + steps
+    waves = [[(0.0, float(center[i]))] for i in range(NSLICE)]
+    loops = [line for i in part for line in loop_lines(i, center[i], half[i], corner.vdd)]
+    deck = blocks._bank_deck(corner, name, np.repeat(codes[None, :], trials, 0), None, dvt, waves, part,
+                             extra=[push_line(steps, warmup)] + loops, control=measure_lines(trials, part))
+    for i in part:
+        deck, count = re.subn(rf"(?m)^Vi(?P<side>[pn]){i} i(?P=side){i}s 0 PWL\(.*\)\n", "", deck)
+        if count != 2:
+            raise MeasureError(f"{name}: the bank deck holds {count} input sources of {blocks.slice_name(i)}, not 2")
+        if negative[i]:
+            deck, count = re.subn(rf"(?m)^Vs_{i} s_{i} 0 DC 0$", f"Vs_{i} s_{i} 0 DC {corner.vdd:.6g}", deck)
+            if count != 1:
+                raise MeasureError(f"{name}: no sign source of {blocks.slice_name(i)} to set for -0")
+    return deck
+
+
+@dataclasses.dataclass
+class Search:
+    found: np.ndarray           # (20,) V, NaN outside the part searched
+    end: np.ndarray             # (20,) -1 or +1 where the bracket's end was reached (found then reads that end), else 0
+    levels: np.ndarray          # [trial, slicer] V, warm-up dropped
+    decided: np.ndarray         # [trial, slicer] 0 or 1
+
+
+def run_search(corner, name, codes, dvt, center, half, steps, part=range(NSLICE), warmup=1):
+    """The bisection of input_search, returning the ends reached instead of raising."""
+    codes = np.asarray(codes)
+    negative = np.signbit(codes) & (codes == 0)
+    codes = codes.astype(int)
+    center = np.array(np.broadcast_to(center, NSLICE), float)
+    half = np.array(np.broadcast_to(half, NSLICE), float)
+    part = list(part)
+    if codes.shape != (NSLICE,) or not part or np.any(half[part] <= 0) or not np.all(np.isfinite(center[part])):
+        raise MeasureError(f"{name}: a search needs 20 codes, a center and a positive half-width for each slicer")
+    groups = [[i for i in part if i < NSLICE // 2], [i for i in part if i >= NSLICE // 2]]
+    decks = [(f"{name}_{k}", search_deck(corner, f"{name}_{k}", codes, negative, dvt, center, half, steps, group,
+                                         warmup))
+             for k, group in enumerate(groups) if group]
+    texts = [text for text, _ in spicerun.run_many(corner, decks, minutes=20)]
+    levels, decided = read_log(texts, warmup + steps, part, corner.vdd, name, warmup)
+    found, end = settle(levels, decided, center, half, steps, part, name)
+    return Search(found, end, levels, decided)
+
+
+def input_search(corner, name, codes, dvt, center, half, steps, part=range(NSLICE), warmup=1):
+    """Each slicer's threshold (V, differential at its input) at its fixed code, found
+    by `steps` bisection trials in [center - half, center + half] after a warm-up, to
+    resolution(half, steps). Codes run from -63 to 63; a float -0.0 stands for the
+    negative zero. Slicers outside `part` read NaN. Ways 0-1 and 2-3 run as two decks
+    side by side. A threshold beyond an end of its bracket is an error. The first
+    evaluation after the operating point leans to 1, so `warmup` trials at the center
+    go first and their decisions are dropped."""
+    got = run_search(corner, name, codes, dvt, center, half, steps, part, warmup)
+    check_ends(got.found, got.end, name)
+    return got.found

@@ -10,7 +10,7 @@ the upper data level. Every comparator carries its own 7-bit sign-magnitude curr
 DAC at its integration nodes, so the references, not a summer, do the equalising,
 and each reference absorbs its comparator's offset, the front end's nonlinearity
 and its way's path mismatch. The logic trains the 20 references itself: it
-calibrates each comparator's zero with the input shorted, adapts each way's
+calibrates each comparator's zero with CTLE1's inputs tied together, adapts each way's
 speculative thresholds from its error comparator by sign-sign steps, and checks the
 link on PRBS7. Circuits are hand-written SPICE, the logic is SystemVerilog, and the
 model and benches are Python. It is a pre-layout design: the analog blocks stay
@@ -19,7 +19,7 @@ every figure.
 
 ```
 bench TX ─ channel ─ pad/term ─ cal sw ─ CTLE1 ─ CTLE2 ─ CTLE3 ─┬─ way0: 5 × [DAC ─ StrongARM ─ SR ─ 2 latches] ─┐
-0.8 Vppd   RLGC       200 fF     PMOS    boost   boost   flat   ├─ way1 (4 GHz, 90°)                              ├─ 40 lines ─ logic ─ 32 b @ 500 MHz
+0.8 Vppd   RLGC       200 fF     input   boost   boost   flat   ├─ way1 (4 GHz, 90°)                              ├─ 40 lines ─ logic ─ 32 b @ 500 MHz
 100 Ω      −16 dB     taps 0.35  short                          ├─ way2 (180°)                                    │
 15 ps      @ 8 GHz                                              └─ way3 (270°)                                    ┘
 ```

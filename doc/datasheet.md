@@ -25,7 +25,7 @@ wire loads, and nothing is drawn.
 | port | direction | what |
 |---|---|---|
 | padp, padn | in | receiver pads: 200 fF each, 100 Ω differential termination tapped at 0.35 |
-| cal_en | in | high: the calibration switch shorts the taps |
+| cal_en | in | high: the calibration switch takes CTLE1 off the taps and ties its inputs to the centre tap |
 | ibias | in | 50 µA bias current |
 | ck4_0 … ck4_3 | in | the four ways' 4 GHz clocks, 62.5 ps apart; way w samples UI n = w mod 4 on its rising edge |
 | ck2a_w, ck2b_w | in | way w's complementary 2 GHz latch clocks: ck2a rises with the way's even edges |

@@ -12,5 +12,11 @@ return, so the next few decisions see a reference between the old code and the n
 **Fix.** The lane's searches never change a code within a run: the code is fixed
 and the input level is stepped (`model/blocks.py`, `thresholds`). The same effect
 bears on live code updates in the trained state (second review, case 1): a
-comparator deciding while its code settles can see a wrong threshold. That case
-stays open on the pending list until codes are retimed and the update is simulated.
+comparator deciding while its code settles can see a wrong threshold.
+
+**Retimed.** `ref_dac7` now holds each code bit while clk is high, so a bit that
+changes during an evaluation takes effect on the falling edge, and its units no
+longer switch a gate on vbn. The code-update bench (`python -m model.update`) steps
+15/16, 31/32, -8/-4 and +4/-4 with the bits spread over 100 ps, the last at the
+falling edge. It finds no wrong decision at tt, ss or ff, and the first or second
+decision after a step already agrees with the new code.
