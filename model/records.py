@@ -40,14 +40,16 @@ KEY_FIGURES = {
     "ctle": ["boost_db", "boost1_db", "boost2_db", "flat_droop_db", "compression_db", "out_cm_v", "dc_gain_db",
              "leak_static_mv", "leak_1010_mv", "noise_out_mv"],
     "model": ["h_open_ui", "h0_mv", "h1_mv", "lsb_mv", "noise_mv", "t_d_ps", "training_us", "code_error_max"],
-    "dac": ["range_mv", "reversals", "step_mv", "lsb_mv", "inl_lsb", "step_match_pct"],
-    "offset": ["residual_mv"],
-    "update": ["wrong_decisions", "settle_ps"],
+    "dac": ["range_mv", "reversals", "step_mv", "lsb_mv", "inl_lsb", "step_match_pct", "cpu_min"],
+    "offset": ["residual_mv", "residual_die20262_mv", "residual_die20263_mv", "residual_die20264_mv",
+               "cal_input_die20264_mv", "cpu_min"],
+    "update": ["wrong_decisions", "wrong_decisions_updating", "wrong_decisions_neighbours", "settle_ps",
+               "update_lsb_mv", "cpu_min"],
     "lane": ["errors", "bits", "margin_mv", "energy_pj_bit", "eye_error_pct", "h_open_ui"],
 }
 
 _FIGURE = re.compile(r"(?m)^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-_ERROR = re.compile(r"(?m)^.*\b(?:[Ee]rror|failed|FAIL|Traceback)\b.*$")
+_ERROR = re.compile(r"(?m)^(?:.*\b(?:failed|could not run):.*|.*\bended in FAIL\b.*|Traceback.*|\s*(?:Error|ERROR|Fatal)\b.*)$")
 
 
 def read_run(folder):

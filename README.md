@@ -29,32 +29,35 @@ bench TX ─ channel ─ pad/term ─ cal sw ─ CTLE1 ─ CTLE2 ─ CTLE3 ─�
 Each figure names where it comes from: **lane** is the lane on transistors (every
 block of the data path as ASAP7 transistors, schematic with estimated wire loads,
 no layout), **schematic** one block's own bench on transistors, **model** the
-Python model with the logic's RTL trained on it under Icarus. All come from *CI
-c6fa193*, the whole `signoff run signoff/rx.toml` of `.ci/run` on commit c6fa193,
-except the CTLE at tt and ff, from `signoff sim signoff/rx.toml ctle --corner tt`
-(and `ff`) on the same commit. In every lane run the codes are those that the RTL
-found on the model at the same corner.
+Python model with the logic's RTL trained on it under Icarus. They come from *CI
+725d4a4*, the whole `signoff run signoff/rx.toml` of `.ci/run` on commit 725d4a4,
+except the offset after calibration, from `make offset` on the same commit. That
+CI ended in SIGNOFF FAIL: the lane's transistor deck at ss ran past its 40-minute
+limit and gave no figure, so the lane's rows have no ss value here. In every lane
+run the codes are those that the RTL found on the model at the same corner.
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
-| PRBS7 errors through pads and channel | 0 | 0 | 0 | 0 | lane |
-| bits compared, in one run | 128 | 128 | 128 | ≥ 127 | lane |
-| vertical margin, worst over the bits | 60.7 mV | 55.8 mV | 49.4 mV | ≥ 20 mV | lane |
-| analog energy (all that the IP draws from vdd) | 0.268 pJ/bit | 0.219 | 0.322 | ≤ 1.2 at tt | lane |
-| model against lane, worst of the eight eye halves | 13.9 % | 12.9 % | 16.2 % | ≤ 20 % | model and lane |
-| horizontal opening at an estimated 1e-12 | 0.666 UI | 0.646 | 0.648 | ≥ 0.2 UI | model |
-| training time, reset to TRAINED | 2.78 µs | 2.74 | 2.71 | (stretch, no limit) | model |
-| CTLE boost at 8 GHz over DC, into the bank | 15.8 dB | 14.8 dB | 15.1 dB | ≥ 12 at ss | schematic |
+| PRBS7 errors through pads and channel | 0 | no figure | 0 | 0 | lane |
+| bits compared, in one run | 128 | no figure | 128 | ≥ 127 | lane |
+| vertical margin, worst over the bits | 59.7 mV | no figure | 49.5 mV | ≥ 20 mV | lane |
+| analog energy (all that the IP draws from vdd) | 0.285 pJ/bit | no figure | 0.345 | ≤ 1.2 at tt | lane |
+| model against lane, worst of the eight eye halves | 13.6 % | no figure | 15.0 % | ≤ 20 % | model and lane |
+| horizontal opening at an estimated 1e-12 | 0.657 UI | 0.624 | 0.636 | ≥ 0.2 UI | model |
+| training time, reset to TRAINED | 2.28 µs | 2.34 | 2.35 | (stretch, no limit) | model |
+| CTLE boost at 8 GHz over DC, into the bank | | 14.9 dB | | ≥ 12 at ss | schematic |
+| references: reach from 0 V; reversals; largest step | 187 mV; 0; 3.64 mV | 180; 0; 3.87 | 199; 0; 3.86 | ≥ 150; 0; ≤ 4 | schematic |
+| comparator offset after calibration, worst of 60 | 3.54 mV | 3.43 | 3.86 | ≤ 8 | schematic |
 | logic bench: failures in 19 cases; outputs unknown after reset | 0; 0 | | | 0; 0 | RTL under Icarus |
 
-Only 128 bits are simulated in each lane run: that shows the lane working at each
+Only 128 bits are simulated in each lane run: that shows the lane working at a
 corner and proves no low error rate. The horizontal opening is a model estimate
-with 0.3 ps rms random jitter, 1 ps of interleave skew and 3.0 mV rms of noise at a
-decision at tt (1.5 mV of the comparator and 2.6 mV of the CTLE's output noise).
-The comparator offset, the references' reach and step and the routed logic are not
-built yet and stand on `signoff/pending`.
+with 0.3 ps rms random jitter, 1 ps of interleave skew and 3.3 mV rms of noise at a
+decision at tt. The offset bench and the live code-update bench run outside CI for
+their cost (`make offset`, `make update`); the routed logic is not built yet. All
+of it stands on `signoff/pending`.
 
-The 20 comparators of the lane at tt (CI c6fa193): the offset drawn for each
+The 20 comparators of the lane at tt (CI 725d4a4): the offset drawn for each
 (delvtrand σ 10.6 mV on each input device, seed 20261, dvtp − dvtn), the zero code
 and the code that the logic found on the model, the threshold that the model
 predicts at that code and the threshold measured on transistors. Comparator wNkM
@@ -63,26 +66,26 @@ M = 2·(a = −1) + (b = −1), M = 4 the error comparator.
 
 | comparator | offset drawn (mV) | zero code | code | predicted (mV) | measured (mV) |
 |---|---|---|---|---|---|
-| w0k0 | +24.20 | +7 | +1 | -20.87 | -20.77 |
-| w0k1 | -3.74 | -1 | -5 | -13.57 | -14.07 |
-| w0k2 | -0.12 | +0 | +4 | +13.77 | +14.27 |
-| w0k3 | +12.00 | +3 | +10 | +22.30 | +23.00 |
-| w0k4 | -17.47 | -5 | +18 | +79.31 | +79.81 |
-| w1k0 | +15.40 | +4 | -2 | -22.39 | -22.69 |
-| w1k1 | -4.17 | -2 | -7 | -20.03 | -20.53 |
-| w1k2 | +14.21 | +4 | +8 | +13.21 | +13.71 |
-| w1k3 | +5.07 | +1 | +7 | +18.91 | +19.41 |
-| w1k4 | -16.70 | -4 | +19 | +81.97 | +82.47 |
-| w2k0 | +3.78 | +1 | -5 | -21.10 | -21.60 |
-| w2k1 | +12.63 | +4 | +1 | -9.30 | -9.20 |
-| w2k2 | +4.02 | +1 | +5 | +13.08 | +13.58 |
-| w2k3 | -2.19 | -1 | +6 | +22.73 | +23.23 |
-| w2k4 | +25.09 | +7 | +30 | +78.04 | +78.34 |
-| w3k0 | -23.83 | -7 | -12 | -17.59 | -18.09 |
-| w3k1 | +9.16 | +3 | +0 | -9.27 | -9.17 |
-| w3k2 | +13.01 | +4 | +8 | +14.40 | +14.90 |
-| w3k3 | -19.71 | -6 | +1 | +23.04 | +23.14 |
-| w3k4 | +8.40 | +2 | +25 | +77.52 | +77.82 |
+| w0k0 | +24.20 | +7 | +0 | -24.08 | -24.18 |
+| w0k1 | -3.74 | -1 | -6 | -16.34 | -17.21 |
+| w0k2 | -0.12 | +0 | +3 | +10.21 | +10.51 |
+| w0k3 | +12.00 | +4 | +11 | +25.02 | +25.89 |
+| w0k4 | -17.47 | -5 | +12 | +58.13 | +59.20 |
+| w1k0 | +15.40 | +4 | -3 | -25.28 | -25.76 |
+| w1k1 | -4.17 | -2 | -6 | -15.96 | -16.83 |
+| w1k2 | +14.21 | +4 | +8 | +12.79 | +13.85 |
+| w1k3 | +5.07 | +1 | +8 | +21.88 | +22.95 |
+| w1k4 | -16.70 | -5 | +12 | +57.24 | +58.31 |
+| w2k0 | +3.78 | +1 | -5 | -20.46 | -21.52 |
+| w2k1 | +12.63 | +3 | -1 | -15.90 | -16.19 |
+| w2k2 | +4.02 | +1 | +5 | +13.00 | +13.49 |
+| w2k3 | -2.19 | -1 | +7 | +25.90 | +26.38 |
+| w2k4 | +25.09 | +7 | +24 | +55.89 | +56.38 |
+| w3k0 | -23.83 | -7 | -13 | -20.04 | -21.10 |
+| w3k1 | +9.16 | +3 | -1 | -12.54 | -12.64 |
+| w3k2 | +13.01 | +4 | +8 | +13.75 | +14.82 |
+| w3k3 | -19.71 | -6 | +2 | +26.46 | +26.36 |
+| w3k4 | +8.40 | +2 | +20 | +58.92 | +59.79 |
 
 ![lane eye at tt](doc/lane_eye_tt.png) ![model bathtub at tt](doc/model_bathtub_tt.png)
 
@@ -93,6 +96,11 @@ PATH, the kit under `$PDK_ROOT`):
 
     make lane     # the main job: the lane on transistors at the typical corner, through `signoff sim`
     make check    # the unit tests, then the whole `signoff run signoff/rx.toml`
+
+Outside CI, `make offset` and `make update` run the offset and live code-update
+benches at tt, ss and ff, `make crossed` each block's shortest bench at the crossed
+corners and `make wires2x` the margins with every wire load doubled; each writes
+its table into `doc/`.
 
 `make lane` runs the model at tt (block simulations, the logic trained on the
 model, the statistical eye) and then the lane on transistors with the trained
@@ -108,22 +116,27 @@ locked limits in `signoff/rx.limits.toml`, a copy of the specification's lock th
 is signed off. SIGNOFF OPEN means that everything that failed is on
 `signoff/pending`, the list of rows not met and of parts not built yet, each with
 its reason. CI prints that list, its wall time and its CPU time at the end of every
-run (CI c6fa193: 1669 s on 8 cores, 93.2 CPU-minutes).
+run (CI 725d4a4: 2615 s and 102.4 CPU-minutes, with the lane at ss stopped at its
+40-minute limit).
 
 ## Layout
 
 - `spice/` one leaf block a file (`rx_term`, `cal_switch`, `ctle_boost`, `ctle_flat`,
   `rx_bias`, `sa_comp`, `ref_dac7`, `sr_latch`, `demux_latch`, `clkbuf`) and the
   levels above (`ctle.sp`, `slicer.sp`, `way.sp`, `rx_slice.sp`).
-- `benches/` ngspice decks (`ctle.sp`).
+- `benches/` ngspice decks (`ctle.sp`, and `ctle_deck.sh`, which runs it as a command).
 - `model/` Python: the channel (`channel.py`), the model's block simulations
   (`characterise.py`), the statistical eye (`stateye.py`), the bank as the logic
   sees it (`bank.py`), training (`training.py`), the `model` and `lane` benches
   (`bench.py`, `lane.py`), the bank's own runs (`blocks.py`), measurements
-  (`measure.py`) and the logic's bench (`logic_bench.py`, `logic_sim.py`).
+  (`measure.py`), bisection of the bank's thresholds in one run (`sar.py`), the `dac`,
+  `offset` and `update` benches (`dac.py`, `offset.py`, `update.py`), the logic's
+  bench (`logic_bench.py`, `logic_sim.py`) and the tables of recorded runs
+  (`records.py`).
 - `logic/` SystemVerilog, one module a file, top `rx_logic`; `logic/tb/` the cocotb
   bench, the reset test and unit benches.
-- `signoff/` configuration, the locked limits' copy and `pending`.
+- `signoff/` the configuration (`rx.toml`), the benches run outside CI
+  (`extra.toml`), the locked limits' copy and `pending`.
 - `tests/` unit tests, `cases/` for inputs the project writes, `fixtures/` for files
   taken from elsewhere, `faults/` the planted slips.
 - `notes/` design failures met on the way, each with its cause and fix.

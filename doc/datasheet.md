@@ -71,7 +71,7 @@ link on PRBS7 and drives the 20 codes on `dac_code`.
 | CAL | cal_en high. Each comparator's zero code by binary search, each vote the 8 decisions of one word; the nearer of the last two codes from 32 decisions at each; a quiet check at ±4 codes with one dissent in 8 allowed; each way's mean zero within ±6 codes of the bank's and the bank's within ±6 of 0 | ADAPT, or FAIL with ZERO_OUT_OF_REACH or INPUT_NOT_QUIET |
 | ADAPT | each way's error comparator tracks the eight levels L(d0, a, b) by sign-sign steps (8 halving to 1, then 16 steps of 1 averaged); T(a, b) = (cE(+1, a, b) + cE(−1, a, b))/2 − zE; S code = zS + T; E at the mean upper level | CHECK, or FAIL with LEVEL_PAST_REACH, CODE_PAST_REACH or NO_SIGNAL |
 | CHECK | PRBS7 lock, then CHECK_WORDS words without an error | TRAINED, or FAIL with NO_LOCK or CHECK_ERRORS |
-| TRAINED | codes held; with CTRL.bg_adapt set, adaptation keeps sweeping | a restart or reset |
+| TRAINED | with CTRL.bg_adapt set (the reset value), adaptation keeps sweeping and the codes follow it; clear, the codes are held | a restart or reset |
 | FAIL | codes held, CAUSE names the reason and the comparator or way | a restart or reset |
 
 Every decision that calibration or adaptation uses is taken WAIT words after the
@@ -84,10 +84,10 @@ time-out in clk500 cycles.
 
 | address | name | access | reset | fields |
 |---|---|---|---|---|
-| 0x00 | CTRL | rw | 0x8 | [0] restart (write 1, reads 0), [1] bg_adapt, [2] code_override, [3] auto_start |
+| 0x00 | CTRL | rw | 0xA | [0] restart (write 1, reads 0), [1] bg_adapt, [2] code_override, [3] auto_start |
 | 0x04 | STATUS | ro | 0 | [2:0] state (0 RESET, 1 CAL, 2 ADAPT, 3 CHECK, 4 TRAINED, 5 FAIL), [3] trained, [4] fail, [5] prbs_lock, [6] cal_en |
 | 0x08 | CAUSE | ro | 0 | [3:0] cause, [12:8] index (comparator, way, or 31 for the bank) |
-| 0x0C | WAIT | rw | 4 | [7:0] clk500 cycles after a code change before a decision counts |
+| 0x0C | WAIT | rw | 3 | [7:0] clk500 cycles after a code change before a decision counts |
 | 0x10 | TIMEOUT_CAL | rw | 4096 | [15:0] clk500 cycles |
 | 0x14 | TIMEOUT_ADAPT | rw | 65535 | [15:0] |
 | 0x18 | TIMEOUT_CHECK | rw | 4096 | [15:0] |
@@ -99,9 +99,15 @@ time-out in clk500 cycles.
 | 0x40 + 4i | CODE[i] | rw | 0 | read: [6:0] the code driven now; write: the override code, driven while CTRL.code_override is set |
 | 0x90 + 4i | ZERO[i] | ro | 0 | [6:0] the zero code found by calibration |
 
-CTRL.bg_adapt stays 0 until a live code update has been simulated on the
-transistors and shown to leave every threshold between its old and new code: the
-reference's code is not yet retimed at the DAC.
+Background adaptation (CTRL.bg_adapt) is on from reset: in TRAINED the error
+comparators keep visiting their ways' eight levels and the speculative codes follow
+them one step at a time. A code change takes effect in the DAC at the start of a
+precharge with all seven bits together (see the reference DAC below), and no
+decision in the update bench saw a threshold outside the old and the new code's
+±0.5 LSB. WAIT covers the settling: the update bench measured 475 ps at ss from a
+code's change to a settled decision, with up to 250 ps more until the way's next
+precharge; the logic's bench models 1 ns of settling at the worst threshold and
+passes from WAIT = 2, so the reset value of 3 leaves a word of margin.
 
 | cause | name | index |
 |---|---|---|
@@ -121,80 +127,223 @@ Each figure names where it comes from: **lane** is the lane on transistors (ever
 block of the data path as ASAP7 transistors, schematic with estimated wire loads,
 no layout), **schematic** one block's own bench on transistors, **model** the
 Python model, with the RTL trained on it under Icarus, **RTL** the logic's own
-bench. The runs: *CI c6fa193* is the whole `signoff run signoff/rx.toml` of
-`.ci/run` on commit c6fa193 (the `model` and `lane` benches at tt, ss and ff, the
-`ctle` bench at ss, the `logic` bench and both faults); *ctle-sim* is `signoff sim
-signoff/rx.toml ctle --corner tt` and `--corner ff` on the same commit. Each lane
-run simulates 128 compared bits; that shows the lane working at each corner and
+bench. *CI 725d4a4* is the whole `signoff run signoff/rx.toml` of `.ci/run` on
+commit 725d4a4 (the `model`, `lane` and `dac` benches at tt, ss and ff, the `ctle`
+bench at ss, the `logic` bench and three faults). Its verdict was SIGNOFF FAIL: the
+lane's transistor deck at ss ran past its 40-minute limit, so the lane gave no
+figure at ss in that run; the ss column of the lane's rows below is empty. Each
+lane run simulates 128 compared bits; that shows the lane working at a corner and
 proves no low error rate. A figure from the model is an estimate, with 0.3 ps rms
 random jitter, 1 ps of interleave skew and the noise at a decision listed below.
 
 | figure | tt | ss | ff | limit | from | run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 | lane | CI c6fa193 |
-| bits compared after the sync, in one run | 128 | 128 | 128 | ≥ 127 | lane | CI c6fa193 |
-| vertical margin, worst over the bits | 60.7 mV | 55.8 mV | 49.4 mV | ≥ 20 mV | lane | CI c6fa193 |
-| analog energy, all that the IP draws from vdd | 0.268 pJ/bit | 0.219 | 0.322 | ≤ 1.2 at tt | lane | CI c6fa193 |
-| model eye halves against the lane's, worst of eight | 13.9 % | 12.9 % | 16.2 % | ≤ 20 % | model and lane | CI c6fa193 |
-| horizontal opening at an estimated 1e-12 | 0.666 UI | 0.646 | 0.648 | ≥ 0.2 UI | model | CI c6fa193 |
-| training time, reset release to TRAINED, link time | 2.78 µs | 2.74 | 2.71 | stretch | model | CI c6fa193 |
-| thresholds measured at the trained codes against the model's prediction, worst | 0.70 mV | 0.50 | 2.10 | — | lane | CI c6fa193 |
-| trained codes against the equations' ideal codes, worst | 2 | 1 | 2 | — | model | CI c6fa193 |
-| capture window at the logic's instants (setup + hold) | 257 ps (112 + 145) | 238 (83 + 154) | 270 (131 + 139) | > 0 | lane | CI c6fa193 |
-| main cursor h0 / h1 / h2 at the bank | 79.2 / −17.0 / −4.3 mV | 70.1 / −10.6 / −7.9 | 67.2 / −12.7 / −0.1 | h0 70–80 (plan) | model's block simulation | CI c6fa193 |
-| reference step per code (one comparator, ±32) | 3.44 mV | 3.22 | 3.45 | 3.35 ± 8 % (plan) | schematic | CI c6fa193 |
-| noise at a decision: CTLE output (1 MHz to 100 GHz) / total with 1.5 mV of comparator | 2.63 / 3.03 mV | 2.36 / 2.79 | 2.58 / 2.99 | — | schematic | CI c6fa193 |
-| sampling instant after the way clock's 50 % crossing | 17.5 ps | 21.6 | 14.5 | — | schematic | CI c6fa193 |
-| t_d, way clock to latch line at 20 mV overdrive | 87 ps | 116 | 67 | ≤ 80 at ss (plan) | schematic | CI c6fa193 |
-| CTLE boost at 8 GHz over DC into the bank (worse of precharge and evaluation) | 15.8 dB | 14.8 dB | 15.1 dB | ≥ 12 at ss | schematic | ss: CI c6fa193; tt, ff: ctle-sim |
-| CTLE per-stage boost (1 / 2); flat stage droop at 8 GHz | 8.1 / 8.2; 0.55 dB | 7.7 / 7.7; 0.58 | 7.9 / 7.9; 0.66 | ≥ 7.5; ≤ 0.8 (plan) | schematic | as above |
-| CTLE compression at ±400 mV at the pad | 0.15 dB | 0.28 dB | 0.06 dB | ≤ 1 (plan) | schematic | as above |
-| front-end DC gain, pad to bank | −14.7 dB | −16.2 dB | −14.6 dB | — | schematic | as above |
-| CTLE output noise, 10 MHz to 16 GHz | 1.63 mV | 1.63 | 1.41 | — | schematic | as above |
+| PRBS7 errors through pads and channel, trained codes | 0 | no figure | 0 | 0 | lane | CI 725d4a4 |
+| bits compared after the sync, in one run | 128 | no figure | 128 | ≥ 127 | lane | CI 725d4a4 |
+| vertical margin, worst over the bits | 59.7 mV | no figure | 49.5 mV | ≥ 20 mV | lane | CI 725d4a4 |
+| analog energy, all that the IP draws from vdd | 0.285 pJ/bit | no figure | 0.345 | ≤ 1.2 at tt | lane | CI 725d4a4 |
+| model eye halves against the lane's, worst of eight | 13.6 % | no figure | 15.0 % | ≤ 20 % | model and lane | CI 725d4a4 |
+| horizontal opening at an estimated 1e-12 | 0.657 UI | 0.624 | 0.636 | ≥ 0.2 UI | model | CI 725d4a4 |
+| training time, reset release to TRAINED, link time | 2.28 µs | 2.34 | 2.35 | stretch | model | CI 725d4a4 |
+| thresholds measured at the trained codes against the model's prediction, worst | 1.06 mV | no figure | 0.87 | — | lane | CI 725d4a4 |
+| capture window at the logic's instants (setup + hold) | 248 ps (103 + 145) | no figure | 261 (122 + 138) | > 0 | lane | CI 725d4a4 |
+| main cursor h0 / h1 / h2 at the bank | 79.3 / −17.2 / −4.4 mV | 70.0 / −11.2 / −7.8 | 67.4 / −13.0 / −0.0 | h0 70–80 (plan) | model's block simulation | CI 725d4a4 |
+| reference step per code (one comparator, ±32) | 3.36 mV | 3.18 | 3.48 | 3.35 ± 8 % (plan) | schematic | CI 725d4a4 |
+| noise at a decision: CTLE output (1 MHz to 100 GHz) / total with 1.5 mV of comparator | 2.97 / 3.33 mV | 2.59 / 2.99 | 2.95 / 3.31 | — | schematic | CI 725d4a4 |
+| sampling instant after the way clock's 50 % crossing | 17.6 ps | 21.8 | 14.6 | — | schematic | CI 725d4a4 |
+| t_d, way clock to latch line at 20 mV overdrive | 87 ps | 115 | 67 | ≤ 80 at ss (plan) | schematic | CI 725d4a4 |
+| CTLE boost at 8 GHz over DC into the bank (worse of precharge and evaluation) | | 14.9 dB | | ≥ 12 at ss | schematic | CI 725d4a4 |
+| CTLE per-stage boost (1 / 2); flat stage droop at 8 GHz | | 7.7 / 7.7; 0.58 dB | | ≥ 7.5; ≤ 0.8 (plan) | schematic | CI 725d4a4 |
+| CTLE compression at ±400 mV at the pad | | 0.28 dB | | ≤ 1 (plan) | schematic | CI 725d4a4 |
+| front-end DC gain, pad to bank | | −16.3 dB | | — | schematic | CI 725d4a4 |
+| CTLE output noise, 10 MHz to 16 GHz | | 1.77 mV | | — | schematic | CI 725d4a4 |
+| references: reach, reversals, largest step | 187 mV, 0, 3.64 mV | 180, 0, 3.87 | 199, 0, 3.86 | ≥ 150; 0; ≤ 4 | schematic | CI 725d4a4 |
+| comparator offset after calibration, worst of 60 | 3.54 mV | 3.43 | 3.86 | ≤ 8 (stretch ≤ 4) | schematic | make offset, 725d4a4 |
 | channel SDD21 at 8 GHz | −16.0 dB | | | −16.0 ± 0.3 | model | pytest (`tests/test_channel.py`) |
 
-The model's eye halves come out 6 to 8 mV wider than the lane's on the same bits,
-codes and clock phase, at every corner, while the thresholds agree within 2.1 mV:
-the model builds each level from the mean full-swing pulse response by
-superposition and keeps the pulse to cursor 40, so it leaves out the front end's
-residual nonlinearity and the slow tail beyond. The statistical eye at 1e-12 with
-noise and jitter gives eye halves of 45.2 to 53.7 mV at tt, 42.0 to 46.3 mV at ss
-and 35.8 to 41.9 mV at ff (model, CI c6fa193).
+The CTLE at tt and ff was last run on the design before the final `rx_bias`
+(boost 15.8 and 15.2 dB, compression 0.15 and 0.06 dB; `signoff sim signoff/rx.toml
+ctle --corner tt` and `--corner ff`). The lane at ss last gave figures in CI c6fa193,
+on the DAC before this one: 0 errors in 128 bits and a margin of 55.8 mV. In this
+run the deck at ss cost over 35 CPU-minutes before it was stopped, against 13 at tt
+and ff; a deck of the same receiver at ss with other codes and 8.5 ns of PRBS cost
+7.4 CPU-minutes in a scratch run, so the cause is not yet known.
+
+### Reference DAC
+
+Each reference is a sign-magnitude current DAC of 57 devices into its comparator's
+integration nodes. The clock steers each side's current into dp or dn while the
+comparator evaluates and into vdd while it precharges, so no internal node slews at
+the clock edge. Each unit is a stacked pair with both gates on vbn_dac and a switch
+between them, so a code change switches no gate on the shared bias. Each bit and the
+sign pass a transmission gate that is open while the way's clock is low: bits that
+change while the comparator evaluates take effect together at the edge that starts
+precharge, and a comparator never decides on a mix of the old and the new code.
+The logic must deliver all seven bits of a comparator after its way's rising edge
+and by the falling edge that follows (125 ps); with a 100 ps spread between bits
+that leaves about 15 ps to place them, a constraint for the flow. rx_bias holds
+10 pF on vbn_dac.
+
+The `dac` bench takes the DAC's differential current at all 128 codes from one
+clocked sweep (each code latched in a precharge and its current read 1.1 ns into
+the evaluation that follows), then bisects the thresholds of all 20 comparators of
+the lane's mismatch draw at ±0, ±1, ±32 and ±63, one run a code with every
+comparator on its own input loop (`model/sar.py`). The thresholds at the other
+codes follow each side's curve of threshold against current through its zero, 32
+and 63. Reach counts from 0 V with each comparator's offset in it.
+
+| dac bench (CI 725d4a4) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| reach from 0 V, least of the 20 (w2k4 at +63) | 187.4 mV | 179.9 | 198.6 | ≥ 150 mV |
+| code steps where a reference falls, all 20 | 0 | 0 | 0 | 0 |
+| largest step between adjacent codes | 3.64 mV | 3.87 | 3.86 | ≤ 4 mV |
+| mean step (LSB) | 3.38 mV | 3.27 | 3.56 | 3.35 ± 8 % (plan) |
+| INL, endpoint fit, worst | 0.64 LSB | 1.19 | 1.10 | ≤ 1 (plan) |
+| E-to-S step match within a way, worst | 0.54 % | 0.75 | 0.35 | ≤ 3 % (plan) |
+| CPU | 9.2 CPU-min | 9.3 | 9.0 | 3 (plan) |
+
+The steps between the searched codes come from the settled current, so a charge
+that depends on the code and reaches the integration nodes only late in an
+evaluation is not in them: decision grids in a scratch run at ff put the 62→63 step
+at 5.35 mV and 47→48 at 0.35 mV. That is open on the pending list
+(`dac_step_direct`). At tt +0 lies 0 to 0.25 mV above and −0 0.25 to 0.5 mV
+below the zero of the DAC before this one (scratch run), the order still monotonic.
+
+### Calibration through the front end
+
+In calibration the switch opens a series PMOS of 80 fins (about 155 Ω at ss)
+between each tap and CTLE1's gate and closes a shunt PMOS of 80 fins from each gate
+to the centre tap. A far end that keeps sending then reaches the bank only through
+the open series switches.
+
+| ctle bench, cal_en high | tt | ss | ff |
+|---|---|---|---|
+| static 1 at the far end, differential at the bank | 0.00003 mV | 0.0048 mV | < 0.00001 mV |
+| 1010 at 16 Gb/s, worst at the bank over settled periods | 0.0002 mV | 0.031 mV | < 0.00001 mV |
+| series switch, tap to CTLE1's gate at 40 GHz (normal operation) | −0.85 dB | −1.32 dB | −0.52 dB |
+
+The bank may see 0.5 mV. These come from the ctle bench: at ss in CI 725d4a4
+and at tt and ff from `signoff sim signoff/rx.toml ctle --corner tt` and
+`--corner ff` on the same design. The switch's thermal noise raises the CTLE's
+output noise to 16 GHz from 1.63 to 1.80 mV at tt.
+
+The `offset` bench (`make offset`, outside CI for its cost) calibrates three dies
+of 20 comparators a corner (delvtrand σ 10.6 mV on each input device, seeds 20262,
+20263 and 20264) through the whole receiver with cal_en high: pads, termination,
+switch, bias, CTLE and the bank on transistors, the codes chosen step by step by
+offset_cal's search (a Python model that `tests/test_offset_search.py` holds to the
+RTL under Icarus), one decision a step. Dies 20262 and 20263 calibrate with the far
+end idle, die 20264 with a 1010 at 16 Gb/s at full swing on the pads. The residual
+is each comparator's threshold at the code found, bisected on the bank with a clean
+input.
+
+| offset bench (make offset, 725d4a4) | tt | ss | ff |
+|---|---|---|---|
+| residual, worst of 60 (row ≤ 8 mV, stretch ≤ 4 mV) | 3.54 mV | 3.43 mV | 3.86 mV |
+| die 20262 / 20263 (far end idle) | 3.47 / 3.54 mV | 3.43 / 3.06 | 3.86 / 3.16 |
+| die 20264 (1010 at the far end) | 3.42 mV | 3.02 | 3.51 |
+| differential at the bank in calibration, die 20264 | 0.25 mV | 0.22 | 0.21 |
+| CPU | 18.4 CPU-min | 18.2 | 18.3 |
+
+With no noise the counts at the last two codes always tie and keep the upper one,
+so each residual lies between 0 and about one step; noise on silicon lets the count
+keep the nearer code.
+
+### Live code updates
+
+The `update` bench (`make update`, outside CI) runs the bank with no mismatch. In
+each way one code toggles 15↔16, 31↔32, −8↔−4 or +4↔−4 with its seven bits spread
+over 100 ps, the last at the falling edge, in both orders, while three comparators
+decide half an LSB outside the band between the old and the new code's thresholds
+and two held neighbours decide half an LSB from theirs. A wrong decision is one
+that crosses that band.
+
+| update bench (make update, 725d4a4) | tt | ss | ff |
+|---|---|---|---|
+| wrong decisions, updating comparators | 0 | 0 | 0 |
+| wrong decisions, held neighbours | 0 | 0 | 0 |
+| settling, code change to a settled decision | 225 ps | 475 | 225 |
+| LSB at the update codes | 3.35 mV | 3.179 | 3.492 |
+| CPU | 3.76 CPU-min | 3.76 | 3.77 |
+
+The 225 ps is the first decision after the step; at ss the 31↔32 step settles on
+the second decision.
+
+### Crossed corners
+
+Each block's shortest bench was run once outside CI at the crossings that the
+ranges allow: `make crossed` on the design of 725d4a4 (the `ctle` deck, the `model`
+bench with its comparator characterisation and training, and the `dac` bench; the
+ctle deck as the command bench `ctle_deck` of `signoff/extra.toml` where R and C
+are crossed, since `signoff sim` refuses `--at rscale` on a deck). The generated
+table is `doc/crossed.md`.
+
+| crossing | CTLE boost at 8 GHz | h0 at the bank | training | opening at 1e-12 (model) | reach; largest step; INL | result |
+|---|---|---|---|---|---|---|
+| ss at −40 C | 17.2 dB | 113.5 mV | TRAINED, 2.37 µs | 0.690 UI | 190 mV; 3.74 mV; 0.77 LSB | works; h0 far above the plan's 70–80 mV |
+| ff at 105 C and 0.665 V | 13.5 dB | 36.8 mV | TRAINED, 2.15 µs | 0.488 UI | 178 mV; 3.87 mV; 1.69 LSB | works; h0 far under the plan |
+| ss with R and C −15 % | 10.8 dB | 30.0 mV | TRAINED, 2.19 µs | 0.395 UI | 180 mV; 3.95 mV; 1.56 LSB | CTLE boost under the 12 dB row |
+| ff with R and C +15 % | 21.8 dB | no figure | FAIL LEVEL_PAST_REACH, way 3 | no figure | 198 mV; 3.85 mV; 1.10 LSB | training fails |
+| tt, line common mode 0.47 V | 14.7 dB | | | | | works; DC gain −13.2 dB against −14.7 |
+| tt, line common mode 0.53 V | 16.9 dB | | | | | works; DC gain −16.8 dB |
+
+The leakage of a 1010 in calibration stays under 0.02 mV at every crossing, and the
+CTLE's output common mode within 0.482 to 0.522 V. What fails is the front end's
+gain, which follows the ratio of its resistors to its transistors' gm more than
+the plan assumed: h0 runs from 30 to 114 mV over the crossings, and with fast
+transistors and high resistors the CTLE over-equalises by 22 dB and the levels pass
+the references' reach. Neither case is mended; both stand on the pending list
+(`crossed_ss_rc_low`, `crossed_ff_rc_high`). At ff with 105 C and 0.665 V the
+ctle bench first stopped because its evaluating bank settled on the wrong side;
+that bench fault was mended (notes/bank-latch-side.md). The lane was not run at any
+crossing.
+
+### Doubled wire loads
+
+Nothing analog is drawn on this kit, so the one layout is every wire load doubled
+(`cwire` 0.3 fF in place of 0.15 fF). `make wires2x` runs the `ctle`, `dac` and
+`lane` benches at tt, ss and ff and the `offset` bench at ss with doubled loads,
+beside the estimated loads of CI 725d4a4 and `make offset`; the generated table is
+`doc/wires2x.md`. It has not been recorded on this design: the run on 725d4a4 was
+stopped before its lanes finished, to free the machine for CI, and the margins with
+doubled loads stand open on the pending list (`wire_double`).
 
 ### Lane at tt: the 20 comparators
 
 The offset drawn for each comparator (delvtrand σ 10.6 mV on each input device,
 seed 20261, the same at every corner; dvtp − dvtn), its zero code and its code as
 the logic found them on the model, the threshold the model predicts at the code
-and the threshold measured on transistors (CI c6fa193). Comparator wNkM is
+and the threshold measured on transistors (CI 725d4a4). With background
+adaptation on, each error comparator's code is the level it was visiting when the
+codes were read. Comparator wNkM is
 comparator M of way N.
 
 | comparator | offset drawn (mV) | zero code | code | predicted (mV) | measured (mV) |
 |---|---|---|---|---|---|
-| w0k0 | +24.20 | +7 | +1 | -20.87 | -20.77 |
-| w0k1 | -3.74 | -1 | -5 | -13.57 | -14.07 |
-| w0k2 | -0.12 | +0 | +4 | +13.77 | +14.27 |
-| w0k3 | +12.00 | +3 | +10 | +22.30 | +23.00 |
-| w0k4 | -17.47 | -5 | +18 | +79.31 | +79.81 |
-| w1k0 | +15.40 | +4 | -2 | -22.39 | -22.69 |
-| w1k1 | -4.17 | -2 | -7 | -20.03 | -20.53 |
-| w1k2 | +14.21 | +4 | +8 | +13.21 | +13.71 |
-| w1k3 | +5.07 | +1 | +7 | +18.91 | +19.41 |
-| w1k4 | -16.70 | -4 | +19 | +81.97 | +82.47 |
-| w2k0 | +3.78 | +1 | -5 | -21.10 | -21.60 |
-| w2k1 | +12.63 | +4 | +1 | -9.30 | -9.20 |
-| w2k2 | +4.02 | +1 | +5 | +13.08 | +13.58 |
-| w2k3 | -2.19 | -1 | +6 | +22.73 | +23.23 |
-| w2k4 | +25.09 | +7 | +30 | +78.04 | +78.34 |
-| w3k0 | -23.83 | -7 | -12 | -17.59 | -18.09 |
-| w3k1 | +9.16 | +3 | +0 | -9.27 | -9.17 |
-| w3k2 | +13.01 | +4 | +8 | +14.40 | +14.90 |
-| w3k3 | -19.71 | -6 | +1 | +23.04 | +23.14 |
-| w3k4 | +8.40 | +2 | +25 | +77.52 | +77.82 |
+| w0k0 | +24.20 | +7 | +0 | -24.08 | -24.18 |
+| w0k1 | -3.74 | -1 | -6 | -16.34 | -17.21 |
+| w0k2 | -0.12 | +0 | +3 | +10.21 | +10.51 |
+| w0k3 | +12.00 | +4 | +11 | +25.02 | +25.89 |
+| w0k4 | -17.47 | -5 | +12 | +58.13 | +59.20 |
+| w1k0 | +15.40 | +4 | -3 | -25.28 | -25.76 |
+| w1k1 | -4.17 | -2 | -6 | -15.96 | -16.83 |
+| w1k2 | +14.21 | +4 | +8 | +12.79 | +13.85 |
+| w1k3 | +5.07 | +1 | +8 | +21.88 | +22.95 |
+| w1k4 | -16.70 | -5 | +12 | +57.24 | +58.31 |
+| w2k0 | +3.78 | +1 | -5 | -20.46 | -21.52 |
+| w2k1 | +12.63 | +3 | -1 | -15.90 | -16.19 |
+| w2k2 | +4.02 | +1 | +5 | +13.00 | +13.49 |
+| w2k3 | -2.19 | -1 | +7 | +25.90 | +26.38 |
+| w2k4 | +25.09 | +7 | +24 | +55.89 | +56.38 |
+| w3k0 | -23.83 | -7 | -13 | -20.04 | -21.10 |
+| w3k1 | +9.16 | +3 | -1 | -12.54 | -12.64 |
+| w3k2 | +13.01 | +4 | +8 | +13.75 | +14.82 |
+| w3k3 | -19.71 | -6 | +2 | +26.46 | +26.36 |
+| w3k4 | +8.40 | +2 | +20 | +58.92 | +59.79 |
 
 ### The logic's bench
 
-The `logic` bench (CI c6fa193) runs rx_logic under Icarus with cocotb, every
+The `logic` bench (CI 725d4a4) runs rx_logic under Icarus with cocotb, every
 decision of the 20 comparators computed by the bank model (`model/bank.py`) from
 typical parameters (`tests/cases/bank_tt.json`: h0 79.7 mV, h1 −16.1, h2 −4.1,
 3.0 mV rms of noise, 1 ns of settling at the worst threshold between the old and
@@ -204,7 +353,7 @@ training, counted no unknown output.
 
 | case | what it shows | result |
 |---|---|---|
-| normal training | reset to TRAINED, then 1e5 PRBS7 bits | TRAINED, 0 errors; S thresholds within 2.5 LSB of mid + a·h1 + b·h2 |
+| normal training | reset to TRAINED, then 1e5 PRBS7 bits with background adaptation moving the codes | TRAINED, 0 errors; S thresholds within 2.5 LSB of mid + a·h1 + b·h2, E within 2.5 LSB of the level it visits |
 | offset beyond reach | comparator 7 at +250 mV | FAIL ZERO_OUT_OF_REACH, comparator 7 |
 | static 1, 1010 through the working short | far end sending during calibration | both TRAINED |
 | PRBS through a failed short | the quiet check refuses | FAIL INPUT_NOT_QUIET |
@@ -216,29 +365,37 @@ training, counted no unknown output.
 | settling on every code change | decisions taken after the wait | every zero code ideal |
 | 50 calibrations with 3.0 mV of noise | false refusals of the quiet check | 0 of 50 |
 
-Two slips are planted as patches on a copy (`tests/faults/`) and both were caught
-in CI c6fa193: offset_cal taking its decisions without the wait after a code change
-fails 16 of the 19 cases, and a boost stage's degeneration capacitor written 15f
-in place of 150f closes the horizontal opening to 0 UI at every corner.
+Three slips are planted as patches on a copy (`tests/faults/`) and all three were
+caught in CI 725d4a4: offset_cal taking its decisions without the wait after a code
+change fails the logic bench, a boost stage's degeneration capacitor written 15f in
+place of 150f fails the horizontal opening, and bit 4 of ref_dac7 with the units of
+bit 3 makes the DAC's current fall at 15/16 and 47/48, which the dac bench reports
+as 80 reversals from its sweep alone.
 
-### CPU time (CI c6fa193)
+### CPU time
 
-| bench | tt | ss | ff |
-|---|---|---|---|
-| model | 1.8 CPU-min | 1.7 | 1.8 |
-| lane (model, threshold search, transistor deck) | 25.9 | 24.6 | 26.7 |
-| lane deck, a bit | 8.8 CPU-s | 8.2 | 8.8 |
-| logic | 1.8 CPU-min | | |
+| bench | tt | ss | ff | run |
+|---|---|---|---|---|
+| model | 0.9 CPU-min | 0.9 | 0.8 | CI 725d4a4 |
+| lane (model, threshold search beside the transistor deck) | 12.8 | stopped at 40 min of wall time | 13.4 | CI 725d4a4 |
+| lane deck, a bit | 5.7 CPU-s | | 6.0 | CI 725d4a4 |
+| dac | 9.2 | 9.3 | 9.0 | CI 725d4a4 |
+| logic | 0.8 CPU-min | | | CI 725d4a4 |
+| offset (outside CI) | 18.4 | 18.2 | 18.3 | make offset |
+| update (outside CI) | 3.8 | 3.8 | 3.8 | make update |
 
-The whole `.ci/run` took 1669 s on 8 cores and 93.2 CPU-minutes.
+The whole `.ci/run` on 725d4a4 took 2615 s and 102.4 CPU-minutes, which include
+the 40 minutes that the lane at ss ran before it was stopped. Other runs (`make
+update` and part of `make wires2x`) shared the machine for about ten of those
+minutes, so the wall time is not a clean figure.
 
 ![channel loss](channel_loss.png) ![lane eye at tt](lane_eye_tt.png)
 
 ![model bathtub at tt](model_bathtub_tt.png) ![training at tt](training_tt.png)
 
-The eye is the bank's input in the lane at tt (CI c6fa193), folded on each way's
+The eye is the bank's input in the lane at tt (CI c6fa193, the design before this one), folded on each way's
 clock edge, red for a 1 sent and blue for a 0; the dashed line is the comparators'
 sampling instant from the model's characterisation. The bathtub is the model's
 error probability against the sampling phase with the trained codes, and the
 training trace the 20 codes that the logic drove from reset release, on the model
-at tt (CI c6fa193).
+at tt (CI c6fa193, before the wait of 3 words and background adaptation).
