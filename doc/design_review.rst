@@ -55,7 +55,7 @@ are on transistors (schematic, estimated wire loads).
      - high
      - T(a,b) = (cE(+1,a,b) + cE(−1,a,b))/2 − zE in ``ss_adapt``; the levels kept with a sixteenth of a code and rounded once; zero codes on the nearer of the last two codes.
      - ``logic`` bench case with E of way 1 at +40 mV; INL and E-to-S step match in the ``dac`` bench
-     - S thresholds within 2.5 LSB of their midpoints in every training case (CI 725d4a4). E-to-S step match 0.54 / 0.75 / 0.35 % (plan 3 %), INL 0.64 / 1.19 / 1.10 LSB at tt / ss / ff (plan 1 LSB, pending ``plan_dac_inl``) (CI 725d4a4).
+     - S thresholds within 1.98 LSB of their midpoints with the E offset, and within 2.5 LSB in every training case (CI 725d4a4). E-to-S step match 0.54 / 0.75 / 0.35 % (plan 3 %), INL 0.64 / 1.19 / 1.10 LSB at tt / ss / ff (plan 1 LSB, pending ``plan_dac_inl``) (CI 725d4a4).
    * - R6
      - An NMOS short has 0.165 V of drive at ss; with data present the searches land anywhere; with the far end absent the centre tap floats.
      - high

@@ -360,7 +360,7 @@ training, counted no unknown output.
 | far end absent | no signal | FAIL NO_SIGNAL |
 | reset in each state, restart in TRAINED and FAIL | clean restart | TRAINED each time |
 | 500 MHz clock late | alignment after start | TRAINED |
-| error comparator at +40 mV | S thresholds without E's offset | within 1.23 LSB |
+| error comparator at +40 mV | S thresholds without E's offset | within 1.98 LSB |
 | level past reach | h0 of way 2 ×2.7 | FAIL LEVEL_PAST_REACH, way 2 |
 | settling on every code change | decisions taken after the wait | every zero code ideal |
 | 50 calibrations with 3.0 mV of noise | false refusals of the quiet check | 0 of 50 |
