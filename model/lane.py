@@ -13,10 +13,9 @@ same bits, codes and clock phase, give the model's agreement.
 """
 
 import dataclasses
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
-
-from concurrent.futures import ThreadPoolExecutor
 
 from . import blocks, channel, logic_sim, measure, sar, spicerun, stateye
 from .blocks import NCMP, NSLICE, NWAY, UI
