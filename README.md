@@ -30,19 +30,19 @@ Each figure names where it comes from: **lane** is the lane on transistors (ever
 block of the data path as ASAP7 transistors, schematic with estimated wire loads,
 no layout), **schematic** one block's own bench on transistors, **model** the
 Python model with the logic's RTL trained on it under Icarus. They come from *CI
-725d4a4*, the whole `signoff run signoff/rx.toml` of `.ci/run` on commit 725d4a4,
-except the offset after calibration, from `make offset` on the same commit. That
-CI ended in SIGNOFF FAIL: the lane's transistor deck at ss ran past its 40-minute
-limit and gave no figure, so the lane's rows have no ss value here. In every lane
-run the codes are those that the RTL found on the model at the same corner.
+afb289e*, the whole `signoff run signoff/rx.toml` of `.ci/run` on commit afb289e
+(verdict SIGNOFF OPEN: all that failed stands on `signoff/pending`), except the
+offset after calibration, from `make offset` on 725d4a4, whose design afb289e
+carries unchanged. In every lane run the codes are those that the RTL found on the
+model at the same corner.
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
-| PRBS7 errors through pads and channel | 0 | no figure | 0 | 0 | lane |
-| bits compared, in one run | 128 | no figure | 128 | ≥ 127 | lane |
-| vertical margin, worst over the bits | 59.7 mV | no figure | 49.5 mV | ≥ 20 mV | lane |
-| analog energy (all that the IP draws from vdd) | 0.285 pJ/bit | no figure | 0.345 | ≤ 1.2 at tt | lane |
-| model against lane, worst of the eight eye halves | 13.6 % | no figure | 15.0 % | ≤ 20 % | model and lane |
+| PRBS7 errors through pads and channel | 0 | 0 | 0 | 0 | lane |
+| bits compared, in one run | 128 | 128 | 128 | ≥ 127 | lane |
+| vertical margin, worst over the bits | 59.7 mV | 54.6 | 49.5 | ≥ 20 mV | lane |
+| analog energy (all that the IP draws from vdd) | 0.285 pJ/bit | 0.232 | 0.345 | ≤ 1.2 at tt | lane |
+| model against lane, worst of the eight eye halves | 13.6 % | 11.8 | 15.0 | ≤ 20 % | model and lane |
 | horizontal opening at an estimated 1e-12 | 0.657 UI | 0.624 | 0.636 | ≥ 0.2 UI | model |
 | training time, reset to TRAINED | 2.28 µs | 2.34 | 2.35 | (stretch, no limit) | model |
 | CTLE boost at 8 GHz over DC, into the bank | | 14.9 dB | | ≥ 12 at ss | schematic |
@@ -57,7 +57,7 @@ decision at tt. The offset bench and the live code-update bench run outside CI f
 their cost (`make offset`, `make update`); the routed logic is not built yet. All
 of it stands on `signoff/pending`.
 
-The 20 comparators of the lane at tt (CI 725d4a4): the offset drawn for each
+The 20 comparators of the lane at tt (CI afb289e): the offset drawn for each
 (delvtrand σ 10.6 mV on each input device, seed 20261, dvtp − dvtn), the zero code
 and the code that the logic found on the model, the threshold that the model
 predicts at that code and the threshold measured on transistors. Comparator wNkM
@@ -116,8 +116,7 @@ locked limits in `signoff/rx.limits.toml`, a copy of the specification's lock th
 is signed off. SIGNOFF OPEN means that everything that failed is on
 `signoff/pending`, the list of rows not met and of parts not built yet, each with
 its reason. CI prints that list, its wall time and its CPU time at the end of every
-run (CI 725d4a4: 2615 s and 102.4 CPU-minutes, with the lane at ss stopped at its
-40-minute limit).
+run (CI afb289e: 1429 s and 107.9 CPU-minutes on this machine's 8 cores).
 
 ## Layout
 
