@@ -140,6 +140,13 @@ PHASE_WINDOW = 0.5e-9
 # a thousandth of an LSB's current, and the same on both integration nodes.
 SHUNT = ".options rshunt=1e9"
 
+# A search run takes 1 to 2 minutes of wall time alone and about 3 beside CI's other
+# benches. From the nodesets one run at ss with doubled wire loads stalled at way 0's
+# first clock edge for 20 minutes, where from scratch it took 1.3: a run from the
+# nodesets gets 6 minutes before it is run again from scratch, which keeps its 20.
+HINT_MINUTES = 6
+RUN_MINUTES = 20
+
 
 def far_end_lines(kind, stop):
     """The bench transmitter on the pads: 50 ohm and 150 fF a side, both sides at the
@@ -364,11 +371,13 @@ def calibrate(corner, seed, far_end, edge0, start):
         name = f"d{seed}_step{len(decided)}"
         hint = nodesets(*start, search.codes()) if start else []
         try:
-            text = search_run(corner, name, search.codes(), dvt, far_end, edge0, hint)
+            text = search_run(corner, name, search.codes(), dvt, far_end, edge0, hint,
+                              HINT_MINUTES if hint else RUN_MINUTES)
         except MeasureError as error:
             if not hint:
                 raise
-            # an operating point that fails from the nodesets is sought once more from scratch
+            # an operating point that fails from the nodesets, or a transient that stalls
+            # from it, is sought once more from scratch
             print(f"{name}: {error}; run again without nodesets")
             text = search_run(corner, name + "_again", search.codes(), dvt, far_end, edge0, [])
         bits, seen, level = read_trials(text, TRIALS, corner.vdd, f"die {seed}, step {len(decided)}")
@@ -385,9 +394,9 @@ def calibrate(corner, seed, far_end, edge0, start):
                        np.array(bank), np.array(common), failure)
 
 
-def search_run(corner, name, codes, dvt, far_end, edge0, hint):
+def search_run(corner, name, codes, dvt, far_end, edge0, hint, minutes=RUN_MINUTES):
     deck = search_deck(corner, name, codes, dvt, far_end, edge0, hint)
-    text, _ = spicerun.run_line_deck(corner, name, deck, blocks.TSTEP, blocks.TSTEP_LINE)
+    text, _ = spicerun.run_line_deck(corner, name, deck, blocks.TSTEP, blocks.TSTEP_LINE, minutes=minutes)
     return text
 
 

@@ -23,15 +23,23 @@ STATE_C = 1e-12                # state capacitor, F; its voltage is the slicer's
 STATE_R = 1e9                  # to the center, for the operating point; 1 ms, a few nV of drift in a run
 WINDOW = 20e-12                # an update lasts this long, 5 ps ramps at each end
 WINDOW_RAMP = 5e-12
+# The update is centred this long before the next edge: it starts 200 ps after a
+# trial's edge, late in precharge, since at ss with doubled wire loads a decision
+# within a fraction of a millivolt of its threshold reaches latch a after 160 ps
+# (notes/dac-search-late-decision.md). The inputs, 100 ohm into a few fF, settle in
+# picoseconds, and the bank reads latch a at blocks.READ, 230 ps.
+INPUT_SETTLE = 40e-12
 SIGN_WIDTH = 0.025             # of vdd, the width of the smooth sign of latch a
+SIGN_BAND = 4 * SIGN_WIDTH     # of vdd: latch a this far from mid-rail gives the loop 99.9 % of its step
+SETTLED_BAND = 0.2             # of vdd: a line nearer mid-rail than this has not settled
 LEVEL_TOLERANCE = 0.01         # of the step, a level's largest distance from its schedule
 LEVEL_FLOOR = 2e-6             # V, and at least this
 
 
 def window_start(c):
-    """Start of the update that follows trial c (warm-up counted), in precharge: it is
-    centred where bank_run's level steps are, blocks.SETTLE before the next edge."""
-    return blocks.edge(c + 1) - blocks.SETTLE - WINDOW / 2
+    """Start of the update that follows trial c (warm-up counted), in precharge,
+    centred INPUT_SETTLE before the next edge and ending before the bank's read."""
+    return blocks.edge(c + 1) - INPUT_SETTLE - WINDOW / 2
 
 
 def fractions(steps):
@@ -88,8 +96,11 @@ def measure_lines(trials, part):
 
 def read_log(texts, trials, part, vdd, name, warmup=1):
     """(levels, decisions) [trial, slicer] from the logs, the warm-up dropped. A missing
-    or garbled line, or a decision that is not settled and the same at the update's
-    start, its end and bank_run's read, is an error naming the slicer."""
+    or garbled line is an error naming the slicer, and so is a decision that is not the
+    same at the update's start, its end and bank_run's read, or that has not settled
+    by the update's end and bank_run's read. At the update's start latch a need only
+    be far enough from mid-rail to give the loop its whole step: a decision within a
+    fraction of a millivolt of the threshold may still be resolving there at ss."""
     part = list(part)
     values = {kind: np.full((trials, NSLICE), np.nan) for kind in ("lv", "qs", "qe", "dq")}
     for text in texts:
@@ -105,7 +116,8 @@ def read_log(texts, trials, part, vdd, name, warmup=1):
             raise MeasureError(f"{name}: {blocks.slice_name(part[k])} has no {kind} for trial {c} in the log")
     bits = {}
     for kind in ("qs", "qe", "dq"):
-        got, unsettled = measure.to_bits(values[kind][warmup:, part], vdd, band=0.2)
+        band = SIGN_BAND if kind == "qs" else SETTLED_BAND
+        got, unsettled = measure.to_bits(values[kind][warmup:, part], vdd, band=band)
         if unsettled.any():
             c, k = np.argwhere(unsettled)[0]
             raise MeasureError(f"{name}: {blocks.slice_name(part[k])} had not settled its decision of trial "

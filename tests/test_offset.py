@@ -186,7 +186,8 @@ def fake_receiver(monkeypatch, thresholds, seen=None):
             seen.append(name)
         return log(decided, bank), 1.0
     monkeypatch.setattr(spicerun, "run", run)
-    monkeypatch.setattr(spicerun, "run_line_deck", lambda corner, name, deck, step, retry: run(corner, name, deck))
+    monkeypatch.setattr(spicerun, "run_line_deck",
+                        lambda corner, name, deck, step, retry, minutes=20: run(corner, name, deck, minutes))
 
 
 def test_calibrate_finds_the_known_codes(monkeypatch, tmp_path):
@@ -199,6 +200,31 @@ def test_calibrate_finds_the_known_codes(monkeypatch, tmp_path):
     assert cal.zero.tolist() == want.tolist()
     assert cal.runs == 9 and seen[0] == "d20262_step0" and len(seen) == 9
     assert np.allclose(cal.bank, 0.3e-3)
+
+
+def test_a_stalled_run_from_the_nodesets_runs_again_from_scratch(monkeypatch, tmp_path):
+    """A run from the nodesets that stops (a time-out) is run once more without them,
+    under its shorter limit first and the whole one after; a run from scratch that
+    stops ends the search."""
+    offsets = np.linspace(-40e-3, 45e-3, NSLICE) + 1e-3
+    fake_receiver(monkeypatch, offsets)
+    calls = []
+    honest = offset.search_run
+
+    def stalling(corner, name, codes, dvt, far_end, edge0, hint, minutes=offset.RUN_MINUTES):
+        calls.append((name, bool(hint), minutes))
+        if name == "d20262_step2":
+            raise MeasureError(f"ngspice deck {name} ran past {minutes} minutes")
+        return honest(corner, name, codes, dvt, far_end, edge0, hint, minutes)
+    monkeypatch.setattr(offset, "search_run", stalling)
+    hint = ({"xrx.outp": 0.5}, {c: {} for c in range(-63, 64)})
+    cal = offset.calibrate(corner(tmp_path), 20262, "idle", 50e-12, hint)
+    assert cal.failure is None and cal.zero.tolist() == np.ceil(-offsets / 3.35e-3).astype(int).tolist()
+    assert ("d20262_step2", True, offset.HINT_MINUTES) in calls
+    assert ("d20262_step2_again", False, offset.RUN_MINUTES) in calls
+    assert offset.HINT_MINUTES < offset.RUN_MINUTES
+    with pytest.raises(MeasureError, match="d20262_step2 ran past 20"):
+        offset.calibrate(corner(tmp_path), 20262, "idle", 50e-12, [])
 
 
 @pytest.mark.parametrize("index, level", [(4, 0.25), (11, -0.25)])

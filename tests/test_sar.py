@@ -100,14 +100,22 @@ def test_settle_known_answer_and_schedule():
         sar.settle(levels, flipped, 0.0, 0.08, 9, range(NSLICE))
 
 
-def log_text(levels, decided, part, unsettled=None, changed=None):
+def log_text(levels, decided, part, unsettled=None, changed=None, late=None, late_end=None):
+    """A search log; `late` puts latch a at that voltage at the update's start of one
+    (trial, slicer), `late_end` at its end."""
     lines = []
     for c in range(levels.shape[0]):
         for i in part:
             q = VDD * decided[c, i]
+            start = 0.35 if (c, i) == unsettled else q
+            if late and (c, i) == late[:2]:
+                start = late[2]
+            end = VDD - q if (c, i) == changed else q
+            if late_end and (c, i) == late_end[:2]:
+                end = late_end[2]
             lines.append(f"lv{c}_{i}               =  {levels[c, i]:.9e}")
-            lines.append(f"qs{c}_{i} = {0.35 if (c, i) == unsettled else q:.6e}")
-            lines.append(f"qe{c}_{i} = {VDD - q if (c, i) == changed else q:.6e}")
+            lines.append(f"qs{c}_{i} = {start:.6e}")
+            lines.append(f"qe{c}_{i} = {end:.6e}")
             lines.append(f"dq{c}_{i} = {q:.6e}")
     return "\n".join(lines) + "\n"
 
@@ -130,3 +138,37 @@ def test_read_log_and_its_failures():
         sar.read_log([log_text(levels, decided, part, changed=(3, 0))], 4, part, VDD, "t")
     # the warm-up's decision may be anything
     sar.read_log([log_text(levels, decided, part, unsettled=(0, 1))], 4, part, VDD, "t")
+
+
+def test_read_log_takes_a_late_decision_whose_sign_is_whole():
+    """Latch a still resolving at the update's start: taken where it is 0.15 vdd from
+    mid-rail on the side that it settles to, at either rail; refused at 0.05 vdd, on
+    the other side, or where it has not settled by the update's end."""
+    part = [0, 1, 12]
+    levels = np.arange(4 * NSLICE, dtype=float).reshape(4, NSLICE) * 1e-3
+    decided = (np.arange(4 * NSLICE).reshape(4, NSLICE) % 3 == 0).astype(np.uint8)
+    assert decided[2, 1] == 0 and decided[3, 0] == 1
+    mid = VDD / 2
+    _, bits = sar.read_log([log_text(levels, decided, part, late=(2, 1, mid - 0.15 * VDD))], 4, part, VDD, "t")
+    assert np.array_equal(bits[:, part], decided[1:, part])
+    _, bits = sar.read_log([log_text(levels, decided, part, late=(3, 0, mid + 0.15 * VDD))], 4, part, VDD, "t")
+    assert np.array_equal(bits[:, part], decided[1:, part])
+    with pytest.raises(MeasureError, match="w0k1 had not settled its decision of trial 2"):
+        sar.read_log([log_text(levels, decided, part, late=(2, 1, mid - 0.05 * VDD))], 4, part, VDD, "t")
+    with pytest.raises(MeasureError, match="w0k0 had not settled its decision of trial 3"):
+        sar.read_log([log_text(levels, decided, part, late=(3, 0, mid + 0.05 * VDD))], 4, part, VDD, "t")
+    with pytest.raises(MeasureError, match="w0k1 changed"):
+        sar.read_log([log_text(levels, decided, part, late=(2, 1, mid + 0.15 * VDD))], 4, part, VDD, "t")
+    with pytest.raises(MeasureError, match="w0k1 had not settled its decision of trial 2"):
+        sar.read_log([log_text(levels, decided, part, late=(2, 1, mid - 0.15 * VDD),
+                               late_end=(2, 1, mid - 0.15 * VDD))], 4, part, VDD, "t")
+
+
+def test_the_update_lies_in_precharge_before_the_banks_read():
+    """Each update starts after the evaluation half of its trial and ends before the
+    bank reads latch a, which comes before the next edge."""
+    for c in range(4):
+        start = sar.window_start(c)
+        assert blocks.edge(c) + blocks.PERIOD / 2 < start
+        assert start + sar.WINDOW < blocks.edge(c) + blocks.READ < blocks.edge(c + 1)
+        assert abs(start - blocks.edge(c) - 200e-12) < 1e-15
