@@ -30,10 +30,11 @@ Each figure names where it comes from: **lane** is the lane on transistors (ever
 block of the data path as ASAP7 transistors, schematic with estimated wire loads,
 no layout), **schematic** one block's own bench on transistors, **model** the
 Python model with the logic's RTL trained on it under Icarus. They come from *CI
-afb289e*, the whole `signoff run signoff/rx.toml` of `.ci/run` on commit afb289e
+676e40f*, the whole `signoff run signoff/rx.toml` of `.ci/run` on commit 676e40f
 (verdict SIGNOFF OPEN: all that failed stands on `signoff/pending`), except the
-offset after calibration, from `make offset` on 725d4a4, whose design afb289e
-carries unchanged. In every lane run the codes are those that the RTL found on the
+offset after calibration, from `make offset` on 725d4a4, whose design 676e40f
+carries unchanged (676e40f moves the threshold searches' input update later in
+precharge). In every lane run the codes are those that the RTL found on the
 model at the same corner.
 
 | figure | tt | ss | ff | limit | from |
@@ -46,7 +47,7 @@ model at the same corner.
 | horizontal opening at an estimated 1e-12 | 0.657 UI | 0.624 | 0.636 | ≥ 0.2 UI | model |
 | training time, reset to TRAINED | 2.28 µs | 2.34 | 2.35 | (stretch, no limit) | model |
 | CTLE boost at 8 GHz over DC, into the bank | | 14.9 dB | | ≥ 12 at ss | schematic |
-| references: reach from 0 V; reversals; largest step | 187 mV; 0; 3.64 mV | 180; 0; 3.87 | 199; 0; 3.86 | ≥ 150; 0; ≤ 4 | schematic |
+| references: reach from 0 V; reversals; largest step | 187 mV; 0; 3.64 mV | 180; 0; 3.87 | 198; 0; 3.89 | ≥ 150; 0; ≤ 4 | schematic |
 | comparator offset after calibration, worst of 60 | 3.54 mV | 3.43 | 3.86 | ≤ 8 | schematic |
 | logic bench: failures in 19 cases; outputs unknown after reset | 0; 0 | | | 0; 0 | RTL under Icarus |
 
@@ -57,7 +58,7 @@ decision at tt. The offset bench and the live code-update bench run outside CI f
 their cost (`make offset`, `make update`); the routed logic is not built yet. All
 of it stands on `signoff/pending`.
 
-The 20 comparators of the lane at tt (CI afb289e): the offset drawn for each
+The 20 comparators of the lane at tt (CI 676e40f): the offset drawn for each
 (delvtrand σ 10.6 mV on each input device, seed 20261, dvtp − dvtn), the zero code
 and the code that the logic found on the model, the threshold that the model
 predicts at that code and the threshold measured on transistors. Comparator wNkM
@@ -116,7 +117,7 @@ locked limits in `signoff/rx.limits.toml`, a copy of the specification's lock th
 is signed off. SIGNOFF OPEN means that everything that failed is on
 `signoff/pending`, the list of rows not met and of parts not built yet, each with
 its reason. CI prints that list, its wall time and its CPU time at the end of every
-run (CI afb289e: 1429 s and 107.9 CPU-minutes on this machine's 8 cores).
+run (CI 676e40f: 1503 s and 118.5 CPU-minutes on this machine's 8 cores).
 
 ## Layout
 

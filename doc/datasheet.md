@@ -127,38 +127,41 @@ Each figure names where it comes from: **lane** is the lane on transistors (ever
 block of the data path as ASAP7 transistors, schematic with estimated wire loads,
 no layout), **schematic** one block's own bench on transistors, **model** the
 Python model, with the RTL trained on it under Icarus, **RTL** the logic's own
-bench. *CI afb289e* is the whole `signoff run signoff/rx.toml` of `.ci/run` on
-commit afb289e (the `model`, `lane` and `dac` benches at tt, ss and ff, the `ctle`
+bench. *CI 676e40f* is the whole `signoff run signoff/rx.toml` of `.ci/run` on
+commit 676e40f (the `model`, `lane` and `dac` benches at tt, ss and ff, the `ctle`
 bench at ss, the `logic` bench and three faults), verdict SIGNOFF OPEN. Commit
-afb289e carries the design of 725d4a4 unchanged, on which `make offset`, `make
-update` and `make crossed` ran; CI afb289e gave the same figures at tt and ff and
-none for the lane at ss (notes/lane-deck-at-ss-in-ci.md). Each
+676e40f carries the design of 725d4a4 unchanged, on which `make offset`, `make
+update` and `make crossed` ran; it moves the threshold searches' input update
+from 160 to 200 ps after a trial's edge (notes/dac-search-late-decision.md), which
+left every figure of CI afb289e as it was but the dac bench's at tt and ff, which
+moved by up to 0.7 mV of reach. CI 725d4a4 gave the same figures as CI afb289e at
+tt and ff and none for the lane at ss (notes/lane-deck-at-ss-in-ci.md). Each
 lane run simulates 128 compared bits; that shows the lane working at a corner and
 proves no low error rate. A figure from the model is an estimate, with 0.3 ps rms
 random jitter, 1 ps of interleave skew and the noise at a decision listed below.
 
 | figure | tt | ss | ff | limit | from | run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 | lane | CI afb289e |
-| bits compared after the sync, in one run | 128 | 128 | 128 | ≥ 127 | lane | CI afb289e |
-| vertical margin, worst over the bits | 59.7 mV | 54.6 | 49.5 | ≥ 20 mV | lane | CI afb289e |
-| analog energy, all that the IP draws from vdd | 0.285 pJ/bit | 0.232 | 0.345 | ≤ 1.2 at tt | lane | CI afb289e |
-| model eye halves against the lane's, worst of eight | 13.6 % | 11.8 | 15.0 | ≤ 20 % | model and lane | CI afb289e |
-| horizontal opening at an estimated 1e-12 | 0.657 UI | 0.624 | 0.636 | ≥ 0.2 UI | model | CI afb289e |
-| training time, reset release to TRAINED, link time | 2.28 µs | 2.34 | 2.35 | stretch | model | CI afb289e |
-| thresholds measured at the trained codes against the model's prediction, worst | 1.06 mV | 1.06 | 0.87 | — | lane | CI afb289e |
-| capture window at the logic's instants (setup + hold) | 248 ps (103 + 145) | 231 (77 + 154) | 261 (122 + 138) | > 0 | lane | CI afb289e |
-| main cursor h0 / h1 / h2 at the bank | 79.3 / −17.2 / −4.4 mV | 70.0 / −11.2 / −7.8 | 67.4 / −13.0 / −0.0 | h0 70–80 (plan) | model's block simulation | CI afb289e |
-| reference step per code (one comparator, ±32) | 3.36 mV | 3.18 | 3.48 | 3.35 ± 8 % (plan) | schematic | CI afb289e |
-| noise at a decision: CTLE output (1 MHz to 100 GHz) / total with 1.5 mV of comparator | 2.97 / 3.33 mV | 2.59 / 2.99 | 2.95 / 3.31 | — | schematic | CI afb289e |
-| sampling instant after the way clock's 50 % crossing | 17.6 ps | 21.8 | 14.6 | — | schematic | CI afb289e |
-| t_d, way clock to latch line at 20 mV overdrive | 87 ps | 115 | 67 | ≤ 80 at ss (plan) | schematic | CI afb289e |
-| CTLE boost at 8 GHz over DC into the bank (worse of precharge and evaluation) | | 14.9 dB | | ≥ 12 at ss | schematic | CI afb289e |
-| CTLE per-stage boost (1 / 2); flat stage droop at 8 GHz | | 7.7 / 7.7; 0.58 dB | | ≥ 7.5; ≤ 0.8 (plan) | schematic | CI afb289e |
-| CTLE compression at ±400 mV at the pad | | 0.28 dB | | ≤ 1 (plan) | schematic | CI afb289e |
-| front-end DC gain, pad to bank | | −16.3 dB | | — | schematic | CI afb289e |
-| CTLE output noise, 10 MHz to 16 GHz | | 1.77 mV | | — | schematic | CI afb289e |
-| references: reach, reversals, largest step | 187 mV, 0, 3.64 mV | 180, 0, 3.87 | 199, 0, 3.86 | ≥ 150; 0; ≤ 4 | schematic | CI afb289e |
+| PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 | lane | CI 676e40f |
+| bits compared after the sync, in one run | 128 | 128 | 128 | ≥ 127 | lane | CI 676e40f |
+| vertical margin, worst over the bits | 59.7 mV | 54.6 | 49.5 | ≥ 20 mV | lane | CI 676e40f |
+| analog energy, all that the IP draws from vdd | 0.285 pJ/bit | 0.232 | 0.345 | ≤ 1.2 at tt | lane | CI 676e40f |
+| model eye halves against the lane's, worst of eight | 13.6 % | 11.8 | 15.0 | ≤ 20 % | model and lane | CI 676e40f |
+| horizontal opening at an estimated 1e-12 | 0.657 UI | 0.624 | 0.636 | ≥ 0.2 UI | model | CI 676e40f |
+| training time, reset release to TRAINED, link time | 2.28 µs | 2.34 | 2.35 | stretch | model | CI 676e40f |
+| thresholds measured at the trained codes against the model's prediction, worst | 1.06 mV | 1.06 | 0.87 | — | lane | CI 676e40f |
+| capture window at the logic's instants (setup + hold) | 248 ps (103 + 145) | 231 (77 + 154) | 261 (122 + 138) | > 0 | lane | CI 676e40f |
+| main cursor h0 / h1 / h2 at the bank | 79.3 / −17.2 / −4.4 mV | 70.0 / −11.2 / −7.8 | 67.4 / −13.0 / −0.0 | h0 70–80 (plan) | model's block simulation | CI 676e40f |
+| reference step per code (one comparator, ±32) | 3.36 mV | 3.18 | 3.48 | 3.35 ± 8 % (plan) | schematic | CI 676e40f |
+| noise at a decision: CTLE output (1 MHz to 100 GHz) / total with 1.5 mV of comparator | 2.97 / 3.33 mV | 2.59 / 2.99 | 2.95 / 3.31 | — | schematic | CI 676e40f |
+| sampling instant after the way clock's 50 % crossing | 17.6 ps | 21.8 | 14.6 | — | schematic | CI 676e40f |
+| t_d, way clock to latch line at 20 mV overdrive | 87 ps | 115 | 67 | ≤ 80 at ss (plan) | schematic | CI 676e40f |
+| CTLE boost at 8 GHz over DC into the bank (worse of precharge and evaluation) | | 14.9 dB | | ≥ 12 at ss | schematic | CI 676e40f |
+| CTLE per-stage boost (1 / 2); flat stage droop at 8 GHz | | 7.7 / 7.7; 0.58 dB | | ≥ 7.5; ≤ 0.8 (plan) | schematic | CI 676e40f |
+| CTLE compression at ±400 mV at the pad | | 0.28 dB | | ≤ 1 (plan) | schematic | CI 676e40f |
+| front-end DC gain, pad to bank | | −16.3 dB | | — | schematic | CI 676e40f |
+| CTLE output noise, 10 MHz to 16 GHz | | 1.77 mV | | — | schematic | CI 676e40f |
+| references: reach, reversals, largest step | 187 mV, 0, 3.64 mV | 180, 0, 3.87 | 198, 0, 3.89 | ≥ 150; 0; ≤ 4 | schematic | CI 676e40f |
 | comparator offset after calibration, worst of 60 | 3.54 mV | 3.43 | 3.86 | ≤ 8 (stretch ≤ 4) | schematic | make offset, 725d4a4 |
 | channel SDD21 at 8 GHz | −16.0 dB | | | −16.0 ± 0.3 | model | pytest (`tests/test_channel.py`) |
 
@@ -193,15 +196,15 @@ comparator on its own input loop (`model/sar.py`). The thresholds at the other
 codes follow each side's curve of threshold against current through its zero, 32
 and 63. Reach counts from 0 V with each comparator's offset in it.
 
-| dac bench (CI afb289e) | tt | ss | ff | limit |
+| dac bench (CI 676e40f) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| reach from 0 V, least of the 20 (w2k4 at +63) | 187.4 mV | 179.9 | 198.6 | ≥ 150 mV |
+| reach from 0 V, least of the 20 (w2k4 at +63) | 187.4 mV | 179.9 | 197.9 | ≥ 150 mV |
 | code steps where a reference falls, all 20 | 0 | 0 | 0 | 0 |
-| largest step between adjacent codes | 3.64 mV | 3.87 | 3.86 | ≤ 4 mV |
+| largest step between adjacent codes | 3.64 mV | 3.87 | 3.89 | ≤ 4 mV |
 | mean step (LSB) | 3.38 mV | 3.27 | 3.56 | 3.35 ± 8 % (plan) |
-| INL, endpoint fit, worst | 0.64 LSB | 1.19 | 1.10 | ≤ 1 (plan) |
-| E-to-S step match within a way, worst | 0.54 % | 0.75 | 0.35 | ≤ 3 % (plan) |
-| CPU | 12.4 CPU-min | 12.5 | 12.1 | 3 (plan) |
+| INL, endpoint fit, worst | 0.59 LSB | 1.19 | 1.15 | ≤ 1 (plan) |
+| E-to-S step match within a way, worst | 0.54 % | 0.75 | 0.52 | ≤ 3 % (plan) |
+| CPU | 14.3 CPU-min | 14.7 | 14.2 | 3 (plan) |
 
 The steps between the searched codes come from the settled current, so a charge
 that depends on the code and reaches the integration nodes only late in an
@@ -223,7 +226,7 @@ the open series switches.
 | 1010 at 16 Gb/s, worst at the bank over settled periods | 0.0002 mV | 0.031 mV | < 0.00001 mV |
 | series switch, tap to CTLE1's gate at 40 GHz (normal operation) | −0.85 dB | −1.32 dB | −0.52 dB |
 
-The bank may see 0.5 mV. These come from the ctle bench: at ss in CI afb289e
+The bank may see 0.5 mV. These come from the ctle bench: at ss in CI 676e40f
 and at tt and ff from `signoff sim signoff/rx.toml ctle --corner tt` and
 `--corner ff` on the same design. The switch's thermal noise raises the CTLE's
 output noise to 16 GHz from 1.63 to 1.80 mV at tt.
@@ -302,19 +305,46 @@ crossing.
 ### Doubled wire loads
 
 Nothing analog is drawn on this kit, so the one layout is every wire load doubled
-(`cwire` 0.3 fF in place of 0.15 fF). `make wires2x` runs the `ctle`, `dac` and
-`lane` benches at tt, ss and ff and the `offset` bench at ss with doubled loads,
-beside the estimated loads of CI afb289e and `make offset`; the generated table is
-`doc/wires2x.md`. It has not been recorded on this design: the run on 725d4a4 was
-stopped before its lanes finished, to free the machine for CI, and the margins with
-doubled loads stand open on the pending list (`wire_double`).
+(`cwire` 0.3 fF in place of 0.15 fF). `make wires2x WIRES2X_RUN=build/ci/676e40f`
+on 676e40f ran the `ctle`, `dac` and `lane` benches at tt, ss and ff and the
+`offset` bench at ss with doubled loads, beside the estimated loads of CI 676e40f
+and of an `offset` run at ss on the same commit; the generated table is
+`doc/wires2x.md`. Lane figures are on transistors, 128 bits a corner; the ctle bench
+runs at ss only in CI, so its tt and ff columns have no estimated value.
+
+| figure (estimated → doubled) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| lane errors in 128 bits | 0 → 0 | 0 → 0 | 0 → 0 | 0 |
+| lane margin | 59.7 → 56.2 mV | 54.6 → 50.5 | 49.5 → 47.7 | ≥ 20 mV |
+| energy | 0.285 → 0.294 pJ/bit | 0.232 → 0.240 | 0.345 → 0.355 | ≤ 1.2 at tt |
+| model against lane, worst eye half | 13.6 → **20.4 %** | 11.8 → **20.3** | 15.0 → **21.1** | ≤ 20 % |
+| horizontal opening (model, estimate) | 0.657 → 0.636 UI | 0.624 → 0.641 | 0.636 → 0.651 | ≥ 0.2 UI |
+| CTLE boost at 8 GHz | 15.1 dB | 14.9 → 14.0 | 14.6 | ≥ 12 at ss |
+| reference reach from 0 V | 187 → 196 mV | 180 → 188 | 198 → 196 | ≥ 150 mV |
+| largest reference step | 3.64 → 3.91 mV | 3.87 → **4.11** | 3.89 → 3.90 | ≤ 4 mV |
+| reference reversals | 0 → 0 | 0 → 0 | 0 → 0 | 0 |
+| offset after calibration, worst of 60 | | 3.43 → 3.44 mV | | ≤ 8 mV |
+
+The lane carries data with doubled loads at every corner, and loses 2 to 4 mV of
+margin. Two rows fail. The model's agreement with the lane passes 20 % at every
+corner: the lane's eye halves shrink by 1 to 11 mV and the model's by less (by 7
+mV at most, and five of them, at ff, grow by up to 1 mV), since the model's pulse responses
+take the bank in precharge only (pending `model_bank_load`) and so miss what the
+comparators' doubled internal loads do to the bank's input in evaluation. At ss the references' largest step, -60 to -59 of w3k2,
+reaches 4.11 mV: doubling the integration nodes' loads raises the LSB from 3.27 to
+3.39 mV and the step near full scale with it. Both stand on the pending list
+(`wire_model_agreement`, `wire_ref_step`). The first run of the target also
+showed two faults of the benches at ss, both mended before this one: a threshold
+search read a slow decision too early (notes/dac-search-late-decision.md), and an
+offset run from its nodesets stalled at its first clock edge
+(notes/offset-nodeset-stall.md); in this run that fallback ran once more.
 
 ### Lane at tt: the 20 comparators
 
 The offset drawn for each comparator (delvtrand σ 10.6 mV on each input device,
 seed 20261, the same at every corner; dvtp − dvtn), its zero code and its code as
 the logic found them on the model, the threshold the model predicts at the code
-and the threshold measured on transistors (CI afb289e). With background
+and the threshold measured on transistors (CI 676e40f). With background
 adaptation on, each error comparator's code is the level it was visiting when the
 codes were read. Comparator wNkM is
 comparator M of way N.
@@ -344,7 +374,7 @@ comparator M of way N.
 
 ### The logic's bench
 
-The `logic` bench (CI afb289e) runs rx_logic under Icarus with cocotb, every
+The `logic` bench (CI 676e40f) runs rx_logic under Icarus with cocotb, every
 decision of the 20 comparators computed by the bank model (`model/bank.py`) from
 typical parameters (`tests/cases/bank_tt.json`: h0 79.7 mV, h1 −16.1, h2 −4.1,
 3.0 mV rms of noise, 1 ns of settling at the worst threshold between the old and
@@ -367,7 +397,7 @@ training, counted no unknown output.
 | 50 calibrations with 3.0 mV of noise | false refusals of the quiet check | 0 of 50 |
 
 Three slips are planted as patches on a copy (`tests/faults/`) and all three were
-caught in CI afb289e: offset_cal taking its decisions without the wait after a code
+caught in CI 676e40f: offset_cal taking its decisions without the wait after a code
 change fails the logic bench, a boost stage's degeneration capacitor written 15f in
 place of 150f fails the horizontal opening, and bit 4 of ref_dac7 with the units of
 bit 3 makes the DAC's current fall at 15/16 and 47/48, which the dac bench reports
@@ -377,21 +407,22 @@ as 80 reversals from its sweep alone.
 
 | bench | tt | ss | ff | run |
 |---|---|---|---|---|
-| model | 1.3 CPU-min | 1.2 | 1.3 | CI afb289e |
-| lane (model, threshold search beside the transistor deck) | 18.4 | 17.5 | 19.1 | CI afb289e |
-| lane deck, a bit | 8.0 CPU-s | 7.7 | 8.2 | CI afb289e |
-| dac | 12.4 | 12.5 | 12.1 | CI afb289e |
-| logic | 1.5 CPU-min | | | CI afb289e |
+| model | 1.4 CPU-min | 1.4 | 1.5 | CI 676e40f |
+| lane (model, threshold search beside the transistor deck) | 19.7 | 19.0 | 20.4 | CI 676e40f |
+| lane deck, a bit | 8.5 CPU-s | 8.3 | 8.9 | CI 676e40f |
+| dac | 14.3 | 14.7 | 14.2 | CI 676e40f |
+| logic | 1.6 CPU-min | | | CI 676e40f |
 | offset (outside CI) | 18.4 | 18.2 | 18.3 | make offset |
 | update (outside CI) | 3.8 | 3.8 | 3.8 | make update |
 
-The whole `.ci/run` on afb289e took 1429 s of wall time and 107.9 CPU-minutes on
-this machine's 8 cores, within 30 minutes and 120 CPU-minutes and over the aim of
-100; the unit tests took 56 s, the spec benches 1145 s and the three faults 176 s.
-The same benches on 725d4a4 cost 12.8 / 13.4 CPU-minutes for the lane at tt / ff
-and 9.0 to 9.3 for the dac bench on another machine: bench CPU times move by about
-a third from host to host and with the load that CI's parallel benches put on the
-cores, so the lane's 20-minute plan has little room on a slow host.
+The whole `.ci/run` on 676e40f took 1503 s of wall time and 118.5 CPU-minutes on
+this machine's 8 cores: within 30 minutes and, by 1.5 CPU-minutes, within 120, and
+over the aim of 100 (pending `plan_ci_time`); the spec benches took 1227 s and the
+three faults 166 s. The same lane decks cost 7.7 to 8.2 CPU-s a bit in CI 676e40f
+an hour earlier on this machine (107.9 CPU-minutes in all), and the lane 12.8 /
+13.4 CPU-minutes at tt / ff in CI 725d4a4 on another: bench CPU times move by
+about a third from host to host and with the load of CI's parallel benches, so CI
+needs cheaper benches before a slower host or the flow's 10 CPU-minutes.
 
 ![channel loss](channel_loss.png) ![lane eye at tt](lane_eye_tt.png)
 
