@@ -326,8 +326,8 @@ runs at ss only in CI, so its tt and ff columns have no estimated value.
 | offset after calibration, worst of 60 | | 3.43 → 3.44 mV | | ≤ 8 mV |
 
 The lane carries data with doubled loads at every corner, and loses 2 to 4 mV of
-margin. Two rows fail. The model's agreement with the lane passes 20 % at every
-corner: the lane's eye halves shrink by 1 to 11 mV and the model's by less (by 7
+margin. Two rows fail. The model's agreement with the lane misses its 20 % row at
+every corner: the lane's eye halves shrink by 1 to 11 mV and the model's by less (by 7
 mV at most, and five of them, at ff, grow by up to 1 mV), since the model's pulse responses
 take the bank in precharge only (pending `model_bank_load`) and so miss what the
 comparators' doubled internal loads do to the bank's input in evaluation. At ss the references' largest step, -60 to -59 of w3k2,
