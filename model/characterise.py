@@ -28,8 +28,8 @@ def cpu_seconds():
 
 def scaled_cell(netlist, cell, factor, name):
     """The subcircuit `cell` of a netlist with every device and capacitor `factor`
-    times as wide, junctions included: the load of `factor` identical instances
-    held in the same state, at one instance's cost."""
+    times as wide, junctions included, and every resistor `factor` times as low: the
+    load of `factor` identical instances held in the same state, at one instance's cost."""
     found = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*", netlist)
     if not found:
         raise MeasureError(f"the netlist holds no subcircuit {cell}")
@@ -49,6 +49,10 @@ def scaled_cell(netlist, cell, factor, name):
         elif head == "c":
             fields = line.split()
             fields[3] = f"{{{factor}*({fields[3].strip('{}')})}}"
+            line = " ".join(fields)
+        elif head == "r":
+            fields = line.split()
+            fields[3] = f"{{({fields[3].strip('{}')})/{factor}}}"
             line = " ".join(fields)
         elif head not in ("*", "+", ""):
             raise MeasureError(f"{cell}: can't scale the line {line}")

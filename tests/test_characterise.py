@@ -12,6 +12,7 @@ CELL = """* a cell
 .subckt pair inp inn out vdd vss dvt=0
 Nin_p out inp vss vss nmos_slvt l=20n nfin=3 delvtrand={dvt} asej={3*1.458e-15} adej={3*1.458e-15} psej={2*(3*27e-9+54e-9)} pdej={2*(3*27e-9+54e-9)}
 Cw_out out vss {cwire}
+Rtie out vss {10k*rscale}
 .ends pair
 """
 
@@ -22,6 +23,7 @@ def test_scaled_cell_multiplies_devices_junctions_and_wires():
     assert "nfin=60" in lines[1] and "asej={20*(3*1.458e-15)}" in lines[1]
     assert "pdej={20*(2*(3*27e-9+54e-9))}" in lines[1] and "delvtrand={dvt}" in lines[1]
     assert lines[2] == "Cw_out out vss {20*(cwire)}"
+    assert lines[3] == "Rtie out vss {(10k*rscale)/20}"
     assert lines[-1] == ".ends pair_x20"
 
 
@@ -29,7 +31,7 @@ def test_scaled_cell_refuses_what_it_cannot_scale():
     with pytest.raises(MeasureError):
         ch.scaled_cell(CELL, "nocell", 20, "x")
     with pytest.raises(MeasureError):
-        ch.scaled_cell(CELL.replace("Cw_out", "Rw_out"), "pair", 20, "x")
+        ch.scaled_cell(CELL.replace("Cw_out", "Lw_out"), "pair", 20, "x")
     with pytest.raises(MeasureError):
         ch.scaled_cell(CELL.replace(" nfin=3", ""), "pair", 20, "x")
 

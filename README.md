@@ -129,17 +129,18 @@ release (the datasheet's Release section).
 ## Layout
 
 - `spice/` one leaf block a file (`rx_term`, `cal_switch`, `ctle_boost`, `ctle_flat`,
-  `rx_bias`, `sa_comp`, `ref_dac7`, `sr_latch`, `demux_latch`, `clkbuf`) and the
-  levels above (`ctle.sp`, `slicer.sp`, `way.sp`, `rx_slice.sp`).
+  `rx_bias`, `sa_comp`, `ref_dac7`, `sr_latch`, `demux_latch`, `clkbuf`, `code_sync`)
+  and the levels above (`ctle.sp`, `slicer.sp`, `way.sp`, `rx_slice.sp`).
 - `benches/` ngspice decks (`ctle.sp`, and `ctle_deck.sh`, which runs it as a command).
 - `model/` Python: the channel (`channel.py`), the model's block simulations
   (`characterise.py`), the statistical eye (`stateye.py`), the bank as the logic
   sees it (`bank.py`), training (`training.py`), the `model` and `lane` benches
   (`bench.py`, `lane.py`), the bank's own runs (`blocks.py`), measurements
   (`measure.py`), bisection of the bank's thresholds in one run (`sar.py`), the `dac`,
-  `offset` and `update` benches (`dac.py`, `offset.py`, `update.py`), the logic's
-  bench (`logic_bench.py`, `logic_sim.py`), the flow bench (`flow_bench.py`), the
-  tables of recorded runs (`records.py`) and the plots (`plots.py`).
+  `offset`, `update` and `code_sync` benches (`dac.py`, `offset.py`, `update.py`,
+  `code_sync.py`), the logic's bench (`logic_bench.py`, `logic_sim.py`), the flow
+  bench (`flow_bench.py`), the tables of recorded runs (`records.py`) and the plots
+  (`plots.py`).
 - `logic/` SystemVerilog, one module a file, top `rx_logic`; `logic/tb/` the cocotb
   bench, the reset test and unit benches.
 - `flow/` the logic's OpenROAD flow: `config.mk` and `constraint.sdc` (ps and fF)
