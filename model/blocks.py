@@ -120,7 +120,7 @@ def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE)
     for c in range(trials):
         for i in part:
             lines.append(f"meas tran dq{c}_{i} find v(qa{i}) at={edge(c) + READ:.6g}")
-    lines.append(f"echo {spicerun.DONE}")
+    lines += spicerun.ENDING
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"

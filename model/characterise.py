@@ -94,7 +94,7 @@ def pulse_deck(corner, polarity, channel_path, window):
     lines.append("Xfront padp padn clo ibias outp outn vbn_dac vdd_ip 0 rx_front")
     lines += bank_load(corner)
     lines.append(f".tran {blocks.TSTEP_LINE:.3g} {stop:.6g} 0 {blocks.TSTEP_LINE:.3g}")
-    lines += [".control", "run", f"wrdata pulse{polarity}.txt v(outp) v(outn)", f"echo {spicerun.DONE}", ".endc", ".end"]
+    lines += [".control", "run", f"wrdata pulse{polarity}.txt v(outp) v(outn)", *spicerun.ENDING, ".endc", ".end"]
     return "\n".join(lines) + "\n", t0 + LEAD_BITS * UI
 
 
@@ -157,7 +157,7 @@ def frontend_noise(corner):
     lines += bank_load(corner)
     # KLU breaks .noise: the sparse solver above is needed
     lines += [".control", f"noise v(outp,outn) vtxp dec 40 {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g}",
-              "setplot noise1", "wrdata noise.txt onoise_spectrum", f"echo {spicerun.DONE}", ".endc", ".end"]
+              "setplot noise1", "wrdata noise.txt onoise_spectrum", *spicerun.ENDING, ".endc", ".end"]
     spicerun.run(corner, "noise", "\n".join(lines) + "\n")
     return integrated_noise(corner.folder / "noise.txt")
 

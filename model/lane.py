@@ -95,7 +95,7 @@ def lane_deck(corner, codes, dvt, bits, plan, stop):
     lines.append(".control")
     lines.append("run")
     lines.append("wrdata lane.txt " + " ".join(vectors))
-    lines.append(f"echo {spicerun.DONE}")
+    lines += spicerun.ENDING
     lines.append(".endc")
     lines.append(".end")
     names = ["op", "on", "clk", "idd"] + [f"ck4_{w}" for w in range(NWAY)]
@@ -166,14 +166,23 @@ def chosen_slices(sent, lag, uis):
     return (uis % NWAY) * NCMP + 2 * (a == 0) + (b == 0)
 
 
+@dataclasses.dataclass
+class TransistorRun:
+    t: np.ndarray
+    vectors: dict
+    plan: dict
+    cpu: float                  # s, the ngspice process's, a retry included
+    statistics: spicerun.Statistics
+
+
 def transistor_run(corner, codes, dvt, edge0, sent):
-    """The whole transistor deck with fixed codes. Returns (t, vectors, plan, cpu seconds)."""
+    """The whole transistor deck with fixed codes."""
     plan = clock_plan(edge0)
     stop = edge0 + TX_BITS * UI + 2 * PERIOD4 + T_D + 200e-12
     deck, names = lane_deck(corner, codes, dvt, sent, plan, stop)
-    _, cpu = spicerun.run_line_deck(corner, "lane", deck, blocks.TSTEP_LINE, blocks.TSTEP_RETRY, minutes=40)
+    text, cpu = spicerun.run_line_deck(corner, "lane", deck, blocks.TSTEP_LINE, blocks.TSTEP_RETRY, minutes=40)
     t, vec = measure.read_wrdata(corner.folder / "lane.txt", names)
-    return t, vec, plan, cpu
+    return TransistorRun(t, vec, plan, cpu, spicerun.statistics(text))
 
 
 def search(corner, codes, dvt, predicted):
@@ -204,7 +213,8 @@ def run_lane(corner, model):
     with ThreadPoolExecutor(max_workers=2) as pool:
         lane_run = pool.submit(transistor_run, corner, codes, dvt, edge0, sent)
         vth = search(corner, codes, dvt, predicted)
-        t, vec, plan, cpu = lane_run.result()
+        transistor = lane_run.result()
+    t, vec, plan = transistor.t, transistor.vectors, transistor.plan
 
     # bits
     decisions = decide(t, vec, corner.vdd, plan)
@@ -241,7 +251,9 @@ def run_lane(corner, model):
     print(f"capture_setup_ps = {decisions.slack['setup'] * 1e12:.1f}")
     print(f"capture_hold_ps = {decisions.slack['hold'] * 1e12:.1f}")
     print(f"capture_window_ps = {(decisions.slack['setup'] + decisions.slack['hold']) * 1e12:.1f}")
-    print(f"cpu_s_per_bit = {cpu / TX_BITS:.3f}")
+    print(f"deck: {transistor.statistics.points} time points ({transistor.statistics.rejected} rejected),"
+          f" {transistor.statistics.iterations} Newton iterations, {transistor.cpu / 60:.2f} CPU-minutes")
+    print(f"cpu_s_per_bit = {transistor.cpu / TX_BITS:.3f}")
     return errors + unsettled
 
 

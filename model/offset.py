@@ -197,7 +197,7 @@ def search_deck(corner, title, codes, dvt, far_end, edge0, nodeset=(), operating
     lines.append(SHUNT)
     lines += list(nodeset)
     if operating_point:
-        lines += [".control", "op", f"print all > {title}.op", f"echo {spicerun.DONE}", ".endc", ".end"]
+        lines += [".control", "op", f"print all > {title}.op", *spicerun.ENDING, ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     lines.append(f".tran {blocks.TSTEP:.3g} {stop:.6g} 0 {blocks.TSTEP:.3g}")
@@ -209,7 +209,7 @@ def search_deck(corner, title, codes, dvt, far_end, edge0, nodeset=(), operating
             lines.append(f"meas tran vc{c}_{w} find common at={first + APERTURE:.6g}")
             for k in range(NCMP):
                 lines.append(f"meas tran dq{c}_{w * NCMP + k} find v(q{w}{k}a) at={first + blocks.READ:.6g}")
-    lines += [f"echo {spicerun.DONE}", ".endc", ".end"]
+    lines += [*spicerun.ENDING, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -269,7 +269,7 @@ def dac_sweep(corner, values):
                      f" - 2 * floor((abs(v(code)) + 0.25) / {2 ** (b + 1)}))")
     lines += ["Xd dp dn clk s m5 m4 m3 m2 m1 m0 vbn vdd 0 ref_dac7", SHUNT]
     lines += [".control", "set filetype=ascii", "dc Vcode -63 63 1", f"write {name}.raw",
-              f"echo {spicerun.DONE}", ".endc", ".end"]
+              *spicerun.ENDING, ".endc", ".end"]
     spicerun.run(corner, name, "\n".join(lines) + "\n")
     path = corner.folder / f"{name}.raw"
     if not path.is_file():
@@ -430,7 +430,7 @@ def leak_phase(corner):
     lines.append("Xfront padp padn chi ibias outp outn vbn_dac vdd_ip 0 rx_front")
     lines += characterise.bank_load(corner)
     lines.append(f".tran {blocks.TSTEP_LINE:.3g} {PHASE_STOP:.6g} 0 {blocks.TSTEP_LINE:.3g}")
-    lines += [".control", "run", f"wrdata {name}.txt v(outp) v(outn)", f"echo {spicerun.DONE}", ".endc", ".end"]
+    lines += [".control", "run", f"wrdata {name}.txt v(outp) v(outn)", *spicerun.ENDING, ".endc", ".end"]
     spicerun.run_line_deck(corner, name, "\n".join(lines) + "\n", blocks.TSTEP_LINE, blocks.TSTEP_RETRY)
     t, vectors = measure.read_wrdata(corner.folder / f"{name}.txt", ["p", "n"])
     window = t >= PHASE_STOP - PHASE_WINDOW

@@ -7,6 +7,7 @@ includes both, and the levels above the leaves from spice/.
 """
 
 import dataclasses
+import math
 import os
 import re
 import subprocess
@@ -18,6 +19,8 @@ from .measure import MeasureError, check_log
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/ctle.sp", "spice/slicer.sp", "spice/way.sp", "spice/rx_slice.sp"]
 DONE = "lane-run-complete"
+ENDING = ("rusage all", f"echo {DONE}")     # the last lines of every deck's .control block
+POLL = 0.2                                  # s between looks at a running ngspice
 
 
 @dataclasses.dataclass
@@ -69,33 +72,58 @@ def preamble(corner, title, levels=LEVELS):
 def run(corner, name, deck, minutes=20):
     """Write and run one deck in the corner's folder. Returns (log text, cpu seconds).
 
-    The deck's .control block must echo DONE as its last act; a log without it, or
-    with any error line, raises (ngspice can abort a run and still exit 0).
+    The deck's .control block must end with ENDING. A log without the end marker or
+    ngspice's statistics, or with any error line, raises (ngspice can abort a run and
+    still exit 0). The cpu seconds are the kernel's count for the ngspice process:
+    ngspice's own analysis time is a wall-clock figure in this build.
     """
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     path.write_text(deck)
-    begin = time.time()
-    try:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice deck {name} ran past {minutes} minutes") from None
-    text = done.stdout + "\n" + done.stderr
-    log.write_text(text)
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=out,
+                                   stderr=subprocess.STDOUT)
+    status, cpu = _wait(process, name, minutes)
+    text = log.read_text()
     try:
         check_log(text, DONE)
+        statistics(text)
     except MeasureError as error:
-        raise MeasureError(f"{name}: {error}; see {log}") from None
-    if done.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exited {done.returncode}; see {log}")
-    cpu = _cpu_seconds(text)
-    return text, cpu if cpu is not None else time.time() - begin
+        raise DeckFailed(f"{name}: {error}; see {log}", cpu) from None
+    if status != 0:
+        raise DeckFailed(f"{name}: ngspice exited {status}; see {log}", cpu)
+    return text, cpu
+
+
+class DeckFailed(MeasureError):
+    """A deck whose run failed, with the cpu seconds it took."""
+
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
+
+
+def _wait(process, name, minutes):
+    """Exit status and cpu seconds (user and system) of one ngspice process, killed past `minutes`.
+    The process is reaped by wait4, the one call that gives a single child's own usage."""
+    deadline = time.monotonic() + minutes * 60
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            process.returncode = -9
+            raise MeasureError(f"ngspice deck {name} ran past {minutes} minutes")
+        time.sleep(POLL)
 
 
 def run_line_deck(corner, name, deck, step, retry, minutes=20):
     """Run a deck whose .tran uses `step` as its time step and largest step; where
-    ngspice stops with "Timestep too small", run it once more with `retry`."""
+    ngspice stops with "Timestep too small", run it once more with `retry`. The cpu
+    seconds returned count both runs."""
     tran = f"{step:.3g} "
     if deck.count(f".tran {tran}") != 1:
         raise MeasureError(f"{name}: the deck's .tran does not use the step {step:.3g}")
@@ -104,8 +132,10 @@ def run_line_deck(corner, name, deck, step, retry, minutes=20):
     except MeasureError as error:
         if "Timestep too small" not in str(error):
             raise
+        spent = error.cpu
     again = deck.replace(f".tran {tran}", f".tran {retry:.3g} ").replace(f" 0 {step:.3g}\n", f" 0 {retry:.3g}\n")
-    return run(corner, name + "_retry", again, minutes)
+    text, cpu = run(corner, name + "_retry", again, minutes)
+    return text, spent + cpu
 
 
 def run_many(corner, decks, minutes=20):
@@ -116,7 +146,31 @@ def run_many(corner, decks, minutes=20):
         return [future.result() for future in futures]
 
 
-def _cpu_seconds(text):
-    """ngspice's own count of the analysis time, where it prints one."""
-    found = re.findall(r"(?:Total analysis time|Total elapsed time)\s*\(seconds\)\s*=\s*([\d.eE+-]+)", text)
-    return float(found[-1]) if found else None
+@dataclasses.dataclass
+class Statistics:
+    analysis: float             # ngspice's "Total analysis time", s (wall clock in this build)
+    points: int                 # transient time points, accepted and rejected
+    rejected: int
+    iterations: int             # Newton iterations of the whole run
+
+
+STATISTICS = {"analysis": "Total analysis time (seconds)", "points": "Transient timepoints",
+              "rejected": "Rejected timepoints", "iterations": "Total iterations"}
+
+
+def statistics(text):
+    """ngspice's counts from the last `rusage all` of a log (they add up over the analyses of
+    a run). A missing or garbled figure is an error."""
+    values = {}
+    for field, label in STATISTICS.items():
+        found = re.findall(rf"(?m)^{re.escape(label)}\s*=\s*(\S+)\s*$", text)
+        if not found:
+            raise MeasureError(f"the ngspice log has no '{label}' (rusage all)")
+        try:
+            value = float(found[-1])
+        except ValueError:
+            raise MeasureError(f"the ngspice log's '{label}' is garbled: {found[-1]!r}") from None
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"the ngspice log's '{label}' is {found[-1]}")
+        values[field] = value if field == "analysis" else int(value)
+    return Statistics(**values)

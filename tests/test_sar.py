@@ -31,7 +31,7 @@ def ideal_deck(thresholds, center, half, steps=STEPS):
     lines += sar.measure_lines(trials, list(thresholds))
     lines += [f"meas tran dq{c}_{i} find v(qa{i}) at={blocks.edge(c) + blocks.READ:.6g}"
               for c in range(trials) for i in thresholds]
-    lines += [f"echo {spicerun.DONE}", ".endc", ".end"]
+    lines += [*spicerun.ENDING, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
