@@ -81,7 +81,7 @@ def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE)
     lines = [spicerun.preamble(corner, title, levels=["spice/slicer.sp"])]
     # a 1 Gohm shunt on every node (0.7 nA at most, a thousandth of an LSB) lets the
     # operating point of the latched DAC codes converge at ff
-    lines += [".options rshunt=1e9"]
+    lines += [".options rshunt=1e9", ".options klu"]
     lines += ["Vdd vdd_ip 0 {vdd}", "Vlo clo 0 0", "Vhi chi 0 {vdd}",
               # bias: 50 uA with 100 kOhm across it; cm from a 0.50 V bench source behind 1 kOhm
               "Ib vdd_b ibias 50u", "Vb vdd_b 0 {vdd}", "Rb vdd_b ibias 100k",

@@ -93,6 +93,7 @@ def pulse_deck(corner, polarity, channel_path, window):
     lines.append("Xch txp txn padp padn channel")
     lines.append("Xfront padp padn clo ibias outp outn vbn_dac vdd_ip 0 rx_front")
     lines += bank_load(corner)
+    lines.append(".options klu")
     lines.append(f".tran {blocks.TSTEP_LINE:.3g} {stop:.6g} 0 {blocks.TSTEP_LINE:.3g}")
     lines += [".control", "run", f"wrdata pulse{polarity}.txt v(outp) v(outn)", *spicerun.ENDING, ".endc", ".end"]
     return "\n".join(lines) + "\n", t0 + LEAD_BITS * UI

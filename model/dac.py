@@ -89,7 +89,7 @@ def sweep_deck(corner):
     for k, level in enumerate((LEVEL, LOW_LEVEL)):
         lines += [f"Vdp{k} dp{k} 0 {level * vdd:.6g}", f"Vdn{k} dn{k} 0 {level * vdd:.6g}",
                   f"Xdac{k} dp{k} dn{k} clk s m5 m4 m3 m2 m1 m0 vbn vdd_ip 0 ref_dac7"]
-    lines += [f".tran {SWEEP_STEP:.3g} {128 * CODE_PERIOD:.6g} 0 {SWEEP_STEP:.3g}", ".control", "run",
+    lines += [".options klu", f".tran {SWEEP_STEP:.3g} {128 * CODE_PERIOD:.6g} 0 {SWEEP_STEP:.3g}", ".control", "run",
               "wrdata sweep.txt i(vdp0) i(vdn0) i(vdp1) i(vdn1) v(s) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0)",
               *spicerun.ENDING, ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -72,6 +72,7 @@ def lane_deck(corner, codes, dvt, bits, plan, stop):
     # operating point did not converge at ff with some trained codes
     # (notes/lane-operating-point-at-ff.md)
     lines.append(".options rshunt=1e12")
+    lines.append(".options klu")
     lines.append(f'.include "{chan}"')
     lines += blocks._ip_supplies()
     lines += blocks.tx_lines(bits, TX_START)

@@ -200,6 +200,7 @@ def search_deck(corner, title, codes, dvt, far_end, edge0, nodeset=(), operating
         lines += [".control", "op", f"print all > {title}.op", *spicerun.ENDING, ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
+    lines.append(".options klu")
     lines.append(f".tran {blocks.TSTEP:.3g} {stop:.6g} 0 {blocks.TSTEP:.3g}")
     lines += [".control", "run", "let bank = v(xrx.outp) - v(xrx.outn)", "let common = (v(xrx.outp) + v(xrx.outn)) / 2"]
     for c in range(TRIALS):
@@ -429,6 +430,7 @@ def leak_phase(corner):
     lines += far_end_lines("1010", PHASE_STOP)
     lines.append("Xfront padp padn chi ibias outp outn vbn_dac vdd_ip 0 rx_front")
     lines += characterise.bank_load(corner)
+    lines.append(".options klu")
     lines.append(f".tran {blocks.TSTEP_LINE:.3g} {PHASE_STOP:.6g} 0 {blocks.TSTEP_LINE:.3g}")
     lines += [".control", "run", f"wrdata {name}.txt v(outp) v(outn)", *spicerun.ENDING, ".endc", ".end"]
     spicerun.run_line_deck(corner, name, "\n".join(lines) + "\n", blocks.TSTEP_LINE, blocks.TSTEP_RETRY)
