@@ -24,7 +24,9 @@ that causality asks for.  L and C give Z_odd = 50 ohm at f_ref.
 SPICE model: a vector fit of the line's 2-port with the delay tau taken out of
 S21 and S12, behind which an ideal lossless line (T, 50 ohm, TD = tau) puts
 the delay back.  The fit keeps the exact DC point, so at DC each line is its
-series resistance R_dc l and nothing else.
+series resistance R_dc l and nothing else.  Without the delay line the model
+is the same channel seen tau earlier at the far end, and its port-2 reflection
+is then exact (S22 = S11), where behind the line its phase slips by 2 tau.
 """
 
 import argparse
@@ -173,7 +175,7 @@ def fit_line():
     s21 = s21 * np.exp(2j * np.pi * f * tau)
     s = np.empty((len(f), 2, 2), complex)
     # S22 is kept as S11: behind the delay line its phase slips by 2 tau, on a
-    # reflection of -29 dB at most.  The fit smooths the ripple of S11 (the far
+    # reflection of -29 dB at most; without the line it is exact.  The fit smooths the ripple of S11 (the far
     # end seen 2 tau later), within 0.012; S21 it follows within 1e-3.
     s[:, 0, 0] = s[:, 1, 1] = s11
     s[:, 0, 1] = s[:, 1, 0] = s21
@@ -187,8 +189,8 @@ def fit_line():
     return vf, tau
 
 
-def _line_subckt(vf, tau, c_state=1e-12):
-    """State-space realisation of the fitted 2-port, then the delay line.
+def _line_subckt(vf, tau, delay=True, c_state=1e-12):
+    """State-space realisation of the fitted 2-port, then the delay line where `delay`.
 
     Port k: V sense, reference resistor z0 to ground and a Norton source
     2 b_k / sqrt(z0) (b_k the outgoing wave).  Node wk holds the incoming wave
@@ -201,8 +203,9 @@ def _line_subckt(vf, tau, c_state=1e-12):
     poles, res, d = vf.poles, vf.residues, vf.constant_coeff
     lines = [f".subckt {LINE_SUBCKT} in out",
              f"* odd-mode line, {len(poles)} fitted poles (order "
-             f"{VectorFitting.get_model_order(poles)}), delay {tau * 1e12:.3f} ps"]
-    ports = ["in", "mid"]
+             f"{VectorFitting.get_model_order(poles)}), delay {tau * 1e12:.3f} ps"
+             + ("" if delay else " left out")]
+    ports = ["in", "mid" if delay else "out"]
     for k, node in enumerate(ports, 1):
         lines += [f"* port {k}",
                   f"Vs{k} {node} s{k} 0",
@@ -242,14 +245,16 @@ def _line_subckt(vf, tau, c_state=1e-12):
                 else:         # r x + conj(r x) = 2 (Re r x_r - Im r x_i)
                     lines += [f"Go{n}rp{j}{i} 0 s{i} x{n}rp{j} 0 {2 * g_out * r.real:.12g}",
                               f"Go{n}ip{j}{i} 0 s{i} x{n}ip{j} 0 {-2 * g_out * r.imag:.12g}"]
-    lines += ["* the delay taken out of the fit",
-              f"Tdl mid 0 out 0 Z0={z0:.12g} TD={tau:.12g} rel=10",
-              f".ends {LINE_SUBCKT}"]
+    if delay:
+        lines += ["* the delay taken out of the fit",
+                  f"Tdl mid 0 out 0 Z0={z0:.12g} TD={tau:.12g} rel=10"]
+    lines.append(f".ends {LINE_SUBCKT}")
     return lines
 
 
-def write_spice(path):
-    """Write `.subckt channel inp inn outp outn` (ideal R and C, no corner scaling)."""
+def write_spice(path, delay=True):
+    """Write `.subckt channel inp inn outp outn` (ideal R and C, no corner scaling). Without
+    `delay` the far end sees everything fit_delay() earlier."""
     vf, tau = fit_line()
     r_dc = R_DC * LENGTH
     lines = ["* daybreak-flash board channel: differential stripline, "
@@ -257,7 +262,7 @@ def write_spice(path):
              f"* written by model/channel.py; odd-mode model on each line, "
              f"DC series {r_dc:.4f} ohm per line",
              "* ideal R and C: the board is the bench's, it takes no corner scaling",
-             *_line_subckt(vf, tau),
+             *_line_subckt(vf, tau, delay),
              "",
              f".subckt {SUBCKT} inp inn outp outn",
              "* differential drive of a symmetric pair: each side is the odd mode",

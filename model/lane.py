@@ -64,9 +64,9 @@ def _pulse(name, node, first, period):
             f"R{name} {node}_s {node} 50"]
 
 
-def lane_deck(corner, codes, dvt, bits, plan, stop):
+def lane_deck(corner, codes, dvt, bits, plan, stop, step):
     chan = corner.folder / "channel.sp"
-    channel.write_spice(chan)
+    channel.write_spice(chan, delay=False)
     lines = [spicerun.preamble(corner, "lane")]
     # 1 Tohm from every node to ground, 0.7 pA at most: without it the whole deck's
     # operating point did not converge at ff with some trained codes
@@ -92,7 +92,7 @@ def lane_deck(corner, codes, dvt, bits, plan, stop):
                 lines.append(f"Cq{w}{k}{s} q{w}{k}{s} 0 {{0.5f + 20*cwire}}")
     vectors = ["v(xrx.outp)", "v(xrx.outn)", "v(clk_logic)", "i(vdd)"] + [f"v(ck4_{w})" for w in range(NWAY)]
     vectors += [f"v(q{w}{k}{s})" for w in range(NWAY) for k in range(NCMP) for s in "ab"]
-    lines.append(f".tran {blocks.TSTEP_LINE:.3g} {stop:.6g} 0 {blocks.TSTEP_LINE:.3g}")
+    lines.append(f".tran {step:.3g} {stop:.6g} 0 {step:.3g}")
     lines.append(".control")
     lines.append("run")
     lines.append("wrdata lane.txt " + " ".join(vectors))
@@ -143,6 +143,7 @@ def capture(t, vec, vdd, plan):
 @dataclasses.dataclass
 class Decisions:
     received: np.ndarray        # the logic's data bits, UI 0 on
+    captured: np.ndarray        # [UI, comparator] the five comparators' decisions as the logic captured them
     unsettled: np.ndarray       # [UI, comparator] lines caught within a quarter of vdd of mid-rail
     slack: dict                 # worst setup and hold of the captured lines at the logic's instants
 
@@ -158,7 +159,7 @@ def decide(t, vec, vdd, plan):
     padded = np.zeros((words * 32, NCMP), np.uint8)
     padded[:len(s)] = s
     data, _ = logic_sim.select(padded.reshape(words, 32, NCMP))
-    return Decisions(data.reshape(-1)[:len(s)], unsettled, slack)
+    return Decisions(data.reshape(-1)[:len(s)], s, unsettled, slack)
 
 
 def chosen_slices(sent, lag, uis):
@@ -176,12 +177,13 @@ class TransistorRun:
     statistics: spicerun.Statistics
 
 
-def transistor_run(corner, codes, dvt, edge0, sent):
-    """The whole transistor deck with fixed codes."""
+def transistor_run(corner, codes, dvt, edge0, sent, step=None):
+    """The whole transistor deck with fixed codes, at the line decks' step unless another is given."""
+    step = blocks.TSTEP_LINE if step is None else step
     plan = clock_plan(edge0)
     stop = edge0 + TX_BITS * UI + 2 * PERIOD4 + T_D + 200e-12
-    deck, names = lane_deck(corner, codes, dvt, sent, plan, stop)
-    text, cpu = spicerun.run_line_deck(corner, "lane", deck, blocks.TSTEP_LINE, blocks.TSTEP_RETRY, minutes=40)
+    deck, names = lane_deck(corner, codes, dvt, sent, plan, stop, step)
+    text, cpu = spicerun.run_line_deck(corner, "lane", deck, step, blocks.TSTEP_RETRY, minutes=40)
     t, vec = measure.read_wrdata(corner.folder / "lane.txt", names)
     return TransistorRun(t, vec, plan, cpu, spicerun.statistics(text))
 
@@ -197,24 +199,56 @@ def search(corner, codes, dvt, predicted):
                              coarse=SEARCH_COARSE, fine=SEARCH_FINE, resolution=SEARCH_RESOLUTION)
 
 
-def run_lane(corner, model):
-    """The lane with the codes that the logic found on the model; prints its figures."""
+def first_edge(model):
+    """Way 0's first edge: the main cursor of bit 0 at the bank, less the sampling delay.
+
+    The lane's channel leaves out its delay line (channel.fit_delay(), about 2.6 ns),
+    so every clock and the capture come that much earlier than through the whole
+    channel, and the deck does not simulate the receiver idle while bit 0 is in flight."""
+    edge0 = TX_START + model.t_peak - channel.fit_delay() - model.aperture
+    if edge0 < 100e-12:
+        raise MeasureError(f"way 0's first edge would fall at {edge0 * 1e12:.0f} ps, before the circuit has settled")
+    return edge0
+
+
+@dataclasses.dataclass
+class Lane:
+    dvt: np.ndarray
+    codes: np.ndarray
+    predicted: np.ndarray       # thresholds at the codes, by the model, V
+    vth: np.ndarray             # and searched on the bank, V
+    transistor: TransistorRun
+    decisions: Decisions
+    lag: int
+    errors: int                 # data errors and unsettled chosen lines
+    unsettled: int
+    uis: np.ndarray             # the compared UIs
+    margin: float               # V
+    worst: int                  # index into uis
+    lane_halves: np.ndarray     # [way, (one, zero)] V
+    model_halves: np.ndarray
+    error_pct: float
+    energy: float               # J a bit
+
+
+def simulate(corner, model, step=None, side_by_side=True):
+    """The lane with the codes that the logic found on the model: the thresholds
+    searched at those codes, beside the whole deck or before it, and the figures."""
     dvt = blocks.mismatch()
     params = model.params
     codes = np.asarray(model.training.codes, int)
     predicted = params.offsets + params.lsb * codes
-
-    # way 0's first edge: the main cursor of bit 0 at the bank, less the sampling delay
-    edge0 = TX_START + model.t_peak - model.aperture
-    if edge0 < 100e-12:
-        raise MeasureError(f"way 0's first edge would fall at {edge0 * 1e12:.0f} ps, before the circuit has settled")
+    edge0 = first_edge(model)
     sent = measure.prbs7(TX_BITS + 64)
 
-    # the search and the whole deck side by side
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        lane_run = pool.submit(transistor_run, corner, codes, dvt, edge0, sent)
+    if side_by_side:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            lane_run = pool.submit(transistor_run, corner, codes, dvt, edge0, sent, step)
+            vth = search(corner, codes, dvt, predicted)
+            transistor = lane_run.result()
+    else:
         vth = search(corner, codes, dvt, predicted)
-        transistor = lane_run.result()
+        transistor = transistor_run(corner, codes, dvt, edge0, sent, step)
     t, vec, plan = transistor.t, transistor.vectors, transistor.plan
 
     # bits
@@ -239,23 +273,34 @@ def run_lane(corner, model):
     error_pct = measure.eye_error_pct(model_halves, lane_halves)
 
     energy = measure.energy_per_bit(t, vec["idd"], corner.vdd, instants[0], instants[0] + bits * UI, BIT_RATE)
+    return Lane(dvt, codes, predicted, vth, transistor, decisions, lag, errors + unsettled, unsettled, uis,
+                margin, worst, lane_halves, model_halves, error_pct, energy)
 
-    report(corner, model, dvt, codes, predicted, vth, lane_halves, model_halves)
-    print(f"sync lag {lag} bits; compared UI {uis[0]} to {uis[-1]}; worst margin at UI {uis[worst]}")
-    print(f"errors = {errors + unsettled}")
-    print(f"bits = {bits}")
-    print(f"unsettled_lines = {unsettled}")
-    print(f"margin_mv = {margin * 1e3:.2f}")
-    print(f"eye_error_pct = {error_pct:.2f}")
-    print(f"threshold_error_mv = {np.max(np.abs(vth - predicted)) * 1e3:.2f}")
-    print(f"energy_pj_bit = {energy * 1e12:.4f}")
+
+def run_lane(corner, model):
+    """The lane with the codes that the logic found on the model; prints its figures."""
+    lane = simulate(corner, model)
+    report(corner, model, lane.dvt, lane.codes, lane.predicted, lane.vth, lane.lane_halves, lane.model_halves)
+    figures(lane)
+    return lane.errors
+
+
+def figures(lane):
+    decisions, statistics = lane.decisions, lane.transistor.statistics
+    print(f"sync lag {lane.lag} bits; compared UI {lane.uis[0]} to {lane.uis[-1]}; worst margin at UI {lane.uis[lane.worst]}")
+    print(f"errors = {lane.errors}")
+    print(f"bits = {len(lane.uis)}")
+    print(f"unsettled_lines = {lane.unsettled}")
+    print(f"margin_mv = {lane.margin * 1e3:.2f}")
+    print(f"eye_error_pct = {lane.error_pct:.2f}")
+    print(f"threshold_error_mv = {np.max(np.abs(lane.vth - lane.predicted)) * 1e3:.2f}")
+    print(f"energy_pj_bit = {lane.energy * 1e12:.4f}")
     print(f"capture_setup_ps = {decisions.slack['setup'] * 1e12:.1f}")
     print(f"capture_hold_ps = {decisions.slack['hold'] * 1e12:.1f}")
     print(f"capture_window_ps = {(decisions.slack['setup'] + decisions.slack['hold']) * 1e12:.1f}")
-    print(f"deck: {transistor.statistics.points} time points ({transistor.statistics.rejected} rejected),"
-          f" {transistor.statistics.iterations} Newton iterations, {transistor.cpu / 60:.2f} CPU-minutes")
-    print(f"cpu_s_per_bit = {transistor.cpu / TX_BITS:.3f}")
-    return errors + unsettled
+    print(f"deck: {statistics.points} time points ({statistics.rejected} rejected),"
+          f" {statistics.iterations} Newton iterations, {lane.transistor.cpu / 60:.2f} CPU-minutes")
+    print(f"cpu_s_per_bit = {lane.transistor.cpu / TX_BITS:.3f}")
 
 
 def report(corner, model, dvt, codes, predicted, vth, lane_halves, model_halves):

@@ -108,6 +108,18 @@ def test_spice_ac_loss(netlist, tmp_path):
     assert 20 * np.log10(2 * data[1][-1]) == pytest.approx(ch.sdd21_db(8e9), abs=0.05)
 
 
+def test_netlist_without_the_delay_line(netlist, tmp_path):
+    # the same pulse, tau earlier: matched at both ends, the ports' reflections play no part
+    bare = ch.write_spice(tmp_path / "bare.sp", delay=False)
+    assert "Tdl" in netlist.read_text() and "Tdl" not in bare.read_text()
+    tau = ch.fit_delay()
+    assert tau == pytest.approx(2.56e-9, abs=0.05e-9)
+    t, v = ch.pulse_spice(netlist, tmp_path / "delayed", ui=UI, t_stop=6e-9)
+    t_bare, v_bare = ch.pulse_spice(bare, tmp_path / "bare", ui=UI, t_stop=6e-9 - tau)
+    difference = np.max(np.abs(v_bare - np.interp(t_bare + tau, t, v)))
+    assert difference < 2e-4 * np.max(v)
+
+
 # ---- (c) the checks refuse bad input ----------------------------------------
 def test_compare_catches_scaled_pulse(pulses):
     ref, (t, v) = pulses

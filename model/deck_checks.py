@@ -1,0 +1,178 @@
+"""The lane's cheaper decks against their fuller forms at one corner, outside CI.
+
+    python -m model.deck_checks delay          the front end's pulses with and without the channel's delay line
+    python -m model.deck_checks step [A B]     the whole lane at largest steps A and B (1.5 ps and the line decks')
+
+Each prints the differences as figures and fails where they pass LEVEL_TOLERANCE
+or any decision differs.
+"""
+
+import dataclasses
+import sys
+
+import numpy as np
+
+from . import bench, blocks, characterise, lane, spicerun
+from .bench import TrainingFailed
+from .measure import MeasureError
+from .params import ParamsError
+
+LEVEL_TOLERANCE = 0.1e-3       # V, on every level compared
+REFERENCE_STEP = 1.5e-12       # the line decks' largest step before 2 ps
+
+
+class Differs(RuntimeError):
+    """The cheaper deck's result is not the fuller one's."""
+
+
+def beside(corner, name):
+    """The corner with its own subfolder, so that two forms of a deck keep their files apart."""
+    folder = corner.folder / name
+    folder.mkdir(exist_ok=True)
+    return dataclasses.replace(corner, folder=folder)
+
+
+# the channel's delay line
+
+@dataclasses.dataclass
+class DelayComparison:
+    pulse: float                # V, largest difference of either polarity over the whole response
+    levels: float               # V, of the settled levels
+    cursors: float              # V, of the mean response's cursors
+    peak: float                 # s, the peak's shift once the delay is taken off
+
+
+def compare_pulses(whole, bare):
+    """Pulse responses through the whole channel against those without its delay line,
+    on the same grid once the delay is taken off the first."""
+    offsets = whole.tau - whole.delay
+    if bare.delay != 0 or len(bare.tau) != len(offsets) or not np.allclose(bare.tau, offsets, atol=1e-15):
+        raise MeasureError("the two pulse responses are not on the same grid once the delay is taken off")
+    pulse = max(np.max(np.abs(whole.plus - bare.plus)), np.max(np.abs(whole.minus - bare.minus)))
+    levels = max(abs(whole.low - bare.low), abs(whole.high - bare.high))
+    with_delay, without = characterise.cursors(whole), characterise.cursors(bare)
+    names = [name for name in with_delay if name.startswith("h")]
+    cursors = max(abs(with_delay[name] - without[name]) for name in names)
+    peak = without["t_peak"] - (with_delay["t_peak"] - whole.delay)
+    return DelayComparison(float(pulse), float(levels), float(cursors), float(peak))
+
+
+def delay_check(corner):
+    whole = characterise.frontend_pulses(beside(corner, "whole"))
+    bare = characterise.frontend_pulses(beside(corner, "bare"), delay=False)
+    found = compare_pulses(whole, bare)
+
+    print(f"channel delay line {whole.delay * 1e12:.1f} ps; cursors of the mean response (mV), with / without it:")
+    with_delay, without = characterise.cursors(whole), characterise.cursors(bare)
+    print("  " + "  ".join(f"h{k} {with_delay[f'h{k}'] * 1e3:.3f} / {without[f'h{k}'] * 1e3:.3f}" for k in range(-1, 6)))
+    print(f"pulse_difference_mv = {found.pulse * 1e3:.4f}")
+    print(f"level_difference_mv = {found.levels * 1e3:.4f}")
+    print(f"cursor_difference_mv = {found.cursors * 1e3:.4f}")
+    print(f"peak_shift_ps = {found.peak * 1e12:.2f}")
+    if max(found.pulse, found.levels) > LEVEL_TOLERANCE:
+        raise Differs(f"the pulse without the delay line differs by {found.pulse * 1e3:.3f} mV")
+
+
+# the line decks' step
+
+@dataclasses.dataclass
+class StepRun:
+    step: float
+    model: bench.ModelResult
+    lane: lane.Lane
+
+
+@dataclasses.dataclass
+class StepComparison:
+    codes: int                  # trained codes that differ
+    decisions: int              # [compared UI, comparator] decisions that differ
+    received: int               # data bits that differ
+    margin: float               # V
+    lane_halves: float          # V, the largest of the eight
+    model_halves: float
+    thresholds: float           # V, the largest of the twenty
+    cursors: float              # V, of the model's pulse
+
+    @property
+    def levels(self):
+        return max(self.margin, self.lane_halves, self.model_halves, self.thresholds)
+
+    @property
+    def same(self):
+        return self.codes == 0 and self.decisions == 0 and self.received == 0 and self.levels <= LEVEL_TOLERANCE
+
+
+def compare_steps(reference, candidate):
+    """Every decision and level of the lane at two steps. The lanes must have compared
+    the same UIs."""
+    first, second = reference.lane, candidate.lane
+    if first.lag != second.lag or not np.array_equal(first.uis, second.uis):
+        raise MeasureError(f"the lanes compared different bits (lag {first.lag} and {second.lag})")
+    uis = first.uis
+    codes = int(np.count_nonzero(first.codes != second.codes))
+    decisions = int(np.count_nonzero(first.decisions.captured[uis] != second.decisions.captured[uis]))
+    received = int(np.count_nonzero(first.decisions.received[uis] != second.decisions.received[uis]))
+    names = [name for name in reference.model.cursors if name.startswith("h")]
+    cursors = max(abs(reference.model.cursors[name] - candidate.model.cursors[name]) for name in names)
+    return StepComparison(codes, decisions, received, abs(first.margin - second.margin),
+                          float(np.max(np.abs(first.lane_halves - second.lane_halves))),
+                          float(np.max(np.abs(first.model_halves - second.model_halves))),
+                          float(np.max(np.abs(first.vth - second.vth))), float(cursors))
+
+
+def step_run(corner, step):
+    """The model and the lane at one largest step of the line decks, in a folder of their own.
+    The search runs before the deck, so that a run keeps to two ngspice processes."""
+    corner = beside(corner, f"step_{step * 1e12:g}ps".replace(".", "p"))
+    model = bench.run_model(corner, line_step=step)
+    return StepRun(step, model, lane.simulate(corner, model, step, side_by_side=False))
+
+
+def step_check(corner, reference, candidate):
+    runs = [step_run(corner, step) for step in (reference, candidate)]
+    found = compare_steps(*runs)
+
+    for name, run in zip(("reference", "candidate"), runs):
+        statistics, cpu = run.lane.transistor.statistics, run.lane.transistor.cpu
+        print(f"{name}: {run.step * 1e12:g} ps, margin {run.lane.margin * 1e3:.3f} mV, {statistics.points} time points"
+              f" ({statistics.rejected} rejected), {statistics.iterations} Newton iterations, {cpu / 60:.2f} CPU-minutes")
+        print(f"{name}_step_ps = {run.step * 1e12:g}")
+        print(f"{name}_cpu_s_per_bit = {cpu / lane.TX_BITS:.3f}")
+        print(f"{name}_points = {statistics.points}")
+        print(f"{name}_iterations = {statistics.iterations}")
+    print(f"code_differences = {found.codes}")
+    print(f"decision_differences = {found.decisions}")
+    print(f"data_differences = {found.received}")
+    print(f"margin_difference_mv = {found.margin * 1e3:.4f}")
+    print(f"lane_half_difference_mv = {found.lane_halves * 1e3:.4f}")
+    print(f"model_half_difference_mv = {found.model_halves * 1e3:.4f}")
+    print(f"threshold_difference_mv = {found.thresholds * 1e3:.4f}")
+    print(f"cursor_difference_mv = {found.cursors * 1e3:.4f}")
+    if not found.same:
+        raise Differs(f"the lane at {candidate * 1e12:g} ps is not the lane at {reference * 1e12:g} ps")
+
+
+def main(argv):
+    command, values = (argv[1], argv[2:]) if len(argv) > 1 else (None, [])
+    if command == "delay" and not values:
+        delay_check(spicerun.corner_from_env())
+    elif command == "step" and len(values) in (0, 2):
+        steps = [float(value) for value in values] or [REFERENCE_STEP, blocks.TSTEP_LINE]
+        if steps[0] == steps[1] or min(steps) <= 0:
+            print(f"two different positive steps are needed, not {steps[0]:g} and {steps[1]:g}", file=sys.stderr)
+            return 2
+        step_check(spicerun.corner_from_env(), *steps)
+    else:
+        print("usage: python -m model.deck_checks delay | step [REFERENCE CANDIDATE]", file=sys.stderr)
+        return 2
+    print(f"cpu_min = {characterise.cpu_seconds() / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (Differs, TrainingFailed, MeasureError, ParamsError, RuntimeError, ValueError) as error:
+        print(f"deck check failed: {error}", file=sys.stderr)
+        print(f"cpu_min = {characterise.cpu_seconds() / 60:.2f}")
+        sys.exit(1)

@@ -1,0 +1,109 @@
+"""The comparisons of the lane's cheaper decks with their fuller forms: known
+differences, the worst found in either order, and inputs that must be refused."""
+
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from model import deck_checks
+from model.blocks import NCMP, NSLICE, NWAY, UI
+from model.characterise import PulseResponses
+from model.measure import MeasureError
+
+DELAY = 2555e-12
+
+
+def pulse(offsets, peak=50e-12, height=0.08):
+    return height * np.exp(-((offsets - peak) / 30e-12) ** 2)
+
+
+def responses(delay=DELAY, shift=0.0, plus_bump=0.0, minus_bump=0.0, low=-0.07):
+    offsets = np.arange(-3 * UI, 48 * UI, 0.25e-12)
+    plus, minus = pulse(offsets - shift), pulse(offsets - shift)
+    plus[1000] += plus_bump
+    minus[2000] += minus_bump
+    return PulseResponses(offsets + delay, plus, minus, low, -low, delay)
+
+
+def test_the_same_pulse_tau_earlier_is_unchanged():
+    found = deck_checks.compare_pulses(responses(), responses(delay=0.0))
+    assert found.pulse < 1e-12 and found.levels == 0 and found.cursors < 1e-12
+    assert found.peak == pytest.approx(0, abs=1e-15)
+
+
+def test_the_larger_difference_of_either_polarity():
+    for plus, minus in ((0.3e-3, -0.2e-3), (0.2e-3, -0.3e-3)):
+        found = deck_checks.compare_pulses(responses(), responses(0.0, plus_bump=plus, minus_bump=minus))
+        assert found.pulse == pytest.approx(0.3e-3, rel=1e-6)
+    found = deck_checks.compare_pulses(responses(), responses(0.0, low=-0.0702))
+    assert found.levels == pytest.approx(0.2e-3, rel=1e-6)
+
+
+def test_a_later_pulse_shows_as_a_later_peak():
+    found = deck_checks.compare_pulses(responses(), responses(0.0, shift=1e-12))
+    assert found.peak == pytest.approx(1e-12, abs=0.3e-12)
+    assert found.pulse > 1e-3
+
+
+def test_pulses_on_different_grids_are_refused():
+    with pytest.raises(MeasureError):
+        deck_checks.compare_pulses(responses(), responses(delay=DELAY))
+    short = responses(0.0)
+    short.tau, short.plus, short.minus = short.tau[:-4], short.plus[:-4], short.minus[:-4]
+    with pytest.raises(MeasureError):
+        deck_checks.compare_pulses(responses(), short)
+
+
+def step_run(margin=0.050, halves=0.040, vth=0.010, flip=None, lag=3, codes=0, h0=0.0793):
+    uis = np.arange(8, 136)
+    captured = (np.arange(140 * NCMP).reshape(140, NCMP) % 3 == 0).astype(np.uint8)
+    received = captured[:, 0].copy()
+    if flip is not None:
+        captured[flip] ^= 1
+    lane = SimpleNamespace(lag=lag, uis=uis, codes=np.full(NSLICE, codes),
+                           decisions=SimpleNamespace(captured=captured, received=received),
+                           margin=margin, lane_halves=np.full((NWAY, 2), halves),
+                           model_halves=np.full((NWAY, 2), 0.045), vth=np.full(NSLICE, vth))
+    model = SimpleNamespace(cursors={"t_peak": 2.6e-9, "h0": h0, "h1": -0.0172, "mid": 0.0})
+    return SimpleNamespace(lane=lane, model=model)
+
+
+def test_the_same_lane_at_two_steps():
+    found = deck_checks.compare_steps(step_run(), step_run())
+    assert found.same and found.decisions == 0 and found.levels == 0
+
+
+def test_one_decision_of_one_comparator_differs():
+    found = deck_checks.compare_steps(step_run(), step_run(flip=(20, 3)))
+    assert found.decisions == 1 and found.received == 0 and not found.same
+    # a decision outside the compared bits does not count
+    assert deck_checks.compare_steps(step_run(), step_run(flip=(137, 3))).same
+
+
+def test_levels_against_the_tolerance_in_both_orders():
+    for first, second in ((0.050, 0.0502), (0.0502, 0.050)):
+        found = deck_checks.compare_steps(step_run(margin=first), step_run(margin=second))
+        assert found.margin == pytest.approx(0.2e-3) and not found.same
+    near = deck_checks.compare_steps(step_run(halves=0.040), step_run(halves=0.04005))
+    assert near.lane_halves == pytest.approx(0.05e-3) and near.same
+    worse = deck_checks.compare_steps(step_run(vth=0.010), step_run(vth=0.0098))
+    assert worse.thresholds == pytest.approx(0.2e-3) and not worse.same
+
+
+def test_codes_and_cursors_are_compared():
+    assert deck_checks.compare_steps(step_run(), step_run(codes=1)).codes == NSLICE
+    found = deck_checks.compare_steps(step_run(h0=0.0793), step_run(h0=0.0795))
+    assert found.cursors == pytest.approx(0.2e-3)
+
+
+def test_lanes_that_compared_different_bits_are_refused():
+    with pytest.raises(MeasureError):
+        deck_checks.compare_steps(step_run(lag=3), step_run(lag=4))
+
+
+def test_usage():
+    assert deck_checks.main(["deck_checks"]) == 2
+    assert deck_checks.main(["deck_checks", "step", "1.5e-12"]) == 2
+    assert deck_checks.main(["deck_checks", "step", "2e-12", "2e-12"]) == 2
+    assert deck_checks.main(["deck_checks", "delay", "x"]) == 2
