@@ -45,10 +45,13 @@ class DelayComparison:
 def compare_pulses(whole, bare):
     """Pulse responses through the whole channel against those without its delay line,
     on the same grid once the delay is taken off the first."""
-    offsets = whole.tau - whole.delay
-    if bare.delay != 0 or len(bare.tau) != len(offsets) or not np.allclose(bare.tau, offsets, atol=1e-15):
+    # the two grids come from np.arange over shifted ends and may differ by their last point
+    n = min(len(whole.tau), len(bare.tau))
+    offsets = whole.tau[:n] - whole.delay
+    if bare.delay != 0 or max(len(whole.tau), len(bare.tau)) > n + 1 or not np.allclose(bare.tau[:n], offsets,
+                                                                                          atol=1e-15):
         raise MeasureError("the two pulse responses are not on the same grid once the delay is taken off")
-    pulse = max(np.max(np.abs(whole.plus - bare.plus)), np.max(np.abs(whole.minus - bare.minus)))
+    pulse = max(np.max(np.abs(whole.plus[:n] - bare.plus[:n])), np.max(np.abs(whole.minus[:n] - bare.minus[:n])))
     levels = max(abs(whole.low - bare.low), abs(whole.high - bare.high))
     with_delay, without = characterise.cursors(whole), characterise.cursors(bare)
     names = [name for name in with_delay if name.startswith("h")]

@@ -49,10 +49,14 @@ def test_a_later_pulse_shows_as_a_later_peak():
 def test_pulses_on_different_grids_are_refused():
     with pytest.raises(MeasureError):
         deck_checks.compare_pulses(responses(), responses(delay=DELAY))
-    short = responses(0.0)
-    short.tau, short.plus, short.minus = short.tau[:-4], short.plus[:-4], short.minus[:-4]
-    with pytest.raises(MeasureError):
-        deck_checks.compare_pulses(responses(), short)
+    for cut, refused in ((1, False), (2, True)):
+        short = responses(0.0)
+        short.tau, short.plus, short.minus = short.tau[:-cut], short.plus[:-cut], short.minus[:-cut]
+        if refused:
+            with pytest.raises(MeasureError):
+                deck_checks.compare_pulses(responses(), short)
+        else:
+            assert deck_checks.compare_pulses(responses(), short).pulse < 1e-12
 
 
 def step_run(margin=0.050, halves=0.040, vth=0.010, flip=None, lag=3, codes=0, h0=0.0793):
