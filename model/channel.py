@@ -24,9 +24,13 @@ that causality asks for.  L and C give Z_odd = 50 ohm at f_ref.
 SPICE model: a vector fit of the line's 2-port with the delay tau taken out of
 S21 and S12, behind which an ideal lossless line (T, 50 ohm, TD = tau) puts
 the delay back.  The fit keeps the exact DC point, so at DC each line is its
-series resistance R_dc l and nothing else.  Without the delay line the model
-is the same channel seen tau earlier at the far end, and its port-2 reflection
-is then exact (S22 = S11), where behind the line its phase slips by 2 tau.
+series resistance R_dc l and nothing else.
+
+Without the delay line the far end sees the channel tau earlier.  The wave
+travelling back reaches the near end through a delay of 2 tau instead, so that
+a reflection at the far end, sent back again by the transmitter, still arrives
+2 tau after its bit, and the port-2 reflection is exact (S22 = S11), where
+behind the delay line its phase slips by 2 tau.
 """
 
 import argparse
@@ -175,8 +179,9 @@ def fit_line():
     s21 = s21 * np.exp(2j * np.pi * f * tau)
     s = np.empty((len(f), 2, 2), complex)
     # S22 is kept as S11: behind the delay line its phase slips by 2 tau, on a
-    # reflection of -29 dB at most; without the line it is exact.  The fit smooths the ripple of S11 (the far
-    # end seen 2 tau later), within 0.012; S21 it follows within 1e-3.
+    # reflection of -29 dB at most; without the line it is exact.  The fit smooths
+    # the ripple of S11 (the far end seen 2 tau later), within 0.012; S21 it
+    # follows within 1e-3.
     s[:, 0, 0] = s[:, 1, 1] = s11
     s[:, 0, 1] = s[:, 1, 0] = s21
     nw = skrf.Network(frequency=skrf.Frequency.from_f(f, unit="hz"), s=s, z0=Z_PORT)
@@ -190,7 +195,8 @@ def fit_line():
 
 
 def _line_subckt(vf, tau, delay=True, c_state=1e-12):
-    """State-space realisation of the fitted 2-port, then the delay line where `delay`.
+    """State-space realisation of the fitted 2-port, then the delay line where `delay`,
+    else a delay of 2 tau on the wave back to port 1.
 
     Port k: V sense, reference resistor z0 to ground and a Norton source
     2 b_k / sqrt(z0) (b_k the outgoing wave).  Node wk holds the incoming wave
@@ -237,24 +243,36 @@ def _line_subckt(vf, tau, delay=True, c_state=1e-12):
         lines.append(f"* outgoing wave of port {i}")
         for j in (1, 2):
             ij = (i - 1) * 2 + (j - 1)
-            lines.append(f"Gd{i}{j} 0 s{i} w{j} 0 {g_out * d[ij]:.12g}")
+            # without the delay line the wave from port 2 to port 1 is built on node b12
+            # (1 ohm, the wave in volts) and reaches port 1 through a delay of 2 tau
+            node, gain = ("b12", 1.0) if (i, j) == (1, 2) and not delay else (f"s{i}", g_out)
+            lines.append(f"Gd{i}{j} 0 {node} w{j} 0 {gain * d[ij]:.12g}")
             for n, p in enumerate(poles, 1):
                 r = res[ij, n - 1] / abs(p)
                 if p.imag == 0:
-                    lines.append(f"Go{n}p{j}{i} 0 s{i} x{n}p{j} 0 {g_out * r.real:.12g}")
+                    lines.append(f"Go{n}p{j}{i} 0 {node} x{n}p{j} 0 {gain * r.real:.12g}")
                 else:         # r x + conj(r x) = 2 (Re r x_r - Im r x_i)
-                    lines += [f"Go{n}rp{j}{i} 0 s{i} x{n}rp{j} 0 {2 * g_out * r.real:.12g}",
-                              f"Go{n}ip{j}{i} 0 s{i} x{n}ip{j} 0 {-2 * g_out * r.imag:.12g}"]
+                    lines += [f"Go{n}rp{j}{i} 0 {node} x{n}rp{j} 0 {2 * gain * r.real:.12g}",
+                              f"Go{n}ip{j}{i} 0 {node} x{n}ip{j} 0 {-2 * gain * r.imag:.12g}"]
     if delay:
         lines += ["* the delay taken out of the fit",
                   f"Tdl mid 0 out 0 Z0={z0:.12g} TD={tau:.12g} rel=10"]
+    else:
+        lines += ["* the wave back to port 1, 2 tau late",
+                  "Rb12 b12 0 1",
+                  "Eb12 b12s 0 b12 0 2",
+                  f"Rb12s b12s b12a {z0:.12g}",
+                  f"Tb12 b12a 0 b12d 0 Z0={z0:.12g} TD={2 * tau:.12g} rel=10",
+                  f"Rb12d b12d 0 {z0:.12g}",
+                  f"Gb12 0 s1 b12d 0 {g_out:.12g}"]
     lines.append(f".ends {LINE_SUBCKT}")
     return lines
 
 
 def write_spice(path, delay=True):
     """Write `.subckt channel inp inn outp outn` (ideal R and C, no corner scaling). Without
-    `delay` the far end sees everything fit_delay() earlier."""
+    `delay` the far end sees the channel fit_delay() earlier, and only the wave back to the
+    near end is delayed, by twice that."""
     vf, tau = fit_line()
     r_dc = R_DC * LENGTH
     lines = ["* daybreak-flash board channel: differential stripline, "

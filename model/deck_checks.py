@@ -12,10 +12,11 @@ import sys
 
 import numpy as np
 
-from . import bench, blocks, characterise, lane, spicerun
+from . import bench, blocks, characterise, lane, measure, spicerun
 from .bench import TrainingFailed
+from .blocks import UI
 from .measure import MeasureError
-from .params import ParamsError
+from .params import FIRST_CURSOR, ParamsError
 
 LEVEL_TOLERANCE = 0.1e-3       # V, on every level compared
 REFERENCE_STEP = 1.5e-12       # the line decks' largest step before 2 ps
@@ -38,13 +39,25 @@ def beside(corner, name):
 class DelayComparison:
     pulse: float                # V, largest difference of either polarity over the whole response
     levels: float               # V, of the settled levels
-    cursors: float              # V, of the mean response's cursors
+    differences: np.ndarray     # V, of the mean response at the model's cursor instants, FIRST_CURSOR on
+    lane: float                 # V, the cursors' differences summed over the lane's bits, the worst UI
     peak: float                 # s, the peak's shift once the delay is taken off
 
 
-def compare_pulses(whole, bare):
+def superposed(differences, cursors, signs, uis):
+    """The level change at each UI of `uis` from cursor differences (cursor k at
+    differences[j] for k = cursors[j]) on data of the given signs (+-1)."""
+    signs = np.asarray(signs, float)
+    change = np.zeros(len(uis))
+    for j, n in enumerate(uis):
+        inside = (n - cursors >= 0) & (n - cursors < len(signs))
+        change[j] = np.sum(differences[inside] * signs[n - cursors[inside]])
+    return change
+
+
+def compare_pulses(whole, bare, bits):
     """Pulse responses through the whole channel against those without its delay line,
-    on the same grid once the delay is taken off the first."""
+    on the same grid once the delay is taken off the first. `bits` are the lane's."""
     # the two grids come from np.arange over shifted ends and may differ by their last point
     n = min(len(whole.tau), len(bare.tau))
     offsets = whole.tau[:n] - whole.delay
@@ -53,24 +66,29 @@ def compare_pulses(whole, bare):
         raise MeasureError("the two pulse responses are not on the same grid once the delay is taken off")
     pulse = max(np.max(np.abs(whole.plus[:n] - bare.plus[:n])), np.max(np.abs(whole.minus[:n] - bare.minus[:n])))
     levels = max(abs(whole.low - bare.low), abs(whole.high - bare.high))
-    with_delay, without = characterise.cursors(whole), characterise.cursors(bare)
-    names = [name for name in with_delay if name.startswith("h")]
-    cursors = max(abs(with_delay[name] - without[name]) for name in names)
-    peak = without["t_peak"] - (with_delay["t_peak"] - whole.delay)
-    return DelayComparison(float(pulse), float(levels), float(cursors), float(peak))
+
+    peak = characterise.cursors(whole)["t_peak"] - whole.delay
+    cursors = np.arange(FIRST_CURSOR, characterise.LAST_CURSOR + 1)
+    mean = ((bare.plus + bare.minus)[:n] - (whole.plus + whole.minus)[:n]) / 2
+    differences = np.interp(peak + cursors * UI, offsets, mean)
+    uis = np.arange(lane.FIRST_COMPARED, lane.FIRST_COMPARED + lane.TX_BITS)
+    change = superposed(differences, cursors, 2.0 * np.asarray(bits, float) - 1, uis)
+
+    shift = characterise.cursors(bare)["t_peak"] - peak
+    return DelayComparison(float(pulse), float(levels), differences, float(np.max(np.abs(change))), float(shift))
 
 
 def delay_check(corner):
     whole = characterise.frontend_pulses(beside(corner, "whole"))
     bare = characterise.frontend_pulses(beside(corner, "bare"), delay=False)
-    found = compare_pulses(whole, bare)
+    found = compare_pulses(whole, bare, measure.prbs7(lane.TX_BITS + 64))
 
-    print(f"channel delay line {whole.delay * 1e12:.1f} ps; cursors of the mean response (mV), with / without it:")
-    with_delay, without = characterise.cursors(whole), characterise.cursors(bare)
-    print("  " + "  ".join(f"h{k} {with_delay[f'h{k}'] * 1e3:.3f} / {without[f'h{k}'] * 1e3:.3f}" for k in range(-1, 6)))
+    print(f"channel delay line {whole.delay * 1e12:.1f} ps; without it less with it, at the model's cursor instants (mV):")
+    print("  " + "  ".join(f"h{k} {found.differences[k - FIRST_CURSOR] * 1e3:+.4f}" for k in range(FIRST_CURSOR, 6)))
     print(f"pulse_difference_mv = {found.pulse * 1e3:.4f}")
     print(f"level_difference_mv = {found.levels * 1e3:.4f}")
-    print(f"cursor_difference_mv = {found.cursors * 1e3:.4f}")
+    print(f"cursor_difference_mv = {np.max(np.abs(found.differences)) * 1e3:.4f}")
+    print(f"lane_level_difference_mv = {found.lane * 1e3:.4f}")
     print(f"peak_shift_ps = {found.peak * 1e12:.2f}")
     if max(found.pulse, found.levels) > LEVEL_TOLERANCE:
         raise Differs(f"the pulse without the delay line differs by {found.pulse * 1e3:.3f} mV")

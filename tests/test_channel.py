@@ -120,6 +120,44 @@ def test_netlist_without_the_delay_line(netlist, tmp_path):
     assert difference < 2e-4 * np.max(v)
 
 
+def exact_pulse(c_near, c_far, dt=0.25e-12, n=1 << 16):
+    """The line's pulse between 50 ohm ends, each with a shunt capacitance, from its
+    chain matrix: every reflection at its true time."""
+    t = np.arange(n) * dt
+    f = np.fft.rfftfreq(n, dt)
+    fs = np.where(f == 0, 1.0, f)
+    z, y = ch.series_impedance(fs), ch.shunt_admittance(fs)
+    g, zc = np.sqrt(z * y) * ch.LENGTH, np.sqrt(z / y)
+    a, b, c = np.cosh(g), zc * np.sinh(g), np.sinh(g) / zc
+    near, far = 2j * np.pi * f * c_near, 1 / 50 + 2j * np.pi * f * c_far
+    h = 1 / (a + b * far + 50 * (near * a + c + (near * b + a) * far))
+    h[0] = 50 / (100 + ch.R_DC * ch.LENGTH)
+    return t, np.fft.irfft(np.fft.rfft(ch.pulse_input(t, UI, 1.0, ch.T_EDGE, ch.T_START)) * h, n)
+
+
+def test_reflections_keep_their_time_without_the_delay_line(netlist, tmp_path):
+    # 150 fF at the transmitter and 300 fF at the receiver: the receiver's reflection,
+    # sent back by the transmitter, arrives 2 tau after the pulse
+    bare = ch.write_spice(tmp_path / "bare.sp", delay=False)
+    tau = ch.fit_delay()
+    responses = []
+    for path, stop in ((netlist, 9.5e-9), (bare, 9.5e-9 - tau)):
+        deck = ch.pulse_deck(path, ui=UI, t_stop=stop).replace("Rlp outp vcm 50", "Rlp outp vcm 50\nCtp inp 0 150f\n"
+                                                               "Ctn inn 0 150f\nClp outp 0 300f\nCln outn 0 300f")
+        ch.run_ngspice(deck, tmp_path / path.stem)
+        responses.append(ch.read_wrdata(tmp_path / path.stem / "pulse.txt")[:2])
+    t, v = exact_pulse(150e-15, 300e-15)
+    after = np.arange(0, 6.9e-9, 0.25e-12)
+    exact = np.interp(after + tau, t, v)
+    delayed = np.interp(after + tau, *responses[0])
+    early = np.interp(after, *responses[1])
+    echo = (after > 2 * tau - 0.5e-9) & (after < 2 * tau + 1.5e-9)
+    assert np.max(np.abs(exact[echo])) > 0.2e-3                    # there is an echo to place
+    assert np.max(np.abs(early - exact)[echo]) < 0.06e-3
+    assert np.max(np.abs(early - exact)) < np.max(np.abs(delayed - exact))
+    assert np.max(np.abs(early - exact)) < 0.25e-3
+
+
 # ---- (c) the checks refuse bad input ----------------------------------------
 def test_compare_catches_scaled_pulse(pulses):
     ref, (t, v) = pulses

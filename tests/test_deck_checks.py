@@ -6,12 +6,13 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model import deck_checks
+from model import deck_checks, measure
 from model.blocks import NCMP, NSLICE, NWAY, UI
 from model.characterise import PulseResponses
 from model.measure import MeasureError
 
 DELAY = 2555e-12
+BITS = measure.prbs7(192)
 
 
 def pulse(offsets, peak=50e-12, height=0.08):
@@ -27,36 +28,62 @@ def responses(delay=DELAY, shift=0.0, plus_bump=0.0, minus_bump=0.0, low=-0.07):
 
 
 def test_the_same_pulse_tau_earlier_is_unchanged():
-    found = deck_checks.compare_pulses(responses(), responses(delay=0.0))
-    assert found.pulse < 1e-12 and found.levels == 0 and found.cursors < 1e-12
+    found = deck_checks.compare_pulses(responses(), responses(delay=0.0), BITS)
+    assert found.pulse < 1e-12 and found.levels == 0 and np.max(np.abs(found.differences)) < 1e-12
+    assert found.lane < 1e-12
     assert found.peak == pytest.approx(0, abs=1e-15)
 
 
 def test_the_larger_difference_of_either_polarity():
     for plus, minus in ((0.3e-3, -0.2e-3), (0.2e-3, -0.3e-3)):
-        found = deck_checks.compare_pulses(responses(), responses(0.0, plus_bump=plus, minus_bump=minus))
+        found = deck_checks.compare_pulses(responses(), responses(0.0, plus_bump=plus, minus_bump=minus), BITS)
         assert found.pulse == pytest.approx(0.3e-3, rel=1e-6)
-    found = deck_checks.compare_pulses(responses(), responses(0.0, low=-0.0702))
+    found = deck_checks.compare_pulses(responses(), responses(0.0, low=-0.0702), BITS)
     assert found.levels == pytest.approx(0.2e-3, rel=1e-6)
 
 
 def test_a_later_pulse_shows_as_a_later_peak():
-    found = deck_checks.compare_pulses(responses(), responses(0.0, shift=1e-12))
+    found = deck_checks.compare_pulses(responses(), responses(0.0, shift=1e-12), BITS)
     assert found.peak == pytest.approx(1e-12, abs=0.3e-12)
     assert found.pulse > 1e-3
 
 
 def test_pulses_on_different_grids_are_refused():
     with pytest.raises(MeasureError):
-        deck_checks.compare_pulses(responses(), responses(delay=DELAY))
+        deck_checks.compare_pulses(responses(), responses(delay=DELAY), BITS)
     for cut, refused in ((1, False), (2, True)):
         short = responses(0.0)
         short.tau, short.plus, short.minus = short.tau[:-cut], short.plus[:-cut], short.minus[:-cut]
         if refused:
             with pytest.raises(MeasureError):
-                deck_checks.compare_pulses(responses(), short)
+                deck_checks.compare_pulses(responses(), short, BITS)
         else:
-            assert deck_checks.compare_pulses(responses(), short).pulse < 1e-12
+            assert deck_checks.compare_pulses(responses(), short, BITS).pulse < 1e-12
+
+
+def test_cursor_differences_summed_over_the_bits():
+    cursors = np.arange(-1, 41)
+    differences = np.zeros(len(cursors))
+    differences[cursors == 1] = 0.1e-3
+    signs = np.array([1, -1, -1, 1, 1, 1, -1])
+    change = deck_checks.superposed(differences, cursors, signs, np.arange(1, 7))
+    assert change == pytest.approx(0.1e-3 * signs[:6])           # each UI moves by the bit before it
+    differences[cursors == 2] = -0.05e-3
+    change = deck_checks.superposed(differences, cursors, signs, np.arange(2, 7))
+    assert change == pytest.approx(0.1e-3 * signs[1:6] - 0.05e-3 * signs[:5])
+    assert np.max(np.abs(change)) == pytest.approx(0.15e-3)
+
+
+def test_a_changed_cursor_moves_the_lane():
+    whole = responses()
+    bare = responses(0.0)
+    peak = 50e-12
+    bump = (np.abs(bare.tau - (peak + 2 * UI)) < 10e-12)
+    bare.plus[bump] += 0.2e-3
+    bare.minus[bump] += 0.2e-3
+    found = deck_checks.compare_pulses(whole, bare, BITS)
+    assert np.max(np.abs(found.differences)) == pytest.approx(0.2e-3, rel=1e-6)
+    assert found.lane == pytest.approx(0.2e-3, rel=1e-6)
 
 
 def step_run(margin=0.050, halves=0.040, vth=0.010, flip=None, lag=3, codes=0, h0=0.0793):
