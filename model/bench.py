@@ -45,11 +45,10 @@ class Steps:
         self.mark = now
 
 
-def run_model(corner, line_step=None):
-    """Block simulations, the logic trained on the model, and the statistical eye. The
-    pulse decks run at the line decks' step unless another is given."""
+def run_model(corner):
+    """Block simulations, the logic trained on the model, and the statistical eye."""
     steps = Steps()
-    pulses = characterise.frontend_pulses(corner, step=line_step)
+    pulses = characterise.frontend_pulses(corner)
     steps.done("pulses")
     ctle_noise = characterise.frontend_noise(corner)
     steps.done("noise")

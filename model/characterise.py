@@ -78,7 +78,7 @@ class PulseResponses:
 LEAD_BITS = 2                  # bits before the lone one, all like the settled level
 
 
-def pulse_deck(corner, polarity, channel_path, window, delay, step):
+def pulse_deck(corner, polarity, channel_path, window, delay):
     """A lone bit of the given polarity (1 or 0) after the opposite level, which the
     transmitter holds from the operating point on, so that the level before the
     pulse is the settled one. `delay` is the channel's delay line, 0 where it is left out."""
@@ -94,24 +94,22 @@ def pulse_deck(corner, polarity, channel_path, window, delay, step):
     lines.append("Xfront padp padn clo ibias outp outn vbn_dac vdd_ip 0 rx_front")
     lines += bank_load(corner)
     lines.append(".options klu")
-    lines.append(f".tran {step:.3g} {stop:.6g} 0 {step:.3g}")
+    lines.append(f".tran {blocks.TSTEP_LINE:.3g} {stop:.6g} 0 {blocks.TSTEP_LINE:.3g}")
     lines += [".control", "run", f"wrdata pulse{polarity}.txt v(outp) v(outn)", *spicerun.ENDING, ".endc", ".end"]
     return "\n".join(lines) + "\n", t0 + LEAD_BITS * UI
 
 
-def frontend_pulses(corner, window=LAST_CURSOR + 8, step=None, delay=True):
+def frontend_pulses(corner, window=LAST_CURSOR + 8, delay=True):
     """Full-swing pulse responses of both polarities at the bank, through bench
-    transmitter, channel, pads, termination, switch and CTLE into the bank's load,
-    at the line decks' step unless another is given. Without `delay` the channel
-    leaves out its delay line."""
-    step = blocks.TSTEP_LINE if step is None else step
+    transmitter, channel, pads, termination, switch and CTLE into the bank's load.
+    Without `delay` the channel leaves out its delay line."""
     path = channel.write_spice(corner.folder / "channel.sp", delay)
     delay = channel.fit_delay() if delay else 0.0
     tau = np.arange(delay - 3 * UI, delay + window * UI, 0.25e-12)
 
     def one(polarity):
-        deck, start = pulse_deck(corner, polarity, path, window, delay, step)
-        spicerun.run_line_deck(corner, f"pulse{polarity}", deck, step, blocks.TSTEP_RETRY)
+        deck, start = pulse_deck(corner, polarity, path, window, delay)
+        spicerun.run_line_deck(corner, f"pulse{polarity}", deck, blocks.TSTEP_LINE, blocks.TSTEP_RETRY)
         t, vectors = measure.read_wrdata(corner.folder / f"pulse{polarity}.txt", ["p", "n"])
         v = vectors["p"] - vectors["n"]
         before = measure.sample(t, v, start + delay - np.linspace(1, 3, 9) * UI)

@@ -1,7 +1,7 @@
 """The lane's cheaper decks against their fuller forms at one corner, outside CI.
 
     python -m model.deck_checks delay          the front end's pulses with and without the channel's delay line
-    python -m model.deck_checks step [A B]     the whole lane at largest steps A and B (1.5 ps and the line decks')
+    python -m model.deck_checks step A B       the lane's deck at largest steps A and B
 
 Each prints the differences as figures and fails where they pass LEVEL_TOLERANCE
 or any decision differs.
@@ -9,17 +9,17 @@ or any decision differs.
 
 import dataclasses
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import bench, blocks, characterise, lane, measure, spicerun
+from . import bench, characterise, lane, measure, spicerun
 from .bench import TrainingFailed
 from .blocks import UI
 from .measure import MeasureError
 from .params import FIRST_CURSOR, ParamsError
 
 LEVEL_TOLERANCE = 0.1e-3       # V, on every level compared
-REFERENCE_STEP = 1.5e-12       # the line decks' largest step before 2 ps
 
 
 class Differs(RuntimeError):
@@ -94,81 +94,59 @@ def delay_check(corner):
         raise Differs(f"the pulse without the delay line differs by {found.pulse * 1e3:.3f} mV")
 
 
-# the line decks' step
-
-@dataclasses.dataclass
-class StepRun:
-    step: float
-    model: bench.ModelResult
-    lane: lane.Lane
-
+# the lane's step
 
 @dataclasses.dataclass
 class StepComparison:
-    codes: int                  # trained codes that differ
     decisions: int              # [compared UI, comparator] decisions that differ
     received: int               # data bits that differ
     margin: float               # V
-    lane_halves: float          # V, the largest of the eight
-    model_halves: float
-    thresholds: float           # V, the largest of the twenty
-    cursors: float              # V, of the model's pulse
-
-    @property
-    def levels(self):
-        return max(self.margin, self.lane_halves, self.model_halves, self.thresholds)
+    halves: float               # V, the largest difference of the eight eye halves
 
     @property
     def same(self):
-        return self.codes == 0 and self.decisions == 0 and self.received == 0 and self.levels <= LEVEL_TOLERANCE
+        return self.decisions == 0 and self.received == 0 and max(self.margin, self.halves) <= LEVEL_TOLERANCE
 
 
-def compare_steps(reference, candidate):
-    """Every decision and level of the lane at two steps. The lanes must have compared
-    the same UIs."""
-    first, second = reference.lane, candidate.lane
+def compare_steps(first, second):
+    """Every decision and level of two lanes on the same codes and thresholds. The lanes
+    must have compared the same UIs."""
     if first.lag != second.lag or not np.array_equal(first.uis, second.uis):
         raise MeasureError(f"the lanes compared different bits (lag {first.lag} and {second.lag})")
     uis = first.uis
-    codes = int(np.count_nonzero(first.codes != second.codes))
     decisions = int(np.count_nonzero(first.decisions.captured[uis] != second.decisions.captured[uis]))
     received = int(np.count_nonzero(first.decisions.received[uis] != second.decisions.received[uis]))
-    names = [name for name in reference.model.cursors if name.startswith("h")]
-    cursors = max(abs(reference.model.cursors[name] - candidate.model.cursors[name]) for name in names)
-    return StepComparison(codes, decisions, received, abs(first.margin - second.margin),
-                          float(np.max(np.abs(first.lane_halves - second.lane_halves))),
-                          float(np.max(np.abs(first.model_halves - second.model_halves))),
-                          float(np.max(np.abs(first.vth - second.vth))), float(cursors))
-
-
-def step_run(corner, step):
-    """The model and the lane at one largest step of the line decks, in a folder of their own.
-    The search runs before the deck, so that a run keeps to two ngspice processes."""
-    corner = beside(corner, f"step_{step * 1e12:g}ps".replace(".", "p"))
-    model = bench.run_model(corner, line_step=step)
-    return StepRun(step, model, lane.simulate(corner, model, step, side_by_side=False))
+    return StepComparison(decisions, received, abs(first.margin - second.margin),
+                          float(np.max(np.abs(first.lane_halves - second.lane_halves))))
 
 
 def step_check(corner, reference, candidate):
-    runs = [step_run(corner, step) for step in (reference, candidate)]
-    found = compare_steps(*runs)
+    """The lane's deck at two largest steps, side by side, on one model and one threshold
+    search: neither the model's decks nor the bank's searches take the lane's step."""
+    model = bench.run_model(corner)
+    vth = lane.search(corner, *lane.trained(model))
+    shared = characterise.cpu_seconds()
 
-    for name, run in zip(("reference", "candidate"), runs):
-        statistics, cpu = run.lane.transistor.statistics, run.lane.transistor.cpu
-        print(f"{name}: {run.step * 1e12:g} ps, margin {run.lane.margin * 1e3:.3f} mV, {statistics.points} time points"
+    def run(step):
+        return lane.simulate(beside(corner, f"step_{step * 1e12:g}ps".replace(".", "p")), model, step, vth)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        lanes = list(pool.map(run, (reference, candidate)))
+    found = compare_steps(*lanes)
+
+    print(f"model and threshold search, shared: {shared / 60:.2f} CPU-minutes")
+    for name, step, found_lane in zip(("reference", "candidate"), (reference, candidate), lanes):
+        statistics, cpu = found_lane.transistor.statistics, found_lane.transistor.cpu
+        print(f"{name}: {step * 1e12:g} ps, margin {found_lane.margin * 1e3:.3f} mV, {statistics.points} time points"
               f" ({statistics.rejected} rejected), {statistics.iterations} Newton iterations, {cpu / 60:.2f} CPU-minutes")
-        print(f"{name}_step_ps = {run.step * 1e12:g}")
+        print(f"{name}_step_ps = {step * 1e12:g}")
         print(f"{name}_cpu_s_per_bit = {cpu / lane.TX_BITS:.3f}")
         print(f"{name}_points = {statistics.points}")
         print(f"{name}_iterations = {statistics.iterations}")
-    print(f"code_differences = {found.codes}")
     print(f"decision_differences = {found.decisions}")
     print(f"data_differences = {found.received}")
     print(f"margin_difference_mv = {found.margin * 1e3:.4f}")
-    print(f"lane_half_difference_mv = {found.lane_halves * 1e3:.4f}")
-    print(f"model_half_difference_mv = {found.model_halves * 1e3:.4f}")
-    print(f"threshold_difference_mv = {found.thresholds * 1e3:.4f}")
-    print(f"cursor_difference_mv = {found.cursors * 1e3:.4f}")
+    print(f"half_difference_mv = {found.halves * 1e3:.4f}")
     if not found.same:
         raise Differs(f"the lane at {candidate * 1e12:g} ps is not the lane at {reference * 1e12:g} ps")
 
@@ -177,14 +155,14 @@ def main(argv):
     command, values = (argv[1], argv[2:]) if len(argv) > 1 else (None, [])
     if command == "delay" and not values:
         delay_check(spicerun.corner_from_env())
-    elif command == "step" and len(values) in (0, 2):
-        steps = [float(value) for value in values] or [REFERENCE_STEP, blocks.TSTEP_LINE]
+    elif command == "step" and len(values) == 2:
+        steps = [float(value) for value in values]
         if steps[0] == steps[1] or min(steps) <= 0:
             print(f"two different positive steps are needed, not {steps[0]:g} and {steps[1]:g}", file=sys.stderr)
             return 2
         step_check(spicerun.corner_from_env(), *steps)
     else:
-        print("usage: python -m model.deck_checks delay | step [REFERENCE CANDIDATE]", file=sys.stderr)
+        print("usage: python -m model.deck_checks delay | step REFERENCE CANDIDATE", file=sys.stderr)
         return 2
     print(f"cpu_min = {characterise.cpu_seconds() / 60:.2f}")
     return 0

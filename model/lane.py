@@ -231,23 +231,26 @@ class Lane:
     energy: float               # J a bit
 
 
-def simulate(corner, model, step=None, side_by_side=True):
-    """The lane with the codes that the logic found on the model: the thresholds
-    searched at those codes, beside the whole deck or before it, and the figures."""
-    dvt = blocks.mismatch()
-    params = model.params
+def trained(model):
+    """The trained codes, the lane's mismatch draw and the thresholds that the model predicts."""
     codes = np.asarray(model.training.codes, int)
-    predicted = params.offsets + params.lsb * codes
+    return codes, blocks.mismatch(), model.params.offsets + model.params.lsb * codes
+
+
+def simulate(corner, model, step=None, vth=None):
+    """The lane with the codes that the logic found on the model and its figures. The
+    thresholds at those codes are searched beside the whole deck unless given."""
+    codes, dvt, predicted = trained(model)
+    params = model.params
     edge0 = first_edge(model)
     sent = measure.prbs7(TX_BITS + 64)
 
-    if side_by_side:
+    if vth is None:
         with ThreadPoolExecutor(max_workers=2) as pool:
             lane_run = pool.submit(transistor_run, corner, codes, dvt, edge0, sent, step)
             vth = search(corner, codes, dvt, predicted)
             transistor = lane_run.result()
     else:
-        vth = search(corner, codes, dvt, predicted)
         transistor = transistor_run(corner, codes, dvt, edge0, sent, step)
     t, vec, plan = transistor.t, transistor.vectors, transistor.plan
 

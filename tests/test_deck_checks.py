@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from model import deck_checks, measure
-from model.blocks import NCMP, NSLICE, NWAY, UI
+from model.blocks import NCMP, NWAY, UI
 from model.characterise import PulseResponses
 from model.measure import MeasureError
 
@@ -86,55 +86,52 @@ def test_a_changed_cursor_moves_the_lane():
     assert found.lane == pytest.approx(0.2e-3, rel=1e-6)
 
 
-def step_run(margin=0.050, halves=0.040, vth=0.010, flip=None, lag=3, codes=0, h0=0.0793):
+def lane_run(margin=0.050, halves=0.040, flip=None, lag=3):
     uis = np.arange(8, 136)
     captured = (np.arange(140 * NCMP).reshape(140, NCMP) % 3 == 0).astype(np.uint8)
     received = captured[:, 0].copy()
     if flip is not None:
         captured[flip] ^= 1
-    lane = SimpleNamespace(lag=lag, uis=uis, codes=np.full(NSLICE, codes),
-                           decisions=SimpleNamespace(captured=captured, received=received),
-                           margin=margin, lane_halves=np.full((NWAY, 2), halves),
-                           model_halves=np.full((NWAY, 2), 0.045), vth=np.full(NSLICE, vth))
-    model = SimpleNamespace(cursors={"t_peak": 2.6e-9, "h0": h0, "h1": -0.0172, "mid": 0.0})
-    return SimpleNamespace(lane=lane, model=model)
+        received[flip[0]] = captured[flip[0], 0]
+    return SimpleNamespace(lag=lag, uis=uis, decisions=SimpleNamespace(captured=captured, received=received),
+                           margin=margin, lane_halves=np.full((NWAY, 2), halves))
 
 
 def test_the_same_lane_at_two_steps():
-    found = deck_checks.compare_steps(step_run(), step_run())
-    assert found.same and found.decisions == 0 and found.levels == 0
+    found = deck_checks.compare_steps(lane_run(), lane_run())
+    assert found.same and found.decisions == 0 and found.margin == 0 and found.halves == 0
 
 
 def test_one_decision_of_one_comparator_differs():
-    found = deck_checks.compare_steps(step_run(), step_run(flip=(20, 3)))
+    found = deck_checks.compare_steps(lane_run(), lane_run(flip=(20, 3)))
     assert found.decisions == 1 and found.received == 0 and not found.same
+    found = deck_checks.compare_steps(lane_run(), lane_run(flip=(20, 0)))
+    assert found.decisions == 1 and found.received == 1 and not found.same
     # a decision outside the compared bits does not count
-    assert deck_checks.compare_steps(step_run(), step_run(flip=(137, 3))).same
+    assert deck_checks.compare_steps(lane_run(), lane_run(flip=(137, 3))).same
 
 
 def test_levels_against_the_tolerance_in_both_orders():
     for first, second in ((0.050, 0.0502), (0.0502, 0.050)):
-        found = deck_checks.compare_steps(step_run(margin=first), step_run(margin=second))
+        found = deck_checks.compare_steps(lane_run(margin=first), lane_run(margin=second))
         assert found.margin == pytest.approx(0.2e-3) and not found.same
-    near = deck_checks.compare_steps(step_run(halves=0.040), step_run(halves=0.04005))
-    assert near.lane_halves == pytest.approx(0.05e-3) and near.same
-    worse = deck_checks.compare_steps(step_run(vth=0.010), step_run(vth=0.0098))
-    assert worse.thresholds == pytest.approx(0.2e-3) and not worse.same
-
-
-def test_codes_and_cursors_are_compared():
-    assert deck_checks.compare_steps(step_run(), step_run(codes=1)).codes == NSLICE
-    found = deck_checks.compare_steps(step_run(h0=0.0793), step_run(h0=0.0795))
-    assert found.cursors == pytest.approx(0.2e-3)
+    near = deck_checks.compare_steps(lane_run(halves=0.040), lane_run(halves=0.04005))
+    assert near.halves == pytest.approx(0.05e-3) and near.same
+    one = lane_run()
+    one.lane_halves[2, 1] -= 0.15e-3
+    for pair in ((one, lane_run()), (lane_run(), one)):
+        found = deck_checks.compare_steps(*pair)
+        assert found.halves == pytest.approx(0.15e-3) and not found.same
 
 
 def test_lanes_that_compared_different_bits_are_refused():
     with pytest.raises(MeasureError):
-        deck_checks.compare_steps(step_run(lag=3), step_run(lag=4))
+        deck_checks.compare_steps(lane_run(lag=3), lane_run(lag=4))
 
 
 def test_usage():
     assert deck_checks.main(["deck_checks"]) == 2
+    assert deck_checks.main(["deck_checks", "step"]) == 2
     assert deck_checks.main(["deck_checks", "step", "1.5e-12"]) == 2
     assert deck_checks.main(["deck_checks", "step", "2e-12", "2e-12"]) == 2
     assert deck_checks.main(["deck_checks", "delay", "x"]) == 2
