@@ -106,6 +106,9 @@ benches at tt, ss and ff, `make crossed` each block's shortest bench at the cros
 corners, `make wires2x` the margins with every wire load doubled and `make flow`
 the logic through the kit's stock OpenROAD flow with the layout fault
 (`signoff/flow.toml`, about an hour of CPU); each writes its table into `doc/`.
+`make channel_delay` and `make lane_step` compare the lane's deck with its fuller
+forms: the front end's pulse with and without the channel's delay line, and the
+lane at a 2 ps step against 1.5 ps.
 
 `make lane` runs the model at tt (block simulations, the logic trained on the
 model, the statistical eye) and then the lane on transistors with the trained
@@ -139,7 +142,8 @@ release (the datasheet's Release section).
   (`measure.py`), bisection of the bank's thresholds in one run (`sar.py`), the `dac`,
   `offset` and `update` benches (`dac.py`, `offset.py`, `update.py`), the logic's
   bench (`logic_bench.py`, `logic_sim.py`), the flow bench (`flow_bench.py`), the
-  tables of recorded runs (`records.py`) and the plots (`plots.py`).
+  lane's deck against its fuller forms (`deck_checks.py`), the tables of recorded
+  runs (`records.py`) and the plots (`plots.py`).
 - `logic/` SystemVerilog, one module a file, top `rx_logic`; `logic/tb/` the cocotb
   bench, the reset test and unit benches.
 - `flow/` the logic's OpenROAD flow: `config.mk` and `constraint.sdc` (ps and fF)
