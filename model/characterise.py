@@ -82,14 +82,14 @@ class PulseResponses:
 LEAD_BITS = 2                  # bits before the lone one, all like the settled level
 
 
-def pulse_deck(corner, polarity, channel_path, window):
+def pulse_deck(corner, polarity, channel_path, window, delay):
     """A lone bit of the given polarity (1 or 0) after the opposite level, which the
     transmitter holds from the operating point on, so that the level before the
-    pulse is the settled one."""
+    pulse is the settled one. `delay` is the channel's delay line, 0 where it is left out."""
     bits = np.full(LEAD_BITS + 1 + window, 1 - polarity, np.uint8)
     bits[LEAD_BITS] = polarity
     t0 = 100e-12
-    stop = t0 + (LEAD_BITS + window) * UI + channel.fit_delay()
+    stop = t0 + (LEAD_BITS + window) * UI + delay
     lines = [spicerun.preamble(corner, f"front-end pulse, lone {polarity}")]
     lines.append(f'.include "{channel_path}"')
     lines += blocks._ip_supplies()
@@ -97,20 +97,22 @@ def pulse_deck(corner, polarity, channel_path, window):
     lines.append("Xch txp txn padp padn channel")
     lines.append("Xfront padp padn clo ibias outp outn vbn_dac vdd_ip 0 rx_front")
     lines += bank_load(corner)
+    lines.append(".options klu")
     lines.append(f".tran {blocks.TSTEP_LINE:.3g} {stop:.6g} 0 {blocks.TSTEP_LINE:.3g}")
-    lines += [".control", "run", f"wrdata pulse{polarity}.txt v(outp) v(outn)", f"echo {spicerun.DONE}", ".endc", ".end"]
+    lines += [".control", "run", f"wrdata pulse{polarity}.txt v(outp) v(outn)", *spicerun.ENDING, ".endc", ".end"]
     return "\n".join(lines) + "\n", t0 + LEAD_BITS * UI
 
 
-def frontend_pulses(corner, window=LAST_CURSOR + 8):
+def frontend_pulses(corner, window=LAST_CURSOR + 8, delay=True):
     """Full-swing pulse responses of both polarities at the bank, through bench
-    transmitter, channel, pads, termination, switch and CTLE into the bank's load."""
-    path = channel.write_spice(corner.folder / "channel.sp")
-    delay = channel.fit_delay()
+    transmitter, channel, pads, termination, switch and CTLE into the bank's load.
+    Without `delay` the channel leaves out its delay line."""
+    path = channel.write_spice(corner.folder / "channel.sp", delay)
+    delay = channel.fit_delay() if delay else 0.0
     tau = np.arange(delay - 3 * UI, delay + window * UI, 0.25e-12)
 
     def one(polarity):
-        deck, start = pulse_deck(corner, polarity, path, window)
+        deck, start = pulse_deck(corner, polarity, path, window, delay)
         spicerun.run_line_deck(corner, f"pulse{polarity}", deck, blocks.TSTEP_LINE, blocks.TSTEP_RETRY)
         t, vectors = measure.read_wrdata(corner.folder / f"pulse{polarity}.txt", ["p", "n"])
         v = vectors["p"] - vectors["n"]
@@ -161,7 +163,7 @@ def frontend_noise(corner):
     lines += bank_load(corner)
     # KLU breaks .noise: the sparse solver above is needed
     lines += [".control", f"noise v(outp,outn) vtxp dec 40 {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g}",
-              "setplot noise1", "wrdata noise.txt onoise_spectrum", f"echo {spicerun.DONE}", ".endc", ".end"]
+              "setplot noise1", "wrdata noise.txt onoise_spectrum", *spicerun.ENDING, ".endc", ".end"]
     spicerun.run(corner, "noise", "\n".join(lines) + "\n")
     return integrated_noise(corner.folder / "noise.txt")
 

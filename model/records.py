@@ -47,6 +47,8 @@ KEY_FIGURES = {
     "update": ["wrong_decisions", "wrong_decisions_updating", "wrong_decisions_neighbours", "settle_ps",
                "update_lsb_mv", "cpu_min"],
     "lane": ["errors", "bits", "margin_mv", "energy_pj_bit", "eye_error_pct", "h_open_ui"],
+    "lane_step": ["decision_differences", "data_differences", "margin_difference_mv", "half_difference_mv",
+                  "reference_cpu_s_per_bit", "candidate_cpu_s_per_bit", "reference_iterations", "candidate_iterations"],
     "flow": ["violations", "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns",
              "derate_pct", "setup_slack_slow_logic_ns", "hold_slack_slow_logic_ns", "setup_slack_fast_logic_ns",
              "hold_slack_fast_logic_ns", "setup_slack_slow_codes_ns", "hold_slack_fast_codes_ns",
