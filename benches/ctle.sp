@@ -32,9 +32,10 @@ Cw_inn inn 0 {cwire}
 * with only its reservoir
 Ibias vdda ibias 50u
 Rbias vdda ibias 100k
-Xbias ibias vcm vbn vbn_dac vdda 0 rx_bias
+Xbias ibias vcm vbn vbn_dac vcas vdda 0 rx_bias
 Cw_vbn vbn 0 {10*cwire}
 Cw_vbn_dac vbn_dac 0 {20*cwire}
+Cw_vcas vcas 0 {20*cwire}
 
 Xctle inp inn outp outn vbn vddc 0 ctle
 

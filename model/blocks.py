@@ -71,12 +71,14 @@ def _steps(head, values, sign=None):
     return f"{head} PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE), extra=(), control=()):
-    """The slicers `part` of the 20, as in the lane (clkbuf per group of five, trunk load, rx_bias at a
-    0.50 V common mode), each with its own codes[c, i] and input levels[c, i] (V,
-    differential, 100 ohm a side) or its own PWL wave. Latch a is held transparent
-    so that qa shows each decision. `extra` lines join the circuit and `control`
-    lines follow the run."""
+def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE), extra=(), control=(), loads=None):
+    """The slicers `part` of the 20, as in the lane (clkbuf and code_sync per group of
+    five, trunk loads, rx_bias at a 0.50 V common mode), each with its own codes[c, i]
+    and input levels[c, i] (V, differential, 100 ohm a side) or its own PWL wave.
+    loads[group] is the PWL of that group's code_load; by default it is held high, so
+    the DACs take their codes in every precharge, and ld starts high. Latch a is held
+    transparent so that qa shows each decision. `extra` lines join the circuit and
+    `control` lines follow the run."""
     trials = codes.shape[0]
     lines = [spicerun.preamble(corner, title, levels=["spice/slicer.sp"])]
     # a 1 Gohm shunt on every node (0.7 nA at most, a thousandth of an LSB) lets the
@@ -86,7 +88,7 @@ def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE)
               # bias: 50 uA with 100 kOhm across it; cm from a 0.50 V bench source behind 1 kOhm
               "Ib vdd_b ibias 50u", "Vb vdd_b 0 {vdd}", "Rb vdd_b ibias 100k",
               f"Vcm cmsrc 0 {CM}", "Rcm cmsrc cm 1k", "Ccm cm 0 1p",
-              "Xbias ibias cm vbn_ctle vbn_dac vdd_ip 0 rx_bias"]
+              "Xbias ibias cm vbn_ctle vbn_dac vcas vdd_ip 0 rx_bias"]
     high = PERIOD / 2 - CLK_EDGE
     for group in sorted({i // NCMP for i in part}):
         lines.append(f"Vck{group} cks{group} 0 PULSE(0 {{vdd}} {CLOCK_START - CLK_EDGE / 2:.6g} {CLK_EDGE:.3g} "
@@ -94,6 +96,11 @@ def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE)
         lines.append(f"Rck{group} cks{group} ck{group} 50")
         lines.append(f"Xcb{group} ck{group} clk4_{group} vdd_ip 0 clkbuf")
         lines.append(f"Cw_trunk{group} clk4_{group} 0 {{10*cwire}}")
+        lines += code_load_lines(f"cl{group}", None if loads is None else loads[group])
+        lines.append(f"Xsync{group} cl{group} clk4_{group} ld{group} vdd_ip 0 code_sync")
+        lines.append(f"Cw_ld{group} ld{group} 0 {{10*cwire}}")
+        if loads is None:
+            lines.append(f".ic v(ld{group})={corner.vdd:.6g}")
     for i in part:
         bits = np.array([measure.code_bits(int(code)) for code in codes[:, i]])
         names = ["s", "m5", "m4", "m3", "m2", "m1", "m0"]
@@ -109,7 +116,7 @@ def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE)
         lines.append(f"Rip{i} ip{i}s ip{i} 100")
         lines.append(f"Rin{i} in{i}s in{i} 100")
         code_nodes = " ".join(f"{name}_{i}" for name in names)
-        lines.append(f"Xs{i} ip{i} in{i} clk4_{i // NCMP} chi clo {code_nodes} vbn_dac qa{i} qb{i} vdd_ip 0 slicer "
+        lines.append(f"Xs{i} ip{i} in{i} clk4_{i // NCMP} chi clo ld{i // NCMP} {code_nodes} vbn_dac vcas qa{i} qb{i} vdd_ip 0 slicer "
                      f"dvtp={dvt[i, 0]:.6g} dvtn={dvt[i, 1]:.6g}")
     lines += list(extra)
     stop = edge(trials - 1) + PERIOD
@@ -250,6 +257,24 @@ def tx_lines(bits, t0, name="tx"):
     return lines
 
 
+LOAD_EDGE = 20e-12            # a code_load edge from the logic, 0 to 100 %
+
+
+def code_load_lines(net, points=None):
+    """A bench source for a code_load net through 100 ohm: held at vdd, or the PWL
+    points (time, 0 or 1) with LOAD_EDGE edges centred on each time."""
+    if points is None:
+        return [f"V{net} {net}_s 0 {{vdd}}", f"R{net} {net}_s {net} 100"]
+    wave = [(0.0, points[0][1])]
+    for time, level in points[1:]:
+        if level != wave[-1][1]:
+            wave += [(time - LOAD_EDGE / 2, wave[-1][1]), (time + LOAD_EDGE / 2, level)]
+    if any(b[0] <= a[0] for a, b in zip(wave, wave[1:])):
+        raise MeasureError(f"{net}: code_load edges overlap")
+    text = " ".join(f"{time:.6g} {{{level}*vdd}}" for time, level in wave)
+    return [f"V{net} {net}_s 0 PWL({text})", f"R{net} {net}_s {net} 100"]
+
+
 def _ip_supplies():
     return ["Vdd vdd_ip 0 {vdd}",       # the IP's supply, alone on this source (a node named as a parameter can be taken for it)
             "Vhi chi 0 {vdd}",          # static logic 1 for the codes, from the logic's supply
@@ -260,15 +285,16 @@ def _ip_supplies():
             "Vss_b vss_b 0 0"]
 
 
-def _rx_instance(codes, dvt, clocks):
-    """The rx_slice instance: pads, cal_en low, bias, 12 clock nets, 140 code bits, 40 lines."""
+def _rx_instance(codes, dvt, clocks, loads=("cl0", "cl1", "cl2", "cl3")):
+    """The rx_slice instance: pads, cal_en low, bias, 12 clock nets, 4 code_load nets,
+    140 code bits, 40 lines."""
     code_nodes = []
     for i in range(NSLICE):
         code_nodes += ["chi" if b else "clo" for b in measure.code_bits(int(codes[i]))]
     lines = [f"q{w}{k}{s}" for w in range(NWAY) for k in range(NCMP) for s in "ab"]
     params = " ".join(f"dp{w}{k}={dvt[w * NCMP + k, 0]:.6g} dn{w}{k}={dvt[w * NCMP + k, 1]:.6g}"
                       for w in range(NWAY) for k in range(NCMP))
-    nodes = ["padp", "padn", "clo", "ibias", *clocks, *code_nodes, *lines, "vdd_ip", "0"]
+    nodes = ["padp", "padn", "clo", "ibias", *clocks, *loads, *code_nodes, *lines, "vdd_ip", "0"]
     text = "Xrx " + " ".join(nodes[:16])
     for start in range(16, len(nodes), 16):
         text += "\n+ " + " ".join(nodes[start:start + 16])

@@ -95,7 +95,7 @@ def pulse_deck(corner, polarity, channel_path, window, delay):
     lines += blocks._ip_supplies()
     lines += blocks.tx_lines(bits, t0)
     lines.append("Xch txp txn padp padn channel")
-    lines.append("Xfront padp padn clo ibias outp outn vbn_dac vdd_ip 0 rx_front")
+    lines.append("Xfront padp padn clo ibias outp outn vbn_dac vcas vdd_ip 0 rx_front")
     lines += bank_load(corner)
     lines.append(".options klu")
     lines.append(f".tran {blocks.TSTEP_LINE:.3g} {stop:.6g} 0 {blocks.TSTEP_LINE:.3g}")
@@ -159,7 +159,7 @@ def frontend_noise(corner):
     lines = [spicerun.preamble(corner, "front-end noise"), ".options sparse"]
     lines += blocks._ip_supplies()
     lines += [f"Vtxp txp 0 DC {CM} AC 0.5", f"Vtxn txn 0 DC {CM} AC 0.5 180", "Rtxp txp padp 50", "Rtxn txn padn 50"]
-    lines.append("Xfront padp padn clo ibias outp outn vbn_dac vdd_ip 0 rx_front")
+    lines.append("Xfront padp padn clo ibias outp outn vbn_dac vcas vdd_ip 0 rx_front")
     lines += bank_load(corner)
     # KLU breaks .noise: the sparse solver above is needed
     lines += [".control", f"noise v(outp,outn) vtxp dec 40 {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g}",

@@ -53,8 +53,8 @@ POLARITIES = ("rise", "fall")
 WAY_NETS = {
     "sa_comp": {"inp": "cmp", "inn": "cmn", "clk": "clk4", "dp": "dp", "dn": "dn", "outp": "outp",
                 "outn": "outn", "vdd": "vdd_ip", "vss": "0"},
-    "ref_dac7": {"dp": "dp", "dn": "dn", "clk": "clk4", "s": "clo", "m5": "clo", "m4": "clo", "m3": "clo",
-                 "m2": "clo", "m1": "clo", "m0": "clo", "vbn": "vbn_dac", "vdd": "vdd_ip", "vss": "0"},
+    "ref_dac7": {"dp": "dp", "dn": "dn", "clk": "clk4", "ld": "ld", "s": "clo", "m5": "clo", "m4": "clo", "m3": "clo",
+                 "m2": "clo", "m1": "clo", "m0": "clo", "vbn": "vbn_dac", "vcas": "vcas", "vdd": "vdd_ip", "vss": "0"},
 }
 
 
@@ -89,11 +89,13 @@ def load_source(edges, first, vdd):
     return "Vload load 0 PWL(" + " ".join(f"{t:.12e} {v:.6g}" for t, v in points) + ")"
 
 
-def cell_lines():
+def cell_lines(dacs=False):
+    """The cell, its source impedance and ld's load: the way's DACs where the deck
+    holds them, else their stand-in."""
     return [f"Rload load ld_in {LOAD_SOURCE}",
             "Vsync vdd_sync 0 {vdd}",
             "Xsync ld_in clk ld vdd_sync 0 code_sync",
-            f"Cld ld 0 {LD_LOAD}",
+            *([] if dacs else [f"Cld ld 0 {LD_LOAD}"]),
             "Cw_ld ld 0 {10*cwire}"]
 
 
@@ -112,13 +114,13 @@ def way_deck(corner, netlist, title, edges, stop, step, probes):
     lines += ["Vdd vdd_ip 0 {vdd}", "Vlo clo 0 0",
               "Ib vdd_b ibias 50u", "Vb vdd_b 0 {vdd}", "Rb vdd_b ibias 100k",
               f"Vcm cmsrc 0 {blocks.CM}", "Rcm cmsrc cm 1k", "Ccm cm 0 1p",
-              "Xbias ibias cm vbn_ctle vbn_dac vdd_ip 0 rx_bias",
+              "Xbias ibias cm vbn_ctle vbn_dac vcas vdd_ip 0 rx_bias",
               f"Vcmp cmp 0 {blocks.CM + 0.01}", f"Vcmn cmn 0 {blocks.CM - 0.01}"]
     lines += [f"Vck cks 0 PULSE(0 {{vdd}} {blocks.CLOCK_START - blocks.CLK_EDGE / 2:.6g} {blocks.CLK_EDGE:.3g} "
               f"{blocks.CLK_EDGE:.3g} {high:.6g} {PERIOD:.6g})",
               "Rck cks ck 50", "Xcb ck clk4 vdd_ip 0 clkbuf", "Cw_trunk clk4 0 {10*cwire}"]
     lines += way_load(netlist)
-    lines += ["Vpin clk4 clk 0", load_source(edges, 0.0, corner.vdd)] + cell_lines()
+    lines += ["Vpin clk4 clk 0", load_source(edges, 0.0, corner.vdd)] + cell_lines(dacs=True)
     lines += ending(stop, step, f"{title}.txt", probes)
     return "\n".join(lines) + "\n"
 

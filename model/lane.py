@@ -85,6 +85,11 @@ def lane_deck(corner, codes, dvt, bits, plan, stop, step):
     lines += _pulse("clk_logic", "clk_logic", *plan["clk_logic"])
     lines.append("Cclk_logic clk_logic 0 2f")
     lines.append(blocks._rx_instance(codes, dvt, clock_nets))
+    # The codes were loaded before the run: ld starts high, so the DACs hold the codes
+    # from the operating point on, and code_load is low.
+    for w in range(NWAY):
+        lines += blocks.code_load_lines(f"cl{w}", [(0.0, 0)])
+        lines.append(f".ic v(xrx.xway{w}.ld)={corner.vdd:.6g}")
     # The logic's input pins and the route to them on each latch line.
     for w in range(NWAY):
         for k in range(NCMP):

@@ -191,6 +191,9 @@ def search_deck(corner, title, codes, dvt, far_end, edge0, nodeset=(), operating
         lines += lane._pulse(f"ck4_{w}", f"ck4_{w}", *plan[f"ck4_{w}"])
     lines.append(_instance(codes, dvt))
     for w in range(NWAY):
+        lines += blocks.code_load_lines(f"cl{w}")
+        lines.append(f".ic v(xrx.xway{w}.ld)={corner.vdd:.6g}")
+    for w in range(NWAY):
         for k in range(NCMP):
             for s in "ab":
                 lines.append(f"Cq{w}{k}{s} q{w}{k}{s} 0 {{0.5f + 20*cwire}}")
@@ -428,7 +431,7 @@ def leak_phase(corner):
     lines = [spicerun.preamble(corner, name)]
     lines += blocks._ip_supplies()
     lines += far_end_lines("1010", PHASE_STOP)
-    lines.append("Xfront padp padn chi ibias outp outn vbn_dac vdd_ip 0 rx_front")
+    lines.append("Xfront padp padn chi ibias outp outn vbn_dac vcas vdd_ip 0 rx_front")
     lines += characterise.bank_load(corner)
     lines.append(".options klu")
     lines.append(f".tran {blocks.TSTEP_LINE:.3g} {PHASE_STOP:.6g} 0 {blocks.TSTEP_LINE:.3g}")

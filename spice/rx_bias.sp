@@ -14,7 +14,7 @@
 *   with vdd, so a step that followed vdd in full would spread +-6 % over the corners,
 *   this split +-3 %.
 * Junction areas per fin: 27 nm x 54 nm.
-.subckt rx_bias ibias cm vbn_ctle vbn_dac vdd vss
+.subckt rx_bias ibias cm vbn_ctle vbn_dac vcas vdd vss
 * ---- CTLE bias ----
 * ibias feeds the diode through 100 ohm; the diode's gate-drain node is vbn_ctle
 Rtie ibias vbn_ctle {100*rscale}
@@ -53,10 +53,11 @@ NRt rt vdd vss vss nmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} p
 * loads: matched pmos mirror, 4 fins keeps the replica drains near 0.35 V
 NLa xa xa vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={2*(4*27e-9+54e-9)} pdej={2*(4*27e-9+54e-9)}
 NLb xb xa vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={2*(4*27e-9+54e-9)} pdej={2*(4*27e-9+54e-9)}
-* sink of the difference current: NS = 6 stacked unit fins, gates on vbn_dac, and a closed copy of the DAC's unit switch between them
-NSu xb vbn_dac qs vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={2*(6*27e-9+54e-9)} pdej={2*(6*27e-9+54e-9)}
-NSw qs vdd rs vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={2*(6*27e-9+54e-9)} pdej={2*(6*27e-9+54e-9)}
-NSl rs vbn_dac vss vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={2*(6*27e-9+54e-9)} pdej={2*(6*27e-9+54e-9)}
+* sink of the difference current: NS = 6 of the DAC's units, gates on vbn_dac, with
+* their degeneration and a closed copy of a binary branch's switch
+NSu xb vbn_dac qs vss nmos_lvt l=20n nfin=36 asej={36*1.458e-15} adej={36*1.458e-15} psej={2*(36*27e-9+54e-9)} pdej={2*(36*27e-9+54e-9)}
+RSu qs rs {16.667k*rscale}
+NSw rs vdd vss vss nmos_slvt l=20n nfin=12 asej={12*1.458e-15} adej={12*1.458e-15} psej={2*(12*27e-9+54e-9)} pdej={2*(12*27e-9+54e-9)}
 * OTA2 (xb vs xa) sets vbn_dac so that xb = xa: the mirror then balances exactly; slvt inputs for headroom at 0.35 V
 N2a d2 xb t2 vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*(2*27e-9+54e-9)} pdej={2*(2*27e-9+54e-9)}
 N2b vbn_dac xa t2 vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*(2*27e-9+54e-9)} pdej={2*(2*27e-9+54e-9)}
@@ -68,7 +69,13 @@ N2pb vbn_dac d2 vdd vdd pmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-
 * at ff), and the loop's slow answer moved the DACs' current by 0.3 % a nanosecond
 * after power-up; with 10 pF the dip is 0.5 mV and the drift a tenth.
 Cdac vbn_dac vss {10p*cscale}
+* ---- the DACs' cascode gate ----
+* 0.7 vdd from a 200 kohm divider, decoupled: every DAC's cascodes share it
+Rv1 vdd vcas {60k*rscale}
+Rv2 vcas vss {140k*rscale}
+Cvcas vcas vss {2p*cscale}
 * wire
+Cw_vcas vcas vss {cwire}
 Cw_vbn_ctle vbn_ctle vss {cwire}
 Cw_vbn_dac vbn_dac vss {cwire}
 Cw_t1 t1 vss {cwire}

@@ -6,7 +6,8 @@
 * Ports: pads; cal_en (high: CTLE1's inputs off the taps and tied to the centre
 * tap); ibias (50 uA from outside);
 * ck4_w, the way's 4 GHz clock; ck2a_w / ck2b_w, its complementary 2 GHz latch
-* clocks; cwk* the 7-bit sign-magnitude code of comparator k of way w (s, m5..m0);
+* clocks; code_load_w, the logic's load request for way w's codes; cwk* the 7-bit
+* sign-magnitude code of comparator k of way w (s, m5..m0);
 * qwka / qwkb its two latch lines; vdd vss.
 * Comparator k of a way: k = 0..3 speculative S(a,b), k = 2*(a==-1) + (b==-1)
 * with a = d[n-1], b = d[n-2]; k = 4 the error comparator at the upper level.
@@ -14,6 +15,7 @@
 
 .subckt rx_slice padp padn cal_en ibias
 + ck4_0 ck4_1 ck4_2 ck4_3 ck2a_0 ck2b_0 ck2a_1 ck2b_1 ck2a_2 ck2b_2 ck2a_3 ck2b_3
++ code_load0 code_load1 code_load2 code_load3
 + c00s c00m5 c00m4 c00m3 c00m2 c00m1 c00m0
 + c01s c01m5 c01m4 c01m3 c01m2 c01m1 c01m0
 + c02s c02m5 c02m4 c02m3 c02m2 c02m1 c02m0
@@ -45,10 +47,10 @@
 + dp30=0 dn30=0 dp31=0 dn31=0 dp32=0 dn32=0 dp33=0 dn33=0 dp34=0 dn34=0
 
 * The front end: pads to the bank's input, with bias.
-Xfront padp padn cal_en ibias outp outn vbn_dac vdd vss rx_front
+Xfront padp padn cal_en ibias outp outn vbn_dac vcas vdd vss rx_front
 
 * The four ways.
-Xway0 outp outn ck4_0 ck2a_0 ck2b_0 vbn_dac
+Xway0 outp outn ck4_0 ck2a_0 ck2b_0 code_load0 vbn_dac vcas
 + c00s c00m5 c00m4 c00m3 c00m2 c00m1 c00m0
 + c01s c01m5 c01m4 c01m3 c01m2 c01m1 c01m0
 + c02s c02m5 c02m4 c02m3 c02m2 c02m1 c02m0
@@ -58,7 +60,7 @@ Xway0 outp outn ck4_0 ck2a_0 ck2b_0 vbn_dac
 + vdd vss way
 + dvtp0={dp00} dvtn0={dn00} dvtp1={dp01} dvtn1={dn01} dvtp2={dp02} dvtn2={dn02} dvtp3={dp03} dvtn3={dn03} dvtp4={dp04} dvtn4={dn04}
 
-Xway1 outp outn ck4_1 ck2a_1 ck2b_1 vbn_dac
+Xway1 outp outn ck4_1 ck2a_1 ck2b_1 code_load1 vbn_dac vcas
 + c10s c10m5 c10m4 c10m3 c10m2 c10m1 c10m0
 + c11s c11m5 c11m4 c11m3 c11m2 c11m1 c11m0
 + c12s c12m5 c12m4 c12m3 c12m2 c12m1 c12m0
@@ -68,7 +70,7 @@ Xway1 outp outn ck4_1 ck2a_1 ck2b_1 vbn_dac
 + vdd vss way
 + dvtp0={dp10} dvtn0={dn10} dvtp1={dp11} dvtn1={dn11} dvtp2={dp12} dvtn2={dn12} dvtp3={dp13} dvtn3={dn13} dvtp4={dp14} dvtn4={dn14}
 
-Xway2 outp outn ck4_2 ck2a_2 ck2b_2 vbn_dac
+Xway2 outp outn ck4_2 ck2a_2 ck2b_2 code_load2 vbn_dac vcas
 + c20s c20m5 c20m4 c20m3 c20m2 c20m1 c20m0
 + c21s c21m5 c21m4 c21m3 c21m2 c21m1 c21m0
 + c22s c22m5 c22m4 c22m3 c22m2 c22m1 c22m0
@@ -78,7 +80,7 @@ Xway2 outp outn ck4_2 ck2a_2 ck2b_2 vbn_dac
 + vdd vss way
 + dvtp0={dp20} dvtn0={dn20} dvtp1={dp21} dvtn1={dn21} dvtp2={dp22} dvtn2={dn22} dvtp3={dp23} dvtn3={dn23} dvtp4={dp24} dvtn4={dn24}
 
-Xway3 outp outn ck4_3 ck2a_3 ck2b_3 vbn_dac
+Xway3 outp outn ck4_3 ck2a_3 ck2b_3 code_load3 vbn_dac vcas
 + c30s c30m5 c30m4 c30m3 c30m2 c30m1 c30m0
 + c31s c31m5 c31m4 c31m3 c31m2 c31m1 c31m0
 + c32s c32m5 c32m4 c32m3 c32m2 c32m1 c32m0
@@ -92,7 +94,7 @@ Xway3 outp outn ck4_3 ck2a_3 ck2b_3 vbn_dac
 
 * rx_front: pads, termination, calibration switch, bias and the three-stage CTLE,
 * up to the bank's input outp/outn; also the DAC bias for the bank.
-.subckt rx_front padp padn cal_en ibias outp outn vbn_dac vdd vss
+.subckt rx_front padp padn cal_en ibias outp outn vbn_dac vcas vdd vss
 * Pad, termination and the calibration short; taps at 0.35 of the pad swing.
 Xterm padp padn tapp tapn vcm vdd vss rx_term
 * Taps and centre tap to the switch: about 10 um of wire each. The switch sits at
@@ -106,9 +108,10 @@ Cw_inn inn vss {cwire}
 
 * Bias: CTLE tails from the outside current; DAC unit current from a replica at the
 * bank common mode, taken from the termination's centre tap (0.50 V).
-Xbias ibias vcm vbn_ctle vbn_dac vdd vss rx_bias
+Xbias ibias vcm vbn_ctle vbn_dac vcas vdd vss rx_bias
 Cw_vbn_ctle vbn_ctle vss {10*cwire}
 Cw_vbn_dac vbn_dac vss {20*cwire}
+Cw_vcas vcas vss {20*cwire}
 
 * Three-stage CTLE; its output runs across the bank (the {20*cwire} of that
 * run is inside ctle).

@@ -5,8 +5,8 @@
 * clk2a/clk2b: the way's complementary 2 GHz latch clocks (latch a/b transparent while high).
 * dvtp/dvtn: delvtrand of the comparator's inp/inn input devices.
 * Leaf blocks are included by the deck.
-.subckt slicer inp inn clk4 clk2a clk2b s m5 m4 m3 m2 m1 m0 vbn_dac qa qb vdd vss dvtp=0 dvtn=0
-Xdac dp dn clk4 s m5 m4 m3 m2 m1 m0 vbn_dac vdd vss ref_dac7
+.subckt slicer inp inn clk4 clk2a clk2b ld s m5 m4 m3 m2 m1 m0 vbn_dac vcas qa qb vdd vss dvtp=0 dvtn=0
+Xdac dp dn clk4 ld s m5 m4 m3 m2 m1 m0 vbn_dac vcas vdd vss ref_dac7
 Xcmp inp inn clk4 dp dn outp outn vdd vss sa_comp dvtp={dvtp} dvtn={dvtn}
 * outn falls when v(inp)-v(inn) exceeds the threshold: it sets q
 Xsr outn outp q qbar vdd vss sr_latch
