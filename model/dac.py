@@ -1,414 +1,618 @@
-"""The reference of every comparator of the lane's mismatch draw over its 128 codes:
-`python -m model.dac` (bench `dac`).
+"""The references as thresholds on their comparators: `python -m model.dac` (bench
+`dac`) and `python -m model.dac full` (bench `dac_full`, make dac-full).
 
-The DAC's differential current at every code comes from one clocked sweep (the
-DAC latches its code in precharge, so a static .dc sweep can't hold a code), and
-one DAC stands for all 20. A comparator's threshold at a code is its threshold at the
-zero of the same sign plus its curve in the change of current from that zero, the
-curve fitted through the thresholds that bisection finds at 32 and 63 of that side.
-Bisection also finds -1, -0, +0 and +1 directly.
+Each threshold is bisected directly on a comparator of the bank at a fixed code.
+The searches are packed into bank runs of whole ways, any slot carrying any
+comparator's mismatch at any code.
 """
 
+import dataclasses
+import math
 import re
 import sys
 
 import numpy as np
 
-from . import blocks, measure, sar, spicerun
-from .blocks import CM, NCMP, NSLICE, NWAY, VTH_BRACKET
+from . import blocks, sar, spicerun
+from .blocks import NCMP, NSLICE, NWAY, VTH_BRACKET
 from .characterise import cpu_seconds
 from .measure import MeasureError
 
-# codes in order: -63 .. -1, -0, +0, +1 .. +63, each as its 7-bit word (s, m5..m0)
-WORDS = np.array([64 | m for m in range(63, -1, -1)] + list(range(64)))
-VALUES = np.array([-m for m in range(63, -1, -1)] + list(range(64)))
-MINUS_63, MINUS_1, MINUS_0, PLUS_0, PLUS_1, PLUS_63 = 0, 62, 63, 64, 65, 127
-
-LEVEL = 0.85                   # of vdd: dp and dn through the sweep
-LOW_LEVEL = 0.65               # of vdd: a second DAC at the low end of the integration
-CODE_PERIOD = 1.5e-9          # the sweep holds each code this long: a precharge and a long evaluation
-PRECHARGE = 0.3e-9             # clk low at the start of each period, the code latched through
-CODE_CHANGE = 0.15e-9          # into the period, a code's one changing bit moves
-CLOCK_EDGE = 20e-12
-READ_BEFORE_FALL = 50e-12      # the current is read this long before clk falls, 1.1 ns into the evaluation
-SWEEP_STEP = 20e-12            # largest time step
+FULL_SCALE = 63
+CARRIES = ((0, 1), (3, 4), (7, 8), (15, 16), (31, 32), (47, 48), (62, 63))
 LSB_PLAN = 3.35e-3
 FAILING = 999.0                # printed for a figure that has no value (a reference that does not rise)
 
-# each side's curve of threshold against current is fitted through its zero and these
-# magnitudes, searched directly: the comparator's curve is expansive (4 % more
-# threshold per ampere at 63 than at 32 at tt), so a gain from 63 alone misses 32 by
-# over a step
-ANCHORS = (63, 32)
+# Two warm-up trials: from 2 to 16 every threshold of a run at tt came out the same
+# but where one near-threshold decision went the other way (0.05 to 0.3 mV), and
+# after one a -0 of the first trial moved 0.25 mV.
+WARMUP = 2
 
-# searches: (half-width V, steps) about a prediction; about 0 V over the whole
-# bracket for the ways in which a prediction missed
-ZERO_SEARCH = (6e-3, 6)
-END_SEARCH = (24e-3, 6)
-MID_SEARCH = (8e-3, 5)
-NEAR_SEARCH = (0.6e-3, 4)
-WIDE_SEARCH = (VTH_BRACKET, 12)
+# searches, (half-width V, searched trials) about their predictions: +-63 first at
+# LSB_PLAN a code from the offset drawn, wide enough for a step 38 % off the plan,
+# then every carry code about the line from the offset to +-63 (the rebuilt DAC's
+# mid codes lay 6 to 8 mV under it at tt), and the other comparators' +-63
+END_HALF = 80e-3
+FIRST_STEPS = 11
+CARRY_HALF = 12e-3
+REACH_HALF = 12e-3
+SECOND_STEPS = 8
+MEMORY_HALF = 0.8e-3
+WHOLE = (VTH_BRACKET, 13)
+REPEAT_SHIFT = 1 / 3           # of the half-width: a repeat's center moves this far, so it takes another path
 
-
-# the DAC's current over its codes
-
-def gray(k):
-    return k ^ (k >> 1)
-
-
-def bit_wave(bit, vdd):
-    """The pwl of one code bit over the sweep's time: word gray(k) through code period
-    k, one bit moving between neighbours, each change in the middle of a precharge."""
-    points = [(0.0, vdd * (gray(0) >> bit & 1))]
-    for k in range(1, 128):
-        before, after = vdd * (gray(k - 1) >> bit & 1), vdd * (gray(k) >> bit & 1)
-        if before != after:
-            t = k * CODE_PERIOD + CODE_CHANGE
-            points += [(t - 5e-12, before), (t + 5e-12, after)]
-    points.append((128 * CODE_PERIOD, vdd * (gray(127) >> bit & 1)))
-    return " ".join(f"{t:.6g} {y:.6g}" for t, y in points)
+# the DAC's own mismatch (make dac-full): the input pair's per-fin sigma
+DAC_SIGMA = 18.4e-3
+DAC_SEEDS = (20271, 20272, 20273)
 
 
-def sweep_deck(corner):
-    """One ref_dac7 at LEVEL and one at LOW_LEVEL on vbn_dac from rx_bias, clocked: each
-    code is taken in at a precharge (clk low) and its current read late in the
-    evaluation that follows, the code held by the DAC's own latch."""
-    vdd = corner.vdd
-    high = CODE_PERIOD - PRECHARGE - 2 * CLOCK_EDGE
-    lines = [spicerun.preamble(corner, "reference DAC over its codes", levels=[])]
-    lines += ["Vdd vdd_ip 0 {vdd}",
-              f"Vclk clk 0 PULSE(0 {{vdd}} {PRECHARGE:.6g} {CLOCK_EDGE:.3g} {CLOCK_EDGE:.3g} {high:.6g} {CODE_PERIOD:.6g})",
-              "Ib vdd_b ibias 50u", "Vb vdd_b 0 {vdd}", "Rb vdd_b ibias 100k",
-              f"Vcm cmsrc 0 {CM}", "Rcm cmsrc cm 1k",
-              "Xbias ibias cm vbn_ctle vbn_dac vdd_ip 0 rx_bias",
-              # the DACs take vbn_dac through a unity buffer, so that the two DACs of this deck
-              # stand for one of the bank's twenty on its shared bias
-              "Ebuf vbn 0 vbn_dac 0 1"]
-    for name, bit in zip(("s", "m5", "m4", "m3", "m2", "m1", "m0"), range(6, -1, -1)):
-        lines.append(f"V{name} {name} 0 PWL({bit_wave(bit, vdd)})")
-    for k, level in enumerate((LEVEL, LOW_LEVEL)):
-        lines += [f"Vdp{k} dp{k} 0 {level * vdd:.6g}", f"Vdn{k} dn{k} 0 {level * vdd:.6g}",
-                  f"Xdac{k} dp{k} dn{k} clk s m5 m4 m3 m2 m1 m0 vbn vdd_ip 0 ref_dac7"]
-    lines += [".options klu", f".tran {SWEEP_STEP:.3g} {128 * CODE_PERIOD:.6g} 0 {SWEEP_STEP:.3g}", ".control", "run",
-              "wrdata sweep.txt i(vdp0) i(vdn0) i(vdp1) i(vdn1) v(s) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0)",
-              *spicerun.ENDING, ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+# codes as 7-bit words, s m5..m0
+
+def word(negative, magnitude):
+    return 64 * int(negative) + magnitude
 
 
-def sample_times():
-    """When each code period's current is read: late in its evaluation, settled."""
-    return np.arange(128) * CODE_PERIOD + CODE_PERIOD - CLOCK_EDGE - READ_BEFORE_FALL
+def label(code):
+    return f"{'-' if code & 64 else '+'}{code & 63}"
 
 
-def read_sweep(path, vdd):
-    """Each DAC's differential current (drawn from dn less drawn from dp, A) at the 128
-    codes in WORDS order, read at sample_times(), where the bits are read back and
-    each word must appear once."""
-    names = ["p0", "n0", "p1", "n1", "s", "m5", "m4", "m3", "m2", "m1", "m0"]
-    t, data = measure.read_wrdata(path, names)
-    at_times = sample_times()
-    if t[0] > at_times[0] or t[-1] < at_times[-1]:
-        raise MeasureError(f"{path}: the sweep runs {t[0]:.3g} to {t[-1]:.3g} s, not over every code's reading")
-    read = {name: np.interp(at_times, t, data[name]) for name in names}
-    bits = np.array([read[name] for name in names[4:]]) / vdd
-    if np.any(np.abs(bits - np.round(bits)) > 1e-6):
-        raise MeasureError(f"{path}: a code bit is not at a rail where its code is read")
-    words = (np.round(bits).astype(int) * (1 << np.arange(6, -1, -1))[:, None]).sum(axis=0)
-    if sorted(words) != list(range(128)):
-        raise MeasureError(f"{path}: the sweep does not pass every code once")
-    at = np.argsort(words)[WORDS]
-    # a voltage source's current flows into its + node from the circuit, so a drawn current reads negative
-    return [(read[f"p{k}"] - read[f"n{k}"])[at] for k in range(2)]
+def value(code):
+    """The code as run_search takes it: the negative zero is the float -0.0."""
+    return -float(code & 63) if code & 64 else float(code & 63)
 
 
-def same_netlist():
-    """One DAC stands for all 20: the slicer's instance of ref_dac7 carries no parameter
-    and nothing else in a slicer differs but the comparator's mismatch."""
-    text = (spicerun.ROOT / "spice" / "slicer.sp").read_text()
-    found = re.findall(r"(?im)^x\S*\s[^\n]*\bref_dac7\b[^\n]*$", text)
-    if len(found) != 1:
-        raise MeasureError(f"the slicer holds {len(found)} instances of ref_dac7, not one")
-    if "=" in found[0].split("ref_dac7", 1)[1]:
-        raise MeasureError(f"the slicer's DAC instance carries parameters ({found[0].strip()}): one DAC can't stand for all")
-    return found[0].strip()
+def rank(code):
+    """Position along the reference, -63 first, then -0, +0, .. +63."""
+    return 63 - (code & 63) if code & 64 else 64 + (code & 63)
 
 
-def current_reversals(current):
-    """Code steps (indices j, j+1 into WORDS) where the DAC's current falls. -0 and +0
-    are the same code and may stand either way round; each must lie between -1 and +1."""
-    current = np.asarray(current, float)
-    if current.shape != (128,) or not np.all(np.isfinite(current)):
-        raise MeasureError(f"the current is {current.shape} or not finite, not 128 values")
-    falls = [j for j in range(127) if j != MINUS_0 and current[j + 1] < current[j]]
-    falls += [MINUS_0] * int(current[PLUS_0] < current[MINUS_1] or current[MINUS_0] > current[PLUS_1])
-    return sorted(falls)
+PLUS_0, MINUS_0 = word(0, 0), word(1, 0)
+PLUS_63, MINUS_63 = word(0, FULL_SCALE), word(1, FULL_SCALE)
+CARRY_CODES = sorted({word(s, m) for pair in CARRIES for m in pair for s in (0, 1)}, key=rank)
 
-
-def sweep(corner):
-    same_netlist()
-    spicerun.run(corner, "sweep", sweep_deck(corner))
-    return read_sweep(corner.folder / "sweep.txt", corner.vdd)
-
-
-# thresholds
-
-class Found:
-    """Thresholds of the 20 at the searched codes (indices into WORDS): value, the
-    uncertainty (the width of the last bracket) and the end of the bracket reached
-    (-1, 0 or +1) of each."""
-
-    def __init__(self):
-        self.value, self.uncertainty, self.end = {}, {}, {}
-
-    def put(self, index, value, uncertainty, end):
-        self.value[index], self.uncertainty[index], self.end[index] = value, uncertainty, end
-
-
-def codes_of(index):
-    """The 20 codes of a search at WORDS[index]; a negative zero is the float -0.0."""
-    return np.full(NSLICE, -0.0 if index == MINUS_0 else float(VALUES[index]))
-
-
-def search(corner, found, index, dvt, center, plan):
-    """Bisect all 20 at one code about `center`; a way in which any slicer reached an end
-    of its bracket is searched again over the whole bracket about 0 V. An end reached
-    there too is kept, the threshold counted at the end."""
-    half, steps = plan
-    codes = codes_of(index)
-    name = f"c{VALUES[index]:+d}" if index != MINUS_0 else "c-0"
-    got = sar.run_search(corner, name, codes, dvt, center, half, steps)
-    value, end = got.found.copy(), got.end.copy()
-    uncertainty = np.full(NSLICE, 2 * float(sar.resolution(half, steps)))
-    ways = sorted({int(i) // NCMP for i in np.nonzero(end)[0]})
-    if ways:
-        part = [w * NCMP + k for w in ways for k in range(NCMP)]
-        print(f"{name}: {', '.join(blocks.slice_name(i) for i in np.nonzero(end)[0])} beyond "
-              f"{half * 1e3:.0f} mV of the prediction: ways {ways} searched again over +-{WIDE_SEARCH[0] * 1e3:.0f} mV")
-        again = sar.run_search(corner, name + "w", codes, dvt, 0.0, WIDE_SEARCH[0], WIDE_SEARCH[1], part)
-        value[part], end[part] = again.found[part], again.end[part]
-        uncertainty[part] = 2 * sar.resolution(*WIDE_SEARCH)
-    found.put(index, value, uncertainty, end)
-
-
-def side_of(index):
-    """(zero, anchors) of the side of WORDS[index]: indices of its zero and its searched magnitudes."""
-    if index <= MINUS_0:
-        return MINUS_0, [MINUS_0 - m for m in ANCHORS]
-    return PLUS_0, [PLUS_0 + m for m in ANCHORS]
-
-
-def basis(x, count):
-    """The odd terms x, x**3 .. of an expansive curve through zero, one a column."""
-    x = np.asarray(x, float)
-    return np.stack([x ** (2 * k + 1) for k in range(count)], axis=-1)
-
-
-def model(found, current, index):
-    """Thresholds (20,) at WORDS[index] from its side's zero and the anchors found so
-    far: a curve in the current, odd terms of as many orders as there are anchors."""
-    zero, anchors = side_of(index)
-    anchors = [a for a in anchors if a in found.value]
-    if zero not in found.value or not anchors:
-        raise MeasureError(f"no threshold yet to model code {label(index)} from")
-    scale = abs(current[anchors[0]] - current[zero])
-    if not scale > 0:
-        raise MeasureError(f"the DAC's current is the same at codes {label(zero)} and {label(anchors[0])}")
-    x = (current[anchors] - current[zero]) / scale
-    y = np.array([found.value[a] - found.value[zero] for a in anchors])
-    try:
-        coefficients = np.linalg.solve(basis(x, len(anchors)), y)
-    except np.linalg.LinAlgError:
-        raise MeasureError(f"the DAC's current does not tell codes {[label(a) for a in anchors]} apart") from None
-    return found.value[zero] + basis((current[index] - current[zero]) / scale, len(anchors)) @ coefficients
-
-
-def measure_thresholds(corner, current, dvt):
-    """Direct thresholds at +-0, the anchors and +-1, each search about a prediction:
-    +-0 from the mismatch drawn, +-63 at LSB_PLAN a code from +0, the other anchors
-    and +-1 from the curves through what was found before them."""
-    found = Found()
-
-    # a positive delvtrand strengthens its device: on inn it raises the threshold, on inp it lowers it
-    offset = dvt[:, 1] - dvt[:, 0]
-
-    # -0 follows +0's schedule: where the two are the same circuit they make the same
-    # decisions and land on the same value, so a small reversal is not one of resolution
-    search(corner, found, PLUS_0, dvt, offset, ZERO_SEARCH)
-    search(corner, found, MINUS_0, dvt, offset, ZERO_SEARCH)
-
-    for index in (PLUS_0 + 63, MINUS_0 - 63):
-        search(corner, found, index, dvt, found.value[PLUS_0] + VALUES[index] * LSB_PLAN, END_SEARCH)
-    for m in ANCHORS[1:]:
-        for index in (PLUS_0 + m, MINUS_0 - m):
-            search(corner, found, index, dvt, model(found, current, index), MID_SEARCH)
-    for index in (PLUS_1, MINUS_1):
-        search(corner, found, index, dvt, model(found, current, index), NEAR_SEARCH)
-    return found
-
-
-def curves(found, current):
-    """Every comparator's threshold at all 128 codes (20, 128), the steps between
-    neighbours and their tolerances (20, 127). The searched codes keep the thresholds
-    found, the rest come from their side's curve. A step between two searched codes
-    is their difference, within the sum of their uncertainties; any other step is the
-    curve's own, which the current fixes exactly."""
-    curve = np.array([model(found, current, index) for index in range(128)]).T
-    vth = curve.copy()
-    uncertainty = np.zeros((NSLICE, 128))
-    direct = np.zeros(128, bool)
-    for index in found.value:
-        vth[:, index] = found.value[index]
-        uncertainty[:, index] = found.uncertainty[index]
-        direct[index] = True
-    both = direct[:-1] & direct[1:]
-    steps = np.where(both[None, :], np.diff(vth, axis=1), np.diff(curve, axis=1))
-    tolerance = np.where(both[None, :], uncertainty[:, :-1] + uncertainty[:, 1:], 0.0)
-    return vth, steps, tolerance
+# steps between adjacent codes, each (lower, upper) along the reference
+STEPS = sorted([(word(1, b), word(1, a)) for a, b in CARRIES] + [(MINUS_0, PLUS_0)]
+               + [(word(0, a), word(0, b)) for a, b in CARRIES], key=lambda pair: rank(pair[0]))
 
 
 # figures
 
-def figures(vth, steps, tolerance):
-    """The reference's figures from thresholds (20, 128) in WORDS order, the steps
-    between neighbours and their tolerances (20, 127), in V. Returns (figures, worst),
-    worst naming the comparator and codes behind each figure."""
-    vth, steps, tolerance = (np.asarray(a, float) for a in (vth, steps, tolerance))
-    if vth.shape != (NSLICE, 128) or steps.shape != (NSLICE, 127) or tolerance.shape != (NSLICE, 127):
-        raise MeasureError(f"thresholds {vth.shape}, steps {steps.shape} and tolerances {tolerance.shape} "
-                           "are not (20, 128), (20, 127) and (20, 127)")
-    arrays = (vth, steps, tolerance)
-    if not all(np.all(np.isfinite(a)) for a in arrays) or np.any(tolerance < 0):
-        raise MeasureError("a threshold, step or tolerance is NaN, infinite or negative")
+@dataclasses.dataclass
+class Threshold:
+    value: float               # V, differential at the comparator's input
+    resolution: float          # V, half the last bracket
+    end: int = 0               # -1 or +1 where the bracket's end was reached (value then reads that end)
+
+
+def threshold(found, comparator, code):
+    got = found.get((comparator, code))
+    if got is None:
+        raise MeasureError(f"no threshold of {blocks.slice_name(comparator)} at {label(code)}")
+    if not (math.isfinite(got.value) and math.isfinite(got.resolution) and got.resolution >= 0):
+        raise MeasureError(f"the threshold of {blocks.slice_name(comparator)} at {label(code)} is "
+                           f"{got.value} with a resolution of {got.resolution}")
+    return got
+
+
+def carry_steps(found, comparator):
+    """(lower, upper, step V, tolerance V) of each carry step of one comparator; the
+    tolerance is the two resolutions together, beyond which the brackets part."""
+    steps = []
+    for lower, upper in STEPS:
+        below, above = threshold(found, comparator, lower), threshold(found, comparator, upper)
+        steps.append((lower, upper, above.value - below.value, below.resolution + above.resolution))
+    return steps
+
+
+def lsb_of(found, comparator):
+    return (threshold(found, comparator, PLUS_63).value - threshold(found, comparator, MINUS_63).value) / (2 * FULL_SCALE)
+
+
+def figures(found, carriers, comparators=range(NSLICE)):
+    """The reference's figures from thresholds found[(comparator, code)]: the reach and
+    mean step over `comparators` from their +-63, steps, reversals and INL over the
+    carry codes of `carriers`. Returns (figures, worst), worst naming the comparator
+    and codes behind each figure."""
+    comparators, carriers = list(comparators), list(carriers)
     out, worst = {}, {}
 
     # reach from 0 V, offset included
-    reach = np.minimum(vth[:, PLUS_63], -vth[:, MINUS_63])
-    i = int(np.argmin(reach))
-    out["range_mv"] = float(reach[i] * 1e3)
-    side = "+63" if vth[i, PLUS_63] <= -vth[i, MINUS_63] else "-63"
+    reach = [(min(threshold(found, i, PLUS_63).value, -threshold(found, i, MINUS_63).value), i) for i in comparators]
+    least, i = min(reach, key=lambda m: m[0])
+    out["range_mv"] = least * 1e3
+    side = "+63" if threshold(found, i, PLUS_63).value <= -threshold(found, i, MINUS_63).value else "-63"
     worst["range_mv"] = f"{blocks.slice_name(i)} at {side}"
 
     # steps and reversals
-    against = steps < -tolerance
-    out["reversals"] = int(np.count_nonzero(against))
-    worst["reversals"] = ", ".join(f"{blocks.slice_name(i)} {label(j)} to {label(j + 1)}"
-                                   for i, j in np.argwhere(against)) or "none"
-    i, j = np.unravel_index(np.argmax(np.abs(steps)), steps.shape)
-    out["step_mv"] = float(abs(steps[i, j]) * 1e3)
-    worst["step_mv"] = f"{blocks.slice_name(i)} {label(j)} to {label(j + 1)}"
+    steps = [(i, *step) for i in carriers for step in carry_steps(found, i)]
+    against = [(i, lower, upper) for i, lower, upper, step, tolerance in steps if step < -tolerance]
+    out["reversals"] = len(against)
+    worst["reversals"] = ", ".join(f"{blocks.slice_name(i)} {label(lower)} to {label(upper)}"
+                                   for i, lower, upper in against) or "none"
+    i, lower, upper, step, _ = max(steps, key=lambda s: abs(s[3]))
+    out["step_mv"] = abs(step) * 1e3
+    worst["step_mv"] = f"{blocks.slice_name(i)} {label(lower)} to {label(upper)}"
+    i, lower, upper, step, _ = min(steps, key=lambda s: s[3])
+    out["min_step_mv"] = step * 1e3
+    worst["min_step_mv"] = f"{blocks.slice_name(i)} {label(lower)} to {label(upper)}"
 
-    # mean step and endpoint INL
-    lsb = (vth[:, PLUS_63] - vth[:, MINUS_63]) / 126
-    out["lsb_mv"] = float(np.mean(lsb) * 1e3)
-    worst["lsb_mv"] = f"{np.min(lsb) * 1e3:.4f} to {np.max(lsb) * 1e3:.4f} mV over the 20"
-    if np.all(lsb > 0):
-        line = vth[:, MINUS_63][:, None] + lsb[:, None] * (VALUES + 63)[None, :]
-        inl = np.abs(vth - line) / lsb[:, None]
-        i, j = np.unravel_index(np.argmax(inl), inl.shape)
-        out["inl_lsb"] = float(inl[i, j])
-        worst["inl_lsb"] = f"{blocks.slice_name(i)} at {label(j)}"
+    # mean step over the 20
+    lsb = {i: lsb_of(found, i) for i in comparators}
+    out["lsb_mv"] = float(np.mean(list(lsb.values()))) * 1e3
+    low, high = min(lsb, key=lsb.get), max(lsb, key=lsb.get)
+    out["lsb_min_mv"], out["lsb_max_mv"] = lsb[low] * 1e3, lsb[high] * 1e3
+    worst["lsb_min_mv"], worst["lsb_max_mv"] = blocks.slice_name(low), blocks.slice_name(high)
 
-        # E against each S of its way
-        match = np.empty((NWAY, NCMP - 1))
-        for w in range(NWAY):
-            match[w] = np.abs(lsb[w * NCMP + NCMP - 1] / lsb[w * NCMP:w * NCMP + NCMP - 1] - 1) * 100
-        w, k = np.unravel_index(np.argmax(match), match.shape)
-        out["step_match_pct"] = float(match[w, k])
-        worst["step_match_pct"] = f"way {w}: E {blocks.slice_name(w * NCMP + NCMP - 1)} against {blocks.slice_name(w * NCMP + k)}"
-    else:
-        falling = ", ".join(blocks.slice_name(i) for i in np.nonzero(lsb <= 0)[0])
+    falling = [i for i in comparators if lsb[i] <= 0]
+    if falling:
         out["inl_lsb"] = out["step_match_pct"] = FAILING
-        worst["inl_lsb"] = worst["step_match_pct"] = f"{falling}: threshold at +63 not above -63, printed as {FAILING:g}"
+        names = ", ".join(blocks.slice_name(i) for i in falling)
+        worst["inl_lsb"] = worst["step_match_pct"] = f"{names}: threshold at +63 not above -63, printed as {FAILING:g}"
+        return out, worst
+
+    # endpoint INL at the searched codes
+    inl = []
+    for i in carriers:
+        bottom = threshold(found, i, MINUS_63).value
+        for code in CARRY_CODES:
+            line = bottom + lsb[i] * (value(code) + FULL_SCALE)
+            inl.append((abs(threshold(found, i, code).value - line) / lsb[i], i, code))
+    deviation, i, code = max(inl, key=lambda m: m[0])
+    out["inl_lsb"] = deviation
+    worst["inl_lsb"] = f"{blocks.slice_name(i)} at {label(code)}"
+
+    # E against each S of its way
+    match = []
+    for w in range(NWAY):
+        error = w * NCMP + NCMP - 1
+        for k in range(NCMP - 1):
+            speculative = w * NCMP + k
+            if error in lsb and speculative in lsb:
+                match.append((abs(lsb[error] / lsb[speculative] - 1) * 100, w, error, speculative))
+    if not match:
+        raise MeasureError("no way has its error comparator and a speculative one among the comparators")
+    pct, w, error, speculative = max(match, key=lambda m: m[0])
+    out["step_match_pct"] = pct
+    worst["step_match_pct"] = f"way {w}: E {blocks.slice_name(error)} against {blocks.slice_name(speculative)}"
     return out, worst
 
 
-def label(j):
-    return "-0" if j == MINUS_0 else f"{VALUES[j]:+d}"
+# which comparators
+
+def offsets(dvt):
+    """Each comparator's offset, about dvtn - dvtp: a positive delvtrand strengthens its
+    device, on inn raising the threshold and on inp lowering it."""
+    dvt = np.asarray(dvt, float)
+    if dvt.ndim != 2 or dvt.shape[1] != 2 or dvt.shape[0] < 3 or not np.all(np.isfinite(dvt)):
+        raise MeasureError(f"a mismatch draw is (comparators, 2) finite values, not {dvt.shape}")
+    return dvt[:, 1] - dvt[:, 0]
 
 
-# the bench
-
-def linear_miss(found, current, index):
-    """How far a gain from +-63 alone would put the threshold at WORDS[index] from the one found, V."""
-    zero, _ = side_of(index)
-    end = MINUS_63 if index < zero else PLUS_63
-    gain = (found.value[end] - found.value[zero]) / (current[end] - current[zero])
-    return found.value[zero] + gain * (current[index] - current[zero]) - found.value[index]
+def carry_comparators(dvt):
+    """The comparators with the most positive, the most negative and the smallest offset."""
+    offset = offsets(dvt)
+    highest, lowest = int(np.argmax(offset)), int(np.argmin(offset))
+    rest = [i for i in range(len(offset)) if i not in (highest, lowest)]
+    return highest, lowest, min(rest, key=lambda i: abs(offset[i]))
 
 
-def report(corner, current, low, found, vth, figure, worst):
-    unit = (current[PLUS_63] - current[MINUS_63]) / 126
-    steps = np.diff(current)
-    print(f"dac at corner {corner.name}: vdd {corner.vdd} V, {corner.temp} C")
-    print(f"one DAC for all 20 ({same_netlist()}), dp and dn held at {LEVEL * corner.vdd:.3f} V, clk high")
-    print(f"  unit current {unit * 1e9:.2f} nA, at +63 {current[PLUS_63] * 1e6:.3f} uA, at -63 {current[MINUS_63] * 1e6:.3f} uA")
-    print(f"  steps {np.delete(steps, MINUS_0).min() / unit:.4f} to {steps.max() / unit:.4f} units, -0 to +0 "
-          f"{steps[MINUS_0] * 1e9:+.4f} nA")
-    print(f"  with dp and dn at {LOW_LEVEL * corner.vdd:.3f} V: unit current {(low[PLUS_63] - low[MINUS_63]) / 126 * 1e9:.2f} nA,"
-          f" every code within {np.max(np.abs(low - current)) / unit:.4f} units of the sweep's")
-    searched = sorted(found.value)
-    print("thresholds found directly (mV); the curves' miss at +-1, and a gain from +-63 alone's at the other anchors:")
-    print("  slice  " + "".join(f"{label(j):>9}" for j in searched) + "   miss-1   miss+1"
-          + "".join(f"  lin{label(j)}" for j in searched if j not in (MINUS_63, MINUS_1, MINUS_0, PLUS_0, PLUS_1, PLUS_63)))
-    lsb = (vth[:, PLUS_63] - vth[:, MINUS_63]) / 126
-    misses = {j: model_without(found, current, j) - found.value[j] for j in (MINUS_1, PLUS_1)}
-    lines = {j: linear_miss(found, current, j) for j in searched if j not in (MINUS_63, MINUS_1, MINUS_0, PLUS_0, PLUS_1, PLUS_63)}
+def spread(dvt, chosen, count):
+    """`count` more comparators, each the farthest in (dvtp, dvtn) from those chosen
+    before it, for a fit over the draw."""
+    dvt = np.asarray(dvt, float)
+    chosen = list(chosen)
+    added = []
+    for _ in range(count):
+        rest = [i for i in range(len(dvt)) if i not in chosen]
+        far = max(rest, key=lambda i: min(np.hypot(*(dvt[i] - dvt[j])) for j in chosen))
+        chosen.append(far)
+        added.append(far)
+    return added
+
+
+# predictions
+
+def fit_ends(found, dvt, measured, wanted):
+    """Predicted {(comparator, +-63): V} of `wanted` from a fit, linear in dvtp and
+    dvtn, through the comparators `measured`."""
+    dvt = np.asarray(dvt, float)
+    basis = np.column_stack([np.ones(len(measured)), dvt[measured]])
+    if np.linalg.matrix_rank(basis) < 3:
+        raise MeasureError("the comparators measured at +-63 do not span the draw for a fit")
+    predicted = {}
+    for code in (PLUS_63, MINUS_63):
+        known = np.array([threshold(found, i, code).value for i in measured])
+        coefficients = np.linalg.lstsq(basis, known, rcond=None)[0]
+        for i in wanted:
+            predicted[(i, code)] = float(np.array([1.0, *dvt[i]]) @ coefficients)
+    return predicted
+
+
+# searches and runs
+
+# A threshold moves with the codes of the other DACs on its deck's bias, about 7 mV
+# at +63 between eight neighbours at 0 and at +63 at tt: both codes of a carry share
+# a deck, and the searches go in order of magnitude so that a deck's codes lie close.
+DECK = NSLICE // 2
+
+
+@dataclasses.dataclass(frozen=True)
+class Search:
+    comparator: int
+    code: int
+    center: float
+    half: float
+    case: int = 0              # 0 the DAC as drawn, k its copy with the k-th seed's mismatch (make dac-full)
+    history: int = -1          # 0 or 1: each searched trial follows one forced to that decision
+    repeat: bool = False       # filling a way: another path to a search of its deck, kept out of the figures
+
+
+def fill(deck):
+    """A deck with its last way filled by repeats of its plain searches, each center
+    moved by REPEAT_SHIFT of its half-width."""
+    plain = [s for s in deck if s.history < 0]
+    if not plain:
+        raise MeasureError("a deck of forced searches alone has nothing to repeat to fill its way")
+    deck = list(deck)
+    k = 0
+    while len(deck) % NCMP:
+        s = plain[k % len(plain)]
+        deck.append(dataclasses.replace(s, center=s.center + REPEAT_SHIFT * s.half, repeat=True))
+        k += 1
+    return deck
+
+
+def pack(groups):
+    """Runs of one or two decks of at most DECK slots, whole ways each. The groups of
+    searches are placed in order, each within one deck: a deck takes the next group
+    that fits, and one that no group fits is filled with repeats."""
+    groups = [list(group) for group in groups if group]
+    if any(len(group) > DECK for group in groups):
+        raise MeasureError(f"a group of searches is larger than a deck of {DECK}")
+    decks = []
+    while groups:
+        deck = []
+        for group in list(groups):
+            if len(deck) + len(group) <= DECK:
+                deck += group
+                groups.remove(group)
+        decks.append(fill(deck))
+    return [decks[k:k + 2] for k in range(0, len(decks), 2)]
+
+
+def slot_arrays(run, dvt):
+    """run_search's slots and per-slot arrays (20,) for a run's decks, deck k from slot
+    k * DECK, unused slots at code 0."""
+    slots = {k * DECK + j: s for k, deck in enumerate(run) for j, s in enumerate(deck)}
+    codes, center, half = np.zeros(NSLICE), np.zeros(NSLICE), np.ones(NSLICE)
+    history = np.full(NSLICE, -1)
+    mismatch = np.zeros((NSLICE, 2))
+    for k, s in slots.items():
+        codes[k], center[k], half[k], history[k] = value(s.code), s.center, s.half, s.history
+        mismatch[k] = dvt[s.comparator]
+    return slots, codes, mismatch, center, half, history
+
+
+class Measurement:
+    """The searches of one bench run and what they found."""
+
+    def __init__(self, corner, dvt, cells=None):
+        self.corner, self.dvt, self.cells = corner, np.asarray(dvt, float), cells
+        self.found = {}        # (case, comparator, code) -> Threshold
+        self.repeats = []      # (repeat, its Threshold, the search's Threshold)
+        self.memory = {}       # history -> (Search, Threshold)
+        self.widened = []      # (Search, Threshold) searched again over the whole bracket
+        self.runs = self.trials = 0
+
+    def run(self, name, run, steps):
+        slots, codes, mismatch, center, half, history = slot_arrays(run, self.dvt)
+        names, library = None, {}
+        if self.cells:
+            names = [None] * NSLICE
+            for k, s in slots.items():
+                if s.case:
+                    names[k], library[names[k]] = self.cells(s.case, s.comparator)
+        got = sar.run_search(self.corner, name, codes, mismatch, center, half, steps, list(slots), WARMUP,
+                             history, names, [line for lines in library.values() for line in lines])
+        self.runs += 1
+        self.trials += WARMUP + steps
+        taken = []
+        for k, s in slots.items():
+            count = steps if s.history < 0 else sar.forced_steps(steps)
+            taken.append((s, Threshold(float(got.found[k]), float(sar.resolution(s.half, count)), int(got.end[k]))))
+        return taken
+
+    def search(self, name, groups, steps):
+        """Every group of searches, packed into runs; a plain search that reached an end
+        of its bracket is searched again about 0 V over the whole bracket, in groups as before."""
+        ends, repeats = [], []
+        for k, run in enumerate(pack(groups)):
+            for s, got in self.run(f"{name}{k}", run, steps):
+                if s.repeat:
+                    repeats.append((s, got))
+                elif s.history >= 0:
+                    self.memory[s.history] = (s, got)
+                else:
+                    self.found[(s.case, s.comparator, s.code)] = got
+                    if got.end and s.half < WHOLE[0]:
+                        ends.append(s)
+        again = [[dataclasses.replace(s, center=0.0, half=WHOLE[0]) for s in group if s in ends] for group in groups]
+        for k, run in enumerate(pack(again)):
+            for s, got in self.run(f"{name}w{k}", run, WHOLE[1]):
+                if not s.repeat:
+                    self.widened.append((s, got))
+                    self.found[(s.case, s.comparator, s.code)] = got
+        self.repeats += [(s, got, self.found[(s.case, s.comparator, s.code)]) for s, got in repeats]
+
+    def case(self, case):
+        """found[(comparator, code)] of one case."""
+        return {(i, code): got for (c, i, code), got in self.found.items() if c == case}
+
+
+def end_searches(dvt, comparators, case=0):
+    """+-63 of each comparator about its offset and LSB_PLAN a code, a pair a group."""
+    offset = offsets(dvt)
+    return [[Search(i, PLUS_63, offset[i] + FULL_SCALE * LSB_PLAN, END_HALF, case),
+             Search(i, MINUS_63, offset[i] - FULL_SCALE * LSB_PLAN, END_HALF, case)] for i in comparators]
+
+
+def carry_groups(dvt, ends, comparators, case=0):
+    """Groups of searches of every carry code of `comparators`, about the line from the
+    offset to each side's +-63 in `ends`: -1, -0, +0 and +1 together, then each carry's
+    two codes on either side, in order of magnitude."""
+    offset = offsets(dvt)
+
+    def about(i, code):
+        end = threshold(ends, i, word(bool(code & 64), FULL_SCALE)).value
+        return Search(i, code, offset[i] + (end - offset[i]) * (code & 63) / FULL_SCALE, CARRY_HALF, case)
+
+    groups = [[about(i, code) for code in (word(1, 1), MINUS_0, PLUS_0, word(0, 1))] for i in comparators]
+    for a, b in CARRIES[1:]:
+        groups += [[about(i, word(s, a)), about(i, word(s, b))] for i in comparators for s in (0, 1)]
+    return groups
+
+
+def reach_groups(predicted, comparators, case=0):
+    """+-63 of `comparators` about their predictions, a pair a group."""
+    return [[Search(i, code, predicted[(i, code)], REACH_HALF, case) for code in (PLUS_63, MINUS_63)]
+            for i in comparators]
+
+
+def memory_group(ends, comparator, code=PLUS_63):
+    """One comparator's threshold after forced 1s and after forced 0s, about `ends`."""
+    center = threshold(ends, comparator, code).value
+    return [Search(comparator, code, center, MEMORY_HALF, history=h) for h in (1, 0)]
+
+
+# the DAC's own mismatch
+
+def subcircuit(text, cell):
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise MeasureError(f"no subcircuit {cell} to copy")
+    return re.sub(r"\n\+", " ", found.group(0)).splitlines()
+
+
+def mismatched_cell(netlist, cell, name, rng, sigma):
+    """The subcircuit `cell` of a netlist as `name`, each device given a fixed delvtrand
+    drawn from rng at sigma / sqrt(nfin), in the order of the netlist."""
+    lines = []
+    for line in subcircuit(netlist, cell):
+        if line.lower().startswith(".subckt"):
+            line = re.sub(rf"(?i)^\.subckt\s+{cell}\b", f".subckt {name}", line)
+        elif line.lower().startswith(".ends"):
+            line = f".ends {name}"
+        elif line[:1].lower() == "n":
+            fins = re.search(r"\bnfin=(\d+)", line)
+            if not fins or "delvtrand" in line.lower():
+                raise MeasureError(f"{cell}: a device without a fin count or with a delvtrand of its own: {line}")
+            line += f" delvtrand={rng.normal(0.0, sigma / math.sqrt(int(fins.group(1)))):.6g}"
+        lines.append(line)
+    return lines
+
+
+def slicer_copy(text, name, dac):
+    """spice/slicer.sp's slicer as `name`, its reference DAC the subcircuit `dac`."""
+    lines = []
+    for line in subcircuit(text, "slicer"):
+        if line.lower().startswith(".subckt"):
+            line = re.sub(r"(?i)^\.subckt\s+slicer\b", f".subckt {name}", line)
+        elif line.lower().startswith(".ends"):
+            line = f".ends {name}"
+        elif re.match(r"(?i)^x\S*\s.*\bref_dac7\b", line):
+            line = re.sub(r"\bref_dac7\b", dac, line)
+        lines.append(line)
+    if sum(dac in line for line in lines) != 1:
+        raise MeasureError(f"the slicer does not hold one instance of ref_dac7 to replace by {dac}")
+    return lines
+
+
+class DacMismatch:
+    """Per-comparator copies of the slicer whose DACs carry a seed's draw: case k is
+    DAC_SEEDS[k - 1], each of the 20 slicers with its own draw."""
+
+    def __init__(self, netlist, slicer, seeds=DAC_SEEDS, sigma=DAC_SIGMA):
+        self.cells = {}
+        for case, seed in enumerate(seeds, start=1):
+            rng = np.random.default_rng(seed)
+            for i in range(NSLICE):
+                dac = f"ref_dac7_m{case}_{i}"
+                name = f"slicer_m{case}_{i}"
+                self.cells[(case, i)] = (name, mismatched_cell(netlist, "ref_dac7", dac, rng, sigma)
+                                         + slicer_copy(slicer, name, dac))
+
+    def __call__(self, case, comparator):
+        return self.cells[(case, comparator)]
+
+
+# printing
+
+def method_lines(measurement):
+    lines = [f"method: bisection in one bank run about a prediction, after {WARMUP} warm-up trials, "
+             f"{measurement.runs} runs and {measurement.trials} trials of the bank"]
+    resolution = sorted({round(got.resolution * 1e6, 1) for got in measurement.found.values()})
+    lines.append(f"  resolution (half the last bracket) {resolution[0] / 1e3:.3f} to {resolution[-1] / 1e3:.3f} mV")
+    if set(measurement.memory) == {0, 1}:
+        (search, one), (_, zero) = measurement.memory[1], measurement.memory[0]
+        plain = measurement.found.get((search.case, search.comparator, search.code))
+        band = abs(one.value - zero.value)
+        lines.append(f"  memory band {band * 1e3:.3f} mV: {blocks.slice_name(search.comparator)} at {label(search.code)} reads "
+                     f"{one.value * 1e3:+.3f} mV with every trial after a 1 and {zero.value * 1e3:+.3f} mV after a 0 "
+                     f"(forced {sar.FORCE * 1e3:.0f} mV past its level, resolution {one.resolution * 1e3:.3f} mV)"
+                     + (f", {plain.value * 1e3:+.3f} mV by plain bisection" if plain else ""))
+        for h, (_, got) in measurement.memory.items():
+            if got.end:
+                lines.append(f"  the memory search after {h}s reached the end of its {MEMORY_HALF * 1e3:.1f} mV bracket: "
+                             "the band is a bound")
+    else:
+        lines.append("  memory band not measured in this run")
+    if measurement.repeats:
+        differences = [(abs(got.value - first.value), s) for s, got, first in measurement.repeats if not got.end]
+        if differences:
+            most, s = max(differences, key=lambda d: d[0])
+            lines.append(f"  {len(differences)} searches repeated on another path to fill a way: the widest difference "
+                         f"{most * 1e3:.3f} mV ({blocks.slice_name(s.comparator)} at {label(s.code)})")
+    for s, got in measurement.widened:
+        where = f"{blocks.slice_name(s.comparator)} at {label(s.code)}" + (f" (seed case {s.case})" if s.case else "")
+        lines.append(f"  {where} lay beyond its bracket and was searched again over +-{WHOLE[0] * 1e3:.0f} mV: "
+                     f"{got.value * 1e3:+.3f} mV")
+    for (case, i, code), got in sorted(measurement.found.items()):
+        if got.end:
+            edge = "upper" if got.end > 0 else "lower"
+            lines.append(f"  {blocks.slice_name(i)} at {label(code)}{f' (seed case {case})' if case else ''}: beyond the "
+                         f"{edge} end of the whole bracket, counted at {got.value * 1e3:+.1f} mV: the figures through it are bounds")
+    return lines
+
+
+def carry_table(found, carriers):
+    """Thresholds (mV) of the carry comparators at the carry codes, each carry step beside its upper code."""
+    steps = {(i, upper): step for i in carriers for _, upper, step, _ in carry_steps(found, i)}
+    lines = ["  code" + "".join(f"  {blocks.slice_name(i):>9}  {'step':>6}" for i in carriers)]
+    for code in CARRY_CODES:
+        row = f"  {label(code):>4}"
+        for i in carriers:
+            step = steps.get((i, code))
+            row += f"  {threshold(found, i, code).value * 1e3:+9.3f}  " + (f"{step * 1e3:6.3f}" if step is not None else " " * 6)
+        lines.append(row)
+    return lines
+
+
+def ends_table(found, dvt, carriers):
+    offset = offsets(dvt)
+    lines = ["  comparator  offset     -63       +63     lsb"]
     for i in range(NSLICE):
-        row = "".join(f"{found.value[j][i] * 1e3:+9.3f}" for j in searched)
-        row += "".join(f"  {misses[j][i] * 1e3:+7.3f}" for j in (MINUS_1, PLUS_1))
-        row += "".join(f"  {lines[j][i] * 1e3:+7.3f}" for j in lines)
-        print(f"  {blocks.slice_name(i)}  {row}   lsb {lsb[i] * 1e3:.4f}")
-    print("  last bracket (mV): " + ", ".join(f"{label(j)} {np.max(found.uncertainty[j]) * 1e3:.3f}" for j in searched))
-    for j in searched:
-        for i in np.nonzero(found.end[j])[0]:
-            edge = "upper" if found.end[j][i] > 0 else "lower"
-            print(f"  {blocks.slice_name(i)} at {label(j)}: threshold beyond the {edge} end of the whole bracket, "
-                  f"counted at {found.value[j][i] * 1e3:+.1f} mV: the figures through it are bounds")
-    for name in ("range_mv", "reversals", "step_mv", "lsb_mv", "inl_lsb", "step_match_pct"):
-        print(f"  worst {name}: {worst[name]}")
+        mark = "  carries" if i in carriers else ""
+        lines.append(f"  {blocks.slice_name(i):>10}  {offset[i] * 1e3:+6.2f}  {threshold(found, i, MINUS_63).value * 1e3:+8.2f}  "
+                     f"{threshold(found, i, PLUS_63).value * 1e3:+8.2f}  {lsb_of(found, i) * 1e3:.4f}{mark}")
+    return lines
 
 
-def model_without(found, current, index):
-    """The curve's threshold at WORDS[index] as if that code had not been searched."""
-    kept = Found()
-    for j in found.value:
-        if j != index:
-            kept.put(j, found.value[j], found.uncertainty[j], found.end[j])
-    return model(kept, current, index)
+FORMATS = {"range_mv": "{:.2f}", "reversals": "{:d}", "step_mv": "{:.3f}", "min_step_mv": "{:.3f}",
+           "lsb_mv": "{:.4f}", "lsb_min_mv": "{:.4f}", "lsb_max_mv": "{:.4f}", "inl_lsb": "{:.3f}",
+           "step_match_pct": "{:.3f}"}
 
 
-def main():
-    corner = spicerun.corner_from_env()
+def figure_lines(figure, worst):
+    """The worst of each figure, then the figures as `name = value`."""
+    lines = [f"  worst {name}: {worst[name]}" for name in FORMATS if name in worst]
+    return lines, [f"{name} = {form.format(figure[name])}" for name, form in FORMATS.items()]
+
+
+# the benches
+
+def bench(corner):
     dvt = blocks.mismatch()
-    current, low = sweep(corner)
+    offset = offsets(dvt)
+    carriers = carry_comparators(dvt)
+    fitted = spread(dvt, carriers, 2)
+    rest = [i for i in range(NSLICE) if i not in carriers]
+    measurement = Measurement(corner, dvt)
 
-    # every comparator's threshold rises with the current, so a current that falls
-    # fails the reference without a search
-    falls = current_reversals(current)
-    if falls:
-        print(f"the DAC's current falls at {', '.join(f'{label(j)} to {label(j + 1)}' for j in falls)}: "
-              "every reference falls there too, so no threshold is searched and only the reversals are printed")
-        print(f"reversals = {len(falls) * NSLICE}")
-        print(f"cpu_min = {cpu_seconds() / 60:.2f}")
-        return 0
+    # +-63 of a few, to predict the rest from
+    measurement.search("ends", end_searches(dvt, list(carriers) + fitted), FIRST_STEPS)
+    ends = measurement.case(0)
+    predicted = fit_ends(ends, dvt, list(carriers) + fitted, rest)
+    predicted.update({key: got.value for key, got in ends.items()})
 
-    found = measure_thresholds(corner, current, dvt)
-    vth, steps, tolerance = curves(found, current)
-    figure, worst = figures(vth, steps, tolerance)
-    report(corner, current, low, found, vth, figure, worst)
-    print(f"range_mv = {figure['range_mv']:.2f}")
-    print(f"reversals = {figure['reversals']}")
-    print(f"step_mv = {figure['step_mv']:.3f}")
-    print(f"lsb_mv = {figure['lsb_mv']:.4f}")
-    print(f"inl_lsb = {figure['inl_lsb']:.3f}")
-    print(f"step_match_pct = {figure['step_match_pct']:.3f}")
+    groups = carry_groups(dvt, ends, carriers) + reach_groups(predicted, rest) + [memory_group(ends, carriers[2])]
+    measurement.found.clear()
+    measurement.search("codes", groups, SECOND_STEPS)
+    found = measurement.case(0)
+    figure, worst = figures(found, carriers)
+
+    print(f"dac at corner {corner.name}: vdd {corner.vdd} V, {corner.temp} C")
+    print(f"the lane's mismatch draw (seed {blocks.MISMATCH_SEED}, delvtrand sigma {blocks.MISMATCH_SIGMA * 1e3:.1f} mV "
+          "on each input device), offset taken as dvtn - dvtp")
+    roles = ("the most positive offset", "the most negative", "the smallest")
+    print("carries searched on " + ", ".join(f"{blocks.slice_name(i)} ({offset[i] * 1e3:+.2f} mV, {role})"
+                                             for i, role in zip(carriers, roles)) + "; +-63 on all 20")
+    missed = max(abs(found[key].value - predicted[key]) for key in predicted if key[0] not in fitted + list(carriers))
+    print(f"+-63 of the other {len(rest) - len(fitted)} predicted by a fit in dvtp and dvtn through "
+          f"{', '.join(blocks.slice_name(i) for i in list(carriers) + fitted)}: widest miss {missed * 1e3:.2f} mV")
+    print("each deck of 10 on its own bias holds codes of about one magnitude, both codes of a carry in one deck; "
+          "+-63 of the 20 are searched beside other codes at +-62 and +-63")
+    print("\n".join(method_lines(measurement)))
+    print("thresholds of the carry comparators (mV), each carry step beside its upper code:")
+    print("\n".join(carry_table(found, carriers)))
+    print("+-63 of the 20 (mV):")
+    print("\n".join(ends_table(found, dvt, carriers)))
+    worst_lines, values = figure_lines(figure, worst)
+    print("\n".join(worst_lines))
+    print("\n".join(values))
     print(f"cpu_min = {cpu_seconds() / 60:.2f}")
     return 0
 
 
+def full(corner):
+    dvt = blocks.mismatch()
+    everyone = list(range(NSLICE))
+    cases = range(len(DAC_SEEDS) + 1)
+    mismatch = DacMismatch(corner.netlist.read_text(), (spicerun.ROOT / "spice" / "slicer.sp").read_text())
+    measurement = Measurement(corner, dvt, mismatch)
+
+    measurement.search("ends", [group for case in cases for group in end_searches(dvt, everyone, case)], FIRST_STEPS)
+    ends = {case: measurement.case(case) for case in cases}
+    groups = [memory_group(ends[0], carry_comparators(dvt)[2])]
+    groups += [group for case in cases for group in carry_groups(dvt, ends[case], everyone, case)]
+    measurement.found.clear()
+    measurement.search("codes", groups, SECOND_STEPS)
+
+    print(f"dac_full at corner {corner.name}: vdd {corner.vdd} V, {corner.temp} C")
+    print(f"every carry of the 20 comparators of the lane's mismatch draw (seed {blocks.MISMATCH_SEED}), first on the "
+          f"DAC as drawn, then with delvtrand on every device of each ref_dac7 at {DAC_SIGMA * 1e3:.1f} mV / sqrt(nfin), "
+          f"seeds {', '.join(str(seed) for seed in DAC_SEEDS)}, each slicer with its own draw")
+    print("each deck of 10 on its own bias holds codes of about one magnitude, both codes of a carry in one deck")
+    print("\n".join(method_lines(measurement)))
+    figure, worst = figures(measurement.case(0), everyone)
+    print("the DAC as drawn, thresholds (mV) with each carry step beside its upper code:")
+    for w in range(NWAY):
+        print("\n".join(carry_table(measurement.case(0), everyone[w * NCMP:(w + 1) * NCMP])))
+    worst_lines, values = figure_lines(figure, worst)
+    print("\n".join(worst_lines))
+    print("\n".join(values))
+    for case, seed in enumerate(DAC_SEEDS, start=1):
+        figure, worst = figures(measurement.case(case), everyone)
+        print(f"seed {seed}: {figure['reversals']} reversals ({worst['reversals']}), largest step "
+              f"{figure['step_mv']:.3f} mV ({worst['step_mv']}), smallest carry step {figure['min_step_mv']:.3f} mV "
+              f"({worst['min_step_mv']})")
+        print(f"reversals_seed{seed} = {figure['reversals']}")
+        print(f"step_mv_seed{seed} = {figure['step_mv']:.3f}")
+        print(f"min_step_mv_seed{seed} = {figure['min_step_mv']:.3f}")
+    print(f"cpu_min = {cpu_seconds() / 60:.2f}")
+    return 0
+
+
+def main(argv):
+    if argv[1:] not in ([], ["full"]):
+        print("usage: python -m model.dac [full]", file=sys.stderr)
+        return 2
+    corner = spicerun.corner_from_env()
+    return full(corner) if argv[1:] == ["full"] else bench(corner)
+
+
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv))
     except (MeasureError, RuntimeError) as error:
         print(f"dac bench failed: {error}", file=sys.stderr)
         print(f"cpu_min = {cpu_seconds() / 60:.2f}")

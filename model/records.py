@@ -14,6 +14,7 @@ import re
 import sys
 from pathlib import Path
 
+from .dac import DAC_SEEDS
 from .measure import MeasureError
 
 # the margins that the doubled wire loads are judged on, in the datasheet's order
@@ -41,7 +42,11 @@ KEY_FIGURES = {
     "ctle": ["boost_db", "boost1_db", "boost2_db", "flat_droop_db", "compression_db", "out_cm_v", "dc_gain_db",
              "leak_static_mv", "leak_1010_mv", "noise_out_mv"],
     "model": ["h_open_ui", "h0_mv", "h1_mv", "lsb_mv", "noise_mv", "t_d_ps", "training_us", "code_error_max"],
-    "dac": ["range_mv", "reversals", "step_mv", "lsb_mv", "inl_lsb", "step_match_pct", "cpu_min"],
+    "dac": ["range_mv", "reversals", "step_mv", "min_step_mv", "lsb_mv", "lsb_min_mv", "lsb_max_mv", "inl_lsb",
+            "step_match_pct", "cpu_min"],
+    "dac_full": ["range_mv", "reversals", "step_mv", "min_step_mv", "lsb_mv", "inl_lsb", "step_match_pct",
+                 *(f"{name}_seed{seed}" for seed in DAC_SEEDS
+                   for name in ("reversals", "step_mv", "min_step_mv")), "cpu_min"],
     "offset": ["residual_mv", "residual_die20262_mv", "residual_die20263_mv", "residual_die20264_mv",
                "cal_input_die20264_mv", "cpu_min"],
     "update": ["wrong_decisions", "wrong_decisions_updating", "wrong_decisions_neighbours", "settle_ps",

@@ -8,6 +8,11 @@ The first step is half / (1 - 2**-(steps - 1)) / 2 and each one after it half th
 one before, so that the last trial reaches an end of the bracket
 [center - half, center + half] exactly: a threshold beyond an end is then seen as
 such, not taken for one in the last step before it.
+
+A slicer given a history searches on every second trial only, each of its searched
+trials preceded by one whose input lies FORCE past its level, so that every counted
+decision follows the same decision: its threshold after a 1 and after a 0 bound
+the comparator's memory of its last decision.
 """
 
 import dataclasses
@@ -34,6 +39,7 @@ SIGN_BAND = 4 * SIGN_WIDTH     # of vdd: latch a this far from mid-rail gives th
 SETTLED_BAND = 0.2             # of vdd: a line nearer mid-rail than this has not settled
 LEVEL_TOLERANCE = 0.01         # of the step, a level's largest distance from its schedule
 LEVEL_FLOOR = 2e-6             # V, and at least this
+FORCE = 5e-3                   # V at the input, past the loop's level, in a trial forced to a decision
 
 
 def window_start(c):
@@ -55,30 +61,50 @@ def resolution(half, steps):
     return np.asarray(half, float) * fractions(steps)[-1] / 2
 
 
-def push_line(steps, warmup=1):
-    """The shared gate of every loop: a trapezoid after the search's trial j (j >= 1)
-    whose area is the step's fraction of half. Nothing moves in the warm-up."""
+def push_line(steps, warmup=1, spacing=1, name="push"):
+    """A shared gate of the loops: a trapezoid after each searched trial but the last
+    whose area is the step's fraction of half. The first searched trial is `warmup`
+    and they come every `spacing` trials; nothing moves in the warm-up."""
     top = WINDOW - 2 * WINDOW_RAMP
     points = [(0.0, 0.0)]
-    for j, fraction in enumerate(fractions(steps), start=1):
+    for j, fraction in enumerate(fractions(steps)):
         height = fraction / (top + WINDOW_RAMP)
-        start = window_start(warmup - 1 + j)
+        start = window_start(warmup + spacing * j)
         points += [(start, 0.0), (start + WINDOW_RAMP, height), (start + WINDOW_RAMP + top, height),
                    (start + WINDOW, 0.0)]
-    return "Vpush push 0 PWL(" + " ".join(f"{t:.6g} {v:.8g}" for t, v in points) + ")"
+    return f"V{name} {name} 0 PWL(" + " ".join(f"{t:.6g} {v:.8g}" for t, v in points) + ")"
 
 
-def loop_lines(i, center, half, vdd):
-    """Slicer i's loop and its input sources, nets ip{i}s and in{i}s about CM."""
+def forced_steps(steps):
+    """Searched trials of a slicer with a history, in a run of `steps` searched trials."""
+    return (steps + 1) // 2
+
+
+def force_line(i, history, warmup, steps):
+    """The offset on slicer i's input: FORCE towards `history` (1 up, 0 down) through
+    trials warmup - 1, warmup + 1, .., and none through its searched trials between them."""
+    level = FORCE if history else -FORCE
+    points = [(0.0, 0.0)]
+    for j in range(forced_steps(steps)):
+        for c, value in ((warmup - 1 + 2 * j, level), (warmup + 2 * j, 0.0)):
+            t = blocks.edge(c) - blocks.SETTLE
+            points += [(t - 5e-12, points[-1][1]), (t + 5e-12, value)]
+    return f"Vfo{i} fo{i} 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def loop_lines(i, center, half, vdd, push="push", force=False):
+    """Slicer i's loop and its input sources, nets ip{i}s and in{i}s about CM; with
+    `force` the input adds v(fo{i})."""
     sign = f"tanh(({vdd / 2:.6g} - v(qa{i})) / {SIGN_WIDTH * vdd:.6g})"
+    level = f"(v(st{i}) + v(fo{i}))" if force else f"v(st{i})"
     return [f"Vctr{i} ctr{i} 0 {center:.9g}",
             f"Rst{i} st{i} ctr{i} {STATE_R:.3g}",
             f"Cst{i} st{i} 0 {STATE_C:.3g}",
             # held at the center for the operating point, against the decks' node shunts
             f".ic v(st{i})={center:.9g}",
-            f"Bst{i} 0 st{i} I = {STATE_C * half:.9g} * v(push) * {sign}",
-            f"Bip{i} ip{i}s 0 V = {CM} + v(st{i}) / 2",
-            f"Bin{i} in{i}s 0 V = {CM} - v(st{i}) / 2"]
+            f"Bst{i} 0 st{i} I = {STATE_C * half:.9g} * v({push}) * {sign}",
+            f"Bip{i} ip{i}s 0 V = {CM} + {level} / 2",
+            f"Bin{i} in{i}s 0 V = {CM} - {level} / 2"]
 
 
 def measure_lines(trials, part):
@@ -174,14 +200,24 @@ def check_ends(found, end, name="search"):
         raise MeasureError(f"{name}: threshold beyond the end of the bracket: {', '.join(beyond)}")
 
 
-def search_deck(corner, name, codes, negative, dvt, center, half, steps, part, warmup=1):
+def search_deck(corner, name, codes, negative, dvt, center, half, steps, part, warmup=1, history=None,
+                slicers=None, library=()):
     """A bank deck of the slicers `part` whose inputs follow their loops; `negative`
-    marks the slicers whose zero code is -0."""
+    marks the slicers whose zero code is -0, history[i] (0 or 1, else -1) the slicers
+    searched after forced trials, slicers[i] a subcircuit that stands in for the
+    slicer (its definition among the `library` lines)."""
     trials = warmup + steps
+    history = np.full(NSLICE, -1) if history is None else np.asarray(history)
+    forced = [i for i in part if history[i] >= 0]
+    sources = [push_line(steps, warmup)]
+    if forced:
+        sources.append(push_line(forced_steps(steps), warmup, 2, "pushf"))
+        sources += [force_line(i, history[i], warmup, steps) for i in forced]
     waves = [[(0.0, float(center[i]))] for i in range(NSLICE)]
-    loops = [line for i in part for line in loop_lines(i, center[i], half[i], corner.vdd)]
+    loops = [line for i in part for line in loop_lines(i, center[i], half[i], corner.vdd,
+                                                       "pushf" if i in forced else "push", i in forced)]
     deck = blocks._bank_deck(corner, name, np.repeat(codes[None, :], trials, 0), None, dvt, waves, part,
-                             extra=[push_line(steps, warmup)] + loops, control=measure_lines(trials, part))
+                             extra=sources + loops + list(library), control=measure_lines(trials, part))
     for i in part:
         deck, count = re.subn(rf"(?m)^Vi(?P<side>[pn]){i} i(?P=side){i}s 0 PWL\(.*\)\n", "", deck)
         if count != 2:
@@ -190,6 +226,10 @@ def search_deck(corner, name, codes, negative, dvt, center, half, steps, part, w
             deck, count = re.subn(rf"(?m)^Vs_{i} s_{i} 0 DC 0$", f"Vs_{i} s_{i} 0 DC {corner.vdd:.6g}", deck)
             if count != 1:
                 raise MeasureError(f"{name}: no sign source of {blocks.slice_name(i)} to set for -0")
+        if slicers is not None and slicers[i]:
+            deck, count = re.subn(rf"(?m)^(Xs{i} .*) slicer (dvtp=)", rf"\1 {slicers[i]} \2", deck)
+            if count != 1:
+                raise MeasureError(f"{name}: no slicer instance of {blocks.slice_name(i)} to replace")
     return deck
 
 
@@ -201,23 +241,60 @@ class Search:
     decided: np.ndarray         # [trial, slicer] 0 or 1
 
 
-def run_search(corner, name, codes, dvt, center, half, steps, part=range(NSLICE), warmup=1):
-    """The bisection of input_search, returning the ends reached instead of raising."""
+def run_search(corner, name, codes, dvt, center, half, steps, part=range(NSLICE), warmup=1, history=None,
+               slicers=None, library=()):
+    """The bisection of input_search, returning the ends reached instead of raising.
+    A slicer with history[i] 0 or 1 takes forced_steps(steps) searched trials, each
+    after a trial forced to that decision; its rows of the result's levels and
+    decisions hold its searched trials first, then NaN and 0."""
     codes = np.asarray(codes)
     negative = np.signbit(codes) & (codes == 0)
     codes = codes.astype(int)
     center = np.array(np.broadcast_to(center, NSLICE), float)
     half = np.array(np.broadcast_to(half, NSLICE), float)
+    history = np.full(NSLICE, -1) if history is None else np.asarray(history, int)
     part = list(part)
     if codes.shape != (NSLICE,) or not part or np.any(half[part] <= 0) or not np.all(np.isfinite(center[part])):
         raise MeasureError(f"{name}: a search needs 20 codes, a center and a positive half-width for each slicer")
+    if history.shape != (NSLICE,) or np.any(history[part] > 1):
+        raise MeasureError(f"{name}: a history is 0 or 1 for each slicer that has one")
+    if any(history[i] >= 0 for i in part) and warmup < 1:
+        raise MeasureError(f"{name}: a forced search needs a warm-up trial to force")
     groups = [[i for i in part if i < NSLICE // 2], [i for i in part if i >= NSLICE // 2]]
     decks = [(f"{name}_{k}", search_deck(corner, f"{name}_{k}", codes, negative, dvt, center, half, steps, group,
-                                         warmup))
+                                         warmup, history, slicers, library))
              for k, group in enumerate(groups) if group]
     texts = [text for text, _ in spicerun.run_many(corner, decks, minutes=20)]
-    levels, decided = read_log(texts, warmup + steps, part, corner.vdd, name, warmup)
-    found, end = settle(levels, decided, center, half, steps, part, name)
+    return read_search(texts, corner.vdd, name, center, half, steps, part, warmup, history)
+
+
+def read_search(texts, vdd, name, center, half, steps, part, warmup=1, history=None):
+    """The thresholds of run_search from its logs. A forced trial that decided against
+    its force is an error naming the slicer."""
+    history = np.full(NSLICE, -1) if history is None else np.asarray(history, int)
+    plain = [i for i in part if history[i] < 0]
+    forced = [i for i in part if history[i] >= 0]
+    trials = warmup + steps
+    found, end = np.full(NSLICE, np.nan), np.zeros(NSLICE, np.int8)
+    levels, decided = np.full((steps, NSLICE), np.nan), np.zeros((steps, NSLICE), np.uint8)
+    if plain:
+        got_levels, got_decided = read_log(texts, trials, plain, vdd, name, warmup)
+        got = settle(got_levels, got_decided, center, half, steps, plain, name)
+        found[plain], end[plain] = got[0][plain], got[1][plain]
+        levels[:, plain], decided[:, plain] = got_levels[:, plain], got_decided[:, plain]
+    if forced:
+        # rows from the last warm-up trial, the first forced one: forced and searched in turn
+        count = forced_steps(steps)
+        got_levels, got_decided = read_log(texts, trials, forced, vdd, name, warmup - 1)
+        for i in forced:
+            wrong = np.nonzero(got_decided[0:2 * count:2, i] != history[i])[0]
+            if len(wrong):
+                raise MeasureError(f"{name}: {blocks.slice_name(i)} decided {1 - history[i]} in trial "
+                                   f"{warmup - 1 + 2 * wrong[0]}, forced to {history[i]} ({FORCE * 1e3:.0f} mV past its level)")
+        searched_levels, searched_decided = got_levels[1:2 * count:2], got_decided[1:2 * count:2]
+        got = settle(searched_levels, searched_decided, center, half, count, forced, name)
+        found[forced], end[forced] = got[0][forced], got[1][forced]
+        levels[:count, forced], decided[:count, forced] = searched_levels[:, forced], searched_decided[:, forced]
     return Search(found, end, levels, decided)
 
 

@@ -1,307 +1,383 @@
-"""The dac bench's figures on known reference curves, its reading of the current sweep
-and its model of the thresholds between the codes it searches."""
+"""The dac bench's figures on known threshold tables, its choice of comparators, its
+packing of searches into bank runs, and the DAC copies of make dac-full."""
+
+import dataclasses
 
 import numpy as np
 import pytest
 
-from model import dac, sar
-from model.blocks import NSLICE
+from model import blocks, dac, sar
+from model.blocks import NCMP, NSLICE
 from model.measure import MeasureError
 
-LSB = 3.35e-3
-CODES = dac.VALUES.astype(float)
+LSB = 2.5e-3
+RESOLUTION = 0.05e-3
+CARRIERS = (15, 4, 2)
 
 
-def straight(offsets=None, lsb=None):
+def straight(offsets=None, lsb=None, comparators=range(NSLICE), codes=None):
+    """Thresholds on a straight line through each comparator's offset."""
     offsets = np.zeros(NSLICE) if offsets is None else np.asarray(offsets, float)
     lsb = np.full(NSLICE, LSB) if lsb is None else np.asarray(lsb, float)
-    return offsets[:, None] + lsb[:, None] * CODES[None, :]
+    codes = dac.CARRY_CODES if codes is None else codes
+    return {(i, code): dac.Threshold(offsets[i] + lsb[i] * dac.value(code), RESOLUTION)
+            for i in comparators for code in codes}
 
 
-def no_tolerance():
-    return np.zeros((NSLICE, 127))
+def move(found, comparator, code, by):
+    got = found[(comparator, code)]
+    found[(comparator, code)] = dataclasses.replace(got, value=got.value + by)
 
 
-def check(vth, tolerance=None):
-    """The figures of a curve whose steps are its own differences."""
-    return dac.figures(vth, np.diff(vth, axis=1), no_tolerance() if tolerance is None else tolerance)
+def test_codes_run_along_the_reference():
+    assert len(dac.CARRY_CODES) == 28
+    assert [dac.label(c) for c in dac.CARRY_CODES[12:16]] == ["-1", "-0", "+0", "+1"]
+    assert dac.value(dac.MINUS_0) == 0 and np.signbit(dac.value(dac.MINUS_0))
+    assert dac.value(dac.word(1, 47)) == -47 and dac.value(dac.word(0, 62)) == 62
+    assert len(dac.STEPS) == 15
+    assert (dac.MINUS_0, dac.PLUS_0) in dac.STEPS
+    assert (dac.word(1, 63), dac.word(1, 62)) in dac.STEPS and (dac.word(0, 62), dac.PLUS_63) in dac.STEPS
+    assert all(dac.rank(upper) == dac.rank(lower) + 1 for lower, upper in dac.STEPS)
 
 
-def test_monotonic_curve():
+def test_straight_references():
     offsets = np.linspace(-0.02, 0.025, NSLICE)
     lsb = np.full(NSLICE, LSB)
-    lsb[7] = 3.5e-3
-    figure, worst = check(straight(offsets, lsb))
+    lsb[14] = 2.6e-3
+    figure, worst = dac.figures(straight(offsets, lsb), CARRIERS)
     assert figure["range_mv"] == pytest.approx((63 * LSB - 0.025) * 1e3)
     assert worst["range_mv"] == "w3k4 at -63"
     assert figure["reversals"] == 0 and worst["reversals"] == "none"
-    assert figure["step_mv"] == pytest.approx(3.5)
-    assert worst["step_mv"].startswith("w1k2")
-    assert figure["lsb_mv"] == pytest.approx((19 * 3.35 + 3.5) / 20)
+    assert figure["step_mv"] == pytest.approx(LSB * 1e3)
+    assert figure["min_step_mv"] == pytest.approx(0, abs=1e-9)
+    assert worst["min_step_mv"].endswith("-0 to +0")
+    assert figure["lsb_mv"] == pytest.approx((19 * 2.5 + 2.6) / 20)
+    assert figure["lsb_max_mv"] == pytest.approx(2.6) and worst["lsb_max_mv"] == "w2k4"
     assert figure["inl_lsb"] == pytest.approx(0, abs=1e-9)
-    assert figure["step_match_pct"] == pytest.approx((3.35 / 3.5 - 1) * -100)
-    assert worst["step_match_pct"] == "way 1: E w1k4 against w1k2"
+    assert figure["step_match_pct"] == pytest.approx((2.6 / 2.5 - 1) * 100)
+    assert worst["step_match_pct"] == "way 2: E w2k4 against w2k0"
 
 
-def test_reversal_across_zero_and_its_tolerance():
-    vth = straight()
-    vth[4, dac.MINUS_0] += 0.3e-3          # -0 above +0
-    figure, worst = check(vth, no_tolerance())
+def test_a_step_of_4_2_mv_is_found():
+    found = straight()
+    for code in (dac.PLUS_63,):
+        move(found, 4, code, 4.2e-3 - LSB)
+    figure, worst = dac.figures(found, CARRIERS)
+    assert figure["step_mv"] == pytest.approx(4.2)
+    assert worst["step_mv"] == "w0k4 +62 to +63"
+    assert figure["reversals"] == 0
+
+
+def test_a_reversal_across_zero_is_found():
+    found = straight()
+    move(found, 2, dac.MINUS_0, 0.3e-3)             # -0 above +0
+    figure, worst = dac.figures(found, CARRIERS)
     assert figure["reversals"] == 1
-    assert worst["reversals"] == "w0k4 -0 to +0"
-    tolerance = no_tolerance()
-    tolerance[4, dac.MINUS_0] = 0.4e-3     # within what the two searches can tell apart
-    assert check(vth, tolerance)[0]["reversals"] == 0
-    falling = straight()
-    falling[9, dac.PLUS_1] = falling[9, dac.PLUS_0] - 0.1e-3
-    figure, worst = check(falling, no_tolerance())
-    assert figure["reversals"] == 1 and worst["reversals"] == "w1k4 +0 to +1"
-    assert figure["step_mv"] == pytest.approx((2 * LSB + 0.1e-3) * 1e3)
+    assert worst["reversals"] == "w0k2 -0 to +0"
+    assert figure["min_step_mv"] == pytest.approx(-0.3)
+    close = straight()
+    move(close, 2, dac.MINUS_0, 0.08e-3)            # within the two resolutions
+    assert dac.figures(close, CARRIERS)[0]["reversals"] == 0
 
 
-def test_big_step_at_31_32():
-    vth = straight()
-    vth[13, dac.PLUS_0 + 32:] += 1.5 * LSB
-    figure, worst = check(vth, no_tolerance())
-    assert figure["step_mv"] == pytest.approx(2.5 * LSB * 1e3)
-    assert worst["step_mv"] == "w2k3 +31 to +32"
-    lsb = (126 + 1.5) * LSB / 126
-    line = -63 * LSB + lsb * (31 + 63)
-    assert figure["inl_lsb"] == pytest.approx(abs(31 * LSB - line) / lsb)
-    assert worst["inl_lsb"] == "w2k3 at +31"
+def test_a_reversal_at_a_carry_on_the_negative_side():
+    found = straight()
+    move(found, 15, dac.word(1, 16), 3e-3)          # -16 above -15
+    figure, worst = dac.figures(found, CARRIERS)
+    assert figure["reversals"] == 1 and worst["reversals"] == "w3k0 -16 to -15"
+    assert figure["min_step_mv"] == pytest.approx((LSB - 3e-3) * 1e3)
+
+
+@pytest.mark.parametrize("first, second", [(4, 15), (15, 4)])
+def test_the_worst_is_picked_in_either_order(first, second):
+    found = straight()
+    move(found, first, dac.word(0, 32), 1.2e-3)     # steps 3.7 and 1.3 mV at 31/32
+    move(found, second, dac.word(0, 16), 1.6e-3)    # steps 4.1 and 0.9 mV at 15/16
+    figure, worst = dac.figures(found, CARRIERS)
+    assert figure["step_mv"] == pytest.approx(4.1)
+    assert worst["step_mv"] == f"{blocks.slice_name(second)} +15 to +16"
+    assert figure["inl_lsb"] == pytest.approx(1.6 / 2.5)
+    assert worst["inl_lsb"] == f"{blocks.slice_name(second)} at +16"
 
 
 @pytest.mark.parametrize("first, second", [(3, 17), (17, 3)])
-def test_worst_in_both_orders(first, second):
+def test_reach_is_counted_from_0_v_with_the_offset(first, second):
     offsets = np.zeros(NSLICE)
-    offsets[first], offsets[second] = 0.030, 0.020       # first has the shorter reach below zero
+    offsets[first], offsets[second] = 0.030, -0.020        # first reaches less below zero
     lsb = np.full(NSLICE, LSB)
-    lsb[first], lsb[second] = 3.30e-3, 3.45e-3
-    figure, worst = check(straight(offsets, lsb))
-    assert figure["range_mv"] == pytest.approx((63 * 3.30e-3 - 0.030) * 1e3)
-    assert worst["range_mv"] == f"w{first // 5}k{first % 5} at -63"
-    assert figure["step_mv"] == pytest.approx(3.45)
-    assert worst["step_mv"].startswith(f"w{second // 5}k{second % 5}")
+    lsb[first], lsb[second] = 2.45e-3, 2.55e-3
+    figure, worst = dac.figures(straight(offsets, lsb), CARRIERS)
+    assert figure["range_mv"] == pytest.approx((63 * 2.45e-3 - 0.030) * 1e3)
+    assert worst["range_mv"] == f"{blocks.slice_name(first)} at -63"
+    assert worst["lsb_min_mv"] == blocks.slice_name(first)
+    assert worst["lsb_max_mv"] == blocks.slice_name(second)
 
 
-@pytest.mark.parametrize("e_lsb, s_lsb", [(3.45e-3, 3.30e-3), (3.30e-3, 3.45e-3)])
-def test_step_match_either_side(e_lsb, s_lsb):
-    lsb = np.full(NSLICE, 3.35e-3)
-    lsb[14], lsb[11] = e_lsb, s_lsb
-    figure, worst = check(straight(lsb=lsb), no_tolerance())
-    assert figure["step_match_pct"] == pytest.approx(abs(e_lsb / s_lsb - 1) * 100)
-    assert worst["step_match_pct"] == "way 2: E w2k4 against w2k1"
-
-
-def test_a_falling_reference_prints_a_failing_figure():
+def test_a_falling_reference_prints_failing_figures():
     lsb = np.full(NSLICE, LSB)
     lsb[6] = -LSB
-    figure, worst = check(straight(lsb=lsb), no_tolerance())
+    figure, worst = dac.figures(straight(lsb=lsb), CARRIERS)
     assert figure["inl_lsb"] == dac.FAILING and figure["step_match_pct"] == dac.FAILING
-    assert figure["reversals"] == 126
+    assert "w1k1" in worst["inl_lsb"]
     assert figure["range_mv"] < 0
 
 
 def test_missing_or_garbled_thresholds_fail():
-    vth = straight()
+    found = straight()
+    del found[(4, dac.word(1, 47))]
+    with pytest.raises(MeasureError, match="w0k4 at -47"):
+        dac.figures(found, CARRIERS)
+    found = straight(codes=(dac.PLUS_63, dac.MINUS_63))
+    with pytest.raises(MeasureError, match="no threshold of w3k0 at -62"):
+        dac.figures(found, CARRIERS)
+    found = straight()
+    found[(9, dac.PLUS_63)] = dac.Threshold(float("nan"), RESOLUTION)
+    with pytest.raises(MeasureError, match="w1k4 at \\+63"):
+        dac.figures(found, CARRIERS)
+
+
+# which comparators
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_three_carry_comparators(order):
+    offset = np.linspace(-0.01, 0.012, NSLICE)[::order].copy()
+    offset[7], offset[11], offset[16] = 0.031, -0.027, 0.0004
+    dvt = np.column_stack([np.full(NSLICE, 0.002), 0.002 + offset])
+    assert dac.carry_comparators(dvt) == (7, 11, 16)
+
+
+def test_the_smallest_is_not_an_extreme_when_every_offset_has_one_sign():
+    offset = np.linspace(0.001, 0.02, NSLICE)
+    dvt = np.column_stack([np.zeros(NSLICE), offset])
+    highest, lowest, smallest = dac.carry_comparators(dvt)
+    assert (highest, lowest, smallest) == (19, 0, 1)
     with pytest.raises(MeasureError):
-        dac.figures(vth[:, :127], np.diff(vth, axis=1), no_tolerance())
+        dac.carry_comparators(np.column_stack([np.zeros(NSLICE), np.full(NSLICE, np.nan)]))
+
+
+def test_the_lane_draw_gives_three_comparators():
+    highest, lowest, smallest = dac.carry_comparators(blocks.mismatch())
+    assert [blocks.slice_name(i) for i in (highest, lowest, smallest)] == ["w3k0", "w2k4", "w0k2"]
+
+
+# predictions
+
+def test_predictions_of_the_carry_codes_and_of_the_ends():
+    dvt = np.column_stack([np.zeros(NSLICE), np.full(NSLICE, 0.01)])
+    ends = straight(np.full(NSLICE, 0.01), codes=(dac.PLUS_63, dac.MINUS_63))
+    move(ends, 4, dac.MINUS_63, -0.009)
+    groups = dac.carry_groups(dvt, ends, [4])
+    assert [[dac.label(s.code) for s in group] for group in groups[:3]] == [["-1", "-0", "+0", "+1"], ["+3", "+4"],
+                                                                             ["-3", "-4"]]
+    assert [dac.label(s.code) for s in groups[-1]] == ["-62", "-63"]
+    center = {s.code: s.center for group in groups for s in group}
+    assert center[dac.word(0, 31)] == pytest.approx(0.01 + 31 * LSB)
+    assert center[dac.word(1, 47)] == pytest.approx(0.01 - 47 * (LSB + 0.009 / 63))
+    assert center[dac.MINUS_0] == center[dac.PLUS_0] == pytest.approx(0.01)
+    assert center[dac.MINUS_63] == pytest.approx(ends[(4, dac.MINUS_63)].value)
+    rng = np.random.default_rng(5)
+    dvt = rng.normal(0, 0.01, (NSLICE, 2))
+    truth = {(i, code): dac.Threshold(0.002 + (0.9 if code == dac.PLUS_63 else -1.1) * dvt[i, 0] + 0.8 * dvt[i, 1]
+                                      + dac.value(code) * LSB, RESOLUTION)
+             for i in range(NSLICE) for code in (dac.PLUS_63, dac.MINUS_63)}
+    predicted = dac.fit_ends(truth, dvt, [0, 3, 5, 9, 12], [1, 2])
+    for key, want in predicted.items():
+        assert want == pytest.approx(truth[key].value)
     with pytest.raises(MeasureError):
-        dac.figures(vth, np.diff(vth, axis=1)[:, :126], no_tolerance()[:, :126])
-    vth[2, 40] = np.nan
+        dac.fit_ends(truth, np.zeros((NSLICE, 2)), [0, 3, 5], [1])
+
+
+# packing
+
+def pairs(count, half=0.006):
+    return [[dac.Search(k % NSLICE, dac.word(s, 31 + s), 0.001 * k, half) for s in (0, 1)] for k in range(count)]
+
+
+def test_packing_keeps_groups_in_a_deck_fills_every_way_and_places_each_search_once():
+    groups = [[dac.Search(i, code, 0.0, 0.006) for code in dac.CARRY_CODES[12:16]] for i in (15, 4, 2)]
+    groups += pairs(42) + [[dac.Search(2, dac.PLUS_63, 0.15, 0.0012, history=h) for h in (1, 0)]]
+    runs = dac.pack(groups)
+    decks = [deck for run in runs for deck in run]
+    assert [len(run) for run in runs] == [2] * 5 and all(len(deck) == dac.DECK for deck in decks)
+    placed = [s for deck in decks for s in deck if not s.repeat]
+    assert sorted(placed, key=repr) == sorted((s for group in groups for s in group), key=repr)
+    for group in groups:
+        assert sum(all(s in deck for s in group) for deck in decks) == 1
+    assert decks[0][:8] == groups[0] + groups[1]
+    assert decks[0][8:] == groups[3]                    # the next group that fits
+
+
+def test_packing_fills_a_short_deck_with_repeats():
+    groups = pairs(6) + [[dac.Search(3, dac.PLUS_0, 0.002, 0.003)]]
+    runs = dac.pack(groups)
+    assert [[len(deck) for deck in run] for run in runs] == [[10, 5]]
+    last = runs[0][1]
+    repeats = [s for s in last if s.repeat]
+    assert len(repeats) == 2
+    assert repeats[0] == dataclasses.replace(last[0], center=last[0].center + 0.002, repeat=True)
     with pytest.raises(MeasureError):
-        check(vth, no_tolerance())
+        dac.pack([[dac.Search(2, dac.PLUS_63, 0.15, 0.0012, history=1)]])
     with pytest.raises(MeasureError):
-        check(straight(), -no_tolerance() - 1e-6)
+        dac.pack([[dac.Search(2, dac.PLUS_63, 0.15, 0.0012)] * 11])
 
 
-# the current sweep
-
-def sweep_file(path, vdd=0.7, unit=1.1e-6, drop=None, bad_bit=False):
-    """A wrdata file of the clocked sweep with a DAC whose differential current is
-    unit * code through each code period."""
-    t = np.round(np.arange(0, 128 * dac.CODE_PERIOD + 1e-15, 0.05e-9), 15)
-    rows = []
-    for time in t:
-        k = min(int(time // dac.CODE_PERIOD), 127)
-        word = dac.gray(k)
-        code = -(word & 63) if word & 64 else word & 63
-        drawn = unit * code
-        bits = [vdd * (word >> b & 1) for b in range(6, -1, -1)]
-        if bad_bit and k == 40:
-            bits[3] = vdd / 2
-        currents = [drawn / 2 - 20e-6, -drawn / 2 - 20e-6] * 2
-        values = currents + bits
-        if drop is not None and time > drop:
-            break
-        rows.append(" ".join(f"{time:.9g} {v:.9e}" for v in values))
-    path.write_text("\n".join(rows) + "\n")
-    return path
+def test_slot_arrays_carry_each_comparators_mismatch():
+    dvt = blocks.mismatch()
+    first = [dac.Search(7, dac.MINUS_0, 0.01, 0.003)] * 5
+    second = [dac.Search(12, dac.word(1, 5), 0.02, 0.006, history=0)] + [dac.Search(1, dac.PLUS_63, 0.1, 0.01)] * 4
+    slots, codes, mismatch, center, half, history = dac.slot_arrays([first, second], dvt)
+    assert list(slots) == [0, 1, 2, 3, 4, 10, 11, 12, 13, 14]
+    assert np.signbit(codes[0]) and codes[0] == 0 and codes[10] == -5 and codes[11] == 63
+    assert np.array_equal(mismatch[[0, 10, 11]], dvt[[7, 12, 1]])
+    assert list(history[[0, 10, 11]]) == [-1, 0, -1] and list(half[[0, 10]]) == [0.003, 0.006]
 
 
-def test_read_sweep_known_answer(tmp_path):
-    current, low = dac.read_sweep(sweep_file(tmp_path / "s.txt"), 0.7)
-    assert current == pytest.approx(1.1e-6 * dac.VALUES, abs=1e-15)
-    assert current[dac.PLUS_63] > 0 > current[dac.MINUS_63]         # drawn from dn raises the threshold
-    assert low == pytest.approx(current)
+# the bench on a stand-in bank
+
+def reference(dvt, jump=None):
+    """Thresholds that a comparator of mismatch dvt gives at a code: offset, a step that
+    follows dvtp and dvtn, and -0 0.2 mV below +0."""
+    offset = dvt[1] - dvt[0]
+    lsb = LSB * (1 + 2 * dvt[0] - 3 * dvt[1])
+
+    def at(code):
+        shift = -0.2e-3 if code == dac.MINUS_0 else 0.0
+        if jump and (code & 63) >= jump[0] and dvt[0] == jump[1][0]:
+            shift += np.sign(dac.value(code)) * jump[2]
+        return offset + lsb * dac.value(code) + shift
+    return at
 
 
-def test_read_sweep_failures(tmp_path):
-    with pytest.raises(MeasureError, match="not over every code"):
-        dac.read_sweep(sweep_file(tmp_path / "a.txt", drop=64 * dac.CODE_PERIOD), 0.7)
-    with pytest.raises(MeasureError, match="not at a rail"):
-        dac.read_sweep(sweep_file(tmp_path / "b.txt", bad_bit=True), 0.7)
-    with pytest.raises(MeasureError):
-        dac.read_sweep(tmp_path / "none.txt", 0.7)
-    (tmp_path / "c.txt").write_text("0 1 2\n0.05 x 3\n")
-    with pytest.raises(MeasureError):
-        dac.read_sweep(tmp_path / "c.txt", 0.7)
+class FakeBank:
+    """A sar.run_search that bisects ideally on `reference` thresholds, memory m after a forced decision."""
 
+    def __init__(self, jump=None, memory=0.4e-3):
+        self.jump, self.memory, self.runs, self.cells = jump, memory, [], set()
 
-def test_bit_waves_walk_every_word_once():
-    words = []
-    for when in dac.sample_times():
-        word = 0
-        for bit in range(7):
-            numbers = [float(v) for v in dac.bit_wave(bit, 0.7).split()]
-            x, y = numbers[0::2], numbers[1::2]
-            word |= int(round(np.interp(when, x, y) / 0.7)) << bit
-        words.append(word)
-    assert sorted(words) == list(range(128))
-    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(words, words[1:]))
-
-
-# thresholds between the searched codes
-
-SEARCHED = (dac.MINUS_63, dac.MINUS_0 - 32, dac.MINUS_1, dac.MINUS_0, dac.PLUS_0, dac.PLUS_1, dac.PLUS_0 + 32,
-            dac.PLUS_63)
-
-
-def found_on(curve, searched=SEARCHED, uncertainty=0.05e-3):
-    found = dac.Found()
-    for index in searched:
-        found.put(index, curve[:, index], np.full(NSLICE, uncertainty), np.zeros(NSLICE, np.int8))
-    return found
-
-
-def test_curves_follow_the_current():
-    current = 1.1e-6 * dac.VALUES.astype(float)
-    current[dac.PLUS_0 + 32:] += 0.4e-6                 # a step of 1.36 units at 31/32
-    gain = 3.0e3                                        # V/A
-    offsets = np.linspace(-0.02, 0.02, NSLICE)
-    truth = offsets[:, None] + gain * current[None, :]
-    vth, steps, tolerance = dac.curves(found_on(truth), current)
-    assert vth == pytest.approx(truth)
-    assert steps == pytest.approx(np.diff(truth, axis=1))
-    assert tolerance[:, 40] == pytest.approx(0)
-    assert tolerance[:, dac.MINUS_0] == pytest.approx(0.1e-3)
-    assert dac.figures(vth, steps, tolerance)[0]["step_mv"] == pytest.approx(gain * 1.5e-6 * 1e3)
-    flat = current.copy()
-    flat[dac.PLUS_63] = flat[dac.PLUS_0 + 32] = flat[dac.PLUS_0]
-    with pytest.raises(MeasureError):
-        dac.curves(found_on(truth), flat)
-
-
-def test_steps_beside_a_searched_code_follow_the_curve():
-    current = 1.1e-6 * dac.VALUES.astype(float)
-    truth = np.repeat((3.0e3 * current)[None, :], NSLICE, 0)
-    measured = truth.copy()
-    measured[:, dac.PLUS_1] += 0.3e-3                   # +1 found 0.3 mV above the curve
-    vth, steps, tolerance = dac.curves(found_on(measured), current)
-    assert vth[0, dac.PLUS_1] == pytest.approx(measured[0, dac.PLUS_1])
-    assert steps[0, dac.PLUS_0] == pytest.approx(3.3e-3 + 0.3e-3)       # +0 to +1: both searched
-    assert steps[0, dac.PLUS_1] == pytest.approx(3.3e-3)                # +1 to +2: the curve's
-    assert tolerance[0, dac.PLUS_1] == 0 and tolerance[0, dac.PLUS_0] == pytest.approx(0.1e-3)
-
-
-def test_an_expansive_comparator_is_followed_between_the_anchors():
-    current = 1.12e-6 * dac.VALUES.astype(float)
-    x = current / current[dac.PLUS_63]
-    truth = 0.004 + 0.21 * (0.96 * x + 0.04 * x ** 3)    # 4 % more threshold per ampere at 63
-    truth = np.repeat(truth[None, :], NSLICE, 0)
-    vth, steps, _ = dac.curves(found_on(truth), current)
-    assert np.max(np.abs(vth - truth)) < 1e-9
-    assert np.max(np.abs(steps - np.diff(truth, axis=1))) < 1e-9
-    line, _, _ = dac.curves(found_on(truth, (dac.MINUS_63, dac.MINUS_0, dac.PLUS_0, dac.PLUS_63)), current)
-    assert np.max(np.abs(line - truth)) > 1e-3          # a gain from +-63 alone misses by over 1 mV
-
-
-# the searches, on a stand-in bank whose thresholds are known
-
-def fake_bank(truth, calls):
-    """A sar.run_search that finds truth[i, index] exactly inside the bracket and
-    reports the end it reached outside it."""
-
-    def run(corner, name, codes, dvt, center, half, steps, part=range(NSLICE), warmup=1):
-        codes = np.asarray(codes, float)
-        if codes[0] == 0:
-            index = dac.MINUS_0 if np.signbit(codes[0]) else dac.PLUS_0
-        else:
-            index = int(np.nonzero(dac.VALUES == codes[0])[0][0])
-        calls.append((name, index, list(part), half))
-        center = np.broadcast_to(center, NSLICE)
+    def __call__(self, corner, name, codes, dvt, center, half, steps, part, warmup, history, slicers, library):
+        part = list(part)
+        decks = [[k for k in part if k < dac.DECK], [k for k in part if k >= dac.DECK]]
+        assert all(len(deck) % NCMP == 0 for deck in decks) and len(set(part)) == len(part)
+        self.runs.append((name, len(part), steps))
+        for k in part:
+            if slicers is not None and slicers[k]:
+                assert f".subckt {slicers[k]} " in "\n".join(library)
+                self.cells.add(slicers[k])
         found, end = np.full(NSLICE, np.nan), np.zeros(NSLICE, np.int8)
-        for i in part:
-            value = truth[i, index]
-            end[i] = -1 if value < center[i] - half else 1 if value > center[i] + half else 0
-            found[i] = center[i] + end[i] * half if end[i] else value
+        for k in part:
+            negative = np.signbit(codes[k])
+            code = dac.word(negative, int(abs(codes[k])))
+            vth = reference(dvt[k], self.jump)(code)
+            if history[k] >= 0:
+                vth += self.memory / 2 * (1 if history[k] else -1)
+            count = steps if history[k] < 0 else sar.forced_steps(steps)
+            resolution = sar.resolution(half[k], count)
+            if abs(vth - center[k]) > half[k]:
+                end[k] = np.sign(vth - center[k])
+                found[k] = center[k] + end[k] * half[k]
+            else:
+                found[k] = center[k] + np.round((vth - center[k]) / resolution / 2) * 2 * resolution
         return sar.Search(found, end, None, None)
-    return run
 
 
-def expansive_truth(offsets):
-    current = 1.12e-6 * dac.VALUES.astype(float)
-    x = current / current[dac.PLUS_63]
-    return current, offsets[:, None] + (0.21 * (0.96 * x + 0.04 * x ** 3))[None, :]
+def run_bench(monkeypatch, capsys, bank):
+    monkeypatch.setattr(dac.sar, "run_search", bank)
+    corner = type("Corner", (), {"name": "tt", "vdd": 0.7, "temp": 25.0})()
+    assert dac.bench(corner) == 0
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}, out
 
 
-def test_searches_follow_their_predictions_and_fall_back_to_the_whole_bracket(monkeypatch):
-    dvt = np.zeros((NSLICE, 2))
-    dvt[:, 1] = np.linspace(-0.02, 0.02, NSLICE)
-    offsets = dvt[:, 1].copy()
-    offsets[12] += 0.015                                # w2k2 far from its prediction
-    current, truth = expansive_truth(offsets)
-    calls = []
-    monkeypatch.setattr(dac.sar, "run_search", fake_bank(truth, calls))
-    found = dac.measure_thresholds(None, current, dvt)
-    for index, value in found.value.items():
-        assert value == pytest.approx(truth[:, index]), dac.label(index)
-    wide = [(name, part) for name, _, part, half in calls if half == dac.WIDE_SEARCH[0]]
-    assert wide == [("c+0w", list(range(10, 15))), ("c-0w", list(range(10, 15)))]
-    assert [(name, index) for name, index, _, _ in calls[:4]] == [("c+0", dac.PLUS_0), ("c+0w", dac.PLUS_0),
-                                                                   ("c-0", dac.MINUS_0), ("c-0w", dac.MINUS_0)]
-    vth, steps, tolerance = dac.curves(found, current)
-    assert np.max(np.abs(vth - truth)) < 1e-9
+def test_bench_on_a_stand_in_bank(monkeypatch, capsys):
+    bank = FakeBank()
+    figure, out = run_bench(monkeypatch, capsys, bank)
+    assert [count for _, count, _ in bank.runs] == [10] + [20] * 6
+    assert [steps for _, _, steps in bank.runs] == [dac.FIRST_STEPS] + [dac.SECOND_STEPS] * 6
+    dvt = blocks.mismatch()
+    lsb = [(reference(dvt[i])(dac.PLUS_63) - reference(dvt[i])(dac.MINUS_63)) / 126 for i in range(NSLICE)]
+    assert figure["lsb_mv"] == pytest.approx(np.mean(lsb) * 1e3, abs=1e-4)
+    assert figure["reversals"] == 0
+    assert 0.07 < figure["inl_lsb"] < 0.09                    # -0 0.2 mV below the line
+    assert "worst inl_lsb: w" in out and out.split("worst inl_lsb: ")[1].split("\n")[0].endswith("at -0")
+    band = float(out.split("memory band ")[1].split(" mV")[0])
+    assert band == pytest.approx(0.4, abs=2 * sar.resolution(dac.MEMORY_HALF, sar.forced_steps(dac.SECOND_STEPS)) * 1e3)
+    assert "w0k2 at +63 reads" in out
+    reach = min(min(reference(dvt[i])(dac.PLUS_63), -reference(dvt[i])(dac.MINUS_63)) for i in range(NSLICE))
+    assert figure["range_mv"] == pytest.approx(reach * 1e3, abs=0.1)
 
 
-def test_an_end_beyond_the_whole_bracket_is_counted_at_the_edge(monkeypatch):
-    dvt = np.zeros((NSLICE, 2))
-    current, truth = expansive_truth(np.zeros(NSLICE))
-    truth[3, dac.PLUS_0:] = 0.35 * dac.VALUES[dac.PLUS_0:] / 63     # w0k3 reaches past the bracket at +63
-    monkeypatch.setattr(dac.sar, "run_search", fake_bank(truth, []))
-    found = dac.measure_thresholds(None, current, dvt)
-    assert found.end[dac.PLUS_63][3] == 1
-    assert found.value[dac.PLUS_63][3] == pytest.approx(dac.VTH_BRACKET)
-    vth, steps, tolerance = dac.curves(found, current)
-    figure, worst = dac.figures(vth, steps, tolerance)
-    assert figure["range_mv"] == pytest.approx(210, abs=0.01)
-    assert figure["step_mv"] > 4
+def test_bench_finds_a_jump_beyond_its_bracket(monkeypatch, capsys):
+    dvt = blocks.mismatch()
+    w3k0 = 15
+    bank = FakeBank(jump=(16, dvt[w3k0], -0.02))          # w3k0 falls 20 mV at 16 on both sides
+    figure, out = run_bench(monkeypatch, capsys, bank)
+    assert figure["reversals"] == 2
+    assert "w3k0 -16 to -15" in out and "w3k0 +15 to +16" in out
+    assert "searched again over +-320 mV" in out
+    assert [steps for _, _, steps in bank.runs][-1] == dac.WHOLE[1]
 
 
-def test_a_falling_current_is_found_before_any_search():
-    current = np.array(dac.VALUES, float) * 1.6e-6
-    assert dac.current_reversals(current) == []
-    slipped = current.copy()
-    slipped[dac.PLUS_0 + 16] = 8 * 1.6e-6
-    slipped[dac.MINUS_0 - 16] = -8 * 1.6e-6
-    assert dac.current_reversals(slipped) == [dac.MINUS_0 - 16, dac.PLUS_0 + 15]
-    zero = current.copy()
-    zero[dac.PLUS_0] = 2e-6
-    assert dac.current_reversals(zero) == [dac.PLUS_0]
-    zero = current.copy()
-    zero[dac.MINUS_0] = 2e-6
-    assert dac.current_reversals(zero) == [dac.MINUS_0]
+# the DAC's own mismatch
+
+NETLIST = """* cells
+.subckt other a b
+R1 a b 1k
+.ends other
+.subckt ref_dac7 dp dn clk vdd vss
+Na dp clk x vss nmos_lvt l=20n nfin=4 asej={4*1.458e-15}
+Nb dn clk x vss nmos_lvt l=20n
++ nfin=16 asej={16*1.458e-15}
+Cw_x x vss {cwire}
+.ends ref_dac7
+"""
+
+
+def test_mismatched_cell_draws_each_device_at_its_fin_sigma():
+    lines = dac.mismatched_cell(NETLIST, "ref_dac7", "ref_dac7_m1_3", np.random.default_rng(9), 0.0184)
+    want = np.random.default_rng(9).normal(0.0, 1.0, 2) * 0.0184 / np.sqrt([4, 16])
+    assert lines[0] == ".subckt ref_dac7_m1_3 dp dn clk vdd vss" and lines[-1] == ".ends ref_dac7_m1_3"
+    values = [float(line.split("delvtrand=")[1]) for line in lines if line.startswith("N")]
+    assert values == pytest.approx(want, rel=1e-5)
+    assert "Cw_x x vss {cwire}" in lines
     with pytest.raises(MeasureError):
-        dac.current_reversals(current[:100])
+        dac.mismatched_cell(NETLIST.replace("nfin=4 ", ""), "ref_dac7", "x", np.random.default_rng(9), 0.0184)
     with pytest.raises(MeasureError):
-        dac.current_reversals(np.where(current > 0, np.nan, current))
+        dac.mismatched_cell(NETLIST.replace("nfin=4 ", "nfin=4 delvtrand=0.01 "), "ref_dac7", "x",
+                            np.random.default_rng(9), 0.0184)
+    with pytest.raises(MeasureError):
+        dac.mismatched_cell(NETLIST, "nokit_dac", "x", np.random.default_rng(9), 0.0184)
+
+
+def test_slicer_copies_carry_their_own_dac():
+    slicer = (dac.spicerun.ROOT / "spice" / "slicer.sp").read_text()
+    lines = dac.slicer_copy(slicer, "slicer_m2_7", "ref_dac7_m2_7")
+    assert lines[0].startswith(".subckt slicer_m2_7 inp inn") and lines[-1] == ".ends slicer_m2_7"
+    assert [line for line in lines if "ref_dac7" in line][0].endswith(" ref_dac7_m2_7")
+    cells = dac.DacMismatch(NETLIST, slicer, seeds=(5, 6))
+    name, first = cells(1, 0)
+    _, second = cells(1, 1)
+    _, other = cells(2, 0)
+    assert name == "slicer_m1_0"
+    draws = [[line.split("delvtrand=")[1] for line in lines if "delvtrand=" in line] for lines in (first, second, other)]
+    assert len(draws[0]) == 2 and draws[0] != draws[1] and draws[0] != draws[2]
+    with pytest.raises(MeasureError):
+        dac.slicer_copy(slicer.replace("ref_dac7", "nokit_dac"), "s", "d")
+
+
+def test_full_bench_on_a_stand_in_bank(monkeypatch, capsys, tmp_path):
+    bank = FakeBank()
+    monkeypatch.setattr(dac.sar, "run_search", bank)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    corner = type("Corner", (), {"name": "tt", "vdd": 0.7, "temp": 25.0, "netlist": netlist})()
+    assert dac.full(corner) == 0
+    out = capsys.readouterr().out
+    figure = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+    for seed in dac.DAC_SEEDS:
+        assert figure[f"reversals_seed{seed}"] == 0
+        assert f"seed {seed}: 0 reversals" in out
+    assert figure["reversals"] == 0 and figure["step_mv"] > 0
+    assert "18.4 mV / sqrt(nfin), seeds 20271, 20272, 20273" in out
+    assert bank.cells == {f"slicer_m{case}_{i}" for case in (1, 2, 3) for i in range(NSLICE)}
+    searches = 4 * NSLICE * (2 + 28) + 2
+    assert sum(count for _, count, _ in bank.runs) == pytest.approx(searches, abs=2 * NCMP)

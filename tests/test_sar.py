@@ -172,3 +172,62 @@ def test_the_update_lies_in_precharge_before_the_banks_read():
         assert blocks.edge(c) + blocks.PERIOD / 2 < start
         assert start + sar.WINDOW < blocks.edge(c) + blocks.READ < blocks.edge(c + 1)
         assert abs(start - blocks.edge(c) - 200e-12) < 1e-15
+
+
+def forced_deck(thresholds, memory, center, half, steps, warmup, history):
+    """Ideal comparators whose threshold moves by memory[i] / 2 up after a 1 and down
+    after a 0 (latch a taken 30 ps before each edge and held through the sample);
+    slicers with a history are searched after forced trials."""
+    trials = warmup + steps
+    forced = [i for i in thresholds if history[i] >= 0]
+    lines = ["* ideal comparators with memory in the bisection loop",
+             f"Vsample sample 0 PULSE(0 1 {blocks.edge(0):.6g} 2p 2p 16p {blocks.PERIOD:.6g})",
+             f"Vmemo memo 0 PULSE(0 1 {blocks.edge(0) - 30e-12:.6g} 2p 2p 6p {blocks.PERIOD:.6g})",
+             sar.push_line(steps, warmup), sar.push_line(sar.forced_steps(steps), warmup, 2, "pushf")]
+    for i, vth in thresholds.items():
+        if i in forced:
+            lines.append(sar.force_line(i, history[i], warmup, steps))
+        lines += sar.loop_lines(i, center[i], half[i], VDD, "pushf" if i in forced else "push", i in forced)
+        lines += [f"Bh{i} 0 h{i} I = v(sample) * (v(ip{i}s) - v(in{i}s) - {memory[i]:.6g} * (v(m{i}) / {VDD} - 0.5)"
+                  f" - v(h{i}))",
+                  f"Ch{i} h{i} 0 1p", f"Rh{i} h{i} 0 1e9",
+                  f"Bm{i} 0 m{i} I = v(memo) * (v(qa{i}) - v(m{i}))",
+                  f"Cm{i} m{i} 0 1p", f"Rm{i} m{i} 0 1e9",
+                  f"Bq{i} qa{i} 0 V = {VDD / 2} * (1 + tanh((v(h{i}) - {vth:.9g}) / 1e-5))"]
+    stop = blocks.edge(trials - 1) + blocks.PERIOD
+    lines += [f".tran 1e-12 {stop:.6g} 0 1e-12", ".control", "run"]
+    lines += sar.measure_lines(trials, list(thresholds))
+    lines += [f"meas tran dq{c}_{i} find v(qa{i}) at={blocks.edge(c) + blocks.READ:.6g}"
+              for c in range(trials) for i in thresholds]
+    lines += [*spicerun.ENDING, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_forced_searches_read_the_threshold_after_each_decision(tmp_path):
+    steps, warmup = 9, 2
+    thresholds = {0: 0.0123, 1: 0.0200, 2: 0.0200, 3: -0.0071, 4: -0.0071}
+    memory = {0: 0.0, 1: 0.8e-3, 2: 0.8e-3, 3: 0.0, 4: 0.0}
+    history = np.full(NSLICE, -1)
+    history[1], history[2], history[3] = 1, 0, 0
+    center, half = np.zeros(NSLICE), np.full(NSLICE, 0.003)
+    center[[0, 1, 2]] = 0.012, 0.0205, 0.0195
+    center[[3, 4]] = -0.006
+    corner = spicerun.Corner("tt", VDD, 25.0, tmp_path / "h", tmp_path / "n", tmp_path, {})
+    text, _ = spicerun.run(corner, "forced", forced_deck(thresholds, memory, center, half, steps, warmup, history))
+    got = sar.read_search([text], VDD, "forced", center, half, steps, list(thresholds), warmup, history)
+    fine, coarse = sar.resolution(0.003, steps), sar.resolution(0.003, sar.forced_steps(steps))
+    assert not got.end[:5].any()
+    assert abs(got.found[0] - 0.0123) <= fine + 1e-6
+    assert abs(got.found[1] - 0.0204) <= coarse + 1e-6
+    assert abs(got.found[2] - 0.0196) <= coarse + 1e-6
+    assert abs(got.found[3] - got.found[4]) <= fine + coarse + 1e-6
+    assert np.isnan(got.levels[sar.forced_steps(steps):, 1]).all() and not np.isnan(got.levels[:, 0]).any()
+
+    # a comparator that repeats its last decision over more than the force turns a forced trial
+    memory[2], half[2] = -3 * sar.FORCE, 0.012
+    text, _ = spicerun.run(corner, "turned", forced_deck(thresholds, memory, center, half, steps, warmup, history))
+    with pytest.raises(MeasureError, match="w0k2 decided 1 in trial .*, forced to 0"):
+        sar.read_search([text], VDD, "turned", center, half, steps, list(thresholds), warmup, history)
+    with pytest.raises(MeasureError, match="w0k1 has no lv"):
+        sar.read_search([text.replace("lv4_1 ", "xx4_1 ")], VDD, "turned", center, half, steps, list(thresholds),
+                        warmup, history)

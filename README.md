@@ -102,10 +102,12 @@ PATH, the kit under `$PDK_ROOT`):
     make check    # the unit tests, then the whole `signoff run signoff/rx.toml`
 
 Outside CI, `make offset` and `make update` run the offset and live code-update
-benches at tt, ss and ff, `make crossed` each block's shortest bench at the crossed
-corners, `make wires2x` the margins with every wire load doubled and `make flow`
-the logic through the kit's stock OpenROAD flow with the layout fault
-(`signoff/flow.toml`, about an hour of CPU); each writes its table into `doc/`.
+benches at tt, ss and ff, `make dac-full` every carry of all 20 references, on
+the DAC as drawn and with mismatch on the DAC's own devices over three seeds,
+`make crossed` each block's shortest bench at the crossed corners, `make wires2x`
+the margins with every wire load doubled and `make flow` the logic through the
+kit's stock OpenROAD flow with the layout fault (`signoff/flow.toml`, about an
+hour of CPU); each writes its table into `doc/`.
 `make channel_delay` and `make lane_step` compare the lane's deck with its fuller
 forms: the front end's pulse with and without the channel's delay line, and the
 lane at a 2 ps step against 1.5 ps.

@@ -216,13 +216,20 @@ edge that follows, 100 ps; the routed logic misses that window at both kit corne
 (The logic's layout, below). rx_bias holds
 10 pF on vbn_dac.
 
-The `dac` bench takes the DAC's differential current at all 128 codes from one
-clocked sweep (each code latched in a precharge and its current read 1.1 ns into
-the evaluation that follows), then bisects the thresholds of all 20 comparators of
-the lane's mismatch draw at ±0, ±1, ±32 and ±63, one run a code with every
-comparator on its own input loop (`model/sar.py`). The thresholds at the other
-codes follow each side's curve of threshold against current through its zero, 32
-and 63. Reach counts from 0 V with each comparator's offset in it.
+The `dac` bench bisects thresholds directly on the comparators of the lane's
+mismatch draw: both codes of every carry (±0/±1, ±3/4, ±7/8, ±15/16, ±31/32, ±47/48
+and ±62/63) on the three with the most positive, the most negative and the smallest
+offset, and ±63 on all 20. Each search runs in a bank run about a prediction, after
+two warm-up trials, to about 0.05 mV (`model/sar.py`), and any slot of a run carries
+any comparator's mismatch at any code. A threshold moves with the codes of the other
+DACs on its bias (notes/dac-neighbour-codes.md), so both codes of a carry share a
+deck and a deck holds codes of about one magnitude; ±63 is searched beside other
+codes at ±62 and ±63, which gives the least reach. Reach counts from 0 V with each
+comparator's offset in it, and a step counts as reversed once the brackets of its
+two codes part, from −0 to +0 too. Two searches of one comparator at +63, each
+searched trial after a trial forced to 1 or to 0, give the comparator's memory of
+its last decision. `make dac-full` bisects every carry of all 20, and again with
+delvtrand on every device of each DAC at 18.4 mV / √nfin over three seeds.
 
 | dac bench (CI 7cabe23) | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -234,12 +241,11 @@ and 63. Reach counts from 0 V with each comparator's offset in it.
 | E-to-S step match within a way, worst | 0.54 % | 0.75 | 0.52 | ≤ 3 % (plan) |
 | CPU | 14.3 CPU-min | 14.7 | 14.2 | 3 (plan) |
 
-The steps between the searched codes come from the settled current, so a charge
-that depends on the code and reaches the integration nodes only late in an
-evaluation is not in them: decision grids in a scratch run at ff put the 62→63 step
-at 5.35 mV and 47→48 at 0.35 mV. That is open on the pending list
-(`dac_step_direct`). At tt +0 lies 0 to 0.25 mV above and −0 0.25 to 0.5 mV
-below the zero of the DAC before this one (scratch run), the order still monotonic.
+The table is CI 7cabe23's, from the bench's former method, which took the steps
+between its searched codes from the DAC's settled current. On the rebuilt DAC of
+c312404 the direct bench at tt (`signoff sim`, not CI) gives a reach of 130.2 mV
+(w3k0 at −63), no reversal, a largest step of 3.56 mV (w2k4, +47 to +48), a mean
+step of 2.48 mV, an INL of 3.0 LSB, a memory of 0.46 mV and 9.5 CPU-minutes.
 
 ### Calibration through the front end
 
