@@ -37,7 +37,7 @@ FIRST_STEPS = 11
 CARRY_HALF = 12e-3
 REACH_HALF = 12e-3
 SECOND_STEPS = 8
-MEMORY_HALF = 0.8e-3
+MEMORY_HALF = 2e-3              # the band reached past 0.8 mV at ss
 WHOLE = (VTH_BRACKET, 13)
 REPEAT_SHIFT = 1 / 3           # of the half-width: a repeat's center moves this far, so it takes another path
 
@@ -293,6 +293,11 @@ def slot_arrays(run, dvt):
     return slots, codes, mismatch, center, half, history
 
 
+def where(search):
+    return f"{blocks.slice_name(search.comparator)} at {label(search.code)}" + (
+        f" (seed case {search.case})" if search.case else "")
+
+
 class Measurement:
     """The searches of one bench run and what they found."""
 
@@ -302,9 +307,11 @@ class Measurement:
         self.repeats = []      # (repeat, its Threshold, the search's Threshold)
         self.memory = {}       # history -> (Search, Threshold)
         self.widened = []      # (Search, Threshold) searched again over the whole bracket
+        self.lost = []         # why a search was taken again on another path
         self.runs = self.trials = 0
 
     def run(self, name, run, steps):
+        """(search, Threshold or None, why it was lost) for each slot of one bank run."""
         slots, codes, mismatch, center, half, history = slot_arrays(run, self.dvt)
         names, library = None, {}
         if self.cells:
@@ -312,37 +319,71 @@ class Measurement:
             for k, s in slots.items():
                 if s.case:
                     names[k], library[names[k]] = self.cells(s.case, s.comparator)
-        got = sar.run_search(self.corner, name, codes, mismatch, center, half, steps, list(slots), WARMUP,
-                             history, names, [line for lines in library.values() for line in lines])
+        lost = {}
+        try:
+            got = sar.run_search(self.corner, name, codes, mismatch, center, half, steps, list(slots), WARMUP,
+                                 history, names, [line for lines in library.values() for line in lines], lost)
+        except MeasureError as error:
+            legend = ", ".join(f"{blocks.slice_name(k)} {where(s)}" for k, s in slots.items())
+            raise MeasureError(f"{error} (slots of {name}: {legend})") from None
         self.runs += 1
         self.trials += WARMUP + steps
         taken = []
         for k, s in slots.items():
+            if k in lost:
+                taken.append((s, None, f"{lost[k]}, slot {blocks.slice_name(k)} holding {where(s)}"))
+                continue
             count = steps if s.history < 0 else sar.forced_steps(steps)
-            taken.append((s, Threshold(float(got.found[k]), float(sar.resolution(s.half, count)), int(got.end[k]))))
+            taken.append((s, Threshold(float(got.found[k]), float(sar.resolution(s.half, count)), int(got.end[k])), None))
         return taken
 
-    def search(self, name, groups, steps):
-        """Every group of searches, packed into runs; a plain search that reached an end
-        of its bracket is searched again about 0 V over the whole bracket, in groups as before."""
-        ends, repeats = [], []
+    def place(self, name, groups, steps):
+        """Run the groups and keep what they found. Returns the searches lost {search:
+        why} and the plain ones that reached an end of their bracket."""
+        lost, ends = {}, []
         for k, run in enumerate(pack(groups)):
-            for s, got in self.run(f"{name}{k}", run, steps):
-                if s.repeat:
-                    repeats.append((s, got))
+            for s, got, why in self.run(f"{name}{k}", run, steps):
+                if got is None:
+                    if not s.repeat:
+                        lost[s] = why
+                elif s.repeat:
+                    self.repeats.append((s, got, None))
                 elif s.history >= 0:
                     self.memory[s.history] = (s, got)
                 else:
                     self.found[(s.case, s.comparator, s.code)] = got
-                    if got.end and s.half < WHOLE[0]:
+                    if got.end:
                         ends.append(s)
-        again = [[dataclasses.replace(s, center=0.0, half=WHOLE[0]) for s in group if s in ends] for group in groups]
-        for k, run in enumerate(pack(again)):
-            for s, got in self.run(f"{name}w{k}", run, WHOLE[1]):
-                if not s.repeat:
-                    self.widened.append((s, got))
-                    self.found[(s.case, s.comparator, s.code)] = got
-        self.repeats += [(s, got, self.found[(s.case, s.comparator, s.code)]) for s, got in repeats]
+        return lost, ends
+
+    def attempt(self, name, groups, steps):
+        """place(), and once more on other paths for the groups that lost a search, their
+        centers moved by REPEAT_SHIFT of the half-width. Returns the plain searches that
+        reached an end of their bracket."""
+        lost, ends = self.place(name, groups, steps)
+        if not lost:
+            return ends
+        self.lost += list(lost.values())
+        again = [[dataclasses.replace(s, center=s.center + REPEAT_SHIFT * s.half) for s in group]
+                 for group in groups if any(s in lost for s in group)]
+        taken = {(s.case, s.comparator, s.code) for group in again for s in group}
+        still, more = self.place(f"{name}r", again, steps)
+        if still:
+            raise MeasureError("searches lost their schedule on two paths: " + "; ".join(still.values()))
+        return [s for s in ends if (s.case, s.comparator, s.code) not in taken] + more
+
+    def search(self, name, groups, steps):
+        """Every group of searches, packed into runs; a plain search that reached an end
+        of its bracket is searched again about 0 V over the whole bracket, in groups as before."""
+        groups = [list(group) for group in groups if group]
+        ends = self.attempt(name, groups, steps)
+        narrow = {(s.case, s.comparator, s.code) for s in ends if s.half < WHOLE[0]}
+        again = [[dataclasses.replace(s, center=0.0, half=WHOLE[0]) for s in group
+                  if (s.case, s.comparator, s.code) in narrow and s.history < 0] for group in groups]
+        self.attempt(f"{name}w", again, WHOLE[1])
+        for s in (s for group in again for s in group):
+            self.widened.append((s, self.found[(s.case, s.comparator, s.code)]))
+        self.repeats = [(s, got, first or self.found[(s.case, s.comparator, s.code)]) for s, got, first in self.repeats]
 
     def case(self, case):
         """found[(comparator, code)] of one case."""
@@ -456,7 +497,7 @@ def method_lines(measurement):
         (search, one), (_, zero) = measurement.memory[1], measurement.memory[0]
         plain = measurement.found.get((search.case, search.comparator, search.code))
         band = abs(one.value - zero.value)
-        lines.append(f"  memory band {band * 1e3:.3f} mV: {blocks.slice_name(search.comparator)} at {label(search.code)} reads "
+        lines.append(f"  memory band {band * 1e3:.3f} mV: {where(search)} reads "
                      f"{one.value * 1e3:+.3f} mV with every trial after a 1 and {zero.value * 1e3:+.3f} mV after a 0 "
                      f"(forced {sar.FORCE * 1e3:.0f} mV past its level, resolution {one.resolution * 1e3:.3f} mV)"
                      + (f", {plain.value * 1e3:+.3f} mV by plain bisection" if plain else ""))
@@ -471,16 +512,17 @@ def method_lines(measurement):
         if differences:
             most, s = max(differences, key=lambda d: d[0])
             lines.append(f"  {len(differences)} searches repeated on another path to fill a way: the widest difference "
-                         f"{most * 1e3:.3f} mV ({blocks.slice_name(s.comparator)} at {label(s.code)})")
+                         f"{most * 1e3:.3f} mV ({where(s)})")
+    for why in measurement.lost:
+        lines.append(f"  {why}: its group searched again on another path")
     for s, got in measurement.widened:
-        where = f"{blocks.slice_name(s.comparator)} at {label(s.code)}" + (f" (seed case {s.case})" if s.case else "")
-        lines.append(f"  {where} lay beyond its bracket and was searched again over +-{WHOLE[0] * 1e3:.0f} mV: "
+        lines.append(f"  {where(s)} lay beyond its bracket and was searched again over +-{WHOLE[0] * 1e3:.0f} mV: "
                      f"{got.value * 1e3:+.3f} mV")
-    for (case, i, code), got in sorted(measurement.found.items()):
+    for s, got in measurement.widened:
         if got.end:
             edge = "upper" if got.end > 0 else "lower"
-            lines.append(f"  {blocks.slice_name(i)} at {label(code)}{f' (seed case {case})' if case else ''}: beyond the "
-                         f"{edge} end of the whole bracket, counted at {got.value * 1e3:+.1f} mV: the figures through it are bounds")
+            lines.append(f"  {where(s)}: beyond the {edge} end of the whole bracket, counted at {got.value * 1e3:+.1f} mV: "
+                         "the figures through it are bounds")
     return lines
 
 

@@ -120,13 +120,21 @@ def measure_lines(trials, part):
     return lines
 
 
-def read_log(texts, trials, part, vdd, name, warmup=1):
+def lose(lost, slicer, message):
+    """Raise `message`, or where a dict `lost` is given keep the first one of each slicer in it."""
+    if lost is None:
+        raise MeasureError(message)
+    lost.setdefault(slicer, message)
+
+
+def read_log(texts, trials, part, vdd, name, warmup=1, lost=None):
     """(levels, decisions) [trial, slicer] from the logs, the warm-up dropped. A missing
     or garbled line is an error naming the slicer, and so is a decision that is not the
     same at the update's start, its end and bank_run's read, or that has not settled
-    by the update's end and bank_run's read. At the update's start latch a need only
-    be far enough from mid-rail to give the loop its whole step: a decision within a
-    fraction of a millivolt of the threshold may still be resolving there at ss."""
+    by the update's end and bank_run's read; given a dict `lost`, the last two are kept
+    there for each slicer instead. At the update's start latch a need only be far
+    enough from mid-rail to give the loop its whole step: a decision within a fraction
+    of a millivolt of the threshold may still be resolving there at ss."""
     part = list(part)
     values = {kind: np.full((trials, NSLICE), np.nan) for kind in ("lv", "qs", "qe", "dq")}
     for text in texts:
@@ -144,16 +152,14 @@ def read_log(texts, trials, part, vdd, name, warmup=1):
     for kind in ("qs", "qe", "dq"):
         band = SIGN_BAND if kind == "qs" else SETTLED_BAND
         got, unsettled = measure.to_bits(values[kind][warmup:, part], vdd, band=band)
-        if unsettled.any():
-            c, k = np.argwhere(unsettled)[0]
-            raise MeasureError(f"{name}: {blocks.slice_name(part[k])} had not settled its decision of trial "
-                               f"{c + warmup} ({kind} {values[kind][c + warmup, part[k]]:.3f} V)")
+        for c, k in np.argwhere(unsettled):
+            lose(lost, part[k], f"{name}: {blocks.slice_name(part[k])} had not settled its decision of trial "
+                                f"{c + warmup} ({kind} {values[kind][c + warmup, part[k]]:.3f} V)")
         bits[kind] = got
     changed = (bits["qs"] != bits["qe"]) | (bits["qs"] != bits["dq"])
-    if changed.any():
-        c, k = np.argwhere(changed)[0]
-        raise MeasureError(f"{name}: {blocks.slice_name(part[k])} changed its decision of trial {c + warmup} "
-                           "during the update after it")
+    for c, k in np.argwhere(changed):
+        lose(lost, part[k], f"{name}: {blocks.slice_name(part[k])} changed its decision of trial {c + warmup} "
+                            "during the update after it")
     levels = np.full((trials - warmup, NSLICE), np.nan)
     decided = np.zeros((trials - warmup, NSLICE), np.uint8)
     levels[:, part] = values["lv"][warmup:, part]
@@ -161,11 +167,11 @@ def read_log(texts, trials, part, vdd, name, warmup=1):
     return levels, decided
 
 
-def settle(levels, decided, center, half, steps, part, name="search"):
+def settle(levels, decided, center, half, steps, part, name="search", lost=None):
     """Each slicer's threshold from its levels and decisions [trial, slicer] (warm-up
     dropped), the middle of its last bracket, and the end of the bracket it reached
     (-1 or +1, else 0), where the threshold reads as that end. A level off its
-    schedule is an error naming the slicer."""
+    schedule is an error naming the slicer, or kept in a dict `lost`."""
     levels, decided = np.asarray(levels, float), np.asarray(decided)
     center, half = np.broadcast_to(center, NSLICE), np.broadcast_to(half, NSLICE)
     fraction = fractions(steps)
@@ -178,17 +184,19 @@ def settle(levels, decided, center, half, steps, part, name="search"):
         for c in range(steps):
             step = half[i] * fraction[c - 1] if c else 0.0
             if not abs(levels[c, i] - want) <= max(LEVEL_TOLERANCE * step, LEVEL_FLOOR):
-                raise MeasureError(f"{name}: {blocks.slice_name(i)} saw {levels[c, i] * 1e3:.4f} mV in trial {c + 1} "
-                                   f"where its schedule had {want * 1e3:.4f} mV")
+                lose(lost, i, f"{name}: {blocks.slice_name(i)} saw {levels[c, i] * 1e3:.4f} mV in trial {c + 1} "
+                              f"where its schedule had {want * 1e3:.4f} mV")
+                break
             if c < steps - 1:
                 want = levels[c, i] + (-1 if decided[c, i] else 1) * half[i] * fraction[c]
-        ones, zeros = levels[decided[:, i] == 1, i], levels[decided[:, i] == 0, i]
-        if not len(zeros):
-            end[i], found[i] = -1, center[i] - half[i]
-        elif not len(ones):
-            end[i], found[i] = 1, center[i] + half[i]
         else:
-            found[i] = (zeros.max() + ones.min()) / 2
+            ones, zeros = levels[decided[:, i] == 1, i], levels[decided[:, i] == 0, i]
+            if not len(zeros):
+                end[i], found[i] = -1, center[i] - half[i]
+            elif not len(ones):
+                end[i], found[i] = 1, center[i] + half[i]
+            else:
+                found[i] = (zeros.max() + ones.min()) / 2
     return found, end
 
 
@@ -242,7 +250,7 @@ class Search:
 
 
 def run_search(corner, name, codes, dvt, center, half, steps, part=range(NSLICE), warmup=1, history=None,
-               slicers=None, library=()):
+               slicers=None, library=(), lost=None):
     """The bisection of input_search, returning the ends reached instead of raising.
     A slicer with history[i] 0 or 1 takes forced_steps(steps) searched trials, each
     after a trial forced to that decision; its rows of the result's levels and
@@ -265,12 +273,14 @@ def run_search(corner, name, codes, dvt, center, half, steps, part=range(NSLICE)
                                          warmup, history, slicers, library))
              for k, group in enumerate(groups) if group]
     texts = [text for text, _ in spicerun.run_many(corner, decks, minutes=20)]
-    return read_search(texts, corner.vdd, name, center, half, steps, part, warmup, history)
+    return read_search(texts, corner.vdd, name, center, half, steps, part, warmup, history, lost)
 
 
-def read_search(texts, vdd, name, center, half, steps, part, warmup=1, history=None):
+def read_search(texts, vdd, name, center, half, steps, part, warmup=1, history=None, lost=None):
     """The thresholds of run_search from its logs. A forced trial that decided against
-    its force is an error naming the slicer."""
+    its force is an error naming the slicer. Given a dict `lost`, a slicer whose
+    search lost its schedule (a decision still turning in the update after it, or a
+    trial off its level) reads NaN and its reason is kept there."""
     history = np.full(NSLICE, -1) if history is None else np.asarray(history, int)
     plain = [i for i in part if history[i] < 0]
     forced = [i for i in part if history[i] >= 0]
@@ -278,21 +288,23 @@ def read_search(texts, vdd, name, center, half, steps, part, warmup=1, history=N
     found, end = np.full(NSLICE, np.nan), np.zeros(NSLICE, np.int8)
     levels, decided = np.full((steps, NSLICE), np.nan), np.zeros((steps, NSLICE), np.uint8)
     if plain:
-        got_levels, got_decided = read_log(texts, trials, plain, vdd, name, warmup)
-        got = settle(got_levels, got_decided, center, half, steps, plain, name)
+        got_levels, got_decided = read_log(texts, trials, plain, vdd, name, warmup, lost)
+        got = settle(got_levels, got_decided, center, half, steps, [i for i in plain if i not in (lost or {})], name,
+                     lost)
         found[plain], end[plain] = got[0][plain], got[1][plain]
         levels[:, plain], decided[:, plain] = got_levels[:, plain], got_decided[:, plain]
     if forced:
         # rows from the last warm-up trial, the first forced one: forced and searched in turn
         count = forced_steps(steps)
-        got_levels, got_decided = read_log(texts, trials, forced, vdd, name, warmup - 1)
+        got_levels, got_decided = read_log(texts, trials, forced, vdd, name, warmup - 1, lost)
+        forced = [i for i in forced if i not in (lost or {})]
         for i in forced:
             wrong = np.nonzero(got_decided[0:2 * count:2, i] != history[i])[0]
             if len(wrong):
                 raise MeasureError(f"{name}: {blocks.slice_name(i)} decided {1 - history[i]} in trial "
                                    f"{warmup - 1 + 2 * wrong[0]}, forced to {history[i]} ({FORCE * 1e3:.0f} mV past its level)")
         searched_levels, searched_decided = got_levels[1:2 * count:2], got_decided[1:2 * count:2]
-        got = settle(searched_levels, searched_decided, center, half, count, forced, name)
+        got = settle(searched_levels, searched_decided, center, half, count, forced, name, lost)
         found[forced], end[forced] = got[0][forced], got[1][forced]
         levels[:count, forced], decided[:count, forced] = searched_levels[:, forced], searched_decided[:, forced]
     return Search(found, end, levels, decided)

@@ -251,10 +251,12 @@ def reference(dvt, jump=None):
 class FakeBank:
     """A sar.run_search that bisects ideally on `reference` thresholds, memory m after a forced decision."""
 
-    def __init__(self, jump=None, memory=0.4e-3):
+    def __init__(self, jump=None, memory=0.4e-3, turning=(), times=1):
         self.jump, self.memory, self.runs, self.cells = jump, memory, [], set()
+        self.turning, self.times = dict.fromkeys(turning, times), times
 
-    def __call__(self, corner, name, codes, dvt, center, half, steps, part, warmup, history, slicers, library):
+    def __call__(self, corner, name, codes, dvt, center, half, steps, part, warmup, history, slicers, library,
+                 lost=None):
         part = list(part)
         decks = [[k for k in part if k < dac.DECK], [k for k in part if k >= dac.DECK]]
         assert all(len(deck) % NCMP == 0 for deck in decks) and len(set(part)) == len(part)
@@ -272,6 +274,11 @@ class FakeBank:
                 vth += self.memory / 2 * (1 if history[k] else -1)
             count = steps if history[k] < 0 else sar.forced_steps(steps)
             resolution = sar.resolution(half[k], count)
+            turning = (tuple(dvt[k]), code)
+            if self.turning.get(turning):
+                self.turning[turning] -= 1
+                lost[k] = f"{name}: {blocks.slice_name(k)} changed its decision of trial 5 during the update after it"
+                continue
             if abs(vth - center[k]) > half[k]:
                 end[k] = np.sign(vth - center[k])
                 found[k] = center[k] + end[k] * half[k]
@@ -381,3 +388,82 @@ def test_full_bench_on_a_stand_in_bank(monkeypatch, capsys, tmp_path):
     assert bank.cells == {f"slicer_m{case}_{i}" for case in (1, 2, 3) for i in range(NSLICE)}
     searches = 4 * NSLICE * (2 + 28) + 2
     assert sum(count for _, count, _ in bank.runs) == pytest.approx(searches, abs=2 * NCMP)
+
+
+def bisection_log(vth, center, half, steps, warmup, slot=0):
+    """The log lines of an ideal plain bisection of one slicer at vth."""
+    fraction = sar.fractions(steps)
+    level, lines = center, []
+    for c in range(warmup + steps):
+        decided = level > vth
+        q = 0.7 * decided
+        lines += [f"lv{c}_{slot} = {level:.9e}", f"qs{c}_{slot} = {q:.6e}", f"qe{c}_{slot} = {q:.6e}",
+                  f"dq{c}_{slot} = {q:.6e}"]
+        j = c - warmup
+        if 0 <= j < steps - 1:
+            level += (-1 if decided else 1) * half * fraction[j]
+    return "\n".join(lines) + "\n"
+
+
+def test_a_garbled_or_missing_log_line_fails_the_search():
+    center, half = np.zeros(NSLICE), np.full(NSLICE, 0.012)
+    text = bisection_log(0.0031, 0.0, 0.012, dac.SECOND_STEPS, dac.WARMUP)
+    got = sar.read_search([text], 0.7, "t", center, half, dac.SECOND_STEPS, [0], dac.WARMUP)
+    assert abs(got.found[0] - 0.0031) <= sar.resolution(0.012, dac.SECOND_STEPS)
+    last = dac.WARMUP + dac.SECOND_STEPS - 1
+    with pytest.raises(MeasureError, match="garbled"):
+        sar.read_search([text.replace(f"dq{last}_0 = ", f"dq{last}_0 = 0.7.1")], 0.7, "t", center, half,
+                        dac.SECOND_STEPS, [0], dac.WARMUP)
+    with pytest.raises(MeasureError, match="w0k0 has no qe"):
+        sar.read_search([text.replace("qe4_0", "qx4_0")], 0.7, "t", center, half, dac.SECOND_STEPS, [0], dac.WARMUP)
+    with pytest.raises(MeasureError, match="w0k0 has no lv"):
+        sar.read_search([""], 0.7, "t", center, half, dac.SECOND_STEPS, [0], dac.WARMUP)
+
+
+def test_a_search_that_lost_its_schedule_is_taken_again_with_its_group(monkeypatch, capsys):
+    dvt = blocks.mismatch()
+    w2k4 = 14
+    bank = FakeBank(turning=[(tuple(dvt[w2k4]), dac.word(1, 16))])
+    figure, out = run_bench(monkeypatch, capsys, bank)
+    assert figure["reversals"] == 0
+    assert "slot " in out and "holding w2k4 at -16" in out
+    assert [name for name, _, _ in bank.runs][-1] == "codesr0"
+    assert [count for name, count, _ in bank.runs if name == "codesr0"] == [5]
+    bank = FakeBank(turning=[(tuple(dvt[w2k4]), dac.word(1, 16))], times=2)
+    monkeypatch.setattr(dac.sar, "run_search", bank)
+    corner = type("Corner", (), {"name": "tt", "vdd": 0.7, "temp": 25.0})()
+    with pytest.raises(MeasureError, match="on two paths: .*holding w2k4 at -16"):
+        dac.bench(corner)
+
+
+def test_a_threshold_beyond_the_whole_bracket_is_counted_at_its_end(monkeypatch, capsys):
+    dvt = blocks.mismatch()
+    bank = FakeBank(jump=(63, dvt[15], 0.3))               # w3k0 jumps 300 mV at 63
+    figure, out = run_bench(monkeypatch, capsys, bank)
+    assert "w3k0 at +63: beyond the upper end of the whole bracket, counted at +320.0 mV" in out
+    assert "w3k0 at -63: beyond the lower end of the whole bracket" in out
+    assert figure["step_mv"] > 100 and figure["reversals"] == 0
+
+
+def test_a_decision_turning_in_its_update_loses_that_search_alone():
+    center, half = np.zeros(NSLICE), np.full(NSLICE, 0.012)
+    steps, warmup = dac.SECOND_STEPS, dac.WARMUP
+    text = bisection_log(0.0031, 0.0, 0.012, steps, warmup, 0) + bisection_log(-0.0052, 0.0, 0.012, steps, warmup, 7)
+    turned = re_place(text, "qe5_7", 0.35)
+    with pytest.raises(MeasureError, match="w1k2 had not settled its decision of trial 5"):
+        sar.read_search([turned], 0.7, "t", center, half, steps, [0, 7], warmup)
+    lost = {}
+    got = sar.read_search([turned], 0.7, "t", center, half, steps, [0, 7], warmup, lost=lost)
+    assert list(lost) == [7] and "trial 5" in lost[7]
+    assert np.isnan(got.found[7]) and abs(got.found[0] - 0.0031) <= sar.resolution(0.012, steps)
+    with pytest.raises(MeasureError, match="garbled"):
+        sar.read_search([re_place(text, "qe5_7", "x")], 0.7, "t", center, half, steps, [0, 7], warmup, lost={})
+    lost = {}
+    shifted = re_place(text, "lv6_0", "1.0e-2")
+    got = sar.read_search([shifted], 0.7, "t", center, half, steps, [0, 7], warmup, lost=lost)
+    assert list(lost) == [0] and "where its schedule had" in lost[0] and np.isnan(got.found[0])
+
+
+def re_place(text, name, value):
+    lines = [f"{name} = {value}" if line.startswith(f"{name} ") else line for line in text.splitlines()]
+    return "\n".join(lines) + "\n"
