@@ -242,10 +242,23 @@ delvtrand on every device of each DAC at 18.4 mV / √nfin over three seeds.
 | CPU | 14.3 CPU-min | 14.7 | 14.2 | 3 (plan) |
 
 The table is CI 7cabe23's, from the bench's former method, which took the steps
-between its searched codes from the DAC's settled current. On the rebuilt DAC of
-c312404 the direct bench at tt (`signoff sim`, not CI) gives a reach of 130.2 mV
-(w3k0 at −63), no reversal, a largest step of 3.56 mV (w2k4, +47 to +48), a mean
-step of 2.48 mV, an INL of 3.0 LSB, a memory of 0.46 mV and 9.5 CPU-minutes.
+between its searched codes from the DAC's settled current. The rebuilt DAC of
+c312404 gives on the direct bench (`signoff sim`, not CI):
+
+| dac bench, direct (c312404) | tt | ss | limit |
+|---|---|---|---|
+| reach from 0 V, least of the 20 | 130.2 mV (w3k0 at −63) | 115.6 (w0k0 at +63) | ≥ 150 mV |
+| carry steps where a reference falls | 0 | 0 | 0 |
+| largest carry step | 3.56 mV (w2k4, +47 to +48) | 4.74 (w3k0, −63 to −62) | ≤ 4 mV |
+| smallest carry step | 0.47 mV (w0k2, −0 to +0) | 0.09 (w2k4, −4 to −3) | |
+| mean step (LSB) | 2.48 mV | 2.23 | 3.35 ± 8 % (plan) |
+| INL at the carry codes, endpoint fit | 3.0 LSB | 3.0 | ≤ 1 (plan) |
+| E-to-S step match within a way, worst | 3.0 % | 4.1 | ≤ 3 % (plan) |
+| memory of the last decision, w0k2 at +63 | 0.46 mV | 2.0 | |
+| CPU | 9.5 CPU-min | 7.6 and 10.6 (two runs) | 5 (plan) |
+
+A threshold found by bisection lies within the comparator's memory band, so at ss
+a step between two codes carries up to about 2 mV of it.
 
 ### Calibration through the front end
 
