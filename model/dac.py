@@ -454,7 +454,7 @@ def mismatched_cell(netlist, cell, name, rng, sigma):
 
 def slicer_copy(text, name, dac):
     """spice/slicer.sp's slicer as `name`, its reference DAC the subcircuit `dac`."""
-    lines = []
+    lines, replaced = [], 0
     for line in subcircuit(text, "slicer"):
         if line.lower().startswith(".subckt"):
             line = re.sub(r"(?i)^\.subckt\s+slicer\b", f".subckt {name}", line)
@@ -462,8 +462,9 @@ def slicer_copy(text, name, dac):
             line = f".ends {name}"
         elif re.match(r"(?i)^x\S*\s.*\bref_dac7\b", line):
             line = re.sub(r"\bref_dac7\b", dac, line)
+            replaced += 1
         lines.append(line)
-    if sum(dac in line for line in lines) != 1:
+    if replaced != 1:
         raise MeasureError(f"the slicer does not hold one instance of ref_dac7 to replace by {dac}")
     return lines
 
