@@ -264,8 +264,8 @@ def test_the_way_load_connects_every_port_by_name():
 
 
 def test_the_way_load_refuses_a_port_it_cannot_place():
-    with pytest.raises(MeasureError, match="ld"):
-        cs.way_load(NETLIST.replace("m0 vbn vdd vss", "m0 vbn ld vdd vss"))
+    with pytest.raises(MeasureError, match="trim"):
+        cs.way_load(NETLIST.replace("m0 vbn vdd vss", "m0 vbn trim vdd vss"))
     with pytest.raises(MeasureError):
         cs.way_load(NETLIST.replace("ref_dac7", "other_dac"))
 
