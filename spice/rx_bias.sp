@@ -53,11 +53,11 @@ NRt rt vdd vss vss nmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} p
 * loads: matched pmos mirror, 4 fins keeps the replica drains near 0.35 V
 NLa xa xa vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={2*(4*27e-9+54e-9)} pdej={2*(4*27e-9+54e-9)}
 NLb xb xa vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={2*(4*27e-9+54e-9)} pdej={2*(4*27e-9+54e-9)}
-* sink of the difference current: NS = 6 of the DAC's units, gates on vbn_dac, with
-* their degeneration and a closed copy of a binary branch's switch
-NSu xb vbn_dac qs vss nmos_lvt l=20n nfin=36 asej={36*1.458e-15} adej={36*1.458e-15} psej={2*(36*27e-9+54e-9)} pdej={2*(36*27e-9+54e-9)}
-RSu qs rs {16.667k*rscale}
-NSw rs vdd vss vss nmos_slvt l=20n nfin=12 asej={12*1.458e-15} adej={12*1.458e-15} psej={2*(12*27e-9+54e-9)} pdej={2*(12*27e-9+54e-9)}
+* sink of the difference current: NS = 10 of the DAC's units, as a unit is built,
+* a closed drain switch over its source and degeneration
+NSw xb vdd qs vss nmos_lvt l=20n nfin=10 asej={10*1.458e-15} adej={10*1.458e-15} psej={2*(10*27e-9+54e-9)} pdej={2*(10*27e-9+54e-9)}
+NSu qs vbn_dac rs vss nmos_lvt l=20n nfin=60 asej={60*1.458e-15} adej={60*1.458e-15} psej={2*(60*27e-9+54e-9)} pdej={2*(60*27e-9+54e-9)}
+RSu rs vss {16.7k*rscale}
 * OTA2 (xb vs xa) sets vbn_dac so that xb = xa: the mirror then balances exactly; slvt inputs for headroom at 0.35 V
 N2a d2 xb t2 vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*(2*27e-9+54e-9)} pdej={2*(2*27e-9+54e-9)}
 N2b vbn_dac xa t2 vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*(2*27e-9+54e-9)} pdej={2*(2*27e-9+54e-9)}
@@ -70,10 +70,11 @@ N2pb vbn_dac d2 vdd vdd pmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-
 * after power-up; with 10 pF the dip is 0.5 mV and the drift a tenth.
 Cdac vbn_dac vss {10p*cscale}
 * ---- the DACs' cascode gate ----
-* 0.7 vdd from a 200 kohm divider, decoupled: every DAC's cascodes share it
-Rv1 vdd vcas {60k*rscale}
-Rv2 vcas vss {140k*rscale}
-Cvcas vcas vss {2p*cscale}
+* 0.7 vdd from a divider, decoupled: the cascodes of all 20 DACs share it, and
+* their drains swing in every evaluation
+Rv1 vdd vcas {21k*rscale}
+Rv2 vcas vss {49k*rscale}
+Cvcas vcas vss {10p*cscale}
 * wire
 Cw_vcas vcas vss {cwire}
 Cw_vbn_ctle vbn_ctle vss {cwire}
