@@ -40,6 +40,8 @@ def scaled_cell(netlist, cell, factor, name):
             line = re.sub(rf"(?i)^\.subckt\s+{cell}\b", f".subckt {name}", line)
         elif line.lower().startswith(".ends"):
             line = f".ends {name}"
+        elif line.lower().startswith(".func"):
+            pass
         elif head == "n":
             if not re.search(r"\bnfin=\d+", line):
                 raise MeasureError(f"{cell}: a device without a fin count: {line}")
@@ -326,6 +328,7 @@ class GridSearch:
         self.grid = guess + np.linspace(-GRID_SPAN / 2, GRID_SPAN / 2, TRIALS)
         self.bracket = None
         self.blurred = False
+        self.below, self.above = -np.inf, np.inf     # highest level decided 0, lowest decided 1
 
     @property
     def done(self):
@@ -350,6 +353,18 @@ class GridSearch:
             decisions = np.concatenate([[0], decisions, [1]])
         ones, zeros = np.nonzero(decisions == 1)[0], np.nonzero(decisions == 0)[0]
         if not len(ones) or not len(zeros):
+            if len(zeros):
+                self.below = max(self.below, levels[-1])
+            else:
+                self.above = min(self.above, levels[0])
+            if np.isfinite(self.below) and np.isfinite(self.above):
+                # an earlier grid turned the other way: the crossing lies between the two
+                if self.above <= self.below:
+                    raise MeasureError(f"decisions fall as the input rises between {self.above * 1e3:.2f} "
+                                       f"and {self.below * 1e3:.2f} mV")
+                self.grid = self.below + (self.above - self.below) * np.arange(1, TRIALS + 1) / (TRIALS + 1)
+                self.bracket = (self.below, self.above)
+                return
             # no turn: look further out, on a coarser grid
             step = levels[1] - levels[0]
             side = 1 if len(zeros) else -1
@@ -361,7 +376,8 @@ class GridSearch:
             raise MeasureError(f"decisions {list(decisions)} fall as the input rises")
         self.bracket = (levels[first_one - 1], levels[last_zero + 1])
         self.blurred = last_zero > first_one
-        if self.blurred and self.bracket[1] - self.bracket[0] > blocks.HYSTERESIS_MAX:
+        # the band is where the decisions interleave, between the first 1 and the last 0
+        if self.blurred and levels[last_zero] - levels[first_one] > blocks.HYSTERESIS_MAX:
             raise MeasureError(f"decisions {list(decisions)} interleave over more than "
                                f"{blocks.HYSTERESIS_MAX * 1e3:.1f} mV")
         low, high = self.bracket

@@ -37,6 +37,13 @@ FIRST_STEPS = 11
 CARRY_HALF = 12e-3
 REACH_HALF = 12e-3
 SECOND_STEPS = 8
+# The comparator remembers its last decision over a band that grows with the code
+# (0.5 mV at 0 and about 2 mV at 32 at tt), and a plain bisection lands anywhere in
+# it, so a carry's two searches could part by up to twice the band. Every searched
+# trial of a carry therefore follows one forced to a 1, at twice the run length for
+# the same resolution.
+CARRY_HISTORY = 1
+CARRY_STEPS = 2 * SECOND_STEPS
 MEMORY_HALF = 2e-3              # the band reached past 0.8 mV at ss
 WHOLE = (VTH_BRACKET, 13)
 REPEAT_SHIFT = 1 / 3           # of the half-width: a repeat's center moves this far, so it takes another path
@@ -245,14 +252,15 @@ class Search:
     case: int = 0              # 0 the DAC as drawn, k its copy with the k-th seed's mismatch (make dac-full)
     history: int = -1          # 0 or 1: each searched trial follows one forced to that decision
     repeat: bool = False       # filling a way: another path to a search of its deck, kept out of the figures
+    memory: bool = False       # one of the pair that bounds the comparator's memory, kept out of the figures
 
 
 def fill(deck):
     """A deck with its last way filled by repeats of its plain searches, each center
     moved by REPEAT_SHIFT of its half-width."""
-    plain = [s for s in deck if s.history < 0]
+    plain = [s for s in deck if not s.memory]
     if not plain:
-        raise MeasureError("a deck of forced searches alone has nothing to repeat to fill its way")
+        raise MeasureError("a deck of memory searches alone has nothing to repeat to fill its way")
     deck = list(deck)
     k = 0
     while len(deck) % NCMP:
@@ -348,7 +356,7 @@ class Measurement:
                         lost[s] = why
                 elif s.repeat:
                     self.repeats.append((s, got, None))
-                elif s.history >= 0:
+                elif s.memory:
                     self.memory[s.history] = (s, got)
                 else:
                     self.found[(s.case, s.comparator, s.code)] = got
@@ -379,8 +387,9 @@ class Measurement:
         ends = self.attempt(name, groups, steps)
         narrow = {(s.case, s.comparator, s.code) for s in ends if s.half < WHOLE[0]}
         again = [[dataclasses.replace(s, center=0.0, half=WHOLE[0]) for s in group
-                  if (s.case, s.comparator, s.code) in narrow and s.history < 0] for group in groups]
-        self.attempt(f"{name}w", again, WHOLE[1])
+                  if (s.case, s.comparator, s.code) in narrow and not s.memory] for group in groups]
+        forced = any(s.history >= 0 for group in again for s in group)
+        self.attempt(f"{name}w", again, 2 * WHOLE[1] if forced else WHOLE[1])
         for s in (s for group in again for s in group):
             self.widened.append((s, self.found[(s.case, s.comparator, s.code)]))
         self.repeats = [(s, got, first or self.found[(s.case, s.comparator, s.code)]) for s, got, first in self.repeats]
@@ -397,15 +406,16 @@ def end_searches(dvt, comparators, case=0):
              Search(i, MINUS_63, offset[i] - FULL_SCALE * LSB_PLAN, END_HALF, case)] for i in comparators]
 
 
-def carry_groups(dvt, ends, comparators, case=0):
+def carry_groups(dvt, ends, comparators, case=0, history=-1):
     """Groups of searches of every carry code of `comparators`, about the line from the
     offset to each side's +-63 in `ends`: -1, -0, +0 and +1 together, then each carry's
-    two codes on either side, in order of magnitude."""
+    two codes on either side, in order of magnitude. With a history, every searched
+    trial follows one forced to that decision."""
     offset = offsets(dvt)
 
     def about(i, code):
         end = threshold(ends, i, word(bool(code & 64), FULL_SCALE)).value
-        return Search(i, code, offset[i] + (end - offset[i]) * (code & 63) / FULL_SCALE, CARRY_HALF, case)
+        return Search(i, code, offset[i] + (end - offset[i]) * (code & 63) / FULL_SCALE, CARRY_HALF, case, history)
 
     groups = [[about(i, code) for code in (word(1, 1), MINUS_0, PLUS_0, word(0, 1))] for i in comparators]
     for a, b in CARRIES[1:]:
@@ -422,7 +432,7 @@ def reach_groups(predicted, comparators, case=0):
 def memory_group(ends, comparator, code=PLUS_63):
     """One comparator's threshold after forced 1s and after forced 0s, about `ends`."""
     center = threshold(ends, comparator, code).value
-    return [Search(comparator, code, center, MEMORY_HALF, history=h) for h in (1, 0)]
+    return [Search(comparator, code, center, MEMORY_HALF, history=h, memory=True) for h in (1, 0)]
 
 
 # the DAC's own mismatch
@@ -577,9 +587,9 @@ def bench(corner):
     predicted = fit_ends(ends, dvt, list(carriers) + fitted, rest)
     predicted.update({key: got.value for key, got in ends.items()})
 
-    groups = carry_groups(dvt, ends, carriers) + reach_groups(predicted, rest) + [memory_group(ends, carriers[2])]
     measurement.found.clear()
-    measurement.search("codes", groups, SECOND_STEPS)
+    measurement.search("codes", carry_groups(dvt, ends, carriers, history=CARRY_HISTORY), CARRY_STEPS)
+    measurement.search("reach", reach_groups(predicted, rest) + [memory_group(ends, carriers[2])], SECOND_STEPS)
     found = measurement.case(0)
     figure, worst = figures(found, carriers)
 

@@ -68,10 +68,11 @@ def lane_deck(corner, codes, dvt, bits, plan, stop, step):
     chan = corner.folder / "channel.sp"
     channel.write_spice(chan, delay=False)
     lines = [spicerun.preamble(corner, "lane")]
-    # 1 Tohm from every node to ground, 0.7 pA at most: without it the whole deck's
-    # operating point did not converge at ff with some trained codes
-    # (notes/lane-operating-point-at-ff.md)
-    lines.append(".options rshunt=1e12")
+    # 1 Gohm from every node to ground, as in the bank's decks: without a shunt the
+    # whole deck's operating point did not converge at ff with some trained codes
+    # (notes/lane-operating-point-at-ff.md), and at 1 Tohm the DAC's latch nodes,
+    # which float between code loads, stopped the deck at tt (notes/lane-shunt-at-tt.md)
+    lines.append(".options rshunt=1e9")
     lines.append(".options klu")
     lines.append(f'.include "{chan}"')
     lines += blocks._ip_supplies()

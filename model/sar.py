@@ -39,7 +39,10 @@ SIGN_BAND = 4 * SIGN_WIDTH     # of vdd: latch a this far from mid-rail gives th
 SETTLED_BAND = 0.2             # of vdd: a line nearer mid-rail than this has not settled
 LEVEL_TOLERANCE = 0.01         # of the step, a level's largest distance from its schedule
 LEVEL_FLOOR = 2e-6             # V, and at least this
-FORCE = 5e-3                   # V at the input, past the loop's level, in a trial forced to a decision
+# V at the input past the loop's level in a trial forced to a decision: beyond a
+# carry search's half-width and the memory band, so that no trial of a search
+# starts from the wrong decision
+FORCE = 25e-3
 
 
 def window_start(c):

@@ -69,7 +69,24 @@ def preamble(corner, title, levels=LEVELS):
     return "\n".join(lines) + "\n"
 
 
+OP_FAILED = ("Transient op failed", "operating point could not be simulated")
+
+
 def run(corner, name, deck, minutes=20):
+    """run_once(); where a deck on KLU stops in its operating point, once more on
+    ngspice's sparse solver (at ff with the rebuilt DAC some bank decks' operating
+    points converged only there). The cpu seconds count both runs."""
+    try:
+        return run_once(corner, name, deck, minutes)
+    except DeckFailed as error:
+        if ".options klu\n" not in deck or not any(words in str(error) for words in OP_FAILED):
+            raise
+        spent = error.cpu
+    text, cpu = run_once(corner, name + "_sparse", deck.replace(".options klu\n", ".options sparse\n"), minutes)
+    return text, spent + cpu
+
+
+def run_once(corner, name, deck, minutes=20):
     """Write and run one deck in the corner's folder. Returns (log text, cpu seconds).
 
     The deck's .control block must end with ENDING. A log without the end marker or

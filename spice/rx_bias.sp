@@ -1,18 +1,16 @@
 * rx_bias: bias of the receiver slice.
 * vbn_ctle: gate-drain node of a diode-connected nmos_lvt (nfin=2) carrying the bench
 *   current at ibias (50 uA); CTLE tails mirror it (nfin = 2 * I_tail / 50 uA).
-* vbn_dac: unit-current bias of the reference DACs (one stacked unit fin per LSB).
+* vbn_dac: unit-current bias of the reference DACs.
 *   The unit current comes from a replica of the comparator's input pair (1/3 size,
 *   same devices, same tail switch held on) at the bank common mode cm, driven by
 *   +-dV/2 around cm; a servo loop sinks the replica's difference current
-*   I(cm+dV/2) - I(cm-dV/2) through NS stacked unit fins whose gates are vbn_dac,
-*   with the DAC's switch between the two devices, so one DAC unit carries that
-*   difference / NS and a DAC step in volts is set by dV and NS, not by gm.
-*   dV = 0.059*vdd + 0.084*cm (resistor ratios, 83.5 mV at 0.70 V, cm = 0.50 V): half
-*   of it a fraction of vdd, half a fraction of the bank CM. The replica follows the
-*   comparator's gm; the DAC's share of the comparator's integration window grows
-*   with vdd, so a step that followed vdd in full would spread +-6 % over the corners,
-*   this split +-3 %.
+*   I(cm+dV/2) - I(cm-dV/2) through NS units built as the DAC's, gates on vbn_dac,
+*   so one DAC unit carries that difference / NS and a DAC step in volts is set by
+*   dV and NS, not by gm.
+*   dV = 0.149*vdd - 0.054*cm (resistor ratios, 77.4 mV at 0.70 V, cm = 0.50 V). The
+*   comparator's step per volt of dV falls from ss to ff, so dV rises faster than vdd,
+*   and the LSB stays within 3 % over the corners.
 * Junction areas per fin: 27 nm x 54 nm.
 .subckt rx_bias ibias cm vbn_ctle vbn_dac vcas vdd vss
 * ---- CTLE bias ----
@@ -30,11 +28,11 @@ Rt vdd a {39.55k*rscale}
 Rda a m {10.45k*rscale}
 * m to vss: 50 kOhm, so the pass pmos always sources (~6 uA net)
 Rm m vss {50k*rscale}
-* b = 0.150*vdd + 0.707*m (0.143 to vss): three-resistor node
-Rb1 vdd b {133.7k*rscale}
-Rb2 m b {28.28k*rscale}
-Rb3 b vss {139.6k*rscale}
-* dV = a - b = 0.059*vdd + 0.084*cm = 83.5 mV at 0.70 V, centred on cm
+* b = 0.060*vdd + 0.845*m (0.095 to vss): three-resistor node
+Rb1 vdd b {333.3k*rscale}
+Rb2 m b {23.68k*rscale}
+Rb3 b vss {209.9k*rscale}
+* dV = a - b = 0.149*vdd - 0.054*cm = 77.4 mV at 0.70 V, centred on cm
 Ca a vss {100f*cscale}
 Cb b vss {100f*cscale}
 * OTA1 (m vs cm) drives the pmos that supplies the string's 6 uA difference; gate-only load on cm

@@ -27,6 +27,14 @@ def test_scaled_cell_multiplies_devices_junctions_and_wires():
     assert lines[-1] == ".ends pair_x20"
 
 
+def test_scaled_cell_keeps_a_junction_function_and_scales_its_uses():
+    cell = CELL.replace("dvt=0\n", "dvt=0\n.func aj(n) {n*1.458e-15}\n").replace(
+        "asej={3*1.458e-15}", "asej={aj(3)}")
+    lines = ch.scaled_cell(cell, "pair", 20, "pair_x20")
+    assert lines[1] == ".func aj(n) {n*1.458e-15}"
+    assert "nfin=60" in lines[2] and "asej={20*(aj(3))}" in lines[2]
+
+
 def test_scaled_cell_refuses_what_it_cannot_scale():
     with pytest.raises(MeasureError):
         ch.scaled_cell(CELL, "nocell", 20, "x")
@@ -156,6 +164,19 @@ def test_grid_search_narrows_to_its_resolution(truth):
     assert search.done and abs(search.value - truth) <= ch.GRID_RESOLUTION / 2
 
 
+@pytest.mark.parametrize("truth, guess", [(92.0e-3, 107.2e-3), (-92.0e-3, -107.2e-3)])
+def test_grid_search_keeps_the_side_an_earlier_grid_decided(truth, guess):
+    search = ch.GridSearch(guess)
+    seen = []
+    for _ in range(6):
+        if search.done:
+            break
+        seen.append(search.levels().copy())
+        search.update((search.levels() > truth).astype(int))
+    assert search.done and abs(search.value - truth) <= ch.GRID_RESOLUTION / 2
+    assert len(seen) <= 5 and all(np.all(np.abs(levels - truth) < 0.05) for levels in seen)
+
+
 def test_grid_search_looks_further_out_and_refuses_a_turn_back():
     search = ch.GridSearch(0.0)
     search.update(np.zeros(ch.TRIALS, int))
@@ -197,6 +218,17 @@ def test_comparator_figures():
     assert found.lsb == pytest.approx(3.4e-3)
     assert found.t_d == pytest.approx(87e-12)
     assert found.offsets([[2e-3, 5e-3]]) == pytest.approx([3.5e-3])
+
+
+def test_grid_search_measures_the_band_between_the_first_1_and_the_last_0():
+    search = ch.GridSearch(0.0)
+    search.bracket, search.grid = (0.0, 10e-3), np.linspace(10e-3 / 6, 50e-3 / 6, 5)
+    search.update(np.array([0, 0, 0, 1, 0]))       # interleaved over one grid step, 1.67 mV
+    assert search.done and search.blurred
+    search = ch.GridSearch(0.0)
+    search.bracket, search.grid = (0.0, 10e-3), np.linspace(10e-3 / 6, 50e-3 / 6, 5)
+    with pytest.raises(MeasureError):
+        search.update(np.array([0, 1, 0, 0, 1]))   # over three, 5 mV
 
 
 def test_grid_search_takes_an_interleaved_band_as_the_crossing():

@@ -216,7 +216,7 @@ def test_packing_fills_a_short_deck_with_repeats():
     assert len(repeats) == 2
     assert repeats[0] == dataclasses.replace(last[0], center=last[0].center + 0.002, repeat=True)
     with pytest.raises(MeasureError):
-        dac.pack([[dac.Search(2, dac.PLUS_63, 0.15, 0.0012, history=1)]])
+        dac.pack([[dac.Search(2, dac.PLUS_63, 0.15, 0.0012, history=1, memory=True)]])
     with pytest.raises(MeasureError):
         dac.pack([[dac.Search(2, dac.PLUS_63, 0.15, 0.0012)] * 11])
 
@@ -298,8 +298,8 @@ def run_bench(monkeypatch, capsys, bank):
 def test_bench_on_a_stand_in_bank(monkeypatch, capsys):
     bank = FakeBank()
     figure, out = run_bench(monkeypatch, capsys, bank)
-    assert [count for _, count, _ in bank.runs] == [10] + [20] * 6
-    assert [steps for _, _, steps in bank.runs] == [dac.FIRST_STEPS] + [dac.SECOND_STEPS] * 6
+    assert [count for _, count, _ in bank.runs] == [10] + [20] * 4 + [5] + [20] * 2
+    assert [steps for _, _, steps in bank.runs] == [dac.FIRST_STEPS] + [dac.CARRY_STEPS] * 5 + [dac.SECOND_STEPS] * 2
     dvt = blocks.mismatch()
     lsb = [(reference(dvt[i])(dac.PLUS_63) - reference(dvt[i])(dac.MINUS_63)) / 126 for i in range(NSLICE)]
     assert figure["lsb_mv"] == pytest.approx(np.mean(lsb) * 1e3, abs=1e-4)
@@ -310,7 +310,8 @@ def test_bench_on_a_stand_in_bank(monkeypatch, capsys):
     assert band == pytest.approx(0.4, abs=2 * sar.resolution(dac.MEMORY_HALF, sar.forced_steps(dac.SECOND_STEPS)) * 1e3)
     assert "w0k2 at +63 reads" in out
     reach = min(min(reference(dvt[i])(dac.PLUS_63), -reference(dvt[i])(dac.MINUS_63)) for i in range(NSLICE))
-    assert figure["range_mv"] == pytest.approx(reach * 1e3, abs=0.1)
+    # the carry comparators' ends are searched after a forced 1, half the band higher
+    assert figure["range_mv"] == pytest.approx(reach * 1e3, abs=0.1 + 0.2)
 
 
 def test_bench_finds_a_jump_beyond_its_bracket(monkeypatch, capsys):
@@ -321,7 +322,7 @@ def test_bench_finds_a_jump_beyond_its_bracket(monkeypatch, capsys):
     assert figure["reversals"] == 2
     assert "w3k0 -16 to -15" in out and "w3k0 +15 to +16" in out
     assert "searched again over +-320 mV" in out
-    assert [steps for _, _, steps in bank.runs][-1] == dac.WHOLE[1]
+    assert 2 * dac.WHOLE[1] in [steps for _, _, steps in bank.runs]
 
 
 # the DAC's own mismatch
@@ -427,7 +428,7 @@ def test_a_search_that_lost_its_schedule_is_taken_again_with_its_group(monkeypat
     figure, out = run_bench(monkeypatch, capsys, bank)
     assert figure["reversals"] == 0
     assert "slot " in out and "holding w2k4 at -16" in out
-    assert [name for name, _, _ in bank.runs][-1] == "codesr0"
+    assert "codesr0" in [name for name, _, _ in bank.runs]
     assert [count for name, count, _ in bank.runs if name == "codesr0"] == [5]
     bank = FakeBank(turning=[(tuple(dvt[w2k4]), dac.word(1, 16))], times=2)
     monkeypatch.setattr(dac.sar, "run_search", bank)

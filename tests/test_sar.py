@@ -224,7 +224,7 @@ def test_forced_searches_read_the_threshold_after_each_decision(tmp_path):
     assert np.isnan(got.levels[sar.forced_steps(steps):, 1]).all() and not np.isnan(got.levels[:, 0]).any()
 
     # a comparator that repeats its last decision over more than the force turns a forced trial
-    memory[2], half[2] = -3 * sar.FORCE, 0.012
+    memory[2], half[2] = -3 * sar.FORCE, 2.4 * sar.FORCE
     text, _ = spicerun.run(corner, "turned", forced_deck(thresholds, memory, center, half, steps, warmup, history))
     with pytest.raises(MeasureError, match="w0k2 decided 1 in trial .*, forced to 0"):
         sar.read_search([text], VDD, "turned", center, half, steps, list(thresholds), warmup, history)

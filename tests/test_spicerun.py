@@ -37,6 +37,40 @@ def test_other_failures_are_not_retried(monkeypatch):
         spicerun.run_line_deck(None, "lane", DECK, 1.5e-12, 1e-12)
 
 
+KLU_DECK = "* t\n.options klu\n.tran 2e-12 1e-09 0 2e-12\n.end\n"
+
+
+def test_an_operating_point_that_fails_on_klu_is_run_once_on_sparse(monkeypatch):
+    seen = []
+
+    def fake_run_once(corner, name, deck, minutes=20):
+        seen.append((name, deck))
+        if len(seen) == 1:
+            raise spicerun.DeckFailed("ngspice reported: Error: Transient op failed, timestep too small", 3.0)
+        return "ok", 2.0
+
+    monkeypatch.setattr(spicerun, "run_once", fake_run_once)
+    assert spicerun.run(None, "bank", KLU_DECK) == ("ok", 5.0)
+    assert seen[1][0] == "bank_sparse" and ".options sparse\n" in seen[1][1] and "klu" not in seen[1][1]
+
+
+@pytest.mark.parametrize("deck, message", [
+    (KLU_DECK, "ngspice reported: doAnalyses: TRAN:  Timestep too small; time = 6e-09"),
+    (KLU_DECK.replace(".options klu\n", ""), "ngspice reported: Error: Transient op failed, timestep too small"),
+])
+def test_other_failures_and_decks_are_not_run_on_sparse(monkeypatch, deck, message):
+    calls = []
+
+    def fake_run_once(corner, name, deck, minutes=20):
+        calls.append(name)
+        raise spicerun.DeckFailed(message, 1.0)
+
+    monkeypatch.setattr(spicerun, "run_once", fake_run_once)
+    with pytest.raises(MeasureError):
+        spicerun.run(None, "bank", deck)
+    assert calls == ["bank"]
+
+
 def test_a_deck_without_the_step_is_refused():
     with pytest.raises(MeasureError):
         spicerun.run_line_deck(None, "lane", DECK.replace("1.5e-12", "2e-12"), 1.5e-12, 1e-12)

@@ -17,3 +17,8 @@ supplies it, and the on units' drain nodes also load xm by a code-dependent amou
 switch between the two stacked devices and the middle node pulled to vdd when off
 (bits of 4 units and more), as in the old array. rx_bias's replica carries a closed
 copy of the switch so that a unit matches it.
+
+The rebuilt DAC of this revision switches its branches at the drain again. Its
+48-unit pedestal under each side keeps xm and the cascodes at one operating point
+for every code, and the carry steps are taken from direct bisections on the
+comparator, where this bend would show.

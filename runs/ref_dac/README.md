@@ -1,0 +1,59 @@
+# The references' steps on the rebuilt DAC
+
+**Figures.** `ref_step` (largest step between adjacent codes, at most 4 mV),
+`ref_monotonic` (no reversal) and `ref_range` (reach of at least 150 mV), from
+thresholds bisected directly on the comparators of the lane's mismatch draw: both
+codes of every carry on the three comparators with the most positive, the most
+negative and the smallest offset, and ±63 on all 20 (`model/dac.py`). Each attempt
+was run as
+
+    signoff sim signoff/rx.toml dac --corner tt|ss|ff --out /tmp/runs/NAME_CORNER
+
+on the sources named, at one corner a process.
+
+## Attempt 1: the first cut (c312404)
+
+Units of one fin switched at their sources, steering by nmos on the way's clock,
+the bench of 8a3bfed (plain bisection).
+
+| | tt | ss | ff |
+|---|---|---|---|
+| reach | 130.2 mV | 115.6 | not run |
+| largest step | 3.56 mV | 4.74 | not run |
+| LSB | 2.48 mV | 2.23 | not run |
+
+Reach fails by a fifth. Between this cut and the next, scratch decks tried
+static code latches with merged feet (a 47/48 step of −21 mV), floating feet
+under one array cascode (7.2 mV from 0 to 1, and a memory of earlier codes), feet
+pulled up to vdd (expansive), drain switches without a pedestal (31 to 32 at
+−1.1 mV) and nmos steering with a pedestal (5.2 mV at 15/16, neighbours' codes
+moving a threshold by up to 4.5 mV); each is in notes/.
+
+## Attempt 2: degenerated units, drain switches, pedestal, transmission-gate steering (bfa82de)
+
+Units of 6 fins on 167 kΩ, three 16-unit segments, a 48-unit pedestal a side,
+per-side cascode on `vcas`, rx_bias's dV = 0.059·vdd + 0.084·cm.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| plain bisection (8a3bfed's bench): largest step | 5.31 mV | bench stopped (a forced trial 5 mV past its level turned) | 3.95 |
+| carries after a forced 1 (this revision's bench): largest step | 3.92 mV | 4.32 | 3.50 |
+| reach | 175.5 mV | 184.8 | 158.7 |
+| LSB | 3.20 mV | 3.34 | 2.92 |
+
+The plain bisection's outliers came from the comparator's memory, which grows with
+the code (notes/comparator-memory-with-code.md); with every carry searched after a
+forced 1 the steps of the three comparators agree to a few tenths of a mV. The
+steps grow towards full scale, where the input pair's transconductance falls, and
+the largest lie at ±62/63 on the comparator whose offset adds to the code. At ss
+the LSB is 14 % above ff's.
+
+## Attempt 3: 10-fin units, and dV rising faster than vdd
+
+With 10 fins a unit (for matching) and the old dV, tt gave a largest step of
+4.21 mV at an LSB of 3.48 mV. With dV = 0.149·vdd − 0.054·cm the LSB came within
+3.09 to 3.26 mV over the corners and the reach 168 to 178 mV, but the largest
+steps were 4.28 / 3.52 / 4.03 mV at tt / ss / ff. With dV 8.5 % lower (0.136·vdd −
+0.049·cm) tt gave 4.11 mV at an LSB of 2.99 mV, ss 3.30 mV, and ff's bench stopped
+on an operating point that did not converge. The 10-fin array's steps at ±62/63
+stood 1.3 to 1.4 LSB, against 1.2 to 1.3 with 6 fins.
