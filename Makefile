@@ -9,6 +9,7 @@
 #   make update  the live code-update bench at tt, ss and ff, outside CI (doc/update.md)
 #   make dac-full every carry of all 20 references, with and without the DAC's own mismatch,
 #                at tt, ss and ff (doc/dac_full.md)
+#   make dac-static  one reference DAC's settled current at every carry, at tt; fails where it falls
 #   make channel_delay  the front end's pulse with and without the channel's delay line, at tt
 #   make lane_step      the lane deck at 2 ps against 1.5 ps, corner by corner (doc/lane_step.md)
 #   make sync           code_sync's ld timing, tau and MTBF at tt, ss and ff (doc/code_sync.md)
@@ -20,7 +21,7 @@ SIGNOFF := signoff
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 
-.PHONY: venv lane check test signoff plots wires2x crossed offset update sync dac-full channel_delay lane_step flow clean
+.PHONY: venv lane check test signoff plots wires2x crossed offset update sync dac-full dac-static channel_delay lane_step flow clean
 
 venv: .venv/.done
 .venv/.done: requirements.txt
@@ -60,6 +61,12 @@ offset update sync: venv
 # Every carry of all 20 references, and with the DAC's own mismatch over three seeds:
 # an estimated three CPU-hours a corner, so the corners run one after the other.
 DAC_FULL_CORNERS ?= tt ss ff
+
+dac-static: venv
+	rm -rf build/extra/dac_static/tt
+	$(SIGNOFF) sim signoff/extra.toml dac_static --corner tt --out build/extra/dac_static/tt || true
+	cat build/extra/dac_static/tt/spec/dac_static/tt/command.log
+	grep -q '^reversals = 0$$' build/extra/dac_static/tt/spec/dac_static/tt/command.log
 
 dac-full: venv
 	status=0; \

@@ -34,16 +34,20 @@ WARMUP = 2
 # mid codes lay 6 to 8 mV under it at tt), and the other comparators' +-63
 END_HALF = 80e-3
 FIRST_STEPS = 11
-CARRY_HALF = 12e-3
+CARRY_HALF = 8e-3
+# the mid codes lie under the line from the offset to +-63, by about this much at
+# 31/32 and as a parabola in the magnitude (5.3 to 6.0 mV at every corner)
+BOW = 5.5e-3
 REACH_HALF = 12e-3
 SECOND_STEPS = 8
 # The comparator remembers its last decision over a band that grows with the code
 # (0.5 mV at 0 and about 2 mV at 32 at tt), and a plain bisection lands anywhere in
 # it, so a carry's two searches could part by up to twice the band. Every searched
-# trial of a carry therefore follows one forced to a 1, at twice the run length for
-# the same resolution.
+# trial of a carry therefore follows one forced to a 1: six searched trials in a
+# run of twelve, 0.13 mV about the bowed line. The other comparators' +-63 share
+# those runs.
 CARRY_HISTORY = 1
-CARRY_STEPS = 2 * SECOND_STEPS
+CARRY_STEPS = 12
 MEMORY_HALF = 2e-3              # the band reached past 0.8 mV at ss
 WHOLE = (VTH_BRACKET, 13)
 REPEAT_SHIFT = 1 / 3           # of the half-width: a repeat's center moves this far, so it takes another path
@@ -415,7 +419,9 @@ def carry_groups(dvt, ends, comparators, case=0, history=-1):
 
     def about(i, code):
         end = threshold(ends, i, word(bool(code & 64), FULL_SCALE)).value
-        return Search(i, code, offset[i] + (end - offset[i]) * (code & 63) / FULL_SCALE, CARRY_HALF, case, history)
+        share = (code & 63) / FULL_SCALE
+        bow = np.sign(end - offset[i]) * BOW * 4 * share * (1 - share)
+        return Search(i, code, offset[i] + (end - offset[i]) * share - bow, CARRY_HALF, case, history)
 
     groups = [[about(i, code) for code in (word(1, 1), MINUS_0, PLUS_0, word(0, 1))] for i in comparators]
     for a, b in CARRIES[1:]:
@@ -588,8 +594,8 @@ def bench(corner):
     predicted.update({key: got.value for key, got in ends.items()})
 
     measurement.found.clear()
-    measurement.search("codes", carry_groups(dvt, ends, carriers, history=CARRY_HISTORY), CARRY_STEPS)
-    measurement.search("reach", reach_groups(predicted, rest) + [memory_group(ends, carriers[2])], SECOND_STEPS)
+    groups = carry_groups(dvt, ends, carriers, history=CARRY_HISTORY) + reach_groups(predicted, rest)
+    measurement.search("codes", groups + [memory_group(ends, carriers[2])], CARRY_STEPS)
     found = measurement.case(0)
     figure, worst = figures(found, carriers)
 

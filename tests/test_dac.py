@@ -171,8 +171,9 @@ def test_predictions_of_the_carry_codes_and_of_the_ends():
                                                                              ["-3", "-4"]]
     assert [dac.label(s.code) for s in groups[-1]] == ["-62", "-63"]
     center = {s.code: s.center for group in groups for s in group}
-    assert center[dac.word(0, 31)] == pytest.approx(0.01 + 31 * LSB)
-    assert center[dac.word(1, 47)] == pytest.approx(0.01 - 47 * (LSB + 0.009 / 63))
+    # the line from the offset to each end, less the bow towards zero
+    assert center[dac.word(0, 31)] == pytest.approx(0.01 + 31 * LSB - dac.BOW * 4 * 31 * 32 / 63 ** 2)
+    assert center[dac.word(1, 47)] == pytest.approx(0.01 - 47 * (LSB + 0.009 / 63) + dac.BOW * 4 * 47 * 16 / 63 ** 2)
     assert center[dac.MINUS_0] == center[dac.PLUS_0] == pytest.approx(0.01)
     assert center[dac.MINUS_63] == pytest.approx(ends[(4, dac.MINUS_63)].value)
     rng = np.random.default_rng(5)
@@ -298,13 +299,13 @@ def run_bench(monkeypatch, capsys, bank):
 def test_bench_on_a_stand_in_bank(monkeypatch, capsys):
     bank = FakeBank()
     figure, out = run_bench(monkeypatch, capsys, bank)
-    assert [count for _, count, _ in bank.runs] == [10] + [20] * 4 + [5] + [20] * 2
-    assert [steps for _, _, steps in bank.runs] == [dac.FIRST_STEPS] + [dac.CARRY_STEPS] * 5 + [dac.SECOND_STEPS] * 2
+    assert [count for _, count, _ in bank.runs] == [10] + [20] * 6
+    assert [steps for _, _, steps in bank.runs] == [dac.FIRST_STEPS] + [dac.CARRY_STEPS] * 6
     dvt = blocks.mismatch()
     lsb = [(reference(dvt[i])(dac.PLUS_63) - reference(dvt[i])(dac.MINUS_63)) / 126 for i in range(NSLICE)]
     assert figure["lsb_mv"] == pytest.approx(np.mean(lsb) * 1e3, abs=1e-4)
     assert figure["reversals"] == 0
-    assert 0.07 < figure["inl_lsb"] < 0.09                    # -0 0.2 mV below the line
+    assert 0.04 < figure["inl_lsb"] < 0.13                    # -0 0.2 mV below the line, to the carries' 0.13 mV
     assert "worst inl_lsb: w" in out and out.split("worst inl_lsb: ")[1].split("\n")[0].endswith("at -0")
     band = float(out.split("memory band ")[1].split(" mV")[0])
     assert band == pytest.approx(0.4, abs=2 * sar.resolution(dac.MEMORY_HALF, sar.forced_steps(dac.SECOND_STEPS)) * 1e3)
