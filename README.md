@@ -30,24 +30,25 @@ Each figure names where it comes from: **lane** is the lane on transistors (ever
 block of the data path as ASAP7 transistors, schematic with estimated wire loads,
 no layout), **schematic** one block's own bench on transistors, **model** the
 Python model with the logic's RTL trained on it under Icarus, **layout** the logic
-routed by the kit's stock OpenROAD flow. They come from *CI 7cabe23*, the whole
-`signoff run signoff/rx.toml` of `.ci/run` on commit 7cabe23 (verdict SIGNOFF
-OPEN: all that failed stands on `signoff/pending`), except the offset after
-calibration, from `make offset` on 725d4a4, whose analog design 7cabe23 carries
-unchanged, and the routed logic, from `make flow` on 7cabe23. In every lane run the
-codes are those that the RTL found on the model at the same corner.
+routed by the kit's stock OpenROAD flow. The lane, model and reference figures come
+from `signoff sim` of the `lane` and `dac` benches at each corner on the rebuilt
+DAC (6d9d660 for the lane, 6c13123 for the `dac` bench); the CTLE's boost, the
+logic bench and the offset after calibration from *CI 7cabe23* and `make offset`
+on 725d4a4, whose CTLE and logic this revision carries unchanged, and the logic's
+layout from `make flow` on 7cabe23. In every lane run the codes are those that
+the RTL found on the model at the same corner.
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
 | PRBS7 errors through pads and channel | 0 | 0 | 0 | 0 | lane |
 | bits compared, in one run | 128 | 128 | 128 | ≥ 127 | lane |
-| vertical margin, worst over the bits | 59.7 mV | 54.6 | 46.0 | ≥ 20 mV | lane |
-| analog energy (all that the IP draws from vdd) | 0.285 pJ/bit | 0.232 | 0.345 | ≤ 1.2 at tt | lane |
-| model against lane, worst of the eight eye halves | 13.6 % | 11.5 | 16.1 | ≤ 20 % | model and lane |
-| horizontal opening at an estimated 1e-12 | 0.657 UI | 0.624 | 0.618 | ≥ 0.2 UI | model |
-| training time, reset to TRAINED | 2.37 µs | 2.29 | 2.30 | (stretch, no limit) | model |
+| vertical margin, worst over the bits | 65.0 mV | 54.7 | 52.2 | ≥ 20 mV | lane |
+| analog energy (all that the IP draws from vdd) | 0.307 pJ/bit | 0.245 | 0.377 | ≤ 1.2 at tt | lane |
+| model against lane, worst of the eight eye halves | 10.3 % | 15.1 | 10.9 | ≤ 20 % | model and lane |
+| horizontal opening at an estimated 1e-12 | 0.644 UI | 0.634 | 0.626 | ≥ 0.2 UI | model |
+| training time, reset to TRAINED | 2.38 µs | 2.38 | 2.32 | (stretch, no limit) | model |
 | CTLE boost at 8 GHz over DC, into the bank | | 14.9 dB | | ≥ 12 at ss | schematic |
-| references: reach from 0 V; reversals; largest step | 187 mV; 0; 3.64 mV | 180; 0; 3.87 | 198; 0; 3.89 | ≥ 150; 0; ≤ 4 | schematic |
+| references: reach from 0 V; reversals; largest step | 162 mV; 0; 3.84 mV | 164; 0; 4.10 | 153; 0; 3.69 | ≥ 150; 0; ≤ 4 | schematic |
 | comparator offset after calibration, worst of 60 | 3.54 mV | 3.43 | 3.86 | ≤ 8 | schematic |
 | logic bench: failures in 19 cases; outputs unknown after reset | 0; 0 | | | 0; 0 | RTL under Icarus |
 | logic after global routing (not yet routed): worst setup / hold slack at the kit's slow and fast corners, 5 % derate | slow −0.247 / +0.045 ns; fast −0.079 / +0.004 ns | | | routed: 0 violations; ≥ 0 ns | layout |
@@ -57,11 +58,10 @@ corner and proves no low error rate. The horizontal opening is a model estimate
 with 0.3 ps rms random jitter, 1 ps of interleave skew and 3.3 mV rms of noise at a
 decision at tt. The offset bench, the live code-update bench and the flow run
 outside CI for their cost (`make offset`, `make update`, `make flow`); their rows
-stand on `signoff/pending` with these figures. The routed logic's code outputs
-cannot reach the DACs inside their 100 ps window at both kit corners: that miss is
-the DAC's to mend (notes/code-window-at-the-dacs.md).
+stand on `signoff/pending` with these figures. The offset after calibration was
+measured on the DAC before its rebuild and has not been run since.
 
-The 20 comparators of the lane at tt (CI 7cabe23): the offset drawn for each
+The 20 comparators of the lane at tt (6d9d660): the offset drawn for each
 (delvtrand σ 10.6 mV on each input device, seed 20261, dvtp − dvtn), the zero code
 and the code that the logic found on the model, the threshold that the model
 predicts at that code and the threshold measured on transistors. Comparator wNkM
@@ -70,26 +70,26 @@ M = 2·(a = −1) + (b = −1), M = 4 the error comparator.
 
 | comparator | offset drawn (mV) | zero code | code | predicted (mV) | measured (mV) |
 |---|---|---|---|---|---|
-| w0k0 | +24.20 | +7 | +0 | -24.08 | -24.18 |
-| w0k1 | -3.74 | -1 | -6 | -16.34 | -17.21 |
-| w0k2 | -0.12 | +0 | +3 | +10.21 | +10.51 |
-| w0k3 | +12.00 | +4 | +11 | +25.02 | +25.89 |
-| w0k4 | -17.47 | -5 | +13 | +61.50 | +62.56 |
-| w1k0 | +15.40 | +4 | -2 | -21.91 | -22.40 |
-| w1k1 | -4.17 | -1 | -5 | -12.60 | -13.47 |
-| w1k2 | +14.21 | +4 | +8 | +12.79 | +13.85 |
-| w1k3 | +5.07 | +2 | +9 | +25.25 | +26.31 |
-| w1k4 | -16.70 | -5 | +12 | +57.24 | +58.31 |
-| w2k0 | +3.78 | +1 | -5 | -20.46 | -21.52 |
-| w2k1 | +12.63 | +4 | +1 | -9.18 | -9.08 |
-| w2k2 | +4.02 | +1 | +5 | +13.00 | +13.49 |
-| w2k3 | -2.19 | -1 | +7 | +25.90 | +26.38 |
-| w2k4 | +25.09 | +7 | +25 | +59.26 | +59.74 |
-| w3k0 | -23.83 | -7 | -13 | -20.04 | -21.10 |
-| w3k1 | +9.16 | +3 | -1 | -12.54 | -12.64 |
-| w3k2 | +13.01 | +4 | +8 | +13.75 | +14.82 |
-| w3k3 | -19.71 | -6 | +2 | +26.46 | +26.36 |
-| w3k4 | +8.40 | +2 | +20 | +58.92 | +59.79 |
+| w0k0 | +24.20 | +8 | -1 | -26.72 | -27.79 |
+| w0k1 | -3.74 | -2 | -8 | -18.36 | -17.29 |
+| w0k2 | -0.12 | +0 | +4 | +11.58 | +10.52 |
+| w0k3 | +12.00 | +4 | +12 | +21.84 | +19.81 |
+| w0k4 | -17.47 | -6 | +14 | +56.89 | +54.85 |
+| w1k0 | +15.40 | +5 | -3 | -23.52 | -23.43 |
+| w1k1 | -4.17 | -2 | -7 | -15.13 | -14.64 |
+| w1k2 | +14.21 | +5 | +10 | +14.03 | +12.00 |
+| w1k3 | +5.07 | +2 | +10 | +23.17 | +21.14 |
+| w1k4 | -16.70 | -6 | +14 | +56.12 | +54.08 |
+| w2k0 | +3.78 | +1 | -7 | -23.09 | -23.57 |
+| w2k1 | +12.63 | +4 | -1 | -15.15 | -16.22 |
+| w2k2 | +4.02 | +1 | +5 | +10.23 | +9.16 |
+| w2k3 | -2.19 | -2 | +7 | +22.03 | +20.97 |
+| w2k4 | +25.09 | +9 | +30 | +59.07 | +57.23 |
+| w3k0 | -23.83 | -9 | -17 | -23.43 | -22.94 |
+| w3k1 | +9.16 | +3 | -2 | -14.47 | -14.37 |
+| w3k2 | +13.01 | +4 | +8 | +9.65 | +8.00 |
+| w3k3 | -19.71 | -7 | +1 | +22.78 | +23.27 |
+| w3k4 | +8.40 | +3 | +24 | +59.00 | +56.96 |
 
 ![lane eye at tt](doc/lane_eye_tt.png) ![model bathtub at tt](doc/model_bathtub_tt.png)
 
@@ -104,7 +104,9 @@ PATH, the kit under `$PDK_ROOT`):
 Outside CI, `make offset` and `make update` run the offset and live code-update
 benches at tt, ss and ff, `make dac-full` every carry of all 20 references, on
 the DAC as drawn and with mismatch on the DAC's own devices over three seeds,
-`make crossed` each block's shortest bench at the crossed corners, `make wires2x`
+`make dac-static` one reference DAC's settled current at every carry (the check
+that catches the fault `dac_bit4_units`), `make sync` `code_sync`'s timing, τ and
+MTBF, `make crossed` each block's shortest bench at the crossed corners, `make wires2x`
 the margins with every wire load doubled and `make flow` the logic through the
 kit's stock OpenROAD flow with the layout fault (`signoff/flow.toml`, about an
 hour of CPU); each writes its table into `doc/`.
@@ -126,8 +128,7 @@ locked limits in `signoff/rx.limits.toml`, a copy of the specification's lock th
 is signed off. SIGNOFF OPEN means that everything that failed is on
 `signoff/pending`, the list of rows not met and of parts not built yet, each with
 its reason. CI prints that list, its wall time and its CPU time at the end of every
-run (CI 51a4a64: 1564 s and 121.3 CPU-minutes on this machine's 8 cores, SIGNOFF
-OPEN). The one
+run. The one
 `signoff run signoff/rx.toml --release`, on 7cabe23, ended in SIGNOFF FAIL: no
 release (the datasheet's Release section).
 

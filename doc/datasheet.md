@@ -143,43 +143,41 @@ Each figure names where it comes from: **lane** is the lane on transistors (ever
 block of the data path as ASAP7 transistors, schematic with estimated wire loads,
 no layout), **schematic** one block's own bench on transistors, **model** the
 Python model, with the RTL trained on it under Icarus, **RTL** the logic's own
-bench, **layout** the logic routed by the kit's stock OpenROAD flow. *CI 7cabe23*
-is the whole `signoff run signoff/rx.toml` of `.ci/run` on commit 7cabe23 (the
-`model`, `lane` and `dac` benches at tt, ss and ff, the `ctle` bench at ss, the
-`logic` bench and three faults), verdict SIGNOFF OPEN. Its analog design is that of
-725d4a4, on which `make offset`, `make update` and `make crossed` ran; since then
-the logic's code outputs come from registers and its calibration counts a word a
-period later, which moved a few trained codes by one (the lane's margins at tt and
-ss stayed as they were, the margin at ff went from 49.5 to 46.0 mV), and the lane
-deck sets `rshunt` for its operating point (notes/lane-operating-point-at-ff.md).
-*make flow* is `signoff run signoff/flow.toml` on 7cabe23 (doc/flow.md). Each
-lane run simulates 128 compared bits; that shows the lane working at a corner and
-proves no low error rate. A figure from the model is an estimate, with 0.3 ps rms
-random jitter, 1 ps of interleave skew and the noise at a decision listed below.
+bench, **layout** the logic routed by the kit's stock OpenROAD flow. *sim 6d9d660*
+is `signoff sim signoff/rx.toml lane` at each corner on commit 6d9d660, the rebuilt
+DAC (the model's block simulations, the logic trained on the model, the statistical
+eye and the lane on transistors); *sim 6c13123* is the `dac` bench the same way on
+6c13123, whose circuits are those of 6d9d660. *CI 7cabe23* is the whole `signoff
+run signoff/rx.toml` of `.ci/run` on commit 7cabe23, before the DAC's rebuild; its
+CTLE and logic are this revision's. *make flow* is `signoff run signoff/flow.toml`
+on 7cabe23 (doc/flow.md). Each lane run simulates 128 compared bits; that shows the
+lane working at a corner and proves no low error rate. A figure from the model is
+an estimate, with 0.3 ps rms random jitter, 1 ps of interleave skew and the noise
+at a decision listed below.
 
 | figure | tt | ss | ff | limit | from | run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 | lane | CI 7cabe23 |
-| bits compared after the sync, in one run | 128 | 128 | 128 | ≥ 127 | lane | CI 7cabe23 |
-| vertical margin, worst over the bits | 59.7 mV | 54.6 | 46.0 | ≥ 20 mV | lane | CI 7cabe23 |
-| analog energy, all that the IP draws from vdd | 0.285 pJ/bit | 0.232 | 0.345 | ≤ 1.2 at tt | lane | CI 7cabe23 |
-| model eye halves against the lane's, worst of eight | 13.6 % | 11.5 | 16.1 | ≤ 20 % | model and lane | CI 7cabe23 |
-| horizontal opening at an estimated 1e-12 | 0.657 UI | 0.624 | 0.618 | ≥ 0.2 UI | model | CI 7cabe23 |
-| training time, reset release to TRAINED, link time | 2.37 µs | 2.29 | 2.30 | stretch | model | CI 7cabe23 |
-| thresholds measured at the trained codes against the model's prediction, worst | 1.06 mV | 1.06 | 0.87 | — | lane | CI 7cabe23 |
-| capture window at the logic's instants (setup + hold) | 251 ps (105 + 145) | 231 (77 + 154) | 271 (132 + 138) | > 0 | lane | CI 7cabe23 |
-| main cursor h0 / h1 / h2 at the bank | 79.3 / −17.2 / −4.4 mV | 70.0 / −11.2 / −7.8 | 67.4 / −13.0 / −0.0 | h0 70–80 (plan) | model's block simulation | CI 7cabe23 |
-| reference step per code (one comparator, ±32) | 3.36 mV | 3.18 | 3.48 | 3.35 ± 8 % (plan) | schematic | CI 7cabe23 |
-| noise at a decision: CTLE output (1 MHz to 100 GHz) / total with 1.5 mV of comparator | 2.97 / 3.33 mV | 2.59 / 2.99 | 2.95 / 3.31 | — | schematic | CI 7cabe23 |
-| sampling instant after the way clock's 50 % crossing | 17.6 ps | 21.8 | 14.6 | — | schematic | CI 7cabe23 |
-| t_d, way clock to latch line at 20 mV overdrive | 87 ps | 115 | 67 | ≤ 80 at ss (plan) | schematic | CI 7cabe23 |
+| PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 | lane | sim 6d9d660 |
+| bits compared after the sync, in one run | 128 | 128 | 128 | ≥ 127 | lane | sim 6d9d660 |
+| vertical margin, worst over the bits | 65.0 mV | 54.7 | 52.2 | ≥ 20 mV | lane | sim 6d9d660 |
+| analog energy, all that the IP draws from vdd | 0.307 pJ/bit | 0.245 | 0.377 | ≤ 1.2 at tt | lane | sim 6d9d660 |
+| model eye halves against the lane's, worst of eight | 10.3 % | 15.1 | 10.9 | ≤ 20 % | model and lane | sim 6d9d660 |
+| horizontal opening at an estimated 1e-12 | 0.644 UI | 0.634 | 0.626 | ≥ 0.2 UI | model | sim 6d9d660 |
+| training time, reset release to TRAINED, link time | 2.38 µs | 2.38 | 2.32 | stretch | model | sim 6d9d660 |
+| thresholds measured at the trained codes against the model's prediction, worst | 2.04 mV | 2.04 | 1.07 | — | lane | sim 6d9d660 |
+| capture window at the logic's instants (setup + hold) | 243 ps | 220 | 256 | > 0 | lane | sim 6d9d660 |
+| main cursor h0 / h1 / h2 at the bank | 79.3 / −17.2 / −4.4 mV | 70.0 / −11.2 / −7.8 | 67.4 / −13.0 / −0.0 | h0 70–80 (plan) | model's block simulation | sim 6d9d660 |
+| reference step per code (one comparator, ±32) | 2.80 mV | 2.86 | 2.66 | 3.35 ± 8 % (plan) | schematic | sim 6d9d660 |
+| noise at a decision: CTLE output (1 MHz to 100 GHz) / total with 1.5 mV of comparator | 2.97 / 3.33 mV | 2.59 / 2.99 | 2.95 / 3.31 | — | schematic | sim 6d9d660 |
+| sampling instant after the way clock's 50 % crossing | 20.4 ps | 24.6 | 17.2 | — | schematic | sim 6d9d660 |
+| t_d, way clock to latch line at 20 mV overdrive | 94 ps | 124 | 72 | ≤ 80 at ss (plan) | schematic | sim 6d9d660 |
 | CTLE boost at 8 GHz over DC into the bank (worse of precharge and evaluation) | | 14.9 dB | | ≥ 12 at ss | schematic | CI 7cabe23 |
 | CTLE per-stage boost (1 / 2); flat stage droop at 8 GHz | | 7.7 / 7.7; 0.58 dB | | ≥ 7.5; ≤ 0.8 (plan) | schematic | CI 7cabe23 |
 | CTLE compression at ±400 mV at the pad | | 0.28 dB | | ≤ 1 (plan) | schematic | CI 7cabe23 |
 | front-end DC gain, pad to bank | | −16.3 dB | | — | schematic | CI 7cabe23 |
 | CTLE output noise, 10 MHz to 16 GHz | | 1.77 mV | | — | schematic | CI 7cabe23 |
-| references: reach, reversals, largest step | 187 mV, 0, 3.64 mV | 180, 0, 3.87 | 198, 0, 3.89 | ≥ 150; 0; ≤ 4 | schematic | CI 7cabe23 |
-| comparator offset after calibration, worst of 60 | 3.54 mV | 3.43 | 3.86 | ≤ 8 (stretch ≤ 4) | schematic | make offset, 725d4a4 |
+| references: reach, reversals, largest step | 162 mV, 0, 3.84 mV | 164, 0, 4.10 | 153, 0, 3.69 | ≥ 150; 0; ≤ 4 | schematic | sim 6c13123 |
+| comparator offset after calibration, worst of 60 | 3.54 mV | 3.43 | 3.86 | ≤ 8 (stretch ≤ 4) | schematic | make offset, 725d4a4 (the DAC before its rebuild) |
 | channel SDD21 at 8 GHz | −16.0 dB | | | −16.0 ± 0.3 | model | pytest (`tests/test_channel.py`) |
 
 The CTLE at tt and ff (`signoff sim signoff/rx.toml ctle --corner tt` and `--corner
@@ -189,76 +187,92 @@ compresses 0.15 and 0.06 dB at ±400 mV and gains −14.7 and −14.6 dB at DC.
 ### Energy by block
 
 The lane's energy is all that the IP draws from vdd over the compared bits (lane on
-transistors, CI 7cabe23); the CTLE chain's share is its DC power in the ctle bench
+transistors, sim 6d9d660); the CTLE chain's share is its DC power in the ctle bench
 (schematic: CI 7cabe23 at ss, `signoff sim signoff/rx.toml ctle` at tt and ff on the
-same analog design), and the rest, the bank with its references, latches and clock
-buffers and the bias, is the difference. The logic's power is not estimated.
+same CTLE), and the rest, the bank with its references, latches and clock buffers,
+`code_sync` and the bias, is the difference. The logic's power is not estimated.
 
 | block | tt | ss | ff |
 |---|---|---|---|
-| CTLE chain (three stages) | 2.67 mW, 0.167 pJ/bit (59 %) | 2.27 mW, 0.142 (61 %) | 3.03 mW, 0.189 (55 %) |
-| bank: 20 comparators and references, 40 latches, clock buffers; bias | 1.88 mW, 0.118 pJ/bit | 1.44 mW, 0.090 | 2.50 mW, 0.156 |
-| the IP, all it draws from vdd at 16 Gb/s | 4.56 mW, 0.285 pJ/bit | 3.71 mW, 0.232 | 5.53 mW, 0.345 |
+| CTLE chain (three stages) | 2.67 mW, 0.167 pJ/bit (54 %) | 2.27 mW, 0.142 (58 %) | 3.03 mW, 0.189 (50 %) |
+| bank: 20 comparators and references, 40 latches, clock buffers, code_sync; bias | 2.24 mW, 0.140 pJ/bit | 1.65 mW, 0.103 | 3.00 mW, 0.188 |
+| the IP, all it draws from vdd at 16 Gb/s | 4.91 mW, 0.307 pJ/bit | 3.92 mW, 0.245 | 6.03 mW, 0.377 |
+
+The references draw a steady current: the pedestal's 96 units and the code's, about
+65 to 108 µA a DAC at tt (a unit is 0.68 µA, make dac-static), from dp and dn in evaluation and from vdd in precharge.
 
 ### Reference DAC
 
-Each reference is a sign-magnitude current DAC of 57 devices into its comparator's
-integration nodes. The clock steers each side's current into dp or dn while the
-comparator evaluates and into vdd while it precharges, so no internal node slews at
-the clock edge. Each unit is a stacked pair with both gates on vbn_dac and a switch
-between them, so a code change switches no gate on the shared bias. Each bit and the
-sign pass a transmission gate that is open while the way's clock is low: bits that
-change while the comparator evaluates take effect together at the edge that starts
-precharge, and a comparator never decides on a mix of the old and the new code.
-The logic must deliver all seven bits of a comparator from 25 ps after its way's
-rising edge (the DAC's own clock lags the bench's through `clkbuf`) to the falling
-edge that follows, 100 ps; the routed logic misses that window at both kit corners
-(The logic's layout, below). rx_bias holds
-10 pF on vbn_dac.
+Each reference is a sign-magnitude current DAC of 58 devices into its comparator's
+integration nodes (`spice/ref_dac7.sp`). Its units are 6 fins of lvt on 167 kΩ
+each, degenerated so that a unit's current follows its resistor. Bits 0 to 3 are
+binary branches, and the top two bits switch three 16-unit segments, so that a
+15/16, 31/32 or 47/48 carry trades 15 binary units for one segment. Each branch is
+switched at its drain. A pedestal of 48 units sits under each side at every code,
+its copy on the other side, so that the sign switches, the cascodes and the steering
+carry the same current at code 0 as near full scale; the difference between the
+sides is the code. A cascode on the shared `vcas` holds the array while the
+integration node falls. A transmission gate a side steers the current into dp or dn
+while the comparator evaluates, and a pmos draws it from vdd while it precharges.
+
+The unit current comes from `rx_bias`: a replica of the comparator's input pair
+driven by ±dV/2 about the bank's common mode, its difference current sunk by ten
+units built as the DAC's. dV = 0.149·vdd − 0.054·cm, 77.4 mV at tt, rises faster
+than vdd, since the comparator's step per volt of dV falls from ss to ff. vbn_dac
+holds 10 pF and vcas, 0.7·vdd from a divider, 10 pF.
+
+The seven code bits pass transmission gates that are open only while the enable
+`ld AND NOT clk` is high, so a code is taken only in a precharge that starts while
+the way's `ld` is high, all bits together. `ld` is the way's `code_load` retimed by
+`code_sync`, two static flip-flops on the way's clock, so `ld` changes only in
+evaluation. Between loads the gates are closed and each bit is held on the switch
+gates behind it, and a bit that changes while `ld` is low changes nothing; the
+logic holds the code lines at the stored code, so leakage keeps each node.
 
 The `dac` bench bisects thresholds directly on the comparators of the lane's
 mismatch draw: both codes of every carry (±0/±1, ±3/4, ±7/8, ±15/16, ±31/32, ±47/48
 and ±62/63) on the three with the most positive, the most negative and the smallest
 offset, and ±63 on all 20. Each search runs in a bank run about a prediction, after
-two warm-up trials, to about 0.05 mV (`model/sar.py`), and any slot of a run carries
-any comparator's mismatch at any code. A threshold moves with the codes of the other
-DACs on its bias (notes/dac-neighbour-codes.md), so both codes of a carry share a
-deck and a deck holds codes of about one magnitude; ±63 is searched beside other
-codes at ±62 and ±63, which gives the least reach. Reach counts from 0 V with each
-comparator's offset in it, and a step counts as reversed once the brackets of its
-two codes part, from −0 to +0 too. Two searches of one comparator at +63, each
-searched trial after a trial forced to 1 or to 0, give the comparator's memory of
-its last decision. `make dac-full` bisects every carry of all 20, and again with
-delvtrand on every device of each DAC at 18.4 mV / √nfin over three seeds.
+two warm-up trials (`model/sar.py`). The comparator remembers its last decision
+over a band that grows with the code, so every searched trial of a carry follows
+a trial forced 25 mV to a 1, and both codes of a carry are read after the same
+decision (notes/comparator-memory-with-code.md): six searched trials in a run of
+twelve, about the line from the offset to ±63 bowed by 5.5 mV at mid-scale, to
+0.13 mV. A threshold moves with the codes of the other DACs on its bias
+(notes/dac-neighbour-codes.md), so both codes of a carry share a deck and a deck
+holds codes of about one magnitude. Reach counts from 0 V with each comparator's
+offset in it, and a step counts as reversed once the brackets of its two codes
+part, from −0 to +0 too. Two searches of one comparator at +63, after a forced 1
+and after a forced 0, bound its memory.
 
-| dac bench (CI 7cabe23) | tt | ss | ff | limit |
+| dac bench (sim 6c13123) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| reach from 0 V, least of the 20 (w2k4 at +63) | 187.4 mV | 179.9 | 197.9 | ≥ 150 mV |
-| code steps where a reference falls, all 20 | 0 | 0 | 0 | 0 |
-| largest step between adjacent codes | 3.64 mV | 3.87 | 3.89 | ≤ 4 mV |
-| mean step (LSB) | 3.38 mV | 3.27 | 3.56 | 3.35 ± 8 % (plan) |
-| INL, endpoint fit, worst | 0.59 LSB | 1.19 | 1.15 | ≤ 1 (plan) |
-| E-to-S step match within a way, worst | 0.54 % | 0.75 | 0.52 | ≤ 3 % (plan) |
-| CPU | 14.3 CPU-min | 14.7 | 14.2 | 3 (plan) |
+| reach from 0 V, least of the 20 (w2k4 at +63) | 162.3 mV | 164.0 | 153.0 | ≥ 150 mV |
+| code steps where a reference falls | 0 | 0 | 0 | 0 |
+| largest step between adjacent codes | 3.84 mV (w2k4, −63 to −62) | 4.10 (w3k0, +62 to +63) | 3.69 (w2k4, −63 to −62) | ≤ 4 mV |
+| smallest carry step | 0.77 mV (w3k0, −0 to +0) | 1.29 (w3k0, −0 to +0) | 0.52 (w3k0, −0 to +0) | |
+| mean step (LSB), from ±63 of the 20 | 3.00 mV | 3.03 | 2.83 | 3.35 ± 8 % (plan) |
+| INL at the carry codes, endpoint fit | 2.2 LSB | 1.9 | 2.0 | ≤ 1 (plan) |
+| E-to-S step match within a way, worst | 0.65 % | 1.25 | 0.38 | ≤ 3 % (plan) |
+| memory of the last decision, w0k2 at +63 | 1.13 mV | 0.23 | 0.65 | |
+| CPU | 19.5 CPU-min | 19.0 | 19.4 | 5 (plan) |
 
-The table is CI 7cabe23's, from the bench's former method, which took the steps
-between its searched codes from the DAC's settled current. The rebuilt DAC of
-c312404 gives on the direct bench (`signoff sim`, not CI):
+Most carries step 2.0 to 3.5 mV. The steps grow towards full scale, where the
+input pair's transconductance falls with the input, and the largest lie at ±62/63
+on the comparators whose offset adds to the code: at ss w3k0 steps 4.10 mV from
++62 to +63 at 216 mV, where the other two step 3.27 and 3.54 mV at 164 and 191 mV.
+`ref_step` at ss stays on the pending list with the attempts in runs/ref_dac/.
+The LSB lies within 3.5 % over the corners, 9 to 16 % under the plan's 3.35 mV,
+which a larger unit current would meet only by moving ss's steps past 4 mV.
 
-| dac bench, direct (c312404) | tt | ss | limit |
-|---|---|---|---|
-| reach from 0 V, least of the 20 | 130.2 mV (w3k0 at −63) | 115.6 (w0k0 at +63) | ≥ 150 mV |
-| carry steps where a reference falls | 0 | 0 | 0 |
-| largest carry step | 3.56 mV (w2k4, +47 to +48) | 4.74 (w3k0, −63 to −62) | ≤ 4 mV |
-| smallest carry step | 0.47 mV (w0k2, −0 to +0) | 0.09 (w2k4, −4 to −3) | |
-| mean step (LSB) | 2.48 mV | 2.23 | 3.35 ± 8 % (plan) |
-| INL at the carry codes, endpoint fit | 3.0 LSB | 3.0 | ≤ 1 (plan) |
-| E-to-S step match within a way, worst | 3.0 % | 4.1 | ≤ 3 % (plan) |
-| memory of the last decision, w0k2 at +63 | 0.46 mV | 2.0 | |
-| CPU | 9.5 CPU-min | 7.6 and 10.6 (two runs) | 5 (plan) |
-
-A threshold found by bisection lies within the comparator's memory band, so at ss
-a step between two codes carries up to about 2 mV of it.
+Matching was taken from a scratch operating-point Monte Carlo of the DAC alone
+(100 draws with delvtrand on every device at 18.4 mV / √nfin, the DAC's
+differential current at both codes of each carry, tt): the worst carry, 15 to 16,
+steps 0.97 LSB with σ 0.30 LSB, no reversal at 3.25σ. `make dac-full`, which puts
+the same draw through the comparators, was started at tt and stopped after 18 of
+about 120 bank runs: a corner takes about four hours of two cores. The DAC's
+settled current at every carry (`make dac-static`, 20 CPU-s) is the check that
+catches the fault `dac_bit4_units`.
 
 ### Calibration through the front end
 

@@ -57,3 +57,33 @@ steps were 4.28 / 3.52 / 4.03 mV at tt / ss / ff. With dV 8.5 % lower (0.136·vd
 0.049·cm) tt gave 4.11 mV at an LSB of 2.99 mV, ss 3.30 mV, and ff's bench stopped
 on an operating point that did not converge. The 10-fin array's steps at ±62/63
 stood 1.3 to 1.4 LSB, against 1.2 to 1.3 with 6 fins.
+
+## Attempt 4: 6-fin units with dV rising faster than vdd (6d9d660, bench of 6c13123)
+
+The array of attempt 2 with rx_bias's dV = 0.149·vdd − 0.054·cm. With the bench of
+6d9d660 (carries in runs of sixteen about the straight line) tt gave 3.64 mV and
+ss 5.06 mV, one search of w0k2's −62/−63 pair 1.7 mV off the line of its other
+codes, and ff's bench stopped on an operating point that converged only on the
+sparse solver. With the bench of 6c13123 (runs of twelve about the bowed line,
+a deck whose operating point fails on KLU run once more on sparse):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| largest step | 3.84 mV (w2k4, −63 to −62) | 4.10 (w3k0, +62 to +63) | 3.69 (w2k4, −63 to −62) |
+| reach | 162.3 mV | 164.0 | 153.0 |
+| reversals | 0 | 0 | 0 |
+| LSB | 3.00 mV | 3.03 | 2.83 |
+
+## Analysis
+
+The largest step is the last one, at ±62/63, on the comparator whose offset adds
+to the code, and it grows with the input at which that comparator decides: at ss
+3.27 mV at 164 mV, 3.54 at 191 and 4.10 at 216 in the same run. The input pair's
+transconductance falls as the pair is steered, so each unit of the DAC costs more
+input there. The step scales with the LSB, and the least reach (63 LSB less the
+largest offset, at ff) scales with it too: at ff 153 mV against 150, at ss 4.10 mV
+against 4. A 3 % smaller unit current would bring ss to about 3.95 mV and ff's
+reach to about 148 mV. The two rows meet only with an LSB that tracks the corners
+more closely than dV's share of vdd and cm allows (3.00 / 3.03 / 2.83 mV here), or
+with a comparator whose gain holds to 220 mV of input; neither is in this
+revision. `ref_step` at ss stays pending at 4.10 mV.
