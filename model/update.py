@@ -688,24 +688,28 @@ def bench():
 
 DOC = """# Live code updates
 
-The `update` bench (`make update`, outside CI) runs two decks of the bank, ways 0-1
-and 2-3 with no mismatch, each on its own bias, through the code_load protocol.
-A changed comparator's bits arrive at random instants within a word while its way's
-code_load is low. code_load then rises for a word and falls, and the codes hold for
-a word after it. Both ways of a deck load together, and each round holds one change
-in each way. The steps are 15 to 16 and back, 31 to 32 and back, 62 to 63 and back,
--8 to -4 and back, +4 to -4, and +25 to -25 on an error comparator.
+The `update` bench runs the lane's bank with no mismatch as two decks, ways 0-1 and
+2-3, each on its own rx_bias, through the code_load protocol. The new bits of a
+changed comparator arrive at random instants within a word while its way's
+code_load is low. code_load is then high for a word, and the codes hold for a word
+after it falls. Both ways of a deck load together, one comparator each. The steps
+are +15 to +16 and back, +31 to +32 and back, +62 to +63 and back, -8 to -4 and
+back, +4 to -4, and +25 to -25 on an error comparator.
 
-Every threshold is bisected beforehand on the same deck with its codes as they stand
-before and after each round. A quiet comparator decides half an LSB above and below
-its threshold on alternate trials. A changed comparator cycles through levels half
-an LSB outside both of its thresholds and between them. A wrong decision is a quiet
-comparator's wrong decision, a changed comparator's decision off its old code before
-its latches open, or one on neither code after. Settling runs from ld's fall at the
-DAC to the first trial from which the changed comparator decides on its new code and
-its neighbours are right, and is negative where that came before ld fell. The
-neighbour move is the largest shift of a quiet comparator's bisected threshold
-across a round, in LSB.
+Each threshold is bisected beforehand on the same deck, with the deck's codes as
+they stand before and after each round. The comparator remembers its last decision
+by up to 2 mV at ss, more than half an LSB, so every searched trial and every probe
+of the update run follows a decision forced the same way. A quiet comparator is
+probed half an LSB above or below its threshold. A changed comparator is probed
+half an LSB outside both of its thresholds and between them.
+
+A wrong decision is a quiet comparator's wrong decision, a changed comparator's
+decision off its old code before its latches open, or one on neither code after
+they open. Settling runs from ld's fall at the DAC to the first trial from which
+the changed comparator decides on its new code and every quiet comparator of its
+deck is right, and is negative where that came before ld fell. The neighbour move is
+the largest shift of a quiet comparator's threshold across a round, in LSB, taken
+between two bisections and so including their own spread.
 
 | corner | wrong decisions | settling (ps) | neighbour move (LSB) | LSB (mV) | CPU (min) | commit |
 |---|---|---|---|---|---|---|
@@ -734,6 +738,7 @@ def table(folders):
             lines.append(f"| {run.name} | {values['wrong_decisions']:.0f} | {values['settle_ps']:.0f} | "
                          f"{values['neighbour_move_lsb']:.3f} | {values['update_lsb_mv']:.3f} | {values['cpu_min']:.2f} | "
                          f"{where} |")
+    lines += ["", "`make update` writes the rows from each corner's log, each on the commit that it names."]
     return "\n".join(lines) + "\n"
 
 

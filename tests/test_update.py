@@ -400,7 +400,7 @@ def test_the_table_holds_a_row_a_corner(tmp_path):
                 "wrong_decisions = 0\nsettle_ps = -1460\nneighbour_move_lsb = 0.081\nupdate_lsb_mv = 3.3100\n"
                 "cpu_min = 11.20\n")
     text = u.table([tmp_path])
-    assert text.splitlines()[-1] == "| tt | 0 | -1460 | 0.081 | 3.310 | 11.20 | abc1234 |"
+    assert "| tt | 0 | -1460 | 0.081 | 3.310 | 11.20 | abc1234 |" in text.splitlines()
 
 
 def test_the_table_refuses_a_run_without_its_figures_or_no_run(tmp_path):
