@@ -80,10 +80,10 @@ def forced_steps(steps):
     return (steps + 1) // 2
 
 
-def force_line(i, history, warmup, steps):
-    """The offset on slicer i's input: FORCE towards `history` (1 up, 0 down) through
+def force_line(i, history, warmup, steps, force=FORCE):
+    """The offset on slicer i's input: `force` towards `history` (1 up, 0 down) through
     trials warmup - 1, warmup + 1, .., and none through its searched trials between them."""
-    level = FORCE if history else -FORCE
+    level = force if history else -force
     points = [(0.0, 0.0)]
     for j in range(forced_steps(steps)):
         for c, value in ((warmup - 1 + 2 * j, level), (warmup + 2 * j, 0.0)):
@@ -209,7 +209,7 @@ def check_ends(found, end, name="search"):
 
 
 def search_deck(corner, name, codes, negative, dvt, center, half, steps, part, warmup=1, history=None,
-                slicers=None, library=()):
+                slicers=None, library=(), force=FORCE):
     """A bank deck of the slicers `part` whose inputs follow their loops; `negative`
     marks the slicers whose zero code is -0, history[i] (0 or 1, else -1) the slicers
     searched after forced trials, slicers[i] a subcircuit that stands in for the
@@ -220,7 +220,7 @@ def search_deck(corner, name, codes, negative, dvt, center, half, steps, part, w
     sources = [push_line(steps, warmup)]
     if forced:
         sources.append(push_line(forced_steps(steps), warmup, 2, "pushf"))
-        sources += [force_line(i, history[i], warmup, steps) for i in forced]
+        sources += [force_line(i, history[i], warmup, steps, force) for i in forced]
     waves = [[(0.0, float(center[i]))] for i in range(NSLICE)]
     loops = [line for i in part for line in loop_lines(i, center[i], half[i], corner.vdd,
                                                        "pushf" if i in forced else "push", i in forced)]
@@ -250,11 +250,11 @@ class Search:
 
 
 def run_search(corner, name, codes, dvt, center, half, steps, part=range(NSLICE), warmup=1, history=None,
-               slicers=None, library=(), lost=None):
+               slicers=None, library=(), lost=None, force=FORCE):
     """The bisection of input_search, returning the ends reached instead of raising.
     A slicer with history[i] 0 or 1 takes forced_steps(steps) searched trials, each
-    after a trial forced to that decision; its rows of the result's levels and
-    decisions hold its searched trials first, then NaN and 0."""
+    after a trial forced to that decision, `force` past its level; its rows of the
+    result's levels and decisions hold its searched trials first, then NaN and 0."""
     codes = np.asarray(codes)
     negative = np.signbit(codes) & (codes == 0)
     codes = codes.astype(int)
@@ -270,13 +270,13 @@ def run_search(corner, name, codes, dvt, center, half, steps, part=range(NSLICE)
         raise MeasureError(f"{name}: a forced search needs a warm-up trial to force")
     groups = [[i for i in part if i < NSLICE // 2], [i for i in part if i >= NSLICE // 2]]
     decks = [(f"{name}_{k}", search_deck(corner, f"{name}_{k}", codes, negative, dvt, center, half, steps, group,
-                                         warmup, history, slicers, library))
+                                         warmup, history, slicers, library, force))
              for k, group in enumerate(groups) if group]
     texts = [text for text, _ in spicerun.run_many(corner, decks, minutes=20)]
-    return read_search(texts, corner.vdd, name, center, half, steps, part, warmup, history, lost)
+    return read_search(texts, corner.vdd, name, center, half, steps, part, warmup, history, lost, force)
 
 
-def read_search(texts, vdd, name, center, half, steps, part, warmup=1, history=None, lost=None):
+def read_search(texts, vdd, name, center, half, steps, part, warmup=1, history=None, lost=None, force=FORCE):
     """The thresholds of run_search from its logs. A forced trial that decided against
     its force is an error naming the slicer. Given a dict `lost`, a slicer whose
     search lost its schedule (a decision still turning in the update after it, or a
@@ -302,7 +302,7 @@ def read_search(texts, vdd, name, center, half, steps, part, warmup=1, history=N
             wrong = np.nonzero(got_decided[0:2 * count:2, i] != history[i])[0]
             if len(wrong):
                 raise MeasureError(f"{name}: {blocks.slice_name(i)} decided {1 - history[i]} in trial "
-                                   f"{warmup - 1 + 2 * wrong[0]}, forced to {history[i]} ({FORCE * 1e3:.0f} mV past its level)")
+                                   f"{warmup - 1 + 2 * wrong[0]}, forced to {history[i]} ({force * 1e3:.0f} mV past its level)")
         searched_levels, searched_decided = got_levels[1:2 * count:2], got_decided[1:2 * count:2]
         got = settle(searched_levels, searched_decided, center, half, count, forced, name, lost)
         found[forced], end[forced] = got[0][forced], got[1][forced]

@@ -22,6 +22,7 @@ HALF = 0.5                     # LSB from a threshold at which a comparator deci
 SETTLE_GAP = 0.5               # LSB: two codes' thresholds closer than this show no settling
 WIDE_GAP = 1.5                 # LSB: a gap this wide gets a level half an LSB inside each threshold
 TAIL = 6                       # periods observed after the last code_load falls
+FORCE = 60e-3                  # V past a probe, in a trial forced to a decision: wider than a first search's bracket
 
 # the codes before the first load, way by way
 INITIAL = (15, -4, 4, 7, 25,
@@ -140,7 +141,7 @@ def thresholds(corner):
         center, half = search_brackets(codes, known, lsb)
         steps = 2 * (FIRST_STEPS if known is None else LATER_STEPS) - 1
         search = sar.run_search(corner, f"threshold{k}", codes.astype(float), np.zeros((NSLICE, 2)), center, half,
-                                steps, part, SEARCH_WARMUP, history)
+                                steps, part, SEARCH_WARMUP, history, force=FORCE)
         sar.check_ends(search.found, search.end, f"threshold{k}")
         got = search.found
         for d, u in enumerate(unique):
@@ -308,11 +309,11 @@ def deck_plan(deck, steps, found, lsb, times, history):
                 probe = cycle[((c - times.first[r]) // 2) % len(cycle)] if c >= times.first[r] else before - HALF * lsb
                 if history[i]:
                     raise MeasureError(f"{blocks.slice_name(i)} changes and is forced to 1")
-                levels[c, i] = probe if c % 2 else lowest - sar.FORCE
+                levels[c, i] = probe if c % 2 else lowest - FORCE
                 changed[c, i] = True
             else:
                 probe = before + side * HALF * lsb
-                levels[c, i] = probe if c % 2 else probe - side * sar.FORCE
+                levels[c, i] = probe if c % 2 else probe - side * FORCE
             old[c, i] = levels[c, i] > before
             new[c, i] = levels[c, i] > after
     return DeckPlan(levels, old, new, changed)

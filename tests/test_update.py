@@ -64,7 +64,7 @@ def test_every_probe_follows_a_forced_decision_of_the_slicers_history():
     history = np.zeros(NSLICE, int)
     history[1] = 1
     plan = u.deck_plan(0, [u.Step(0, 0, 15, 16)], [before, after], LSB, times, history)
-    force = u.sar.FORCE
+    force = u.FORCE
     assert plan.levels[7, 1] == pytest.approx(10e-3 - LSB / 2) and plan.old[7, 1] == 0
     assert plan.levels[6, 1] == pytest.approx(10e-3 - LSB / 2 + force) and plan.old[6, 1] == 1
     assert plan.levels[7, 2] == pytest.approx(20e-3 + LSB / 2) and plan.old[7, 2] == 1
