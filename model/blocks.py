@@ -76,7 +76,7 @@ def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE)
     five, trunk loads, rx_bias at a 0.50 V common mode), each with its own codes[c, i]
     and input levels[c, i] (V, differential, 100 ohm a side) or its own PWL wave.
     loads[group] is the PWL of that group's code_load; by default it is held high, so
-    the DACs take their codes in every precharge, and ld starts high. Latch a is held
+    the DACs take their codes in every precharge. ld starts high where code_load does. Latch a is held
     transparent so that qa shows each decision. `extra` lines join the circuit and
     `control` lines follow the run."""
     trials = codes.shape[0]
@@ -99,7 +99,7 @@ def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE)
         lines += code_load_lines(f"cl{group}", None if loads is None else loads[group])
         lines.append(f"Xsync{group} cl{group} clk4_{group} ld{group} vdd_ip 0 code_sync")
         lines.append(f"Cw_ld{group} ld{group} 0 {{10*cwire}}")
-        if loads is None:
+        if loads is None or loads[group][0][1]:
             lines.append(f".ic v(ld{group})={corner.vdd:.6g}")
     for i in part:
         bits = np.array([measure.code_bits(int(code)) for code in codes[:, i]])

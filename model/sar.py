@@ -209,7 +209,7 @@ def check_ends(found, end, name="search"):
 
 
 def search_deck(corner, name, codes, negative, dvt, center, half, steps, part, warmup=1, history=None,
-                slicers=None, library=(), force=FORCE):
+                slicers=None, library=(), force=FORCE, loads=None):
     """A bank deck of the slicers `part` whose inputs follow their loops; `negative`
     marks the slicers whose zero code is -0, history[i] (0 or 1, else -1) the slicers
     searched after forced trials, slicers[i] a subcircuit that stands in for the
@@ -225,7 +225,7 @@ def search_deck(corner, name, codes, negative, dvt, center, half, steps, part, w
     loops = [line for i in part for line in loop_lines(i, center[i], half[i], corner.vdd,
                                                        "pushf" if i in forced else "push", i in forced)]
     deck = blocks._bank_deck(corner, name, np.repeat(codes[None, :], trials, 0), None, dvt, waves, part,
-                             extra=sources + loops + list(library), control=measure_lines(trials, part))
+                             extra=sources + loops + list(library), control=measure_lines(trials, part), loads=loads)
     for i in part:
         deck, count = re.subn(rf"(?m)^Vi(?P<side>[pn]){i} i(?P=side){i}s 0 PWL\(.*\)\n", "", deck)
         if count != 2:
@@ -250,11 +250,12 @@ class Search:
 
 
 def run_search(corner, name, codes, dvt, center, half, steps, part=range(NSLICE), warmup=1, history=None,
-               slicers=None, library=(), lost=None, force=FORCE):
+               slicers=None, library=(), lost=None, force=FORCE, loads=None):
     """The bisection of input_search, returning the ends reached instead of raising.
     A slicer with history[i] 0 or 1 takes forced_steps(steps) searched trials, each
     after a trial forced to that decision, `force` past its level; its rows of the
-    result's levels and decisions hold its searched trials first, then NaN and 0."""
+    result's levels and decisions hold its searched trials first, then NaN and 0.
+    loads[group] is a way's code_load as blocks._bank_deck takes it."""
     codes = np.asarray(codes)
     negative = np.signbit(codes) & (codes == 0)
     codes = codes.astype(int)
@@ -270,7 +271,7 @@ def run_search(corner, name, codes, dvt, center, half, steps, part=range(NSLICE)
         raise MeasureError(f"{name}: a forced search needs a warm-up trial to force")
     groups = [[i for i in part if i < NSLICE // 2], [i for i in part if i >= NSLICE // 2]]
     decks = [(f"{name}_{k}", search_deck(corner, f"{name}_{k}", codes, negative, dvt, center, half, steps, group,
-                                         warmup, history, slicers, library, force))
+                                         warmup, history, slicers, library, force, loads))
              for k, group in enumerate(groups) if group]
     texts = [text for text, _ in spicerun.run_many(corner, decks, minutes=20)]
     return read_search(texts, corner.vdd, name, center, half, steps, part, warmup, history, lost, force)

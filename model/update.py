@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, measure, records, sar, spicerun
-from .blocks import CLOCK_START, NCMP, NSLICE, PERIOD, edge
+from .blocks import CLOCK_START, NCMP, NSLICE, NWAY, PERIOD, edge
 from .characterise import cpu_seconds
 from .measure import MeasureError
 
@@ -60,6 +60,9 @@ LSB_PLAN = 3.35e-3
 SEARCH_WARMUP = 2
 FIRST_STEPS = 8                # searched trials, each after a forced one
 LATER_STEPS = 7
+# The searches load the codes at the start and then hold them, as between loads:
+# with the latches open in every precharge a threshold at +63 lies 0.7 LSB higher.
+HOLD = {g: [(0.0, 1), (0.05e-9, 0)] for g in range(NWAY)}
 FIRST_HALF = (8e-3, 0.12)      # V, and of code * LSB_PLAN
 LATER_HALF = (4e-3, 0.08)      # V, and of the code's move times LSB_PLAN
 
@@ -141,7 +144,7 @@ def thresholds(corner):
         center, half = search_brackets(codes, known, lsb)
         steps = 2 * (FIRST_STEPS if known is None else LATER_STEPS) - 1
         search = sar.run_search(corner, f"threshold{k}", codes.astype(float), np.zeros((NSLICE, 2)), center, half,
-                                steps, part, SEARCH_WARMUP, history, force=FORCE)
+                                steps, part, SEARCH_WARMUP, history, force=FORCE, loads=HOLD)
         sar.check_ends(search.found, search.end, f"threshold{k}")
         got = search.found
         for d, u in enumerate(unique):
@@ -420,10 +423,9 @@ def build_deck(corner, deck, steps, plan, times, rng):
     groups = sorted({i // NCMP for i in DECKS[deck]})
     codes = np.tile(np.array(INITIAL), (times.trials, 1))
     loads = {g: load_points(times, rounds) for g in groups}
-    extra = [f".ic v(ld{g})={corner.vdd:.6g}" for g in groups]
     name = f"update_{deck}"
     text = blocks._bank_deck(corner, name, codes, plan.levels, np.zeros((NSLICE, 2)), part=DECKS[deck],
-                             extra=extra, control=ld_lines(groups, rounds, times.trials, corner.vdd), loads=loads)
+                             control=ld_lines(groups, rounds, times.trials, corner.vdd), loads=loads)
     arrivals = {}
     for s in sorted(steps, key=lambda s: s.round):
         arrivals[s] = arrival_times(s.old, s.new, times.arrive[s.round], rng)
@@ -698,7 +700,8 @@ are +15 to +16 and back, +31 to +32 and back, +62 to +63 and back, -8 to -4 and
 back, +4 to -4, and +25 to -25 on an error comparator.
 
 Each threshold is bisected beforehand on the same deck, with the deck's codes as
-they stand before and after each round. The comparator remembers its last decision
+they stand before and after each round, loaded once and then held as between loads.
+The comparator remembers its last decision
 by up to 2 mV at ss, more than half an LSB, so every searched trial and every probe
 of the update run follows a decision forced the same way. A quiet comparator is
 probed half an LSB above or below its threshold. A changed comparator is probed

@@ -412,3 +412,15 @@ def test_the_table_refuses_a_run_without_its_figures_or_no_run(tmp_path):
         u.table([tmp_path / "b"])
     _run_folder(tmp_path / "c", "ff", "on commit abc1234\nupdate bench failed: ngspice reported: Error\ncpu_min = 2.5\n")
     assert "| ff | failed: " in u.table([tmp_path / "c"])
+
+
+def test_ld_starts_high_where_code_load_does(tmp_path):
+    from model import blocks, spicerun
+    corner = spicerun.Corner("tt", VDD, 25.0, tmp_path / "h", tmp_path / "n", tmp_path, {})
+    codes = np.zeros((2, NSLICE), int)
+    levels = np.zeros((2, NSLICE))
+    held = blocks._bank_deck(corner, "t", codes, levels, np.zeros((NSLICE, 2)), part=range(5), loads=u.HOLD)
+    assert ".ic v(ld0)=0.7" in held and "Vcl0 cl0_s 0 PWL(0 {1*vdd}" in held
+    low = blocks._bank_deck(corner, "t", codes, levels, np.zeros((NSLICE, 2)), part=range(5),
+                            loads={0: [(0.0, 0), (1e-9, 1)]})
+    assert ".ic v(ld0)" not in low
