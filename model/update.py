@@ -700,10 +700,10 @@ are +15 to +16 and back, +31 to +32 and back, +62 to +63 and back, -8 to -4 and
 back, +4 to -4, and +25 to -25 on an error comparator.
 
 Each threshold is bisected beforehand on the same deck, with the deck's codes as
-they stand before and after each round, loaded once and then held as between loads.
-The comparator remembers its last decision
-by up to 2 mV at ss, more than half an LSB, so every searched trial and every probe
-of the update run follows a decision forced the same way. A quiet comparator is
+they stand before and after each round, loaded once and then held as between
+loads. The comparator remembers its last decision by up to 2 mV at ss, more than
+half an LSB, so every searched trial and every probe of the update run follows a
+trial forced to the same decision, 60 mV past the probe. A quiet comparator is
 probed half an LSB above or below its threshold. A changed comparator is probed
 half an LSB outside both of its thresholds and between them.
 
@@ -721,9 +721,11 @@ between two bisections and so including their own spread.
 
 
 def table(folders):
-    """doc/update.md from the update bench's run folders, one row a corner."""
-    lines = [DOC.rstrip("\n")]
-    need = ["wrong_decisions", "settle_ps", "neighbour_move_lsb", "update_lsb_mv", "cpu_min"]
+    """doc/update.md from the update bench's run folders, one row a corner; a run that
+    failed shows the figures it printed, and its error follows the table."""
+    lines, failures = [DOC.rstrip("\n")], []
+    formats = {"wrong_decisions": "{:.0f}", "settle_ps": "{:.0f}", "neighbour_move_lsb": "{:.3f}",
+               "update_lsb_mv": "{:.3f}", "cpu_min": "{:.2f}"}
     for folder in map(Path, folders):
         spec = folder / "spec" if (folder / "spec").is_dir() else folder
         runs = sorted(p for p in (spec / "update").glob("*") if p.is_dir())
@@ -732,16 +734,15 @@ def table(folders):
         for run in runs:
             values, failure = records.read_run(run)
             ran = re.findall(r"on commit (.+)$", (run / "command.log").read_text(errors="replace"), re.M)
-            where = ran[-1] if ran else "not printed"
-            if failure:
-                lines.append(f"| {run.name} | failed: {failure} | | | | {values.get('cpu_min', float('nan')):.2f} | {where} |")
-                continue
-            missing = [n for n in need if n not in values]
-            if missing:
+            missing = [name for name in formats if name not in values]
+            if missing and not failure:
                 raise MeasureError(f"{run}: no {', '.join(missing)} in its log")
-            lines.append(f"| {run.name} | {values['wrong_decisions']:.0f} | {values['settle_ps']:.0f} | "
-                         f"{values['neighbour_move_lsb']:.3f} | {values['update_lsb_mv']:.3f} | {values['cpu_min']:.2f} | "
-                         f"{where} |")
+            cells = [form.format(values[name]) if name in values else "not printed" for name, form in formats.items()]
+            lines.append(f"| {run.name} | " + " | ".join(cells) + f" | {ran[-1] if ran else 'not printed'} |")
+            if failure:
+                failures.append(f"- {run.name}: {failure}")
+    if failures:
+        lines += ["", "Runs that ended in an error:", ""] + failures
     lines += ["", "`make update` writes the rows from each corner's log, each on the commit that it names."]
     return "\n".join(lines) + "\n"
 

@@ -410,8 +410,11 @@ def test_the_table_refuses_a_run_without_its_figures_or_no_run(tmp_path):
     (tmp_path / "b").mkdir()
     with pytest.raises(MeasureError):
         u.table([tmp_path / "b"])
-    _run_folder(tmp_path / "c", "ff", "on commit abc1234\nupdate bench failed: ngspice reported: Error\ncpu_min = 2.5\n")
-    assert "| ff | failed: " in u.table([tmp_path / "c"])
+    _run_folder(tmp_path / "c", "ff", "on commit abc1234\nwrong_decisions = 3\n"
+                "update bench failed: not on the new code by the end of its round: w1k1 +32 -> +31\ncpu_min = 2.5\n")
+    text = u.table([tmp_path / "c"])
+    assert "| ff | 3 | not printed | not printed | not printed | 2.50 | abc1234 |" in text
+    assert "- ff: update bench failed: not on the new code by the end of its round: w1k1 +32 -> +31" in text
 
 
 def test_ld_starts_high_where_code_load_does(tmp_path):
