@@ -54,20 +54,20 @@ PLAN = (
 )
 DECKS = (range(0, 2 * NCMP), range(2 * NCMP, NSLICE))
 
-# threshold searches: a first one about code * LSB_PLAN, the later ones about the
-# first's thresholds, each LSB_PLAN a code moved
+# threshold searches: the first about code * LSB_PLAN, the later ones about the
+# thresholds found, moved by the measured step a code
 LSB_PLAN = 3.35e-3
 SEARCH_WARMUP = 2
 FIRST_STEPS = 8                # searched trials, each after a forced one
 LATER_STEPS = 7
 # The searches load the codes at the start and then hold them, as between loads:
-# with the latches open in every precharge a threshold at +63 lies 0.7 LSB higher.
+# with the latches open in every precharge a threshold at +62 lay 1 LSB higher at tt.
 HOLD = {g: [(0.0, 1), (0.05e-9, 0)] for g in range(NWAY)}
 FIRST_HALF = (8e-3, 0.12)      # V, and of code * LSB_PLAN
 LATER_HALF = (4e-3, 0.08)      # V, and of the code's move times LSB_PLAN
 
 
-# ---- the plan -----------------------------------------------------------------------
+# the plan
 
 def check_plan(plan=PLAN, initial=INITIAL, decks=DECKS):
     """Raise unless each step starts from the code its slicer holds, each slicer of a
@@ -106,7 +106,7 @@ def contexts(steps, initial=INITIAL):
     return codes
 
 
-# ---- thresholds -------------------------------------------------------------------
+# thresholds
 
 def search_brackets(codes, known=None, lsb=LSB_PLAN):
     """(center, half) (20,) of each slicer's search at `codes`: about code * LSB_PLAN,
@@ -169,7 +169,7 @@ def lsb_from(found, codes, deck=DECKS[0]):
     return float(lsb)
 
 
-# ---- levels and expectations --------------------------------------------------------
+# levels and expectations
 
 def probe_levels(old, new, lsb):
     """Input levels (V) that a changed comparator cycles through, half an LSB outside
@@ -322,7 +322,7 @@ def deck_plan(deck, steps, found, lsb, times, history):
     return DeckPlan(levels, old, new, changed)
 
 
-# ---- the run --------------------------------------------------------------------------
+# the run
 
 def load_points(times, rounds):
     """code_load's PWL points: high through the operating point and the first trial's
@@ -435,7 +435,7 @@ def build_deck(corner, deck, steps, plan, times, rng):
     return name, text, arrivals
 
 
-# ---- judging --------------------------------------------------------------------------
+# judging
 
 def changed_wrong(decided, old, new, opened):
     """(before, mixed) of a changed comparator's decisions [trial]: those off its old
@@ -587,6 +587,44 @@ def run_decks(corner, decks, minutes=40):
         return [future.result()[0] for future in futures]
 
 
+def judge_deck(text, deck, steps, plan, own, times, arrivals, vdd):
+    """(step results, wrong decisions of quiet comparators, detail lines) of one deck's log."""
+    name = f"update_{deck}"
+    decided = read_decisions(text, times.trials, DECKS[deck], vdd, name)
+    load = {g: read_ld(text, g, own, times.trials, vdd, name) for g in sorted({i // NCMP for i in DECKS[deck]})}
+    for s in steps:
+        way = load[s.slicer // NCMP]
+        moments = [t for t, _ in arrivals[s]]
+        if min(moments) <= way.fall[s.round] or max(moments) >= way.rise[s.round]:
+            raise MeasureError(f"{name}: a bit of {s.name} arrived while ld{s.slicer // NCMP} was high")
+
+    slots = list(DECKS[deck])
+    neighbours = wrong(decided[WARMUP:times.first[0], slots], plan.old[WARMUP:times.first[0], slots])
+    results, detail = [], []
+    for r in range(own):
+        end = times.first[r + 1] if r + 1 < own else times.trials
+        got, quiet = judge_round(decided, plan, load, times, [s for s in steps if s.round == r], r, end, slots)
+        for result in got:
+            moments = [t for t, _ in arrivals[result.step]]
+            result.skew = max(moments) - min(moments)
+        results += got
+        neighbours += quiet
+        detail.append(f"  deck {deck} round {r}: {quiet} wrong decisions of the quiet neighbours")
+    return results, neighbours, detail
+
+
+def describe(result):
+    if np.isnan(result.settle):
+        settled = f"settling not shown (thresholds closer than {SETTLE_GAP} LSB)"
+    elif np.isinf(result.settle):
+        settled = "not settled by the end of its round"
+    else:
+        settled = (f"settled {result.settle * 1e12:+.0f} ps from ld's fall, {result.opened_after * 1e12:.0f} ps after "
+                   "the first opened precharge began")
+    return (f"  {result.step.name:22s} bits over {result.skew * 1e12:5.0f} ps, latches open {result.precharges} "
+            f"precharges; off the old code before the load {result.before}, on neither code {result.mixed}; {settled}")
+
+
 def run_update(corner):
     check_plan()
     found = thresholds(corner)
@@ -599,57 +637,30 @@ def run_update(corner):
                 f"{blocks.slice_name(i)} {codes[i]:+d} {found[deck][k][i] * 1e3:+.2f}" for i in DECKS[deck]))
 
     rng = np.random.default_rng(SEED)
-    rounds = max(max(s.round for s in steps) + 1 for steps in PLAN)
-    times = schedule(rounds, rng)
-    decks, plans, arrivals, shapes = [], [], {}, []
+    times = schedule(max(max(s.round for s in steps) + 1 for steps in PLAN), rng)
+    decks, shapes, arrivals = [], [], {}
     for deck, steps in enumerate(PLAN):
         own = max(s.round for s in steps) + 1
-        deck_times = dataclasses.replace(times, trials=int(np.ceil((times.fall[own - 1] + TAIL * PERIOD - CLOCK_START)
-                                                                    / PERIOD)))
+        trials = int(np.ceil((times.fall[own - 1] + TAIL * PERIOD - CLOCK_START) / PERIOD))
+        deck_times = dataclasses.replace(times, trials=trials)
         plan = deck_plan(deck, steps, found[deck], lsb, deck_times, histories())
         name, text, got = build_deck(corner, deck, steps, plan, deck_times, rng)
         decks.append((name, text))
-        plans.append(plan)
+        shapes.append((plan, own, deck_times))
         arrivals.update(got)
-        shapes.append((own, deck_times))
     texts = run_decks(corner, decks)
 
     results, neighbours = [], 0
     for deck, steps in enumerate(PLAN):
-        own, deck_times = shapes[deck]
-        name = decks[deck][0]
-        decided = read_decisions(texts[deck], deck_times.trials, DECKS[deck], corner.vdd, name)
-        groups = sorted({i // NCMP for i in DECKS[deck]})
-        load = {g: read_ld(texts[deck], g, own, deck_times.trials, corner.vdd, name) for g in groups}
-        for s in steps:
-            times_of = [t for t, _ in arrivals[s]]
-            if min(times_of) <= load[s.slicer // NCMP].fall[s.round] or max(times_of) >= load[s.slicer // NCMP].rise[s.round]:
-                raise MeasureError(f"{name}: a bit of {s.name} arrived while ld{s.slicer // NCMP} was high")
-        for r in range(own):
-            end = deck_times.first[r + 1] if r + 1 < own else deck_times.trials
-            got, quiet = judge_round(decided, plans[deck], load, deck_times, [s for s in steps if s.round == r], r, end,
-                                     DECKS[deck])
-            for result in got:
-                result.skew = max(t for t, _ in arrivals[result.step]) - min(t for t, _ in arrivals[result.step])
-            results += got
-            neighbours += quiet
-            detail.append(f"  deck {deck} round {r}: {quiet} wrong decisions of the quiet neighbours")
-        first_round = deck_times.first[0]
-        neighbours += wrong(decided[WARMUP:first_round, list(DECKS[deck])], plans[deck].old[WARMUP:first_round, list(DECKS[deck])])
-    for s in results:
-        if np.isnan(s.settle):
-            settled = f"settling not shown (thresholds closer than {SETTLE_GAP} LSB)"
-        elif np.isinf(s.settle):
-            settled = "not settled by the end of its round"
-        else:
-            settled = (f"settled {s.settle * 1e12:+.0f} ps from ld's fall, {s.opened_after * 1e12:.0f} ps after the "
-                       "first opened precharge began")
-        detail.append(f"  {s.step.name:22s} bits over {s.skew * 1e12:5.0f} ps, latches open {s.precharges} precharges; "
-                      f"off the old code before the load {s.before}, on neither code {s.mixed}; {settled}")
+        got, quiet, lines = judge_deck(texts[deck], deck, steps, *shapes[deck], arrivals, corner.vdd)
+        results += got
+        neighbours += quiet
+        detail += lines
+    detail += [describe(result) for result in results]
     return UpdateResult(lsb, results, neighbours, move, move_where, detail)
 
 
-# ---- printing -------------------------------------------------------------------------
+# printing
 
 def commit():
     """The project's commit, marked where the worktree differs from it."""
