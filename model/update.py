@@ -716,7 +716,9 @@ loads. The comparator remembers its last decision by up to 2 mV at ss, more than
 half an LSB, so every searched trial and every probe of the update run follows a
 trial forced to the same decision, 60 mV past the probe. A quiet comparator is
 probed half an LSB above or below its threshold. A changed comparator is probed
-half an LSB outside both of its thresholds and between them.
+half an LSB outside both of its thresholds and between them, each probe after a
+trial forced to 0 60 mV below the lowest probe, so that for the error comparator's
+jump a probe at the upper threshold follows a force about 210 mV below it.
 
 A wrong decision is a quiet comparator's wrong decision, a changed comparator's
 decision off its old code before its latches open, or one on neither code after
