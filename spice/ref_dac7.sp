@@ -2,19 +2,21 @@
 .func aj(n) {n*1.458e-15}
 .func pj(n) {2*(n*27e-9+54e-9)}
 
-* local clock complement for the steering pmos: its fall opens them at the start of evaluation
+* local clock complement for the steering pmos and the latch enable
 Nckb_n clkb clk vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
 Nckb_p clkb clk vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
-* latch enable, ld while clk is low: en is passed from ld in precharge and cleared in evaluation,
-* so a code is taken only in a precharge that starts while ld is high
-Nen_p en clk ld vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nen_n en clk vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nenb_n enb en vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+* latch enable, ld and not clk, as a nand and an inverter: ld drives gates only, so the
+* DACs do not pull code_sync's output about at every precharge, and en never floats
+Nenb_p1 enb ld vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nenb_p2 enb clkb vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nenb_n1 enb ld nenb vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nenb_n2 nenb clkb vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nen_n en enb vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nen_p en enb vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
-* code latches: one-fin transmission gates that store each bit on the switch gates behind them.
-* Between loads the logic holds the code lines at the stored code, so leakage keeps each node.
+* code latches: one-fin transmission gates; each bit is held on the switch gates behind
+* them, a dynamic node that droops between loads (notes/dac-dynamic-code-hold.md)
 Nts_n gs en s vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nts_p gs enb s vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nt5_n g5 en m5 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
@@ -105,6 +107,7 @@ Nca_n xn vcas zn vss nmos_slvt l=20n nfin=32 asej={aj(32)} adej={aj(32)} psej={p
 Cw_clkb clkb vss {cwire}
 Cw_en en vss {cwire}
 Cw_enb enb vss {cwire}
+Cw_nenb nenb vss {cwire}
 Cw_gs gs vss {cwire}
 Cw_gsb gsb vss {cwire}
 Cw_g5 g5 vss {cwire}
