@@ -8,7 +8,7 @@
 *   I(cm+dV/2) - I(cm-dV/2) through NS units built as the DAC's, gates on vbn_dac,
 *   so one DAC unit carries that difference / NS and a DAC step in volts is set by
 *   dV and NS, not by gm.
-*   dV = 0.149*vdd - 0.054*cm (resistor ratios, 77.4 mV at 0.70 V, cm = 0.50 V). The
+*   dV = 0.158*vdd - 0.057*cm (resistor ratios, 82.1 mV at 0.70 V, cm = 0.50 V). The
 *   comparator's step per volt of dV falls from ss to ff, so dV rises faster than vdd,
 *   and the LSB stays within 3 % over the corners.
 * Junction areas per fin: 27 nm x 54 nm.
@@ -28,11 +28,11 @@ Rt vdd a {39.55k*rscale}
 Rda a m {10.45k*rscale}
 * m to vss: 50 kOhm, so the pass pmos always sources (~6 uA net)
 Rm m vss {50k*rscale}
-* b = 0.060*vdd + 0.845*m (0.095 to vss): three-resistor node
-Rb1 vdd b {333.3k*rscale}
-Rb2 m b {23.68k*rscale}
-Rb3 b vss {209.9k*rscale}
-* dV = a - b = 0.149*vdd - 0.054*cm = 77.4 mV at 0.70 V, centred on cm
+* b = 0.051*vdd + 0.848*m (0.101 to vss): three-resistor node
+Rb1 vdd b {391.4k*rscale}
+Rb2 m b {23.588k*rscale}
+Rb3 b vss {198.0k*rscale}
+* dV = a - b = 0.158*vdd - 0.057*cm = 82.1 mV at 0.70 V, centred on cm
 Ca a vss {100f*cscale}
 Cb b vss {100f*cscale}
 * OTA1 (m vs cm) drives the pmos that supplies the string's 6 uA difference; gate-only load on cm
