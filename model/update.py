@@ -63,7 +63,7 @@ LATER_STEPS = 7
 # The searches load the codes at the start and then hold them, as between loads:
 # with the latches open in every precharge a threshold at +62 lay 1 LSB higher at tt.
 HOLD = {g: [(0.0, 1), (0.05e-9, 0)] for g in range(NWAY)}
-FIRST_HALF = (8e-3, 0.12)      # V, and of code * LSB_PLAN
+FIRST_HALF = (8e-3, 0.2)       # V, and of code * LSB_PLAN: wide enough for an LSB 20 % under the plan
 LATER_HALF = (4e-3, 0.08)      # V, and of the code's move times LSB_PLAN
 
 
