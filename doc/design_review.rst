@@ -13,10 +13,8 @@ Runs named here: **CI 7cabe23** is the whole ``signoff run signoff/rx.toml`` of
 the ``logic`` bench, and three faults); **ctle-sim** is ``signoff sim
 signoff/rx.toml ctle`` at tt and at ff on the same analog design; **make flow** is
 ``signoff run signoff/flow.toml`` on 7cabe23 (the logic through the kit's stock
-OpenROAD flow and the layout fault); **sim 6d9d660** is ``signoff sim
-signoff/rx.toml lane`` at tt, ss and ff on the rebuilt DAC of 6d9d660, and **sim
-6c13123** the ``dac`` bench the same way on 6c13123, whose circuits are those of
-6d9d660; **make offset**, **make update** and **make
+OpenROAD flow and the layout fault); **sim e2073c8** is ``signoff sim
+signoff/rx.toml lane`` and ``dac`` at tt, ss and ff on the rebuilt DAC of e2073c8; **make offset**, **make update** and **make
 crossed** are those targets run on 725d4a4; **make wires2x** is that target run on
 676e40f; **pytest** is ``make test`` in CI. Figures from the model are estimates
 with the noise and jitter that the model assumes; figures from the lane are on
@@ -49,7 +47,7 @@ transistors (schematic, estimated wire loads).
      - high
      - DAC unit current from a replica of the comparator's input pair at the bank's common mode, driven by a resistor ratio of vdd; LSB 3.35 mV ± 8 %, full scale at least 195 mV.
      - ``dac`` bench at every corner with the lane's mismatch draw, reach counted from 0 V
-     - On the rebuilt DAC, thresholds bisected directly: reach 162 / 164 / 153 mV, reversals 0, largest step 3.84 / 4.10 / 3.69 mV, LSB 3.00 / 3.03 / 2.83 mV at tt / ss / ff (signoff sim on 6c13123); ``ref_step`` at ss missed (pending), the LSB within 3.5 % over the corners but under the plan (pending ``plan_dac_lsb``). With every wire load doubled, on the DAC before its rebuild, 4.11 mV at ss (make wires2x, pending ``wire_ref_step``).
+     - On the rebuilt DAC, thresholds bisected directly: reach 164 / 167 / 153 mV, reversals 0, largest step 3.61 / 4.12 / 3.54 mV, LSB 3.02 / 3.07 / 2.82 mV at tt / ss / ff (sim e2073c8); ``ref_step`` at ss missed (pending), the LSB under the plan (pending ``plan_dac_lsb``). With every wire load doubled, on the DAC before its rebuild, 4.11 mV at ss (make wires2x, pending ``wire_ref_step``).
    * - R4
      - With h0 between 60 and 90 mV the error comparator pins at its end at ff, or the margin falls to about 25 mV at ss.
      - high
@@ -133,13 +131,13 @@ transistors (schematic, estimated wire loads).
      - high
      - ``ref_dac7`` rebuilt: degenerated units switched at their drains, so no off branch keeps a node that the array reaches; three 16-unit segments for the top bits; a 48-unit pedestal under each side; a cascode per side on ``vcas``; transmission-gate steering. The ``dac`` bench bisects both codes of every carry on three comparators, each carry after a forced 1 for the comparator's memory, and ±63 on all 20; the ``.dc`` sweep is gone.
      - ``ref_step``, ``ref_monotonic`` and ``ref_range`` at every corner (``dac`` bench)
-     - Largest step 3.84 / 4.10 / 3.69 mV, reversals 0 / 0 / 0, reach 162 / 164 / 153 mV at tt / ss / ff (signoff sim on 6c13123). The step at ±62/63 grows with the input at which the comparator decides; ``ref_step`` at ss stays pending after four attempts (runs/ref_dac/).
+     - Largest step 3.61 / 4.12 / 3.54 mV, reversals 0 / 0 / 0, reach 164 / 167 / 153 mV at tt / ss / ff (sim e2073c8). The step at ±62/63 grows with the input at which the comparator decides; ``ref_step`` at ss stays pending after six attempts (runs/ref_dac/).
    * - V2 (analog)
      - A code whose bits straddle an edge makes one decision on a mixed code, about 100 mV off, and the logic cannot place its code outputs inside the DAC's 100 ps window.
      - high
      - ``code_load`` per way, retimed by ``code_sync`` (two static flip-flops on the way's clock) into ``ld``; the DAC's code latches open only in a precharge that starts while ``ld`` is high. The logic's half stands with the next issue.
      - the ``update`` bench (``make update``): bits at seeded random instants and skews up to a word, then a load, steps 15↔16, 31↔32, 62↔63, −8→−4, +4→−4 and a 50-code jump; ``make sync`` for ``code_sync``'s τ and MTBF
-     - DR_UPDATE
+     - No bit arriving while ``ld`` was low changed a decision, and no code change (the 50-code jump included) moved a quiet neighbour by more than 0.056 LSB; but 23 / 5 / 40 wrong decisions at tt / ss / ff (make update on 6e5dd44): a held code's threshold lies up to 1 LSB from its refreshed one and drifts, since the latches are dynamic (notes/dac-dynamic-code-hold.md, pending ``dac_code_hold``). ``code_sync``: no ld edge outside evaluation, τ 2.21 / 3.18 / 1.61 ps, MTBF 2.2e9 years at ss at one load a word (make sync on cb6a352).
    * - V7
      - One-fin units at the input pair's per-fin sigma vary 24 %, so the 31→32 carry reverses on about a third of the sides.
      - medium
@@ -151,16 +149,16 @@ transistors (schematic, estimated wire loads).
      - medium
      - CPU from the ngspice process's own usage (``os.wait4``); KLU in the transient decks; the channel's forward delay out of the lane; the 2 ps step compared and not taken (2 or 3 decisions of 640 differ at tt and ff, notes/lane-step-2ps.md); ``rshunt`` 1 GΩ in the lane deck, without which the rebuilt DAC's floating latch nodes stopped it at tt.
      - the ``lane`` bench's CPU at every corner; ``tests/test_spicerun.py``
-     - Lane bench 14.1 / 13.0 / 14.9 CPU-minutes at tt / ss / ff, its deck 10.7 / 10.1 / 11.7 (signoff sim on 6d9d660, a loaded machine): over the 13 planned at tt and ff (pending ``plan_lane_cpu``).
+     - Lane bench 13.5 / 12.7 / 13.9 CPU-minutes at tt / ss / ff, its deck 10.4 / 9.9 / 11.0 (sim e2073c8, on a loaded machine): over the 13 planned at tt and ff (pending ``plan_lane_cpu``).
    * - P4
      - Every carry on all 20 comparators at every corner is about 190 bank trials a corner, 45 to 55 CPU-minutes against 5.
      - high
      - CI bisects both codes of every carry on three comparators (the most positive, the most negative and the smallest offset) and ±63 on all 20; ``make dac-full`` takes every carry of all 20 with and without the DAC's own mismatch.
      - the ``dac`` bench's CPU; ``make dac-full``
-     - The ``dac`` bench takes 19.5 / 19.0 / 19.4 CPU-minutes at tt / ss / ff (signoff sim on 6c13123), its carries searched after forced trials at twice the run length: over the plan's 5 (pending ``plan_dac_cpu``). ``make dac-full`` has no record yet (pending ``dac_full``).
+     - The ``dac`` bench takes 17.8 / 17.1 / 17.6 CPU-minutes at tt / ss / ff (sim e2073c8), its carries searched after forced trials at twice the run length: over the plan's 5 (pending ``plan_dac_cpu``). ``make dac-full`` has no record yet (pending ``dac_full``).
    * - P5
      - With unary top bits a 15/16, 31/32 or 47/48 carry still trades 15 binary units for a 16-unit segment; one-fin units give σ 1.34 LSB there.
      - medium
-     - The carry target is no reversal at 3σ of the DAC's own mismatch; degenerated 6-fin units meet it within 58 devices.
+     - The carry target is no reversal at 3σ of the DAC's own mismatch; degenerated 6-fin units meet it within 60 devices.
      - the Monte Carlo under V7; the device count in ``spice/ref_dac7.sp``
-     - 58 devices; 3.25σ at the worst carry (scratch run). With 10-fin units the worst carry stood at 4.2σ, but the steps at ±62/63 grew to 1.3 to 1.4 LSB (runs/ref_dac/).
+     - 60 devices; 3.25σ at the worst carry (scratch run, on the array of e2073c8). With 10-fin units the worst carry stood at 4.2σ, but the steps at ±62/63 grew to 1.3 to 1.4 LSB (runs/ref_dac/).

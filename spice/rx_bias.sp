@@ -10,7 +10,7 @@
 *   dV and NS, not by gm.
 *   dV = 0.158*vdd - 0.057*cm (resistor ratios, 82.1 mV at 0.70 V, cm = 0.50 V). The
 *   comparator's step per volt of dV falls from ss to ff, so dV rises faster than vdd,
-*   and the LSB stays within 3 % over the corners.
+*   and the LSB stays within 9 % over the corners.
 * Junction areas per fin: 27 nm x 54 nm.
 .subckt rx_bias ibias cm vbn_ctle vbn_dac vcas vdd vss
 * ---- CTLE bias ----

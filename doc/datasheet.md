@@ -44,7 +44,8 @@ din ─ rx_deser (clk2g, both edges) ─ 160-bit word @ clk500 ─┬─ dfe_sel
 | ibias | in | 50 µA bias current |
 | ck4_0 … ck4_3 | in | the four ways' 4 GHz clocks, 62.5 ps apart; way w samples UI n = w mod 4 on its rising edge |
 | ck2a_w, ck2b_w | in | way w's complementary 2 GHz latch clocks: ck2a rises with the way's even edges |
-| cwks, cwkm5 … cwkm0 | in | 7-bit sign-magnitude code of comparator k of way w (s = 1 negative); a positive code raises the threshold |
+| code_load0 … code_load3 | in | way w's load request: while it is high (retimed onto the way's clock by `code_sync`), each precharge loads the way's five codes |
+| cwks, cwkm5 … cwkm0 | in | 7-bit sign-magnitude code of comparator k of way w (s = 1 negative); a positive code raises the threshold; taken only while the way's load is high |
 | qwka, qwkb | out | comparator k of way w: latch a holds even decisions, latch b odd ones, each for 500 ps |
 | vdd, vss | supply | |
 
@@ -143,11 +144,10 @@ Each figure names where it comes from: **lane** is the lane on transistors (ever
 block of the data path as ASAP7 transistors, schematic with estimated wire loads,
 no layout), **schematic** one block's own bench on transistors, **model** the
 Python model, with the RTL trained on it under Icarus, **RTL** the logic's own
-bench, **layout** the logic routed by the kit's stock OpenROAD flow. *sim 6d9d660*
-is `signoff sim signoff/rx.toml lane` at each corner on commit 6d9d660, the rebuilt
-DAC (the model's block simulations, the logic trained on the model, the statistical
-eye and the lane on transistors); *sim 6c13123* is the `dac` bench the same way on
-6c13123, whose circuits are those of 6d9d660. *CI 7cabe23* is the whole `signoff
+bench, **layout** the logic routed by the kit's stock OpenROAD flow. *sim e2073c8*
+is `signoff sim signoff/rx.toml lane` and `dac` at each corner on commit e2073c8,
+the rebuilt DAC (the model's block simulations, the logic trained on the model, the
+statistical eye, the lane on transistors, and the references' thresholds). *CI 7cabe23* is the whole `signoff
 run signoff/rx.toml` of `.ci/run` on commit 7cabe23, before the DAC's rebuild; its
 CTLE and logic are this revision's. *make flow* is `signoff run signoff/flow.toml`
 on 7cabe23 (doc/flow.md). Each lane run simulates 128 compared bits; that shows the
@@ -157,26 +157,26 @@ at a decision listed below.
 
 | figure | tt | ss | ff | limit | from | run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 | lane | sim 6d9d660 |
-| bits compared after the sync, in one run | 128 | 128 | 128 | ≥ 127 | lane | sim 6d9d660 |
-| vertical margin, worst over the bits | 65.0 mV | 54.7 | 52.2 | ≥ 20 mV | lane | sim 6d9d660 |
-| analog energy, all that the IP draws from vdd | 0.307 pJ/bit | 0.245 | 0.377 | ≤ 1.2 at tt | lane | sim 6d9d660 |
-| model eye halves against the lane's, worst of eight | 10.3 % | 15.1 | 10.9 | ≤ 20 % | model and lane | sim 6d9d660 |
-| horizontal opening at an estimated 1e-12 | 0.644 UI | 0.634 | 0.626 | ≥ 0.2 UI | model | sim 6d9d660 |
-| training time, reset release to TRAINED, link time | 2.38 µs | 2.38 | 2.32 | stretch | model | sim 6d9d660 |
-| thresholds measured at the trained codes against the model's prediction, worst | 2.04 mV | 2.04 | 1.07 | — | lane | sim 6d9d660 |
-| capture window at the logic's instants (setup + hold) | 243 ps | 220 | 256 | > 0 | lane | sim 6d9d660 |
-| main cursor h0 / h1 / h2 at the bank | 79.3 / −17.2 / −4.4 mV | 70.0 / −11.2 / −7.8 | 67.4 / −13.0 / −0.0 | h0 70–80 (plan) | model's block simulation | sim 6d9d660 |
-| reference step per code (one comparator, ±32) | 2.80 mV | 2.86 | 2.66 | 3.35 ± 8 % (plan) | schematic | sim 6d9d660 |
-| noise at a decision: CTLE output (1 MHz to 100 GHz) / total with 1.5 mV of comparator | 2.97 / 3.33 mV | 2.59 / 2.99 | 2.95 / 3.31 | — | schematic | sim 6d9d660 |
-| sampling instant after the way clock's 50 % crossing | 20.4 ps | 24.6 | 17.2 | — | schematic | sim 6d9d660 |
-| t_d, way clock to latch line at 20 mV overdrive | 94 ps | 124 | 72 | ≤ 80 at ss (plan) | schematic | sim 6d9d660 |
+| PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 | lane | sim e2073c8 |
+| bits compared after the sync, in one run | 128 | 128 | 128 | ≥ 127 | lane | sim e2073c8 |
+| vertical margin, worst over the bits | 64.8 mV | 53.5 | 53.8 | ≥ 20 mV | lane | sim e2073c8 |
+| analog energy, all that the IP draws from vdd | 0.309 pJ/bit | 0.247 | 0.380 | ≤ 1.2 at tt | lane | sim e2073c8 |
+| model eye halves against the lane's, worst of eight | 10.7 % | 15.4 | 11.0 | ≤ 20 % | model and lane | sim e2073c8 |
+| horizontal opening at an estimated 1e-12 | 0.658 UI | 0.630 | 0.624 | ≥ 0.2 UI | model | sim e2073c8 |
+| training time, reset release to TRAINED, link time | 2.43 µs | 2.38 | 2.32 | stretch | model | sim e2073c8 |
+| thresholds measured at the trained codes against the model's prediction, worst | 2.03 mV | 2.04 | 1.07 | — | lane | sim e2073c8 |
+| capture window at the logic's instants (setup + hold) | 247 ps | 222 | 261 | > 0 | lane | sim e2073c8 |
+| main cursor h0 / h1 / h2 at the bank | 79.3 / −17.2 / −4.4 mV | 70.0 / −11.2 / −7.8 | 67.4 / −13.0 / −0.0 | h0 70–80 (plan) | model's block simulation | sim e2073c8 |
+| reference step per code (one comparator, ±32) | 2.83 mV | 2.88 | 2.71 | 3.35 ± 8 % (plan) | schematic | sim e2073c8 |
+| noise at a decision: CTLE output (1 MHz to 100 GHz) / total with 1.5 mV of comparator | 2.97 / 3.33 mV | 2.59 / 2.99 | 2.95 / 3.31 | — | schematic | sim e2073c8 |
+| sampling instant after the way clock's 50 % crossing | 20.2 ps | 24.3 | 17.0 | — | schematic | sim e2073c8 |
+| t_d, way clock to latch line at 20 mV overdrive | 94 ps | 124 | 72 | ≤ 80 at ss (plan) | schematic | sim e2073c8 |
 | CTLE boost at 8 GHz over DC into the bank (worse of precharge and evaluation) | | 14.9 dB | | ≥ 12 at ss | schematic | CI 7cabe23 |
 | CTLE per-stage boost (1 / 2); flat stage droop at 8 GHz | | 7.7 / 7.7; 0.58 dB | | ≥ 7.5; ≤ 0.8 (plan) | schematic | CI 7cabe23 |
 | CTLE compression at ±400 mV at the pad | | 0.28 dB | | ≤ 1 (plan) | schematic | CI 7cabe23 |
 | front-end DC gain, pad to bank | | −16.3 dB | | — | schematic | CI 7cabe23 |
 | CTLE output noise, 10 MHz to 16 GHz | | 1.77 mV | | — | schematic | CI 7cabe23 |
-| references: reach, reversals, largest step | 162 mV, 0, 3.84 mV | 164, 0, 4.10 | 153, 0, 3.69 | ≥ 150; 0; ≤ 4 | schematic | sim 6c13123 |
+| references: reach, reversals, largest step | 164 mV, 0, 3.61 mV | 167, 0, 4.12 | 153, 0, 3.54 | ≥ 150; 0; ≤ 4 | schematic | sim e2073c8 |
 | comparator offset after calibration, worst of 60 | 3.54 mV | 3.43 | 3.86 | ≤ 8 (stretch ≤ 4) | schematic | make offset, 725d4a4 (the DAC before its rebuild) |
 | channel SDD21 at 8 GHz | −16.0 dB | | | −16.0 ± 0.3 | model | pytest (`tests/test_channel.py`) |
 
@@ -187,23 +187,23 @@ compresses 0.15 and 0.06 dB at ±400 mV and gains −14.7 and −14.6 dB at DC.
 ### Energy by block
 
 The lane's energy is all that the IP draws from vdd over the compared bits (lane on
-transistors, sim 6d9d660); the CTLE chain's share is its DC power in the ctle bench
+transistors, sim e2073c8); the CTLE chain's share is its DC power in the ctle bench
 (schematic: CI 7cabe23 at ss, `signoff sim signoff/rx.toml ctle` at tt and ff on the
 same CTLE), and the rest, the bank with its references, latches and clock buffers,
 `code_sync` and the bias, is the difference. The logic's power is not estimated.
 
 | block | tt | ss | ff |
 |---|---|---|---|
-| CTLE chain (three stages) | 2.67 mW, 0.167 pJ/bit (54 %) | 2.27 mW, 0.142 (58 %) | 3.03 mW, 0.189 (50 %) |
-| bank: 20 comparators and references, 40 latches, clock buffers, code_sync; bias | 2.24 mW, 0.140 pJ/bit | 1.65 mW, 0.103 | 3.00 mW, 0.188 |
-| the IP, all it draws from vdd at 16 Gb/s | 4.91 mW, 0.307 pJ/bit | 3.92 mW, 0.245 | 6.03 mW, 0.377 |
+| CTLE chain (three stages) | 2.67 mW, 0.167 pJ/bit (54 %) | 2.27 mW, 0.142 (57 %) | 3.03 mW, 0.189 (50 %) |
+| bank: 20 comparators and references, 40 latches, clock buffers, code_sync; bias | 2.28 mW, 0.142 pJ/bit | 1.68 mW, 0.105 | 3.06 mW, 0.191 |
+| the IP, all it draws from vdd at 16 Gb/s | 4.95 mW, 0.309 pJ/bit | 3.95 mW, 0.247 | 6.09 mW, 0.380 |
 
 The references draw a steady current: the pedestal's 96 units and the code's, about
-65 to 108 µA a DAC at tt (a unit is 0.68 µA, make dac-static), from dp and dn in evaluation and from vdd in precharge.
+70 to 115 µA a DAC at tt (about 0.72 µA a unit), from dp and dn in evaluation and from vdd in precharge.
 
 ### Reference DAC
 
-Each reference is a sign-magnitude current DAC of 58 devices into its comparator's
+Each reference is a sign-magnitude current DAC of 60 devices into its comparator's
 integration nodes (`spice/ref_dac7.sp`). Its units are 6 fins of lvt on 167 kΩ
 each, degenerated so that a unit's current follows its resistor. Bits 0 to 3 are
 binary branches, and the top two bits switch three 16-unit segments, so that a
@@ -217,17 +217,18 @@ while the comparator evaluates, and a pmos draws it from vdd while it precharges
 
 The unit current comes from `rx_bias`: a replica of the comparator's input pair
 driven by ±dV/2 about the bank's common mode, its difference current sunk by ten
-units built as the DAC's. dV = 0.149·vdd − 0.054·cm, 77.4 mV at tt, rises faster
+units built as the DAC's. dV = 0.158·vdd − 0.057·cm, 82.1 mV at tt, rises faster
 than vdd, since the comparator's step per volt of dV falls from ss to ff. vbn_dac
 holds 10 pF and vcas, 0.7·vdd from a divider, 10 pF.
 
 The seven code bits pass transmission gates that are open only while the enable
-`ld AND NOT clk` is high, so a code is taken only in a precharge that starts while
-the way's `ld` is high, all bits together. `ld` is the way's `code_load` retimed by
+`ld AND NOT clk`, a nand and an inverter, is high, so a code is taken only in a
+precharge that starts while the way's `ld` is high, all bits together. `ld` is the way's `code_load` retimed by
 `code_sync`, two static flip-flops on the way's clock, so `ld` changes only in
 evaluation. Between loads the gates are closed and each bit is held on the switch
-gates behind it, and a bit that changes while `ld` is low changes nothing; the
-logic holds the code lines at the stored code, so leakage keeps each node.
+gates behind it, and a bit that changes while `ld` is low changes nothing. That
+storage is dynamic: a held code's threshold sits up to 1 LSB from its refreshed
+one and drifts while held (Live code updates, below).
 
 The `dac` bench bisects thresholds directly on the comparators of the lane's
 mismatch draw: both codes of every carry (±0/±1, ±3/4, ±7/8, ±15/16, ±31/32, ±47/48
@@ -245,25 +246,25 @@ offset in it, and a step counts as reversed once the brackets of its two codes
 part, from −0 to +0 too. Two searches of one comparator at +63, after a forced 1
 and after a forced 0, bound its memory.
 
-| dac bench (sim 6c13123) | tt | ss | ff | limit |
+| dac bench (sim e2073c8) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| reach from 0 V, least of the 20 (w2k4 at +63) | 162.3 mV | 164.0 | 153.0 | ≥ 150 mV |
+| reach from 0 V, least of the 20 | 164.3 mV (w2k4 at +63) | 167.4 (w2k4 at +63) | 152.6 (w0k0 at +63) | ≥ 150 mV |
 | code steps where a reference falls | 0 | 0 | 0 | 0 |
-| largest step between adjacent codes | 3.84 mV (w2k4, −63 to −62) | 4.10 (w3k0, +62 to +63) | 3.69 (w2k4, −63 to −62) | ≤ 4 mV |
-| smallest carry step | 0.77 mV (w3k0, −0 to +0) | 1.29 (w3k0, −0 to +0) | 0.52 (w3k0, −0 to +0) | |
-| mean step (LSB), from ±63 of the 20 | 3.00 mV | 3.03 | 2.83 | 3.35 ± 8 % (plan) |
-| INL at the carry codes, endpoint fit | 2.2 LSB | 1.9 | 2.0 | ≤ 1 (plan) |
-| E-to-S step match within a way, worst | 0.65 % | 1.25 | 0.38 | ≤ 3 % (plan) |
-| memory of the last decision, w0k2 at +63 | 1.13 mV | 0.23 | 0.65 | |
-| CPU | 19.5 CPU-min | 19.0 | 19.4 | 5 (plan) |
+| largest step between adjacent codes | 3.61 mV (w3k0, −63 to −62) | 4.12 (w3k0, +62 to +63) | 3.54 (w2k4, −48 to −47) | ≤ 4 mV |
+| smallest carry step | 0.52 mV (w3k0, −0 to +0) | 0.77 (w2k4, −0 to +0) | 0.26 (w2k4, −0 to +0) | |
+| mean step (LSB), from ±63 of the 20 | 3.02 mV | 3.07 | 2.82 | 3.35 ± 8 % (plan) |
+| INL at the carry codes, endpoint fit | 2.1 LSB | 2.0 | 1.5 | ≤ 1 (plan) |
+| E-to-S step match within a way, worst | 0.58 % | 1.11 | 0.76 | ≤ 3 % (plan) |
+| memory of the last decision, w0k2 at +63 | 1.74 mV | 0.55 | 0.58 | |
+| CPU | 17.8 CPU-min | 17.1 | 17.6 | 5 (plan) |
 
-Most carries step 2.0 to 3.5 mV. The steps grow towards full scale, where the
+Most carries step 2.0 to 3.6 mV. The steps grow towards full scale, where the
 input pair's transconductance falls with the input, and the largest lie at ±62/63
-on the comparators whose offset adds to the code: at ss w3k0 steps 4.10 mV from
-+62 to +63 at 216 mV, where the other two step 3.27 and 3.54 mV at 164 and 191 mV.
-`ref_step` at ss stays on the pending list with the attempts in runs/ref_dac/.
-The LSB lies within 3.5 % over the corners, 9 to 16 % under the plan's 3.35 mV,
-which a larger unit current would meet only by moving ss's steps past 4 mV.
+on the comparators whose offset adds to the code: at ss w3k0 steps 4.12 mV from
++62 to +63 at 219 mV, where the other two step 3.58 and 3.59 mV at 167 and 194 mV.
+A 5 % smaller LSB brings that step to 3.53 mV but ff's reach to 143.6 mV
+(runs/ref_dac/), so `ref_step` at ss stays on the pending list. The LSB lies
+within 9 % over the corners, 8 to 16 % under the plan's 3.35 mV.
 
 Matching was taken from a scratch operating-point Monte Carlo of the DAC alone
 (100 draws with delvtrand on every device at 18.4 mV / √nfin, the DAC's
@@ -316,36 +317,45 @@ keep the nearer code.
 
 ### Live code updates
 
-The `update` bench (`make update`, outside CI) runs the bank with no mismatch. In
-each way one code toggles 15↔16, 31↔32, −8↔−4 or +4↔−4 with its seven bits spread
-over 100 ps, the last at the falling edge, in both orders, while three comparators
-decide half an LSB outside the band between the old and the new code's thresholds
-and two held neighbours decide half an LSB from theirs. A wrong decision is one
-that crosses that band.
+A way's codes change on the logic's word clock and reach the DACs through the
+load protocol: the new bits of a way's comparators arrive while its `code_load` is
+low, `code_load` then stays high for a word, and the codes hold for a word after
+it falls. `code_sync` retimes `code_load` onto the way's 4 GHz clock, so `ld` rises
+and falls only in evaluation and the latches open in whole precharges.
 
-| update bench (make update, 725d4a4) | tt | ss | ff |
+| code_sync (make sync on cb6a352) | tt | ss | ff |
 |---|---|---|---|
-| wrong decisions, updating comparators | 0 | 0 | 0 |
-| wrong decisions, held neighbours | 0 | 0 | 0 |
-| settling, code change to a settled decision | 225 ps | 475 | 225 |
-| LSB at the update codes | 3.35 mV | 3.179 | 3.492 |
-| CPU | 3.76 CPU-min | 3.76 | 3.77 |
+| ld edges outside the clock's high phase, in the bench's run | 0 | 0 | 0 |
+| clock to ld, the first flip-flop's setup | 25.4 / 25.4 ps | 33.8 / 33.6 | 19.6 / 19.9 |
+| latency from code_load to ld, in way periods | 1.13 to 2.19 | 1.17 to 2.25 | 1.10 to 2.14 |
+| regeneration time constant τ of the first flip-flop | 2.21 ps | 3.18 | 1.61 |
+| MTBF at one load a word, a way | 3.3e23 years | 2.2e9 | 2.3e41 |
+| energy a clock period | 1.27 fJ | 1.21 | 1.53 |
+| CPU | 3.0 CPU-min | 2.8 | 4.8 |
 
-The 225 ps is the first decision after the step; at ss the 31↔32 step settles on
-the second decision.
+The `update` bench (`make update`, outside CI, doc/update.md) runs the bank with no
+mismatch through that protocol: each changed comparator's bits arrive at seeded
+random instants within a word while `code_load` is low, and the steps are 15↔16,
+31↔32, 62↔63, −8↔−4, +4→−4 and an error comparator's jump from +25 to −25, while
+every comparator decides half an LSB from its thresholds. It counts a quiet
+comparator's wrong decision, a changed comparator's decision off its old code
+before its latches open, and one on neither code after they open.
 
-A wider window was tried with the bench's `precharge` schedule
-(`update_precharge` in `signoff/extra.toml`): the bits of each step spread from
-HOLD after the rising edge to SETUP before the next, the later ones in precharge.
-
-| update_precharge (outside CI, on e582b0e's analog design) | tt | ss | ff |
+| update bench (make update on 6e5dd44, whose circuits are e2073c8's; the tree's local changes were documents) | tt | ss | ff |
 |---|---|---|---|
-| HOLD 10 ps, SETUP 50 ps: a bit 10 ps after the bench's edge | already in that evaluation (bench stops) | same | same |
-| HOLD 25 ps, SETUP 50 ps: wrong decisions | 7 | 9 | 2 |
-| HOLD 25 ps, SETUP 75 ps: wrong decisions | 0 | 4 | 0 |
+| wrong decisions: before the load / on neither code / quiet neighbours | 23: 4 / 5 / 14 | 5: 3 / 2 / 0 | 40: 5 / 5 / 30 |
+| settling from ld's fall to the new code on every comparator | not reached (w1k1, +32 to +31) | −50 ps | not reached (six steps of ways 0-1) |
+| largest move of a quiet neighbour's threshold across a code change | 0.034 LSB | 0.056 | 0.036 |
+| LSB at the update codes | 2.79 mV | 2.86 | 2.67 |
+| CPU | 24.1 CPU-min | 19.0 | 24.4 |
 
-A bit that arrives even 50 ps into precharge leaves the array unsettled at ss, so
-the window stays 25 ps after the rise to the fall (runs/code_window/).
+No bit that arrived while `ld` was low changed a decision, and a code change,
+the 50-code jump included, moved no neighbour's threshold by more than a few
+hundredths of an LSB. The wrong decisions come from the held codes: a code's
+threshold with `ld` low lies up to 1 LSB from its threshold with the latches
+refreshed in every precharge, and drifts while held, since each bit sits on a
+dynamic node (notes/dac-dynamic-code-hold.md). That is on the pending list
+(`dac_code_hold`).
 
 ### Crossed corners
 
@@ -554,27 +564,30 @@ ports' buffers and the hold padding of the code outputs.
 
 ### CPU time
 
+Each bench's CPU is its ngspice processes' own user and system time, read from the
+kernel for each process (`model/spicerun.py`), never the wall clock.
+
 | bench | tt | ss | ff | run |
 |---|---|---|---|---|
-| model | 1.6 CPU-min | 1.6 | 1.5 | CI 51a4a64 |
-| lane (model, threshold search beside the transistor deck) | 20.6 | 19.7 | 21.4 | CI 51a4a64 |
-| lane deck, a bit | 9.0 CPU-s | 8.7 | 9.4 | CI 51a4a64 |
-| dac | 14.5 | 14.6 | 14.0 | CI 51a4a64 |
+| model (inside the lane bench: pulses, noise, comparator, training, eye) | 1.6 CPU-min | 1.2 | 1.4 | sim e2073c8 |
+| lane (model, threshold search and the transistor deck) | 13.5 | 12.7 | 13.9 | sim e2073c8 |
+| lane deck | 10.4 | 9.9 | 11.0 | sim e2073c8 |
+| lane deck, a bit | 4.9 CPU-s | 4.7 | 5.1 | sim e2073c8 |
+| dac | 17.8 | 17.1 | 17.6 | sim e2073c8 |
+| dac_static (the fault's check, at tt only) | 0.4 | | | sim cb6a352 |
+| code_sync (outside CI) | 3.0 | 2.8 | 4.8 | make sync, cb6a352 |
+| update (outside CI) | 24.1 | 19.0 | 24.4 | make update, 6e5dd44 |
 | logic | 2.3 CPU-min | | | CI 51a4a64 |
 | flow to global routing (outside CI) | 28 CPU-min | | | make flow |
 | flow, detailed routing's pin access and first pass | 83 CPU-min | | | make flow |
-| offset (outside CI) | 18.4 | 18.2 | 18.3 | make offset |
-| update (outside CI) | 3.8 | 3.8 | 3.8 | make update |
+| offset (outside CI) | 18.4 | 18.2 | 18.3 | make offset, 725d4a4 |
 
-The whole `.ci/run` on 51a4a64 (the design of 7cabe23; its changes after 7cabe23
-are the flow bench's report reader, the plots, comments and the documents) took
-1564 s of wall time and 121.3 CPU-minutes on this machine's 8 cores, SIGNOFF OPEN
-with the same figures as CI 7cabe23: within 30 minutes, and 1.3 CPU-minutes over
-the 120 and over the aim of 100 (pending `plan_ci_time`). The spec benches took
-1309 s and the three faults 137 s. CI a6e3563 took 1756 s and 123.5 CPU-minutes
-with the release run's lanes beside it for ten minutes, CI 7cabe23 2105 s and 131.6
-with `make flow` beside it, and CI 676e40f, alone, 1503 s and 118.5. The flow is
-not in CI: it alone costs more than CI's whole budget.
+These runs shared the machine's 8 cores with 12 to 20 other ngspice runs, which
+raises a run's own CPU time as well as its wall time. From these figures CI's
+whole run (three lanes, three dac benches, three model benches, the ctle and
+logic benches, the three faults and the unit tests) comes to about 110
+CPU-minutes, over the aim of 100 and within the 120 (pending `plan_ci_time`);
+`.ci/run` prints its own wall and CPU time at the end of every run.
 
 ### Plots
 
@@ -586,17 +599,17 @@ not in CI: it alone costs more than CI's whole budget.
 
 ![model bathtub at tt](model_bathtub_tt.png)
 
-The plots come from `make plots PLOT_RUN=build/ci/7cabe23`, the lane runs of CI
-7cabe23 (the generator is `model/plots.py`, and `model/channel.py` for the loss).
-The lane's eyes are the bank's input in the lane on transistors, 128 bits a corner,
-folded on each way's clock edge, red for a 1 sent and blue for a 0; the dashed
-line is the comparators' sampling instant from the model's characterisation. The
-model's eye is the same bits' noiseless level at the bank from the model's pulse
-responses at tt; the bathtub is the model's error probability against the sampling
-phase with the trained codes (an estimate, with the jitter and noise above), and
-the training trace the 20 codes that the logic drove from reset release, on the
-model at tt, which reaches TRAINED at 2.37 µs (the `training_time` figure). The
-routed logic's plot is under the logic's layout.
+The plots come from `make plots PLOT_RUN=` a folder holding the three corners' lane
+runs of sim e2073c8 (the generator is `model/plots.py`, and `model/channel.py` for
+the loss). The lane's eyes are the bank's input in the lane on transistors, 128
+bits a corner, folded on each way's clock edge, red for a 1 sent and blue for a 0;
+the dashed line is the comparators' sampling instant from the model's
+characterisation. The model's eye is the same bits' noiseless level at the bank
+from the model's pulse responses at tt; the bathtub is the model's error
+probability against the sampling phase with the trained codes (an estimate, with
+the jitter and noise above), and the training trace the 20 codes that the logic
+drove from reset release, on the model at tt, which reaches TRAINED at 2.43 µs.
+The routed logic's plot is under the logic's layout.
 
 ### Release
 

@@ -28,9 +28,9 @@ between two bisections and so including their own spread.
 
 | corner | wrong decisions | settling (ps) | neighbour move (LSB) | LSB (mV) | CPU (min) | commit |
 |---|---|---|---|---|---|---|
-| tt | 23 | not printed | 0.022 | 2.915 | 23.82 | fc05a61 |
-| ss | 4 | -50 | 0.031 | 3.086 | 19.71 | a2cb98d |
-| ff | 45 | not printed | 0.035 | 2.688 | 26.51 | 034be32 |
+| tt | 23 | not printed | 0.034 | 2.785 | 24.06 | 6e5dd44 with local changes |
+| ss | 5 | -50 | 0.056 | 2.859 | 18.99 | 6e5dd44 with local changes |
+| ff | 40 | not printed | 0.036 | 2.668 | 24.35 | 6e5dd44 with local changes |
 
 Runs that ended in an error:
 

@@ -64,3 +64,11 @@ port's buffer by about as much again, and the 5 % derate widens it further. Padd
 scales with the corners too, so no choice of edge or window meets every way at both
 corners. Out of reach in this revision; the DAC needs a flip-flop per bit on its
 way clock (notes/code-window-at-the-dacs.md).
+
+## Since
+
+The DAC no longer has this window. Its latches open only in precharges while the
+way's `ld` is high, and `ld` is the way's `code_load` retimed onto its clock by
+`code_sync`, so the codes may arrive anywhere in the word before the load. The
+`update_precharge` schedule of attempt 1 belonged to the old latches and was
+removed with them; the `update` bench tests the load protocol (doc/update.md).

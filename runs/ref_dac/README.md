@@ -74,16 +74,46 @@ a deck whose operating point fails on KLU run once more on sparse):
 | reversals | 0 | 0 | 0 |
 | LSB | 3.00 mV | 3.03 | 2.83 |
 
+## Attempt 5: the latch enable as a nand of ld and the clock complement (cb6a352)
+
+The array and bias of attempt 4 with the enable built from gates (60 devices), so
+that ld no longer shares its charge with the enables and no enable floats
+(notes/dac-enable-loads-ld.md):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| largest step | 3.49 mV (w3k0, −63 to −62) | 3.53 (w3k0, +62 to +63) | 3.36 (w2k4, +47 to +48) |
+| reach | 154.5 mV | 155.1 | 143.6 |
+| reversals | 0 | 0 | 0 |
+| LSB | 2.86 mV | 2.88 | 2.67 |
+
+Every step is within 4 mV, and the LSB fell by 5 %, which takes ff's reach under
+150 mV.
+
+## Attempt 6: dV 6 % higher (e2073c8)
+
+The DAC of attempt 5 with dV = 0.158·vdd − 0.057·cm, 82.1 mV at tt:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| largest step | 3.61 mV (w3k0, −63 to −62) | 4.12 (w3k0, +62 to +63) | 3.54 (w2k4, −48 to −47) |
+| reach | 164.3 mV | 167.4 | 152.6 |
+| reversals | 0 | 0 | 0 |
+| LSB | 3.02 mV | 3.07 | 2.82 |
+
 ## Analysis
 
 The largest step is the last one, at ±62/63, on the comparator whose offset adds
 to the code, and it grows with the input at which that comparator decides: at ss
-3.27 mV at 164 mV, 3.54 at 191 and 4.10 at 216 in the same run. The input pair's
-transconductance falls as the pair is steered, so each unit of the DAC costs more
-input there. The step scales with the LSB, and the least reach (63 LSB less the
-largest offset, at ff) scales with it too: at ff 153 mV against 150, at ss 4.10 mV
-against 4. A 3 % smaller unit current would bring ss to about 3.95 mV and ff's
-reach to about 148 mV. The two rows meet only with an LSB that tracks the corners
-more closely than dV's share of vdd and cm allows (3.00 / 3.03 / 2.83 mV here), or
-with a comparator whose gain holds to 220 mV of input; neither is in this
-revision. `ref_step` at ss stays pending at 4.10 mV.
+on e2073c8 w3k0 steps 4.12 mV from +62 to +63 at 219 mV of input, where w2k4 and
+w0k2 step 3.58 and 3.59 mV at 167 and 194 mV. The input pair's transconductance
+falls as the pair is steered, so each unit of the DAC costs more input there. The
+step scales with the LSB, and so does the least reach (63 LSB less the largest
+offset, at ff): between attempts 5 and 6 ss's worst step went from 3.53 to 4.12 mV
+as ff's reach went from 143.6 to 152.6 mV. By that slope ff's 150 mV needs an LSB
+about 4.5 % over attempt 5's, where ss's step comes to about 3.97 mV: the two rows
+share a window of a few tenths of a millivolt at one corner each, narrower than a
+search's repeatability at ss. They meet only with an LSB that tracks the corners
+more closely than dV's share of vdd and cm allows (2.8 to 3.1 mV here), or with a
+comparator whose gain holds to 220 mV of input; neither is in this revision.
+`ref_step` at ss stays pending at 4.12 mV, on the design of e2073c8.
