@@ -14,7 +14,9 @@ the ``logic`` bench, and three faults); **ctle-sim** is ``signoff sim
 signoff/rx.toml ctle`` at tt and at ff on the same analog design; **make flow** is
 ``signoff run signoff/flow.toml`` on 7cabe23 (the logic through the kit's stock
 OpenROAD flow and the layout fault); **sim e2073c8** is ``signoff sim
-signoff/rx.toml lane`` and ``dac`` at tt, ss and ff on the rebuilt DAC of e2073c8; **make offset**, **make update** and **make
+signoff/rx.toml lane`` and ``dac`` at tt, ss and ff on the rebuilt DAC of e2073c8,
+and **CI 234e9a4** the whole ``.ci/run`` on a clean clone of 234e9a4, the same
+circuits, which gave the same figures; **make offset**, **make update** and **make
 crossed** are those targets run on 725d4a4; **make wires2x** is that target run on
 676e40f; **pytest** is ``make test`` in CI. Figures from the model are estimates
 with the noise and jitter that the model assumes; figures from the lane are on
@@ -83,7 +85,7 @@ transistors (schematic, estimated wire loads).
      - high
      - Thresholds bisected in one run for all 20 comparators, one decision a trial; the DAC's current over all codes from one sweep; faults on short benches, the DAC slip found from the sweep alone; the offset and update benches outside CI.
      - CI's wall and CPU time printed by ``.ci/run``; each bench's ``cpu_min``
-     - 1564 s and 121.3 CPU-minutes on 8 cores, SIGNOFF OPEN (CI 51a4a64, the design of 7cabe23): within 30 minutes, 1.3 over 120 CPU-minutes (pending ``plan_ci_time``); 2105 s and 131.6 with ``make flow`` beside it (CI 7cabe23), 1503 s and 118.5 alone (CI 676e40f). The flow, over 110 CPU-minutes, runs outside CI (``make flow``).
+     - 882 s and 77.2 CPU-minutes on 8 cores, SIGNOFF OPEN (CI 234e9a4): within 30 minutes and the aim of 100 CPU-minutes. The flow, over 110 CPU-minutes, runs outside CI (``make flow``).
    * - S1
      - Seven code bits from routed logic arrive with skew, so a 15/16 or 31/32 change can pass through 0 or 31 and move a threshold by about 50 mV during a payload bit.
      - high
@@ -107,7 +109,7 @@ transistors (schematic, estimated wire loads).
      - high
      - The model bench takes the pulse responses, ``.noise`` and one comparator and its reference; the lane bisects only at the trained codes, beside its deck; the ``dac`` bench bisects eight codes in one run each; ``ref_dac7`` down from 78 to 57 devices; the offset and update benches, at 18 and 3 CPU-minutes a corner, run outside CI.
      - CI's CPU time printed by ``.ci/run`` and each bench's
-     - 121.3 CPU-minutes in all (CI 51a4a64); lane 20.6 / 19.7 / 21.4, dac 14.5 / 14.6 / 14.0 CPU-minutes a corner; offset 18.2-18.4 (make offset).
+     - 77.2 CPU-minutes and 882 s in all (CI 234e9a4); lane 9.4 / 9.2 / 9.9, dac 12.1 / 12.0 / 12.1, model 1.6 / 1.3 / 1.4 CPU-minutes a corner; offset 18.2-18.4 (make offset, 725d4a4) and update 19-24 (make update) outside CI.
    * - C2
      - A search stepping w3k0 from −8 to −4 around a zero at −7.1 reads 1 while the reference settles, ends at −4 or −3 and leaves 10 to 14 mV of offset.
      - high
@@ -149,13 +151,13 @@ transistors (schematic, estimated wire loads).
      - medium
      - CPU from the ngspice process's own usage (``os.wait4``); KLU in the transient decks; the channel's forward delay out of the lane; the 2 ps step compared and not taken (2 or 3 decisions of 640 differ at tt and ff, notes/lane-step-2ps.md); ``rshunt`` 1 GΩ in the lane deck, without which the rebuilt DAC's floating latch nodes stopped it at tt.
      - the ``lane`` bench's CPU at every corner; ``tests/test_spicerun.py``
-     - Lane bench 13.5 / 12.7 / 13.9 CPU-minutes at tt / ss / ff, its deck 10.4 / 9.9 / 11.0 (sim e2073c8, on a loaded machine): over the 13 planned at tt and ff (pending ``plan_lane_cpu``).
+     - Lane bench 9.4 / 9.2 / 9.9 CPU-minutes at tt / ss / ff, its deck 6.6 / 6.5 / 7.1 (CI 234e9a4): within the 13 planned.
    * - P4
      - Every carry on all 20 comparators at every corner is about 190 bank trials a corner, 45 to 55 CPU-minutes against 5.
      - high
      - CI bisects both codes of every carry on three comparators (the most positive, the most negative and the smallest offset) and ±63 on all 20; ``make dac-full`` takes every carry of all 20 with and without the DAC's own mismatch.
      - the ``dac`` bench's CPU; ``make dac-full``
-     - The ``dac`` bench takes 17.8 / 17.1 / 17.6 CPU-minutes at tt / ss / ff (sim e2073c8), its carries searched after forced trials at twice the run length: over the plan's 5 (pending ``plan_dac_cpu``). ``make dac-full`` has no record yet (pending ``dac_full``).
+     - The ``dac`` bench takes 12.1 / 12.0 / 12.1 CPU-minutes at tt / ss / ff (CI 234e9a4), its carries searched after forced trials at twice the run length: over the plan's 5 (pending ``plan_dac_cpu``). ``make dac-full`` has no record yet (pending ``dac_full``).
    * - P5
      - With unary top bits a 15/16, 31/32 or 47/48 carry still trades 15 binary units for a 16-unit segment; one-fin units give σ 1.34 LSB there.
      - medium

@@ -147,7 +147,9 @@ Python model, with the RTL trained on it under Icarus, **RTL** the logic's own
 bench, **layout** the logic routed by the kit's stock OpenROAD flow. *sim e2073c8*
 is `signoff sim signoff/rx.toml lane` and `dac` at each corner on commit e2073c8,
 the rebuilt DAC (the model's block simulations, the logic trained on the model, the
-statistical eye, the lane on transistors, and the references' thresholds). *CI 7cabe23* is the whole `signoff
+statistical eye, the lane on transistors, and the references' thresholds). *CI
+234e9a4*, the whole `.ci/run` on a clean clone of 234e9a4, whose circuits are those
+of e2073c8, gave the same figures. *CI 7cabe23* is the whole `signoff
 run signoff/rx.toml` of `.ci/run` on commit 7cabe23, before the DAC's rebuild; its
 CTLE and logic are this revision's. *make flow* is `signoff run signoff/flow.toml`
 on 7cabe23 (doc/flow.md). Each lane run simulates 128 compared bits; that shows the
@@ -256,7 +258,7 @@ and after a forced 0, bound its memory.
 | INL at the carry codes, endpoint fit | 2.1 LSB | 2.0 | 1.5 | ≤ 1 (plan) |
 | E-to-S step match within a way, worst | 0.58 % | 1.11 | 0.76 | ≤ 3 % (plan) |
 | memory of the last decision, w0k2 at +63 | 1.74 mV | 0.55 | 0.58 | |
-| CPU | 17.8 CPU-min | 17.1 | 17.6 | 5 (plan) |
+| CPU (CI 234e9a4) | 12.1 CPU-min | 12.0 | 12.1 | 5 (plan) |
 
 Most carries step 2.0 to 3.6 mV. The steps grow towards full scale, where the
 input pair's transconductance falls with the input, and the largest lie at ±62/63
@@ -569,11 +571,11 @@ kernel for each process (`model/spicerun.py`), never the wall clock.
 
 | bench | tt | ss | ff | run |
 |---|---|---|---|---|
-| model (inside the lane bench: pulses, noise, comparator, training, eye) | 1.6 CPU-min | 1.2 | 1.4 | sim e2073c8 |
-| lane (model, threshold search and the transistor deck) | 13.5 | 12.7 | 13.9 | sim e2073c8 |
-| lane deck | 10.4 | 9.9 | 11.0 | sim e2073c8 |
-| lane deck, a bit | 4.9 CPU-s | 4.7 | 5.1 | sim e2073c8 |
-| dac | 17.8 | 17.1 | 17.6 | sim e2073c8 |
+| model | 1.6 CPU-min | 1.3 | 1.4 | CI 234e9a4 |
+| lane (model, threshold search and the transistor deck) | 9.4 | 9.2 | 9.9 | CI 234e9a4 |
+| lane deck | 6.6 | 6.5 | 7.1 | CI 234e9a4 |
+| lane deck, a bit | 3.1 CPU-s | 3.1 | 3.3 | CI 234e9a4 |
+| dac | 12.1 | 12.0 | 12.1 | CI 234e9a4 |
 | dac_static (the fault's check, at tt only) | 0.4 | | | sim cb6a352 |
 | code_sync (outside CI) | 3.0 | 2.8 | 4.8 | make sync, cb6a352 |
 | update (outside CI) | 24.1 | 19.0 | 24.4 | make update, 6e5dd44 |
@@ -582,12 +584,12 @@ kernel for each process (`model/spicerun.py`), never the wall clock.
 | flow, detailed routing's pin access and first pass | 83 CPU-min | | | make flow |
 | offset (outside CI) | 18.4 | 18.2 | 18.3 | make offset, 725d4a4 |
 
-These runs shared the machine's 8 cores with 12 to 20 other ngspice runs, which
-raises a run's own CPU time as well as its wall time. From these figures CI's
-whole run (three lanes, three dac benches, three model benches, the ctle and
-logic benches, the three faults and the unit tests) comes to about 110
-CPU-minutes, over the aim of 100 and within the 120 (pending `plan_ci_time`);
-`.ci/run` prints its own wall and CPU time at the end of every run.
+The sim and make runs shared the machine's 8 cores with 12 to 20 other ngspice runs, which
+raises a run's own CPU time as well as its wall time: the same benches in CI
+234e9a4, alone on the machine, took about a third less. The whole `.ci/run` on
+234e9a4 (every bench of `signoff/rx.toml` at its corners, the three faults and the
+unit tests) took 882 s of wall time and 77.2 CPU-minutes on 8 cores, SIGNOFF OPEN
+with the figures above: within 30 minutes, and within the aim of 100 CPU-minutes.
 
 ### Plots
 
