@@ -33,7 +33,8 @@ Python model with the logic's RTL trained on it under Icarus, **layout** the log
 routed by the kit's stock OpenROAD flow. The lane, model and reference figures come
 from `signoff sim` of the `lane` and `dac` benches at each corner on the rebuilt
 DAC of e2073c8, which *CI 234e9a4* (the whole `.ci/run` on a clean clone, 882 s
-and 77.2 CPU-minutes, SIGNOFF OPEN) repeated; the CTLE's boost, the
+and 77.2 CPU-minutes, SIGNOFF OPEN) and CI bfdec3b (1056 s, 100.2 CPU-minutes)
+repeated; the CTLE's boost, the
 logic bench and the offset after calibration from *CI 7cabe23* and `make offset`
 on 725d4a4, whose CTLE and logic this revision carries unchanged, and the logic's
 layout from `make flow` on 7cabe23. In every lane run the codes are those that

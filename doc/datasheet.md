@@ -590,6 +590,10 @@ raises a run's own CPU time as well as its wall time: the same benches in CI
 234e9a4 (every bench of `signoff/rx.toml` at its corners, the three faults and the
 unit tests) took 882 s of wall time and 77.2 CPU-minutes on 8 cores, SIGNOFF OPEN
 with the figures above: within 30 minutes, and within the aim of 100 CPU-minutes.
+CI bfdec3b, whose change was documents only, took 1056 s and 100.2 CPU-minutes on
+the same host with the same figures, every bench about a third slower (lane 12.7 /
+11.9 / 13.4, dac 16.9 / 16.2 / 16.7 CPU-minutes): at the aim, and over the lane's
+planned 13 at ff (pending `plan_lane_cpu`, `plan_ci_time`).
 
 ### Plots
 
