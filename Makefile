@@ -66,7 +66,7 @@ update: venv
 	mv build/extra/update/update.md doc/update.md
 
 # Every carry of all 20 references, and with the DAC's own mismatch over three seeds:
-# an estimated three CPU-hours a corner, so the corners run one after the other.
+# about four hours of two cores a corner (a start at tt on 6d9d660), so the corners run one after the other.
 DAC_FULL_CORNERS ?= tt ss ff
 
 dac-static: venv

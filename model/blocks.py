@@ -71,6 +71,14 @@ def _steps(head, values, sign=None):
     return f"{head} PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
+def bias_lines():
+    """rx_bias as the bank's decks bias it: 50 uA with 100 kOhm across it, and cm from a
+    0.50 V bench source behind 1 kOhm."""
+    return ["Ib vdd_b ibias 50u", "Vb vdd_b 0 {vdd}", "Rb vdd_b ibias 100k",
+            f"Vcm cmsrc 0 {CM}", "Rcm cmsrc cm 1k", "Ccm cm 0 1p",
+            "Xbias ibias cm vbn_ctle vbn_dac vcas vdd_ip 0 rx_bias"]
+
+
 def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE), extra=(), control=(), loads=None):
     """The slicers `part` of the 20, as in the lane (clkbuf and code_sync per group of
     five, trunk loads, rx_bias at a 0.50 V common mode), each with its own codes[c, i]
@@ -84,11 +92,7 @@ def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE)
     # a 1 Gohm shunt on every node (0.7 nA at most, a thousandth of an LSB) lets the
     # operating point of the latched DAC codes converge at ff
     lines += [".options rshunt=1e9", ".options klu"]
-    lines += ["Vdd vdd_ip 0 {vdd}", "Vlo clo 0 0", "Vhi chi 0 {vdd}",
-              # bias: 50 uA with 100 kOhm across it; cm from a 0.50 V bench source behind 1 kOhm
-              "Ib vdd_b ibias 50u", "Vb vdd_b 0 {vdd}", "Rb vdd_b ibias 100k",
-              f"Vcm cmsrc 0 {CM}", "Rcm cmsrc cm 1k", "Ccm cm 0 1p",
-              "Xbias ibias cm vbn_ctle vbn_dac vcas vdd_ip 0 rx_bias"]
+    lines += ["Vdd vdd_ip 0 {vdd}", "Vlo clo 0 0", "Vhi chi 0 {vdd}", *bias_lines()]
     high = PERIOD / 2 - CLK_EDGE
     for group in sorted({i // NCMP for i in part}):
         lines.append(f"Vck{group} cks{group} 0 PULSE(0 {{vdd}} {CLOCK_START - CLK_EDGE / 2:.6g} {CLK_EDGE:.3g} "

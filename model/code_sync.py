@@ -111,10 +111,7 @@ def way_deck(corner, netlist, title, edges, stop, step, probes):
     lines = [spicerun.preamble(corner, title, levels=[])]
     # a 1 Gohm shunt on every node lets the DAC latches' operating point converge at ff
     lines += [".options rshunt=1e9"]
-    lines += ["Vdd vdd_ip 0 {vdd}", "Vlo clo 0 0",
-              "Ib vdd_b ibias 50u", "Vb vdd_b 0 {vdd}", "Rb vdd_b ibias 100k",
-              f"Vcm cmsrc 0 {blocks.CM}", "Rcm cmsrc cm 1k", "Ccm cm 0 1p",
-              "Xbias ibias cm vbn_ctle vbn_dac vcas vdd_ip 0 rx_bias",
+    lines += ["Vdd vdd_ip 0 {vdd}", "Vlo clo 0 0", *blocks.bias_lines(),
               f"Vcmp cmp 0 {blocks.CM + 0.01}", f"Vcmn cmn 0 {blocks.CM - 0.01}"]
     lines += [f"Vck cks 0 PULSE(0 {{vdd}} {blocks.CLOCK_START - blocks.CLK_EDGE / 2:.6g} {blocks.CLK_EDGE:.3g} "
               f"{blocks.CLK_EDGE:.3g} {high:.6g} {PERIOD:.6g})",

@@ -632,9 +632,9 @@ def full(corner):
     measurement.search("ends", [group for case in cases for group in end_searches(dvt, everyone, case)], FIRST_STEPS)
     ends = {case: measurement.case(case) for case in cases}
     groups = [memory_group(ends[0], carry_comparators(dvt)[2])]
-    groups += [group for case in cases for group in carry_groups(dvt, ends[case], everyone, case)]
+    groups += [group for case in cases for group in carry_groups(dvt, ends[case], everyone, case, CARRY_HISTORY)]
     measurement.found.clear()
-    measurement.search("codes", groups, SECOND_STEPS)
+    measurement.search("codes", groups, CARRY_STEPS)
 
     print(f"dac_full at corner {corner.name}: vdd {corner.vdd} V, {corner.temp} C")
     print(f"every carry of the 20 comparators of the lane's mismatch draw (seed {blocks.MISMATCH_SEED}), first on the "

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import spicerun
+from . import blocks, spicerun
 from .dac import CARRIES, label, word
 from .measure import MeasureError
 
@@ -32,9 +32,7 @@ def bits_of(code):
 
 def deck(corner, codes):
     lines = [spicerun.preamble(corner, "dac static", levels=[]), ".options rshunt=1e9", ".options klu",
-             "Vdd vdd_ip 0 {vdd}", "Ib vdd_b ibias 50u", "Vb vdd_b 0 {vdd}", "Rb vdd_b ibias 100k",
-             "Vcm cmsrc 0 0.5", "Rcm cmsrc cm 1k", "Ccm cm 0 1p",
-             "Xbias ibias cm vbn_ctle vbn_dac vcas vdd_ip 0 rx_bias",
+             "Vdd vdd_ip 0 {vdd}", *blocks.bias_lines(),
              f"Vclk clk 0 PULSE(0 {{vdd}} {LOADED:.3g} 15p 15p 10n 20n)", "Vld ld 0 {vdd}",
              f"Vlevel level 0 {{{LEVEL}*vdd}}"]
     for i, code in enumerate(codes):

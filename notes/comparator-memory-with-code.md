@@ -17,3 +17,8 @@ twice its width.
 that both codes of a carry are read with the same last decision, at twice the run
 length (model/dac.py). The band itself is printed from the pair of forced searches
 at +63.
+
+A first try forced each carry's trials 5 mV past the loop's level, as the memory
+pair did: at ss a forced trial still turned, since a search's first levels lie up
+to its 8 to 12 mV half-width from the threshold, and the bench stopped. The force is
+25 mV (model/sar.py).
