@@ -161,20 +161,28 @@ def bank_run(corner, name, codes, levels, dvt, waves=None):
     return decisions(texts, codes.shape[0], NSLICE, corner.vdd, name)[1:]
 
 
-def decisions(texts, trials, slicers, vdd, name):
-    """Decisions [trial, slicer] from the dq lines that bank decks print. A missing
-    decision, or a line unsettled after the warm-up trial, is an error."""
+def decisions(texts, trials, slicers, vdd, name, part=None, warmup=1):
+    """Decisions [trial, slicer] from the dq lines that bank decks print, of the first
+    `slicers`, or of those in `part` with the other columns 0. A missing or garbled
+    decision, or a line unsettled after the warm-up trials, is an error."""
     values = np.full((trials, slicers), np.nan)
     for text in texts:
         for c, i, value in re.findall(r"(?m)^dq(\d+)_(\d+)\s*=\s*(\S+)", text):
-            values[int(c), int(i)] = float(value)
-    if np.isnan(values).any():
+            try:
+                values[int(c), int(i)] = float(value)
+            except (ValueError, IndexError):
+                raise MeasureError(f"{name}: garbled line dq{c}_{i} = {value}") from None
+    part = list(range(slicers)) if part is None else list(part)
+    values = values[:, part]
+    if values.size == 0 or np.isnan(values).any():
         raise MeasureError(f"{name}: a comparator decision is missing from the log")
     bits, unsettled = measure.to_bits(values, vdd, band=0.2)
-    if unsettled[1:].any():
-        c, i = np.argwhere(unsettled[1:])[0]
-        raise MeasureError(f"{name}: {slice_name(int(i))} left its line unsettled in trial {int(c)}")
-    return bits
+    if unsettled[warmup:].any():
+        c, j = np.argwhere(unsettled[warmup:])[0]
+        raise MeasureError(f"{name}: {slice_name(part[j])} left its line unsettled in trial {warmup + int(c)}")
+    out = np.zeros((trials, slicers), np.uint8)
+    out[:, part] = bits
+    return out
 
 
 def crossing(grid, decided, rising=True):

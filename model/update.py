@@ -394,28 +394,6 @@ def read_ld(text, group, rounds, trials, vdd, name):
     return Load(rises, falls, opened, precharges)
 
 
-def read_decisions(text, trials, slicers, vdd, name):
-    """Decisions [trial, slicer] of the listed slicers from the dq lines of a bank
-    deck (the other columns stay 0). A missing or garbled decision, or a line
-    unsettled after the warm-up, is an error."""
-    values = np.full((trials, NSLICE), np.nan)
-    for c, i, value in re.findall(r"(?m)^dq(\d+)_(\d+)\s*=\s*(\S+)", text):
-        try:
-            values[int(c), int(i)] = float(value)
-        except (ValueError, IndexError):
-            raise MeasureError(f"{name}: garbled line dq{c}_{i} = {value}") from None
-    values = values[:, list(slicers)]
-    if values.size == 0 or np.isnan(values).any():
-        raise MeasureError(f"{name}: a comparator decision is missing from the log")
-    bits, unsettled = measure.to_bits(values, vdd, band=0.2)
-    if unsettled[WARMUP:].any():
-        c, j = np.argwhere(unsettled[WARMUP:])[0]
-        raise MeasureError(f"{name}: {blocks.slice_name(list(slicers)[j])} left its line unsettled in trial {WARMUP + c}")
-    out = np.zeros((trials, NSLICE), np.uint8)
-    out[:, list(slicers)] = bits
-    return out
-
-
 def build_deck(corner, deck, steps, plan, times, rng):
     """The bank deck of one pair of ways, with the changed slicers' bits as PWL sources
     and each way's code_load from the bench."""
@@ -590,7 +568,7 @@ def run_decks(corner, decks, minutes=40):
 def judge_deck(text, deck, steps, plan, own, times, arrivals, vdd):
     """(step results, wrong decisions of quiet comparators, detail lines) of one deck's log."""
     name = f"update_{deck}"
-    decided = read_decisions(text, times.trials, DECKS[deck], vdd, name)
+    decided = blocks.decisions([text], times.trials, NSLICE, vdd, name, part=DECKS[deck], warmup=WARMUP)
     load = {g: read_ld(text, g, own, times.trials, vdd, name) for g in sorted({i // NCMP for i in DECKS[deck]})}
     for s in steps:
         way = load[s.slicer // NCMP]

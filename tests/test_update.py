@@ -8,6 +8,7 @@ import io
 import numpy as np
 import pytest
 
+from model import blocks
 from model import update as u
 from model.blocks import NSLICE, PERIOD, edge
 from model.measure import MeasureError
@@ -182,7 +183,7 @@ def _dq_log(values):
 
 def test_read_decisions_of_listed_slicers():
     values = {(c, i): (0.7 if (c + i) % 2 else 0.0) for c in range(4) for i in (0, 1)}
-    got = u.read_decisions(_dq_log(values), 4, [0, 1], VDD, "t")
+    got = blocks.decisions([_dq_log(values)], 4, NSLICE, VDD, "t", part=[0, 1], warmup=u.WARMUP)
     assert got.shape == (4, NSLICE)
     assert list(got[:, 1]) == [1, 0, 1, 0]
 
@@ -192,15 +193,15 @@ def test_read_decisions_fail_on_missing_garbled_or_unsettled():
     missing = dict(values)
     del missing[(3, 1)]
     with pytest.raises(MeasureError):
-        u.read_decisions(_dq_log(missing), 4, [0, 1], VDD, "t")
+        blocks.decisions([_dq_log(missing)], 4, NSLICE, VDD, "t", part=[0, 1], warmup=u.WARMUP)
     with pytest.raises(MeasureError):
-        u.read_decisions(_dq_log(values).replace("dq3_1 = 0.7", "dq3_1 = nan"), 4, [0, 1], VDD, "t")
+        blocks.decisions([_dq_log(values).replace("dq3_1 = 0.7", "dq3_1 = nan")], 4, NSLICE, VDD, "t", part=[0, 1], warmup=u.WARMUP)
     with pytest.raises(MeasureError):
-        u.read_decisions(_dq_log(values).replace("dq3_1 = 0.7", "dq3_1 = 0.7.1"), 4, [0, 1], VDD, "t")
+        blocks.decisions([_dq_log(values).replace("dq3_1 = 0.7", "dq3_1 = 0.7.1")], 4, NSLICE, VDD, "t", part=[0, 1], warmup=u.WARMUP)
     unsettled = dict(values)
     unsettled[(3, 1)] = 0.35
     with pytest.raises(MeasureError):
-        u.read_decisions(_dq_log(unsettled), 4, [0, 1], VDD, "t")
+        blocks.decisions([_dq_log(unsettled)], 4, NSLICE, VDD, "t", part=[0, 1], warmup=u.WARMUP)
 
 
 # counting and settling
