@@ -8,8 +8,10 @@ comparator's mismatch at any code.
 
 import dataclasses
 import math
+import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -313,8 +315,8 @@ def where(search):
 class Measurement:
     """The searches of one bench run and what they found."""
 
-    def __init__(self, corner, dvt, cells=None):
-        self.corner, self.dvt, self.cells = corner, np.asarray(dvt, float), cells
+    def __init__(self, corner, dvt, cells=None, workers=1):
+        self.corner, self.dvt, self.cells, self.workers = corner, np.asarray(dvt, float), cells, workers
         self.found = {}        # (case, comparator, code) -> Threshold
         self.repeats = []      # (repeat, its Threshold, the search's Threshold)
         self.memory = {}       # history -> (Search, Threshold)
@@ -338,8 +340,6 @@ class Measurement:
         except MeasureError as error:
             legend = ", ".join(f"{blocks.slice_name(k)} {where(s)}" for k, s in slots.items())
             raise MeasureError(f"{error} (slots of {name}: {legend})") from None
-        self.runs += 1
-        self.trials += WARMUP + steps
         taken = []
         for k, s in slots.items():
             if k in lost:
@@ -353,8 +353,13 @@ class Measurement:
         """Run the groups and keep what they found. Returns the searches lost {search:
         why} and the plain ones that reached an end of their bracket."""
         lost, ends = {}, []
-        for k, run in enumerate(pack(groups)):
-            for s, got, why in self.run(f"{name}{k}", run, steps):
+        runs = pack(groups)
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            results = list(pool.map(lambda k: self.run(f"{name}{k}", runs[k], steps), range(len(runs))))
+        self.runs += len(runs)
+        self.trials += len(runs) * (WARMUP + steps)
+        for taken in results:
+            for s, got, why in taken:
                 if got is None:
                     if not s.repeat:
                         lost[s] = why
@@ -627,7 +632,7 @@ def full(corner):
     everyone = list(range(NSLICE))
     cases = range(len(DAC_SEEDS) + 1)
     mismatch = DacMismatch(corner.netlist.read_text(), (spicerun.ROOT / "spice" / "slicer.sp").read_text())
-    measurement = Measurement(corner, dvt, mismatch)
+    measurement = Measurement(corner, dvt, mismatch, workers=int(os.environ.get("DAC_FULL_WORKERS", "1")))
 
     measurement.search("ends", [group for case in cases for group in end_searches(dvt, everyone, case)], FIRST_STEPS)
     ends = {case: measurement.case(case) for case in cases}
@@ -640,6 +645,7 @@ def full(corner):
     print(f"every carry of the 20 comparators of the lane's mismatch draw (seed {blocks.MISMATCH_SEED}), first on the "
           f"DAC as drawn, then with delvtrand on every device of each ref_dac7 at {DAC_SIGMA * 1e3:.1f} mV / sqrt(nfin), "
           f"seeds {', '.join(str(seed) for seed in DAC_SEEDS)}, each slicer with its own draw")
+    print(f"{measurement.workers} bank runs at once")
     print("each deck of 10 on its own bias holds codes of about one magnitude, both codes of a carry in one deck")
     print("\n".join(method_lines(measurement)))
     figure, worst = figures(measurement.case(0), everyone)

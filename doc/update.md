@@ -28,13 +28,12 @@ between two bisections and so including their own spread.
 
 | corner | wrong decisions | settling (ps) | neighbour move (LSB) | LSB (mV) | CPU (min) | commit |
 |---|---|---|---|---|---|---|
-| tt | 23 | not printed | 0.034 | 2.785 | 24.06 | 6e5dd44 with local changes |
-| ss | 5 | -50 | 0.056 | 2.859 | 18.99 | 6e5dd44 with local changes |
-| ff | 40 | not printed | 0.036 | 2.668 | 24.35 | 6e5dd44 with local changes |
+| tt | 4 | -1538 | 0.045 | 2.824 | 41.39 | 1bcd985 with local changes |
+| ss | 4 | -1550 | 0.033 | 2.886 | 40.65 | 1bcd985 with local changes |
+| ff | 26 | not printed | 0.035 | 2.699 | 41.76 | 1bcd985 with local changes |
 
 Runs that ended in an error:
 
-- tt: update bench failed: not on the new code by the end of its round: w1k1 +32 -> +31
-- ff: update bench failed: not on the new code by the end of its round: w0k0 +15 -> +16, w1k1 +31 -> +32, w0k0 +16 -> +15, w1k1 +32 -> +31, w0k4 +25 -> -25, w1k2 +4 -
+- ff: update bench failed: not on the new code by the end of its round: w0k0 +16 -> +15, w1k1 +32 -> +31, w0k4 +25 -> -25, w1k2 +4 -> -4
 
 `make update` writes the rows from each corner's log, each on the commit that it names.

@@ -101,6 +101,28 @@ The DAC of attempt 5 with dV = 0.158·vdd − 0.057·cm, 82.1 mV at tt:
 | reversals | 0 | 0 | 0 |
 | LSB | 3.02 mV | 3.07 | 2.82 |
 
+## Attempt 7: static code latches (this change)
+
+The array and bias of attempt 6 with each bit held in a static latch (a two-fin
+transmission gate into a pair of one-fin inverters) instead of on the switch gates
+behind a one-fin gate, 84 devices (notes/dac-dynamic-code-hold.md):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| largest step | 3.61 mV (w3k0, −63 to −62) | 3.85 (w2k4, −63 to −62) | 3.45 (w2k4, −63 to −62) |
+| reach | 165.5 mV | 168.3 | 153.4 |
+| reversals | 0 | 0 | 0 |
+| LSB | 3.03 mV | 3.08 | 2.83 |
+| INL | 2.03 LSB | 2.06 | 1.56 |
+
+w3k0's +62 to +63 at ss, 4.12 mV in attempt 6, is 3.46 mV. The one change is
+that the switch gates are driven between loads instead of floating (floating, they
+sat about 30 mV low in precharge, notes/update-held-threshold.md); which node
+carried the extra 0.66 mV was not traced. Every step is within 4 mV at every corner. These runs shared
+the machine with the update bench (8 ngspice processes), so their CPU figures
+(21.5 / 29.5 / 22.3 minutes) are inflated; one bank deck of the dac bench alone
+took 77.4 CPU-s with attempt 6's DAC and 91.4 with this one, 18 % more.
+
 ## Analysis
 
 The largest step is the last one, at ±62/63, on the comparator whose offset adds
@@ -115,5 +137,9 @@ about 4.5 % over attempt 5's, where ss's step comes to about 3.97 mV: the two ro
 share a window of a few tenths of a millivolt at one corner each, narrower than a
 search's repeatability at ss. They meet only with an LSB that tracks the corners
 more closely than dV's share of vdd and cm allows (2.8 to 3.1 mV here), or with a
-comparator whose gain holds to 220 mV of input; neither is in this revision.
-`ref_step` at ss stays pending at 4.12 mV, on the design of e2073c8.
+comparator whose gain holds to 220 mV of input.
+
+That reading held for attempts 1 to 6, whose code gates were dynamic. In attempt 7,
+with static latches and the same LSB and reach, ss's worst step is 3.85 mV, so part
+of the growth at 219 mV came with the floating gates, and `ref_step` is met at every
+corner.
