@@ -133,13 +133,13 @@ transistors (schematic, estimated wire loads).
      - high
      - ``ref_dac7`` rebuilt: degenerated units switched at their drains, so no off branch keeps a node that the array reaches; three 16-unit segments for the top bits; a 48-unit pedestal under each side; a cascode per side on ``vcas``; transmission-gate steering. The ``dac`` bench bisects both codes of every carry on three comparators, each carry after a forced 1 for the comparator's memory, and ±63 on all 20; the ``.dc`` sweep is gone.
      - ``ref_step``, ``ref_monotonic`` and ``ref_range`` at every corner (``dac`` bench)
-     - Largest step 3.61 / 4.12 / 3.54 mV, reversals 0 / 0 / 0, reach 164 / 167 / 153 mV at tt / ss / ff (sim e2073c8). The step at ±62/63 grows with the input at which the comparator decides; ``ref_step`` at ss stays pending after six attempts (runs/ref_dac/).
+     - Largest step 3.61 / 3.85 / 3.45 mV, reversals 0 / 0 / 0, reach 165.5 / 168.3 / 153.4 mV at tt / ss / ff (sim on the DAC of eaf4e91): rows met. Six attempts with dynamic code storage left ss at 4.12 mV; the seventh, with static latches, met it (runs/ref_dac/).
    * - V2 (analog)
      - A code whose bits straddle an edge makes one decision on a mixed code, about 100 mV off, and the logic cannot place its code outputs inside the DAC's 100 ps window.
      - high
      - ``code_load`` per way, retimed by ``code_sync`` (two static flip-flops on the way's clock) into ``ld``; the DAC's code latches open only in a precharge that starts while ``ld`` is high. The logic's half stands with the next issue.
      - the ``update`` bench (``make update``): bits at seeded random instants and skews up to a word, then a load, steps 15↔16, 31↔32, 62↔63, −8→−4, +4→−4 and a 50-code jump; ``make sync`` for ``code_sync``'s τ and MTBF
-     - No bit arriving while ``ld`` was low changed a decision, and no code change (the 50-code jump included) moved a quiet neighbour by more than 0.056 LSB; but 23 / 5 / 40 wrong decisions at tt / ss / ff (make update on 6e5dd44): a held code's threshold lies up to 1 LSB from its refreshed one and drifts, since the latches are dynamic (notes/dac-dynamic-code-hold.md, pending ``dac_code_hold``). ``code_sync``: no ld edge outside evaluation, τ 2.21 / 3.18 / 1.61 ps, MTBF 2.2e9 years at ss at one load a word (make sync on cb6a352).
+     - No code change (the 50-code jump included) moved a quiet neighbour's bisected threshold by more than 0.045 LSB. With dynamic latches 23 / 5 / 40 wrong decisions at tt / ss / ff (make update on 6e5dd44), the held codes drifting (notes/dac-dynamic-code-hold.md); with static latches 4 / 4 / 26 (make update on the DAC of eaf4e91), nearly all of them probes half an LSB from thresholds that the bisections read about 1.3 mV off, and at ff the same with no bit change and no load (notes/update-probe-memory-bias.md, pending ``bench_update_ci``). ``code_sync``: no ld edge outside evaluation, τ 2.21 / 3.18 / 1.61 ps, MTBF 2.2e9 years at ss at one load a word (make sync on cb6a352).
    * - V7
      - One-fin units at the input pair's per-fin sigma vary 24 %, so the 31→32 carry reverses on about a third of the sides.
      - medium
@@ -161,6 +161,6 @@ transistors (schematic, estimated wire loads).
    * - P5
      - With unary top bits a 15/16, 31/32 or 47/48 carry still trades 15 binary units for a 16-unit segment; one-fin units give σ 1.34 LSB there.
      - medium
-     - The carry target is no reversal at 3σ of the DAC's own mismatch; degenerated 6-fin units meet it within 60 devices.
+     - The carry target is no reversal at 3σ of the DAC's own mismatch; degenerated 6-fin units meet it within 60 devices of the array and its dynamic storage, and static code latches take 24 more.
      - the Monte Carlo under V7; the device count in ``spice/ref_dac7.sp``
-     - 60 devices; 3.25σ at the worst carry (scratch run, on the array of e2073c8). With 10-fin units the worst carry stood at 4.2σ, but the steps at ±62/63 grew to 1.3 to 1.4 LSB (runs/ref_dac/).
+     - 84 devices (pending ``plan_dac_devices``); 3.25σ at the worst carry (scratch run, on the array of e2073c8, which this revision keeps). With 10-fin units the worst carry stood at 4.2σ, but the steps at ±62/63 grew to 1.3 to 1.4 LSB (runs/ref_dac/).

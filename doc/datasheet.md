@@ -205,7 +205,7 @@ The references draw a steady current: the pedestal's 96 units and the code's, ab
 
 ### Reference DAC
 
-Each reference is a sign-magnitude current DAC of 60 devices into its comparator's
+Each reference is a sign-magnitude current DAC of 84 devices into its comparator's
 integration nodes (`spice/ref_dac7.sp`). Its units are 6 fins of lvt on 167 kΩ
 each, degenerated so that a unit's current follows its resistor. Bits 0 to 3 are
 binary branches, and the top two bits switch three 16-unit segments, so that a
@@ -227,10 +227,12 @@ The seven code bits pass transmission gates that are open only while the enable
 `ld AND NOT clk`, a nand and an inverter, is high, so a code is taken only in a
 precharge that starts while the way's `ld` is high, all bits together. `ld` is the way's `code_load` retimed by
 `code_sync`, two static flip-flops on the way's clock, so `ld` changes only in
-evaluation. Between loads the gates are closed and each bit is held on the switch
-gates behind it, and a bit that changes while `ld` is low changes nothing. That
-storage is dynamic: a held code's threshold sits up to 1 LSB from its refreshed
-one and drifts while held (Live code updates, below).
+evaluation. Each bit is held in a static latch, the transmission gate into a pair
+of one-fin inverters that drive the switch gates, so between loads a code holds for
+as long as the logic keeps it, and a bit that changes while `ld` is low changes
+nothing. The latches have no reset and come up at any code. Dynamic storage on the
+switch gates, 24 devices fewer, drifted by more than half an LSB between loads
+(notes/dac-dynamic-code-hold.md).
 
 The `dac` bench bisects thresholds directly on the comparators of the lane's
 mismatch draw: both codes of every carry (±0/±1, ±3/4, ±7/8, ±15/16, ±31/32, ±47/48
@@ -343,21 +345,27 @@ every comparator decides half an LSB from its thresholds. It counts a quiet
 comparator's wrong decision, a changed comparator's decision off its old code
 before its latches open, and one on neither code after they open.
 
-| update bench (make update on 6e5dd44, whose circuits are e2073c8's; the tree's local changes were documents) | tt | ss | ff |
+| update bench (make update on the DAC of eaf4e91, static latches; the tree was 1bcd985 with that DAC) | tt | ss | ff |
 |---|---|---|---|
-| wrong decisions: before the load / on neither code / quiet neighbours | 23: 4 / 5 / 14 | 5: 3 / 2 / 0 | 40: 5 / 5 / 30 |
-| settling from ld's fall to the new code on every comparator | not reached (w1k1, +32 to +31) | −50 ps | not reached (six steps of ways 0-1) |
-| largest move of a quiet neighbour's threshold across a code change | 0.034 LSB | 0.056 | 0.036 |
-| LSB at the update codes | 2.79 mV | 2.86 | 2.67 |
-| CPU | 24.1 CPU-min | 19.0 | 24.4 |
+| wrong decisions: before the load / on neither code / quiet neighbours | 4: 1 / 1 / 2 | 4: 3 / 1 / 0 | 26: 5 / 3 / 18 |
+| settling from ld's fall to the new code on every comparator | −1538 ps | −1550 ps | not reached (+16→+15, +32→+31, +25→−25, +4→−4) |
+| largest move of a quiet neighbour's threshold across a code change | 0.045 LSB | 0.033 | 0.035 |
+| LSB at the update codes | 2.82 mV | 2.89 | 2.70 |
+| CPU, eight ngspice runs sharing the machine | 41.4 CPU-min | 40.7 | 41.8 |
 
-No bit that arrived while `ld` was low changed a decision, and a code change,
-the 50-code jump included, moved no neighbour's threshold by more than a few
-hundredths of an LSB. The wrong decisions come from the held codes: a code's
-threshold with `ld` low lies up to 1 LSB from its threshold with the latches
-refreshed in every precharge, and drifts while held, since each bit sits on a
-dynamic node (notes/dac-dynamic-code-hold.md). That is on the pending list
-(`dac_code_hold`).
+A code change, the 50-code jump included, moved no neighbour's bisected threshold
+by more than a few hundredths of an LSB, and at tt and ss every step was on its new
+code 1.5 ns before `ld` fell. With dynamic storage on the switch gates (make update
+on 6e5dd44) the same bench counted 23 / 5 / 40 wrong decisions, the held codes
+drifting. Of the wrong decisions left, all but w3k3's first decision after its −4
+to −8 load (0.5 LSB past the new code at tt and ss) are comparators at +25 and +31
+(+63 at ss) deciding 0 on probes half an LSB above thresholds that their bisections
+read about 1.3 mV lower. At ff the same deck run again with no bit changing, with
+`code_load` never rising, and with the changed comparators' inputs held as quiet
+ones gave them the same wrong decisions, so they are not the load's: the comparator
+remembers more than the one decision the bench forces
+(notes/update-probe-memory-bias.md). The bench's 0 wrong decisions is on the
+pending list (`bench_update_ci`).
 
 ### Crossed corners
 
