@@ -66,7 +66,8 @@ update: venv
 	mv build/extra/update/update.md doc/update.md
 
 # Every carry of all 20 references, and with the DAC's own mismatch over three seeds:
-# about four hours of two cores a corner (a start at tt on 6d9d660), so the corners run one after the other.
+# at tt 121 bank runs, 361 CPU-minutes in 48 minutes of 8 cores (eaf4e91), so the corners
+# run one after the other, each with its bank runs four at a time.
 DAC_FULL_CORNERS ?= tt ss ff
 # bank runs at once, two ngspice threads each
 DAC_FULL_WORKERS ?= 4

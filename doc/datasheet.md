@@ -144,12 +144,12 @@ Each figure names where it comes from: **lane** is the lane on transistors (ever
 block of the data path as ASAP7 transistors, schematic with estimated wire loads,
 no layout), **schematic** one block's own bench on transistors, **model** the
 Python model, with the RTL trained on it under Icarus, **RTL** the logic's own
-bench, **layout** the logic routed by the kit's stock OpenROAD flow. *sim e2073c8*
-is `signoff sim signoff/rx.toml lane` and `dac` at each corner on commit e2073c8,
-the rebuilt DAC (the model's block simulations, the logic trained on the model, the
-statistical eye, the lane on transistors, and the references' thresholds). *CI
-234e9a4*, the whole `.ci/run` on a clean clone of 234e9a4, whose circuits are those
-of e2073c8, gave the same figures. *CI 7cabe23* is the whole `signoff
+bench, **layout** the logic routed by the kit's stock OpenROAD flow. *CI d187eca*
+is the whole `.ci/run` on a clean clone of d187eca, the DAC with static code latches
+(the model's block simulations, the logic trained on the model, the statistical
+eye, the lane on transistors, the references' thresholds, the CTLE bench and the
+logic bench). *sim eaf4e91* is `signoff sim signoff/rx.toml dac` at each corner on
+the DAC of eaf4e91, which d187eca carries unchanged. *CI 7cabe23* is the whole `signoff
 run signoff/rx.toml` of `.ci/run` on commit 7cabe23, before the DAC's rebuild; its
 CTLE and logic are this revision's. *make flow* is `signoff run signoff/flow.toml`
 on 7cabe23 (doc/flow.md). Each lane run simulates 128 compared bits; that shows the
@@ -159,26 +159,26 @@ at a decision listed below.
 
 | figure | tt | ss | ff | limit | from | run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 | lane | sim e2073c8 |
-| bits compared after the sync, in one run | 128 | 128 | 128 | ≥ 127 | lane | sim e2073c8 |
-| vertical margin, worst over the bits | 64.8 mV | 53.5 | 53.8 | ≥ 20 mV | lane | sim e2073c8 |
-| analog energy, all that the IP draws from vdd | 0.309 pJ/bit | 0.247 | 0.380 | ≤ 1.2 at tt | lane | sim e2073c8 |
-| model eye halves against the lane's, worst of eight | 10.7 % | 15.4 | 11.0 | ≤ 20 % | model and lane | sim e2073c8 |
-| horizontal opening at an estimated 1e-12 | 0.658 UI | 0.630 | 0.624 | ≥ 0.2 UI | model | sim e2073c8 |
-| training time, reset release to TRAINED, link time | 2.43 µs | 2.38 | 2.32 | stretch | model | sim e2073c8 |
-| thresholds measured at the trained codes against the model's prediction, worst | 2.03 mV | 2.04 | 1.07 | — | lane | sim e2073c8 |
-| capture window at the logic's instants (setup + hold) | 247 ps | 222 | 261 | > 0 | lane | sim e2073c8 |
-| main cursor h0 / h1 / h2 at the bank | 79.3 / −17.2 / −4.4 mV | 70.0 / −11.2 / −7.8 | 67.4 / −13.0 / −0.0 | h0 70–80 (plan) | model's block simulation | sim e2073c8 |
-| reference step per code (one comparator, ±32) | 2.83 mV | 2.88 | 2.71 | 3.35 ± 8 % (plan) | schematic | sim e2073c8 |
-| noise at a decision: CTLE output (1 MHz to 100 GHz) / total with 1.5 mV of comparator | 2.97 / 3.33 mV | 2.59 / 2.99 | 2.95 / 3.31 | — | schematic | sim e2073c8 |
-| sampling instant after the way clock's 50 % crossing | 20.2 ps | 24.3 | 17.0 | — | schematic | sim e2073c8 |
-| t_d, way clock to latch line at 20 mV overdrive | 94 ps | 124 | 72 | ≤ 80 at ss (plan) | schematic | sim e2073c8 |
+| PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 | lane | CI d187eca |
+| bits compared after the sync, in one run | 128 | 128 | 128 | ≥ 127 | lane | CI d187eca |
+| vertical margin, worst over the bits | 64.7 mV | 53.3 | 53.6 | ≥ 20 mV | lane | CI d187eca |
+| analog energy, all that the IP draws from vdd | 0.310 pJ/bit | 0.247 | 0.381 | ≤ 1.2 at tt | lane | CI d187eca |
+| model eye halves against the lane's, worst of eight | 8.7 % | 15.8 | 10.9 | ≤ 20 % | model and lane | CI d187eca |
+| horizontal opening at an estimated 1e-12 | 0.658 UI | 0.629 | 0.624 | ≥ 0.2 UI | model | CI d187eca |
+| training time, reset release to TRAINED, link time | 2.43 µs | 2.36 | 2.32 | stretch | model | CI d187eca |
+| thresholds measured at the trained codes against the model's prediction, worst | 2.03 mV | 2.04 | 0.87 | — | lane | CI d187eca |
+| capture window at the logic's instants (setup + hold) | 244 ps | 226 | 261 | > 0 | lane | CI d187eca |
+| main cursor h0 / h1 / h2 at the bank | 79.3 / −17.2 / −4.4 mV | 70.0 / −11.2 / −7.8 | 67.4 / −13.0 / −0.0 | h0 70–80 (plan) | model's block simulation | CI d187eca |
+| reference step per code (one comparator, ±32) | 2.83 mV | 2.88 | 2.70 | 3.35 ± 8 % (plan) | schematic | CI d187eca |
+| noise at a decision: CTLE output (1 MHz to 100 GHz) / total with 1.5 mV of comparator | 2.97 / 3.33 mV | 2.59 / 2.99 | 2.95 / 3.31 | — | schematic | CI d187eca |
+| sampling instant after the way clock's 50 % crossing | 20.1 ps | 24.3 | 17.0 | — | schematic | CI d187eca |
+| t_d, way clock to latch line at 20 mV overdrive | 94 ps | 124 | 72 | ≤ 80 at ss (plan) | schematic | CI d187eca |
 | CTLE boost at 8 GHz over DC into the bank (worse of precharge and evaluation) | | 14.9 dB | | ≥ 12 at ss | schematic | CI 7cabe23 |
 | CTLE per-stage boost (1 / 2); flat stage droop at 8 GHz | | 7.7 / 7.7; 0.58 dB | | ≥ 7.5; ≤ 0.8 (plan) | schematic | CI 7cabe23 |
 | CTLE compression at ±400 mV at the pad | | 0.28 dB | | ≤ 1 (plan) | schematic | CI 7cabe23 |
 | front-end DC gain, pad to bank | | −16.3 dB | | — | schematic | CI 7cabe23 |
 | CTLE output noise, 10 MHz to 16 GHz | | 1.77 mV | | — | schematic | CI 7cabe23 |
-| references: reach, reversals, largest step | 164 mV, 0, 3.61 mV | 167, 0, 4.12 | 153, 0, 3.54 | ≥ 150; 0; ≤ 4 | schematic | sim e2073c8 |
+| references: reach, reversals, largest step | 166 mV, 0, 3.61 mV | 168, 0, 3.85 | 153, 0, 3.45 | ≥ 150; 0; ≤ 4 | schematic | CI d187eca |
 | comparator offset after calibration, worst of 60 | 3.54 mV | 3.43 | 3.86 | ≤ 8 (stretch ≤ 4) | schematic | make offset, 725d4a4 (the DAC before its rebuild) |
 | channel SDD21 at 8 GHz | −16.0 dB | | | −16.0 ± 0.3 | model | pytest (`tests/test_channel.py`) |
 
@@ -189,7 +189,7 @@ compresses 0.15 and 0.06 dB at ±400 mV and gains −14.7 and −14.6 dB at DC.
 ### Energy by block
 
 The lane's energy is all that the IP draws from vdd over the compared bits (lane on
-transistors, sim e2073c8); the CTLE chain's share is its DC power in the ctle bench
+transistors, CI d187eca); the CTLE chain's share is its DC power in the ctle bench
 (schematic: CI 7cabe23 at ss, `signoff sim signoff/rx.toml ctle` at tt and ff on the
 same CTLE), and the rest, the bank with its references, latches and clock buffers,
 `code_sync` and the bias, is the difference. The logic's power is not estimated.
@@ -197,8 +197,8 @@ same CTLE), and the rest, the bank with its references, latches and clock buffer
 | block | tt | ss | ff |
 |---|---|---|---|
 | CTLE chain (three stages) | 2.67 mW, 0.167 pJ/bit (54 %) | 2.27 mW, 0.142 (57 %) | 3.03 mW, 0.189 (50 %) |
-| bank: 20 comparators and references, 40 latches, clock buffers, code_sync; bias | 2.28 mW, 0.142 pJ/bit | 1.68 mW, 0.105 | 3.06 mW, 0.191 |
-| the IP, all it draws from vdd at 16 Gb/s | 4.95 mW, 0.309 pJ/bit | 3.95 mW, 0.247 | 6.09 mW, 0.380 |
+| bank: 20 comparators and references, 40 latches, clock buffers, code_sync; bias | 2.29 mW, 0.143 pJ/bit | 1.68 mW, 0.105 | 3.07 mW, 0.192 |
+| the IP, all it draws from vdd at 16 Gb/s | 4.96 mW, 0.310 pJ/bit | 3.95 mW, 0.247 | 6.10 mW, 0.381 |
 
 The references draw a steady current: the pedestal's 96 units and the code's, about
 70 to 115 µA a DAC at tt (about 0.72 µA a unit), from dp and dn in evaluation and from vdd in precharge.
@@ -250,34 +250,50 @@ offset in it, and a step counts as reversed once the brackets of its two codes
 part, from −0 to +0 too. Two searches of one comparator at +63, after a forced 1
 and after a forced 0, bound its memory.
 
-| dac bench (sim e2073c8) | tt | ss | ff | limit |
+| dac bench (CI d187eca) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| reach from 0 V, least of the 20 | 164.3 mV (w2k4 at +63) | 167.4 (w2k4 at +63) | 152.6 (w0k0 at +63) | ≥ 150 mV |
+| reach from 0 V, least of the 20 | 165.5 mV (w2k4 at +63) | 168.3 (w3k0 at −63) | 153.4 (w0k0 at +63) | ≥ 150 mV |
 | code steps where a reference falls | 0 | 0 | 0 | 0 |
-| largest step between adjacent codes | 3.61 mV (w3k0, −63 to −62) | 4.12 (w3k0, +62 to +63) | 3.54 (w2k4, −48 to −47) | ≤ 4 mV |
-| smallest carry step | 0.52 mV (w3k0, −0 to +0) | 0.77 (w2k4, −0 to +0) | 0.26 (w2k4, −0 to +0) | |
-| mean step (LSB), from ±63 of the 20 | 3.02 mV | 3.07 | 2.82 | 3.35 ± 8 % (plan) |
-| INL at the carry codes, endpoint fit | 2.1 LSB | 2.0 | 1.5 | ≤ 1 (plan) |
-| E-to-S step match within a way, worst | 0.58 % | 1.11 | 0.76 | ≤ 3 % (plan) |
-| memory of the last decision, w0k2 at +63 | 1.74 mV | 0.55 | 0.58 | |
-| CPU (CI 234e9a4) | 12.1 CPU-min | 12.0 | 12.1 | 5 (plan) |
+| largest step between adjacent codes | 3.61 mV (w3k0, −63 to −62) | 3.85 (w2k4, −63 to −62) | 3.45 (w2k4, −63 to −62) | ≤ 4 mV |
+| smallest carry step | 0.77 mV (w3k0, −0 to +0) | 1.03 (w2k4, −0 to +0) | 0.26 (w2k4, −0 to +0) | |
+| mean step (LSB), from ±63 of the 20 | 3.03 mV | 3.08 | 2.83 | 3.35 ± 8 % (plan) |
+| INL at the carry codes, endpoint fit | 2.03 LSB | 2.06 | 1.56 | ≤ 1 (plan) |
+| E-to-S step match within a way, worst | 0.69 % | 1.53 | 0.35 | ≤ 3 % (plan) |
+| memory of the last decision, w0k2 at +63 | 0.65 mV | ≥ 0.55 (a bound) | ≥ 1.13 (a bound) | |
+| CPU | 23.9 CPU-min | 23.1 | 23.8 | 5 (plan) |
 
 Most carries step 2.0 to 3.6 mV. The steps grow towards full scale, where the
-input pair's transconductance falls with the input, and the largest lie at ±62/63
-on the comparators whose offset adds to the code: at ss w3k0 steps 4.12 mV from
-+62 to +63 at 219 mV, where the other two step 3.58 and 3.59 mV at 167 and 194 mV.
-A 5 % smaller LSB brings that step to 3.53 mV but ff's reach to 143.6 mV
-(runs/ref_dac/), so `ref_step` at ss stays on the pending list. The LSB lies
-within 9 % over the corners, 8 to 16 % under the plan's 3.35 mV.
+input pair's transconductance falls with the input, and the largest lie at ±62/63.
+With dynamic code storage (e2073c8) ss's largest was 4.12 mV, w3k0 from +62 to +63
+at 219 mV of input; with the static latches it is 3.46 mV there, and every row is
+met at every corner (runs/ref_dac/). The LSB lies within 9 % over the corners, 8 to
+16 % under the plan's 3.35 mV. The bench's CPU in CI d187eca is about twice that of
+CI 234e9a4 (12.1 CPU-minutes a corner): one bank deck with the static latches costs
+18 % more alone, and the host ran the same deck of the older DAC 1.5 times slower
+than in that run (77.4 against about 50 CPU-s).
 
-Matching was taken from a scratch operating-point Monte Carlo of the DAC alone
-(100 draws with delvtrand on every device at 18.4 mV / √nfin, the DAC's
-differential current at both codes of each carry, tt): the worst carry, 15 to 16,
-steps 0.97 LSB with σ 0.30 LSB, no reversal at 3.25σ. `make dac-full`, which puts
-the same draw through the comparators, was started at tt and stopped after 18 of
-about 120 bank runs: a corner takes about four hours of two cores. The DAC's
-settled current at every carry (`make dac-static`, 20 CPU-s) is the check that
-catches the fault `dac_bit4_units`.
+`make dac-full` (doc/dac_full.md) searches every carry of all 20 comparators, as
+drawn and with delvtrand on every device of each DAC at 18.4 mV / √nfin over three
+seeds, each comparator with its own draw. It has run at tt only, on the DAC of
+eaf4e91: 121 bank runs, 361 CPU-minutes in 48 minutes with four bank runs at once on
+8 cores.
+
+| make dac-full at tt (DAC of eaf4e91) | as drawn | seed 20271 | seed 20272 | seed 20273 |
+|---|---|---|---|---|
+| references with a reversed step, of 20 | 0 | 6 | 6 | 6 |
+| where they reverse | | −0 to +0, all six | −0 to +0, all six | −0 to +0, all six |
+| most negative step | +0.77 mV (smallest) | −3.87 mV | −2.32 | −3.36 |
+| largest step | 3.87 mV | 4.90 (−0 to +0) | 4.65 (+47 to +48) | 6.19 (−0 to +0) |
+
+As drawn every carry of all 20 holds within 4 mV. Under the DAC's own mismatch about
+a third of the references reverse between −0 and +0: the sign bit swaps the code
+side's pedestal with the dummy's, so that step is twice the pedestals' difference,
+about an LSB of σ against the 1.0 to 1.3 mV drawn (notes/dac-zero-step-mismatch.md).
+The magnitude carries hold their sign, as a scratch operating-point Monte Carlo of
+the DAC alone (100 draws at tt) had found for them: the worst, 15 to 16, at 0.97 LSB
+with σ 0.30 LSB. The matching target, no reversal at 3σ, is not met (pending
+`dac_matching`); ss and ff are not run. The DAC's settled current at every carry
+(`make dac-static`, 20 CPU-s) is the check that catches the fault `dac_bit4_units`.
 
 ### Calibration through the front end
 
@@ -579,29 +595,31 @@ kernel for each process (`model/spicerun.py`), never the wall clock.
 
 | bench | tt | ss | ff | run |
 |---|---|---|---|---|
-| model | 1.6 CPU-min | 1.3 | 1.4 | CI 234e9a4 |
-| lane (model, threshold search and the transistor deck) | 9.4 | 9.2 | 9.9 | CI 234e9a4 |
-| lane deck | 6.6 | 6.5 | 7.1 | CI 234e9a4 |
-| lane deck, a bit | 3.1 CPU-s | 3.1 | 3.3 | CI 234e9a4 |
-| dac | 12.1 | 12.0 | 12.1 | CI 234e9a4 |
-| dac_static (the fault's check, at tt only) | 0.4 | | | sim cb6a352 |
+| model | 1.9 CPU-min | 1.8 | 2.4 | CI d187eca |
+| lane (model, threshold search and the transistor deck) | 17.9 | 16.8 | 18.0 | CI d187eca |
+| lane deck | 14.0 | 13.1 | 13.8 | CI d187eca |
+| lane deck, a bit | 6.6 CPU-s | 6.1 | 6.5 | CI d187eca |
+| dac | 23.9 | 23.1 | 23.8 | CI d187eca |
+| dac_static (the fault's check, at tt only) | 0.6 | | | sim eaf4e91 |
+| dac_full (outside CI) | 360.8 | not run | not run | make dac-full, eaf4e91 |
 | code_sync (outside CI) | 3.0 | 2.8 | 4.8 | make sync, cb6a352 |
-| update (outside CI) | 24.1 | 19.0 | 24.4 | make update, 6e5dd44 |
-| logic | 2.3 CPU-min | | | CI 51a4a64 |
+| update (outside CI) | 41.4 | 40.7 | 41.8 | make update, DAC of eaf4e91 |
+| logic | 1.6 CPU-min | | | CI d187eca |
 | flow to global routing (outside CI) | 28 CPU-min | | | make flow |
 | flow, detailed routing's pin access and first pass | 83 CPU-min | | | make flow |
 | offset (outside CI) | 18.4 | 18.2 | 18.3 | make offset, 725d4a4 |
 
-The sim and make runs shared the machine's 8 cores with 12 to 20 other ngspice runs, which
-raises a run's own CPU time as well as its wall time: the same benches in CI
-234e9a4, alone on the machine, took about a third less. The whole `.ci/run` on
-234e9a4 (every bench of `signoff/rx.toml` at its corners, the three faults and the
-unit tests) took 882 s of wall time and 77.2 CPU-minutes on 8 cores, SIGNOFF OPEN
-with the figures above: within 30 minutes, and within the aim of 100 CPU-minutes.
-CI bfdec3b, whose change was documents only, took 1056 s and 100.2 CPU-minutes on
-the same host with the same figures, every bench about a third slower (lane 12.7 /
-11.9 / 13.4, dac 16.9 / 16.2 / 16.7 CPU-minutes): at the aim, and over the lane's
-planned 13 at ff (pending `plan_lane_cpu`, `plan_ci_time`).
+The make and sim runs shared the machine's 8 cores with other ngspice runs (eight
+processes for update and dac_full), which raises a run's own CPU time as well as its
+wall time. The whole `.ci/run` on d187eca (every bench of `signoff/rx.toml` at its
+corners, the three faults and the unit tests) took 1447 s of wall time and 141.2
+CPU-minutes on 8 cores, SIGNOFF OPEN with the figures above: within 30 minutes, but
+over the 120 CPU-minutes. Two causes add up. One bank deck with the static latches
+costs 18 % more than with dynamic storage (91.4 against 77.4 CPU-s, each alone on
+the machine), and the host ran that older deck 1.5 times slower than in CI
+234e9a4, which took 882 s and 77.2 CPU-minutes with the dynamic latches (lane 9.4 /
+9.2 / 9.9, dac 12.1 / 12.0 / 12.1 CPU-minutes a corner). The lane and dac benches
+are 124 of the 141 minutes (pending `plan_ci_time`, `plan_lane_cpu`, `plan_dac_cpu`).
 
 ### Plots
 
@@ -614,7 +632,7 @@ planned 13 at ff (pending `plan_lane_cpu`, `plan_ci_time`).
 ![model bathtub at tt](model_bathtub_tt.png)
 
 The plots come from `make plots PLOT_RUN=` a folder holding the three corners' lane
-runs of sim e2073c8 (the generator is `model/plots.py`, and `model/channel.py` for
+runs of CI d187eca (the generator is `model/plots.py`, and `model/channel.py` for
 the loss). The lane's eyes are the bank's input in the lane on transistors, 128
 bits a corner, folded on each way's clock edge, red for a 1 sent and blue for a 0;
 the dashed line is the comparators' sampling instant from the model's
