@@ -18,7 +18,7 @@ Nen_p en enb vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)
 * code latches: static, so that a code holds between loads for as long as the logic keeps it
 * (dynamic storage on the switch gates drifted by more than half an LSB in 4 ns at ff,
 * notes/dac-dynamic-code-hold.md). Each bit is a transmission gate of 2 fins into a pair
-* of one-fin inverters: the gate writes the bit in 35 ps at ss against the loop, and the
+* of one-fin inverters: the gate writes the bit in about 25 ps at ss against the loop, and the
 * loop drives the switch gates (g) and their complements (gb) between loads.
 Nts_n gs en s vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Nts_p gs enb s vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}

@@ -469,3 +469,26 @@ def test_a_decision_turning_in_its_update_loses_that_search_alone():
 def re_place(text, name, value):
     lines = [f"{name} = {value}" if line.startswith(f"{name} ") else line for line in text.splitlines()]
     return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("workers", [1, 3])
+def test_runs_at_once_keep_each_search_with_its_own_threshold(monkeypatch, workers):
+    """Bank runs that end in reverse order still give each search its own threshold,
+    and the runs and trials are counted once each, whatever the workers."""
+    import time
+    groups = [[dac.Search(i, dac.PLUS_63, 0.0, 1e-3), dac.Search(i, dac.MINUS_63, 0.0, 1e-3)] for i in range(NSLICE)]
+    measurement = dac.Measurement(None, np.zeros((NSLICE, 2)), workers=workers)
+    count = len(dac.pack(groups))
+
+    def fake_run(name, run, steps):
+        time.sleep(0.02 * (count - int(name[-1])))
+        return [(s, dac.Threshold(s.comparator * 1e-3 + (s.code == dac.MINUS_63) * 0.5, 1e-5), None)
+                for deck in run for s in deck]
+
+    monkeypatch.setattr(measurement, "run", fake_run)
+    lost, ends = measurement.place("x", groups, 7)
+    assert not lost and not ends
+    assert measurement.runs == count and measurement.trials == count * (dac.WARMUP + 7)
+    for i in range(NSLICE):
+        assert measurement.found[(0, i, dac.PLUS_63)].value == pytest.approx(i * 1e-3)
+        assert measurement.found[(0, i, dac.MINUS_63)].value == pytest.approx(i * 1e-3 + 0.5)

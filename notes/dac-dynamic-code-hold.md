@@ -16,7 +16,8 @@ does not put back. The array then starts each evaluation from another state and 
 code slowly leaves it.
 
 **Fix.** Static latches: each bit is a two-fin transmission gate into a pair of
-one-fin inverters, which write in about 35 ps at ss against the loop and drive the
+one-fin inverters, which write in about 25 ps at ss against the loop (35 ps with a
+one-fin gate, in a scratch deck of one latch on 64 fins of switch gates) and drive the
 switch gates between loads. The sign latch's second inverter is the old sign
 complement, and segment c's gate became a nor of the latches' complements, so the
 DAC grew from 60 to 84 devices (listed as `plan_dac_devices`). With the latches
