@@ -32,16 +32,18 @@ WARMUP = 2
 
 # searches, (half-width V, searched trials) about their predictions: +-63 first at
 # LSB_PLAN a code from the offset drawn, wide enough for a step 38 % off the plan,
-# then every carry code about the line from the offset to +-63 (the rebuilt DAC's
-# mid codes lay 6 to 8 mV under it at tt), and the other comparators' +-63
+# resolved to 0.16 mV since they only place the searches after them; then every
+# carry code about the line from the offset to +-63 (the rebuilt DAC's mid codes lay
+# 6 to 8 mV under it at tt), and the other comparators' +-63
 END_HALF = 80e-3
-FIRST_STEPS = 11
+FIRST_STEPS = 9
+# wide enough for the memory band: the plain +-63 that place them read up to 3.5 mV off
+# the carries' forced ones at ss (a 4 mV half-width sent ss's +-62/63 to the whole bracket)
 CARRY_HALF = 8e-3
 # the mid codes lie under the line from the offset to +-63, by about this much at
 # 31/32 and as a parabola in the magnitude (5.3 to 6.0 mV at every corner)
 BOW = 5.5e-3
 REACH_HALF = 12e-3
-SECOND_STEPS = 8
 # The comparator remembers its last decision over a band that grows with the code
 # (0.5 mV at 0 and about 2 mV at 32 at tt), and a plain bisection lands anywhere in
 # it, so a carry's two searches could part by up to twice the band. Every searched
@@ -72,6 +74,12 @@ def label(code):
 def value(code):
     """The code as run_search takes it: the negative zero is the float -0.0."""
     return -float(code & 63) if code & 64 else float(code & 63)
+
+
+def units(code):
+    """The code's current from the comparator's offset in units: the DAC keeps half a unit on
+    its code side, so +k is k + 0.5 units above the offset and -k k + 0.5 under it."""
+    return math.copysign((code & 63) + 0.5, -1.0 if code & 64 else 1.0)
 
 
 def rank(code):
@@ -118,7 +126,8 @@ def carry_steps(found, comparator):
 
 
 def lsb_of(found, comparator):
-    return (threshold(found, comparator, PLUS_63).value - threshold(found, comparator, MINUS_63).value) / (2 * FULL_SCALE)
+    """The mean step from -63 to +63: 127 steps, -0 lying a step under +0."""
+    return (threshold(found, comparator, PLUS_63).value - threshold(found, comparator, MINUS_63).value) / (rank(PLUS_63) - rank(MINUS_63))
 
 
 def figures(found, carriers, comparators=range(NSLICE)):
@@ -168,7 +177,7 @@ def figures(found, carriers, comparators=range(NSLICE)):
     for i in carriers:
         bottom = threshold(found, i, MINUS_63).value
         for code in CARRY_CODES:
-            line = bottom + lsb[i] * (value(code) + FULL_SCALE)
+            line = bottom + lsb[i] * (rank(code) - rank(MINUS_63))
             inl.append((abs(threshold(found, i, code).value - line) / lsb[i], i, code))
     deviation, i, code = max(inl, key=lambda m: m[0])
     out["inl_lsb"] = deviation
@@ -390,15 +399,15 @@ class Measurement:
         return [s for s in ends if (s.case, s.comparator, s.code) not in taken] + more
 
     def search(self, name, groups, steps):
-        """Every group of searches, packed into runs; a plain search that reached an end
-        of its bracket is searched again about 0 V over the whole bracket, in groups as before."""
+        """Every group of searches, packed into runs; a search that reached an end of its
+        bracket is searched again about 0 V over the whole bracket, in groups as before, and
+        plainly: a forced trial's 25 mV cannot reach across the whole bracket."""
         groups = [list(group) for group in groups if group]
         ends = self.attempt(name, groups, steps)
         narrow = {(s.case, s.comparator, s.code) for s in ends if s.half < WHOLE[0]}
-        again = [[dataclasses.replace(s, center=0.0, half=WHOLE[0]) for s in group
+        again = [[dataclasses.replace(s, center=0.0, half=WHOLE[0], history=-1) for s in group
                   if (s.case, s.comparator, s.code) in narrow and not s.memory] for group in groups]
-        forced = any(s.history >= 0 for group in again for s in group)
-        self.attempt(f"{name}w", again, 2 * WHOLE[1] if forced else WHOLE[1])
+        self.attempt(f"{name}w", again, WHOLE[1])
         for s in (s for group in again for s in group):
             self.widened.append((s, self.found[(s.case, s.comparator, s.code)]))
         self.repeats = [(s, got, first or self.found[(s.case, s.comparator, s.code)]) for s, got, first in self.repeats]
@@ -423,8 +432,9 @@ def carry_groups(dvt, ends, comparators, case=0, history=-1):
     offset = offsets(dvt)
 
     def about(i, code):
-        end = threshold(ends, i, word(bool(code & 64), FULL_SCALE)).value
-        share = (code & 63) / FULL_SCALE
+        end = word(bool(code & 64), FULL_SCALE)
+        share = units(code) / units(end)
+        end = threshold(ends, i, end).value
         bow = np.sign(end - offset[i]) * BOW * 4 * share * (1 - share)
         return Search(i, code, offset[i] + (end - offset[i]) * share - bow, CARRY_HALF, case, history)
 
@@ -538,7 +548,7 @@ def method_lines(measurement):
     for why in measurement.lost:
         lines.append(f"  {why}: its group searched again on another path")
     for s, got in measurement.widened:
-        lines.append(f"  {where(s)} lay beyond its bracket and was searched again over +-{WHOLE[0] * 1e3:.0f} mV: "
+        lines.append(f"  {where(s)} lay beyond its bracket and was searched again, plainly, over +-{WHOLE[0] * 1e3:.0f} mV: "
                      f"{got.value * 1e3:+.3f} mV")
     for s, got in measurement.widened:
         if got.end:

@@ -13,14 +13,15 @@ from model.measure import MeasureError
 LSB = 2.5e-3
 RESOLUTION = 0.05e-3
 CARRIERS = (15, 4, 2)
+SEARCH_STEPS = 8
 
 
 def straight(offsets=None, lsb=None, comparators=range(NSLICE), codes=None):
-    """Thresholds on a straight line through each comparator's offset."""
+    """Thresholds on a straight line through each comparator's offset, +-k at k + 0.5 steps."""
     offsets = np.zeros(NSLICE) if offsets is None else np.asarray(offsets, float)
     lsb = np.full(NSLICE, LSB) if lsb is None else np.asarray(lsb, float)
     codes = dac.CARRY_CODES if codes is None else codes
-    return {(i, code): dac.Threshold(offsets[i] + lsb[i] * dac.value(code), RESOLUTION)
+    return {(i, code): dac.Threshold(offsets[i] + lsb[i] * dac.units(code), RESOLUTION)
             for i in comparators for code in codes}
 
 
@@ -34,6 +35,8 @@ def test_codes_run_along_the_reference():
     assert [dac.label(c) for c in dac.CARRY_CODES[12:16]] == ["-1", "-0", "+0", "+1"]
     assert dac.value(dac.MINUS_0) == 0 and np.signbit(dac.value(dac.MINUS_0))
     assert dac.value(dac.word(1, 47)) == -47 and dac.value(dac.word(0, 62)) == 62
+    assert dac.units(dac.MINUS_0) == -0.5 and dac.units(dac.PLUS_0) == 0.5
+    assert dac.units(dac.word(1, 47)) == -47.5 and dac.units(dac.PLUS_63) == 63.5
     assert len(dac.STEPS) == 15
     assert (dac.MINUS_0, dac.PLUS_0) in dac.STEPS
     assert (dac.word(1, 63), dac.word(1, 62)) in dac.STEPS and (dac.word(0, 62), dac.PLUS_63) in dac.STEPS
@@ -45,12 +48,11 @@ def test_straight_references():
     lsb = np.full(NSLICE, LSB)
     lsb[14] = 2.6e-3
     figure, worst = dac.figures(straight(offsets, lsb), CARRIERS)
-    assert figure["range_mv"] == pytest.approx((63 * LSB - 0.025) * 1e3)
+    assert figure["range_mv"] == pytest.approx((63.5 * LSB - 0.025) * 1e3)
     assert worst["range_mv"] == "w3k4 at -63"
     assert figure["reversals"] == 0 and worst["reversals"] == "none"
     assert figure["step_mv"] == pytest.approx(LSB * 1e3)
-    assert figure["min_step_mv"] == pytest.approx(0, abs=1e-9)
-    assert worst["min_step_mv"].endswith("-0 to +0")
+    assert figure["min_step_mv"] == pytest.approx(LSB * 1e3)        # -0 to +0 a whole step too
     assert figure["lsb_mv"] == pytest.approx((19 * 2.5 + 2.6) / 20)
     assert figure["lsb_max_mv"] == pytest.approx(2.6) and worst["lsb_max_mv"] == "w2k4"
     assert figure["inl_lsb"] == pytest.approx(0, abs=1e-9)
@@ -70,13 +72,13 @@ def test_a_step_of_4_2_mv_is_found():
 
 def test_a_reversal_across_zero_is_found():
     found = straight()
-    move(found, 2, dac.MINUS_0, 0.3e-3)             # -0 above +0
+    move(found, 2, dac.MINUS_0, LSB + 0.3e-3)       # -0 above +0
     figure, worst = dac.figures(found, CARRIERS)
     assert figure["reversals"] == 1
     assert worst["reversals"] == "w0k2 -0 to +0"
     assert figure["min_step_mv"] == pytest.approx(-0.3)
     close = straight()
-    move(close, 2, dac.MINUS_0, 0.08e-3)            # within the two resolutions
+    move(close, 2, dac.MINUS_0, LSB + 0.08e-3)      # within the two resolutions
     assert dac.figures(close, CARRIERS)[0]["reversals"] == 0
 
 
@@ -107,7 +109,7 @@ def test_reach_is_counted_from_0_v_with_the_offset(first, second):
     lsb = np.full(NSLICE, LSB)
     lsb[first], lsb[second] = 2.45e-3, 2.55e-3
     figure, worst = dac.figures(straight(offsets, lsb), CARRIERS)
-    assert figure["range_mv"] == pytest.approx((63 * 2.45e-3 - 0.030) * 1e3)
+    assert figure["range_mv"] == pytest.approx((63.5 * 2.45e-3 - 0.030) * 1e3)
     assert worst["range_mv"] == f"{blocks.slice_name(first)} at -63"
     assert worst["lsb_min_mv"] == blocks.slice_name(first)
     assert worst["lsb_max_mv"] == blocks.slice_name(second)
@@ -171,10 +173,13 @@ def test_predictions_of_the_carry_codes_and_of_the_ends():
                                                                              ["-3", "-4"]]
     assert [dac.label(s.code) for s in groups[-1]] == ["-62", "-63"]
     center = {s.code: s.center for group in groups for s in group}
-    # the line from the offset to each end, less the bow towards zero
-    assert center[dac.word(0, 31)] == pytest.approx(0.01 + 31 * LSB - dac.BOW * 4 * 31 * 32 / 63 ** 2)
-    assert center[dac.word(1, 47)] == pytest.approx(0.01 - 47 * (LSB + 0.009 / 63) + dac.BOW * 4 * 47 * 16 / 63 ** 2)
-    assert center[dac.MINUS_0] == center[dac.PLUS_0] == pytest.approx(0.01)
+    # the line from the offset to each end, +-k at k + 0.5 units, less the bow towards zero
+    assert center[dac.word(0, 31)] == pytest.approx(0.01 + 31.5 * LSB - dac.BOW * 4 * 31.5 * 32 / 63.5 ** 2)
+    assert center[dac.word(1, 47)] == pytest.approx(0.01 - 47.5 * (LSB + 0.009 / 63.5)
+                                                    + dac.BOW * 4 * 47.5 * 16 / 63.5 ** 2)
+    bow = dac.BOW * 4 * 0.5 * 63 / 63.5 ** 2
+    assert center[dac.PLUS_0] == pytest.approx(0.01 + 0.5 * LSB - bow)
+    assert center[dac.MINUS_0] == pytest.approx(0.01 - 0.5 * (LSB + 0.009 / 63.5) + bow)
     assert center[dac.MINUS_63] == pytest.approx(ends[(4, dac.MINUS_63)].value)
     rng = np.random.default_rng(5)
     dvt = rng.normal(0, 0.01, (NSLICE, 2))
@@ -237,7 +242,8 @@ def test_slot_arrays_carry_each_comparators_mismatch():
 
 def reference(dvt, jump=None):
     """Thresholds that a comparator of mismatch dvt gives at a code: offset, a step that
-    follows dvtp and dvtn, and -0 0.2 mV below +0."""
+    follows dvtp and dvtn, the mid codes bowed towards the offset by dac.BOW as the DAC
+    draws them, and -0 0.2 mV lower."""
     offset = dvt[1] - dvt[0]
     lsb = LSB * (1 + 2 * dvt[0] - 3 * dvt[1])
 
@@ -245,7 +251,9 @@ def reference(dvt, jump=None):
         shift = -0.2e-3 if code == dac.MINUS_0 else 0.0
         if jump and (code & 63) >= jump[0] and dvt[0] == jump[1][0]:
             shift += np.sign(dac.value(code)) * jump[2]
-        return offset + lsb * dac.value(code) + shift
+        share = abs(dac.units(code)) / dac.units(dac.PLUS_63)
+        bow = np.sign(dac.units(code)) * dac.BOW * 4 * share * (1 - share)
+        return offset + lsb * dac.units(code) - bow + shift
     return at
 
 
@@ -302,13 +310,13 @@ def test_bench_on_a_stand_in_bank(monkeypatch, capsys):
     assert [count for _, count, _ in bank.runs] == [10] + [20] * 6
     assert [steps for _, _, steps in bank.runs] == [dac.FIRST_STEPS] + [dac.CARRY_STEPS] * 6
     dvt = blocks.mismatch()
-    lsb = [(reference(dvt[i])(dac.PLUS_63) - reference(dvt[i])(dac.MINUS_63)) / 126 for i in range(NSLICE)]
-    assert figure["lsb_mv"] == pytest.approx(np.mean(lsb) * 1e3, abs=1e-4)
+    lsb = [(reference(dvt[i])(dac.PLUS_63) - reference(dvt[i])(dac.MINUS_63)) / 127 for i in range(NSLICE)]
+    assert figure["lsb_mv"] == pytest.approx(np.mean(lsb) * 1e3, abs=3e-4)    # carriers' ends to 0.13 mV
     assert figure["reversals"] == 0
-    assert 0.04 < figure["inl_lsb"] < 0.13                    # -0 0.2 mV below the line, to the carries' 0.13 mV
-    assert "worst inl_lsb: w" in out and out.split("worst inl_lsb: ")[1].split("\n")[0].endswith("at -0")
+    assert 2.0 < figure["inl_lsb"] < 2.4                      # the bow, 5.5 mV on steps of about 2.5 mV
+    assert out.split("worst inl_lsb: ")[1].split("\n")[0].endswith(("at -31", "at -32", "at +31", "at +32"))
     band = float(out.split("memory band ")[1].split(" mV")[0])
-    assert band == pytest.approx(0.4, abs=2 * sar.resolution(dac.MEMORY_HALF, sar.forced_steps(dac.SECOND_STEPS)) * 1e3)
+    assert band == pytest.approx(0.4, abs=2 * sar.resolution(dac.MEMORY_HALF, sar.forced_steps(SEARCH_STEPS)) * 1e3)
     assert "w0k2 at +63 reads" in out
     reach = min(min(reference(dvt[i])(dac.PLUS_63), -reference(dvt[i])(dac.MINUS_63)) for i in range(NSLICE))
     # the carry comparators' ends are searched after a forced 1, half the band higher
@@ -322,8 +330,9 @@ def test_bench_finds_a_jump_beyond_its_bracket(monkeypatch, capsys):
     figure, out = run_bench(monkeypatch, capsys, bank)
     assert figure["reversals"] == 2
     assert "w3k0 -16 to -15" in out and "w3k0 +15 to +16" in out
-    assert "searched again over +-320 mV" in out
-    assert 2 * dac.WHOLE[1] in [steps for _, _, steps in bank.runs]
+    assert "searched again, plainly, over +-320 mV" in out
+    widened = [steps for name, _, steps in bank.runs if name.startswith("codesw")]
+    assert widened and all(steps == dac.WHOLE[1] for steps in widened)    # plain: no forced trial
 
 
 # the DAC's own mismatch
@@ -409,17 +418,17 @@ def bisection_log(vth, center, half, steps, warmup, slot=0):
 
 def test_a_garbled_or_missing_log_line_fails_the_search():
     center, half = np.zeros(NSLICE), np.full(NSLICE, 0.012)
-    text = bisection_log(0.0031, 0.0, 0.012, dac.SECOND_STEPS, dac.WARMUP)
-    got = sar.read_search([text], 0.7, "t", center, half, dac.SECOND_STEPS, [0], dac.WARMUP)
-    assert abs(got.found[0] - 0.0031) <= sar.resolution(0.012, dac.SECOND_STEPS)
-    last = dac.WARMUP + dac.SECOND_STEPS - 1
+    text = bisection_log(0.0031, 0.0, 0.012, SEARCH_STEPS, dac.WARMUP)
+    got = sar.read_search([text], 0.7, "t", center, half, SEARCH_STEPS, [0], dac.WARMUP)
+    assert abs(got.found[0] - 0.0031) <= sar.resolution(0.012, SEARCH_STEPS)
+    last = dac.WARMUP + SEARCH_STEPS - 1
     with pytest.raises(MeasureError, match="garbled"):
         sar.read_search([text.replace(f"dq{last}_0 = ", f"dq{last}_0 = 0.7.1")], 0.7, "t", center, half,
-                        dac.SECOND_STEPS, [0], dac.WARMUP)
+                        SEARCH_STEPS, [0], dac.WARMUP)
     with pytest.raises(MeasureError, match="w0k0 has no qe"):
-        sar.read_search([text.replace("qe4_0", "qx4_0")], 0.7, "t", center, half, dac.SECOND_STEPS, [0], dac.WARMUP)
+        sar.read_search([text.replace("qe4_0", "qx4_0")], 0.7, "t", center, half, SEARCH_STEPS, [0], dac.WARMUP)
     with pytest.raises(MeasureError, match="w0k0 has no lv"):
-        sar.read_search([""], 0.7, "t", center, half, dac.SECOND_STEPS, [0], dac.WARMUP)
+        sar.read_search([""], 0.7, "t", center, half, SEARCH_STEPS, [0], dac.WARMUP)
 
 
 def test_a_search_that_lost_its_schedule_is_taken_again_with_its_group(monkeypatch, capsys):
@@ -449,7 +458,7 @@ def test_a_threshold_beyond_the_whole_bracket_is_counted_at_its_end(monkeypatch,
 
 def test_a_decision_turning_in_its_update_loses_that_search_alone():
     center, half = np.zeros(NSLICE), np.full(NSLICE, 0.012)
-    steps, warmup = dac.SECOND_STEPS, dac.WARMUP
+    steps, warmup = SEARCH_STEPS, dac.WARMUP
     text = bisection_log(0.0031, 0.0, 0.012, steps, warmup, 0) + bisection_log(-0.0052, 0.0, 0.012, steps, warmup, 7)
     turned = re_place(text, "qe5_7", 0.35)
     with pytest.raises(MeasureError, match="w1k2 had not settled its decision of trial 5"):

@@ -17,9 +17,16 @@ pedestals' difference, with the cascodes, sign switches and steering of each sid
 is about half a unit of sigma, so the step's sigma is about one LSB, and about a
 third of the references reverse there.
 
-**Fix.** Not in this revision. A step at the sign that mismatch cannot reverse needs
-the pedestals fixed to their sides, below the sign switches, so that the sign swaps
-only the code current, and a half unit always on the code side, so that -0 and +0
-lie half an LSB either side of the offset and the step is one unit whatever the
-pedestals do. The model's and the logic's code-to-threshold line would then run
-through the half codes.
+**Fix.** The pedestals are fixed to their sides, on zp and zn below the cascodes, so
+that the sign switches swap only the code's current, and a half unit (3 fins on
+334 kOhm) always sits on the code side. -0 and +0 then lie half an LSB either side
+of the offset, the pedestals' difference is an offset of the comparator, and the
+step at the sign is one unit, of the half unit's own matching. The model's and the
+logic's code line runs through the half codes (params.code_line: a negative code k
+lies k + 1 steps under +0; the logic never drives -0).
+
+A first cut also took out the dummy node xmd with its sign switches and junction
+load: at tt the comparator then read -0 and +0 more than 16 mV apart, both
+searches at their brackets' ends, because xm's junctions then swap sides with no
+counterpart on the other. xmd stays, with 82 fins of junctions (the drain switches'
+79 and the half unit's 3), so that the array's capacitance loads both sides alike.
