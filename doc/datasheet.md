@@ -200,21 +200,27 @@ same CTLE), and the rest, the bank with its references, latches and clock buffer
 | bank: 20 comparators and references, 40 latches, clock buffers, code_sync; bias | 2.29 mW, 0.143 pJ/bit | 1.68 mW, 0.105 | 3.07 mW, 0.192 |
 | the IP, all it draws from vdd at 16 Gb/s | 4.96 mW, 0.310 pJ/bit | 3.95 mW, 0.247 | 6.10 mW, 0.381 |
 
-The references draw a steady current: the pedestal's 96 units and the code's, about
+The references draw a steady current: the pedestals' 96 units and the code's, about
 70 to 115 µA a DAC at tt (about 0.72 µA a unit), from dp and dn in evaluation and from vdd in precharge.
 
 ### Reference DAC
 
-Each reference is a sign-magnitude current DAC of 84 devices into its comparator's
+Each reference is a sign-magnitude current DAC of 85 devices into its comparator's
 integration nodes (`spice/ref_dac7.sp`). Its units are 6 fins of lvt on 167 kΩ
 each, degenerated so that a unit's current follows its resistor. Bits 0 to 3 are
 binary branches, and the top two bits switch three 16-unit segments, so that a
 15/16, 31/32 or 47/48 carry trades 15 binary units for one segment. Each branch is
-switched at its drain. A pedestal of 48 units sits under each side at every code,
-its copy on the other side, so that the sign switches, the cascodes and the steering
-carry the same current at code 0 as near full scale; the difference between the
-sides is the code. A cascode on the shared `vcas` holds the array while the
-integration node falls. A transmission gate a side steers the current into dp or dn
+switched at its drain. A half unit is always on, so the code's array carries k + ½
+units at code ±k, and the sign switches send it to one side. A pedestal of 48 units
+is fixed to each side below the sign switches, so that the cascodes and the steering
+carry the same current at code 0 as near full scale, and the sign swaps only the
+code's current: a mismatch between the pedestals is an offset of the comparator, and
+−0 and +0 lie half an LSB either side of the offset, a whole step apart. The 128
+codes then form one line of 127 steps; the model and the logic use the 127 codes
+other than −0, so their line steps twice from −1 to +0 (`model/params.py`,
+`code_line`). A dummy node carrying the junctions of the array's switches is swapped
+against the array's node, so that its capacitance loads both sides alike. A cascode
+on the shared `vcas` holds the array while the integration node falls. A transmission gate a side steers the current into dp or dn
 while the comparator evaluates, and a pmos draws it from vdd while it precharges.
 
 The unit current comes from `rx_bias`: a replica of the comparator's input pair
@@ -241,7 +247,9 @@ offset, and ±63 on all 20. Each search runs in a bank run about a prediction, a
 two warm-up trials (`model/sar.py`). The comparator remembers its last decision
 over a band that grows with the code, so every searched trial of a carry follows
 a trial forced 25 mV to a 1, and both codes of a carry are read after the same
-decision (notes/comparator-memory-with-code.md): six searched trials in a run of
+decision (notes/comparator-memory-with-code.md; its seat is the comparator's tail
+node, which the precharge leaves where the inputs and the last decision put it,
+notes/comparator-tail-memory.md): six searched trials in a run of
 twelve, about the line from the offset to ±63 bowed by 5.5 mV at mid-scale, to
 0.13 mV. A threshold moves with the codes of the other DACs on its bias
 (notes/dac-neighbour-codes.md), so both codes of a carry share a deck and a deck
