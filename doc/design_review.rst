@@ -147,7 +147,7 @@ transistors (schematic, estimated wire loads).
      - medium
      - Units of 6 fins on 167 kΩ, whose current follows the resistor, and unary top bits, so a carry trades 15 binary units for one 16-unit segment.
      - a scratch operating-point Monte Carlo of the DAC alone (100 draws, delvtrand at 18.4 mV / √nfin on every device, tt); ``make dac-full``
-     - ``make dac-full`` at tt (DAC of eaf4e91): 6 of 20 references reverse at each of three seeds, all from −0 to +0 (down to −3.87 mV), the sign bit swapping the two pedestals (notes/dac-zero-step-mismatch.md, pending ``dac_matching``); no magnitude carry reversed, as the scratch Monte Carlo of the DAC alone found (worst 15→16 at 0.97 LSB, σ 0.30 LSB). ss and ff not run (pending ``dac_full``).
+     - ``make dac-full`` at tt (DAC of eaf4e91): 6 of 20 references reverse at each of three seeds, all from −0 to +0 (down to −3.87 mV), the sign bit swapping the two pedestals (notes/dac-zero-step-mismatch.md, pending ``dac_matching``); no magnitude carry reversed, as the scratch Monte Carlo of the DAC alone found (worst 15→16 at 0.97 LSB, σ 0.30 LSB). ss and ff not run (pending ``dac_full``). The fix (pedestals fixed to their sides, a half unit on the code side) on the branch dac-half-unit (37b875b): no reversal at any seed at tt, but not landed, since the logic's code arithmetic runs through 0 (runs/ref_dac/ attempt 8).
    * - V9
      - The lane deck at tt used 928 s of CPU for 128 bits while the bench printed a wall-clock figure; the plan is 13 CPU-minutes a corner.
      - medium

@@ -6,7 +6,7 @@ import dataclasses
 import numpy as np
 
 from model.measure import prbs7
-from model.params import NCMP, NSLICE, NWAY, ModelParams, ParamsError, code_line
+from model.params import NCMP, NSLICE, NWAY, ModelParams, ParamsError
 
 FAR_ENDS = ("prbs7", "static1", "1010", "idle", "absent")
 SHORTS = ("working", "failed")
@@ -78,7 +78,7 @@ def error_levels(params):
 def threshold_errors(params, codes):
     """Each threshold's distance from its target at these codes, in LSB."""
     codes = np.asarray(codes)
-    return (params.thresholds(codes) - target_thresholds(params)) / params.lsb
+    return (params.offsets + params.lsb * codes - target_thresholds(params)) / params.lsb
 
 
 def zero_code_errors(params, zero):
@@ -204,13 +204,13 @@ class Bank:
         level = self.params.mid + gain * firings.signal + firings.noise
 
         offsets, lsb = self.params.offsets, self.params.lsb
-        decision = level > self.params.thresholds(self.codes)
+        decision = level > offsets + lsb * self.codes
         if times[0, 0] - self.changed_at.max() >= self.params.settle:
             return decision
 
         # while settling, an input inside the span gets the answer the new code would not give
         settling = (times >= self.changed_at) & (times - self.changed_at < self.params.settle)
-        low = offsets + lsb * (code_line(self.settle_low) - 0.5)
-        high = offsets + lsb * (code_line(self.settle_high) + 0.5)
+        low = offsets + lsb * (self.settle_low - 0.5)
+        high = offsets + lsb * (self.settle_high + 0.5)
         inside = settling & (level > low) & (level < high)
         return np.where(inside, ~decision, decision)

@@ -10,7 +10,7 @@ import numpy as np
 from . import blocks, channel, measure, spicerun
 from .blocks import CM, NCMP, NSLICE, NWAY, UI
 from .measure import MeasureError
-from .params import FIRST_CURSOR, ModelParams, code_line
+from .params import FIRST_CURSOR, ModelParams
 
 COMPARATOR_NOISE = 1.5e-3      # the comparator's own, V rms at its input
 SKEW = 1e-12                   # way 1's clock is late by this much
@@ -398,10 +398,10 @@ def delay_to_line(run, trial, slicer, rising, vdd):
 
 @dataclasses.dataclass
 class Comparator:
-    vth0: float                 # threshold at code +0 with no mismatch, V
+    vth0: float                 # threshold at code 0 with no mismatch, V
     sensitivity: np.ndarray     # threshold per volt of delvtrand on the inp and the inn device
     lsb_pos: float              # step per code from 0 to +CODE_STEP, V
-    lsb_neg: float              # and from -CODE_STEP to +0, over CODE_STEP + 1 steps (params.code_line)
+    lsb_neg: float              # and from -CODE_STEP to 0
     aperture: float = np.nan    # sampling instant after the bench clock's 50 % crossing, s
     t_d_rise: float = np.nan    # raw way clock to latch line, 50 % to 50 %, at OVERDRIVE_TD
     t_d_fall: float = np.nan
@@ -454,8 +454,7 @@ def reference(corner):
 
     vth0 = readers[0].center
     sensitivity = np.array([readers[1].center - vth0, readers[2].center - vth0]) / DVT_STEP
-    return Comparator(vth0, sensitivity, (searches[0].value - vth0) / CODE_STEP,
-                      (vth0 - searches[1].value) / -code_line(-CODE_STEP),
+    return Comparator(vth0, sensitivity, (searches[0].value - vth0) / CODE_STEP, (vth0 - searches[1].value) / CODE_STEP,
                       t_d_rise=timing[0], t_d_fall=timing[1])
 
 

@@ -38,7 +38,8 @@ WARMUP = 2
 END_HALF = 80e-3
 FIRST_STEPS = 9
 # wide enough for the memory band: the plain +-63 that place them read up to 3.5 mV off
-# the carries' forced ones at ss (a 4 mV half-width sent ss's +-62/63 to the whole bracket)
+# the carries' forced ones at ss (a 4 mV half-width, tried on 6a38992, sent ss's +-62/63 to the
+# whole bracket)
 CARRY_HALF = 8e-3
 # the mid codes lie under the line from the offset to +-63, by about this much at
 # 31/32 and as a parabola in the magnitude (5.3 to 6.0 mV at every corner)
@@ -74,12 +75,6 @@ def label(code):
 def value(code):
     """The code as run_search takes it: the negative zero is the float -0.0."""
     return -float(code & 63) if code & 64 else float(code & 63)
-
-
-def units(code):
-    """The code's current from the comparator's offset in units: the DAC keeps half a unit on
-    its code side, so +k is k + 0.5 units above the offset and -k k + 0.5 under it."""
-    return math.copysign((code & 63) + 0.5, -1.0 if code & 64 else 1.0)
 
 
 def rank(code):
@@ -126,8 +121,7 @@ def carry_steps(found, comparator):
 
 
 def lsb_of(found, comparator):
-    """The mean step from -63 to +63: 127 steps, -0 lying a step under +0."""
-    return (threshold(found, comparator, PLUS_63).value - threshold(found, comparator, MINUS_63).value) / (rank(PLUS_63) - rank(MINUS_63))
+    return (threshold(found, comparator, PLUS_63).value - threshold(found, comparator, MINUS_63).value) / (2 * FULL_SCALE)
 
 
 def figures(found, carriers, comparators=range(NSLICE)):
@@ -177,7 +171,7 @@ def figures(found, carriers, comparators=range(NSLICE)):
     for i in carriers:
         bottom = threshold(found, i, MINUS_63).value
         for code in CARRY_CODES:
-            line = bottom + lsb[i] * (rank(code) - rank(MINUS_63))
+            line = bottom + lsb[i] * (value(code) + FULL_SCALE)
             inl.append((abs(threshold(found, i, code).value - line) / lsb[i], i, code))
     deviation, i, code = max(inl, key=lambda m: m[0])
     out["inl_lsb"] = deviation
@@ -432,9 +426,8 @@ def carry_groups(dvt, ends, comparators, case=0, history=-1):
     offset = offsets(dvt)
 
     def about(i, code):
-        end = word(bool(code & 64), FULL_SCALE)
-        share = units(code) / units(end)
-        end = threshold(ends, i, end).value
+        end = threshold(ends, i, word(bool(code & 64), FULL_SCALE)).value
+        share = (code & 63) / FULL_SCALE
         bow = np.sign(end - offset[i]) * BOW * 4 * share * (1 - share)
         return Search(i, code, offset[i] + (end - offset[i]) * share - bow, CARRY_HALF, case, history)
 

@@ -240,7 +240,7 @@ class Lane:
 def trained(model):
     """The trained codes, the lane's mismatch draw and the thresholds that the model predicts."""
     codes = np.asarray(model.training.codes, int)
-    return codes, blocks.mismatch(), model.params.thresholds(codes)
+    return codes, blocks.mismatch(), model.params.offsets + model.params.lsb * codes
 
 
 def simulate(corner, model, step=None, vth=None):

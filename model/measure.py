@@ -207,16 +207,13 @@ def energy_per_bit(t, supply_current, vdd, t0, t1, bit_rate):
 
 
 def to_code(target_mv, lsb_mv, reach=63):
-    """The nearest sign-magnitude code (0 is +0) to a threshold target_mv above +0's, for a
-    step of lsb_mv. The DAC keeps half a unit on its code side: +k lies k steps above +0
-    and -k k + 1 steps under it, so -1 is two steps under +0 (the model never uses -0).
+    """The nearest sign-magnitude code to a threshold in mV for a step of lsb_mv.
 
     A code past the end of reach is an error, never a silent clamp.
     """
     if not lsb_mv > 0 or not math.isfinite(target_mv):
         raise MeasureError(f"can't round {target_mv} mV on a step of {lsb_mv} mV")
-    steps = target_mv / lsb_mv
-    code = max(0, int(np.round(steps))) if steps >= -1 else min(int(np.round(steps)), -2) + 1
+    code = int(np.round(target_mv / lsb_mv))
     if abs(code) > reach:
         raise MeasureError(f"end of reach: {target_mv:.1f} mV needs code {code}, past +-{reach}")
     return code

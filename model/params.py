@@ -2,8 +2,7 @@
 
 A level at way w's sampling instant is mid + sum_k h[w, k] d[n - k], with d = +-1
 and k from FIRST_CURSOR on. Comparator i = 5 w + k decides 1 when the level plus
-its noise lies above offset[i] + lsb[i] * code_line(code), code in -63..63 (0 is +0,
-the model never uses -0).
+its noise lies above offset[i] + lsb[i] * code, code in -63..63.
 """
 
 import dataclasses
@@ -18,14 +17,6 @@ FIRST_CURSOR = -1
 UI = 62.5e-12
 
 
-def code_line(codes):
-    """Steps of the reference above +0 at sign-magnitude codes (0 is +0). The DAC keeps half
-    a unit on its code side, so -0 lies a step under +0 and a negative code k a step under
-    where k would lie on a line through +0: -1 is two steps under +0."""
-    codes = np.asarray(codes)
-    return codes - (codes < 0)
-
-
 class ParamsError(ValueError):
     """Parameters that are missing, garbled or out of their physical range."""
 
@@ -35,7 +26,7 @@ class ModelParams:
     corner: str
     cursors: np.ndarray          # (4, K) volts, cursor FIRST_CURSOR + j in column j, each way at its own instant
     mid: float                   # front end's offset at the bank, volts
-    offsets: np.ndarray          # (20,) threshold at code +0, volts
+    offsets: np.ndarray          # (20,) threshold at code 0, volts
     lsb: np.ndarray              # (20,) threshold step per code, volts
     noise_rms: float             # comparator and CTLE noise together, volts rms at the bank
     settle: float = 1.0e-9       # a code's threshold lies between old and new for this long, seconds
@@ -76,11 +67,7 @@ class ModelParams:
 
     def threshold(self, i, code):
         """Comparator i's threshold at a code, volts."""
-        return self.offsets[i] + self.lsb[i] * code_line(code)
-
-    def thresholds(self, codes):
-        """The 20 comparators' thresholds at their codes, volts."""
-        return self.offsets + self.lsb * code_line(codes)
+        return self.offsets[i] + self.lsb[i] * code
 
     def to_json(self, path):
         data = {}

@@ -64,7 +64,7 @@ def thresholds(params, codes):
     codes = np.asarray(codes)
     if codes.shape != (NSLICE,) or not np.all(np.abs(codes) <= 63) or not np.all(codes == np.round(codes)):
         raise ParamsError("codes must be 20 whole numbers in -63..63")
-    return params.thresholds(codes)
+    return params.offsets + params.lsb * codes
 
 
 def cursors_at(params, way, phase):

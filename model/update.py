@@ -13,7 +13,6 @@ from . import blocks, measure, records, sar, spicerun
 from .blocks import CLOCK_START, NCMP, NSLICE, NWAY, PERIOD, edge
 from .characterise import cpu_seconds
 from .measure import MeasureError
-from .params import code_line
 
 WORD = 2e-9                    # the logic's word at 500 MHz
 SEED = 20281                   # bit arrivals and code_load phases
@@ -115,14 +114,14 @@ def search_brackets(codes, known=None, lsb=LSB_PLAN):
     center, half = np.zeros(NSLICE), np.zeros(NSLICE)
     for i, code in enumerate(codes):
         if known is None:
-            center[i] = code_line(code) * LSB_PLAN
+            center[i] = code * LSB_PLAN
             half[i] = FIRST_HALF[0] + FIRST_HALF[1] * abs(code) * LSB_PLAN
             continue
         mine = [(c, v) for (c, j), v in known.items() if j == i]
         if not mine:
             raise MeasureError(f"no threshold of {blocks.slice_name(i)} to search about")
         near, value = min(mine, key=lambda m: abs(m[0] - code))
-        center[i] = value + (code_line(code) - code_line(near)) * lsb
+        center[i] = value + (code - near) * lsb
         half[i] = LATER_HALF[0] + LATER_HALF[1] * abs(code - near) * LSB_PLAN
     return center, half
 
@@ -159,13 +158,12 @@ def thresholds(corner):
 
 
 def lsb_from(found, codes, deck=DECKS[0]):
-    """The step per code between the comparators of a deck at +25 and -25, 51 steps apart
-    (params.code_line)."""
+    """The step per code between the comparators of a deck at +25 and -25."""
     up = [i for i in deck if codes[i] == 25]
     down = [i for i in deck if codes[i] == -25]
     if not up or not down:
         raise MeasureError("no comparator of the deck holds +25 and -25")
-    lsb = (found[up[0]] - found[down[0]]) / (code_line(25) - code_line(-25))
+    lsb = (found[up[0]] - found[down[0]]) / 50
     if not lsb > 0:
         raise MeasureError(f"the step per code is not positive ({lsb * 1e3:.3f} mV)")
     return float(lsb)

@@ -102,24 +102,16 @@ Ncp5 nc45 g5b vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2
 Ncp4 gc g4b nc45 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Nsc xm gc dc vss nmos_lvt l=20n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(16)} pdej={pj(16)}
 
-* pedestals: 48 units fixed to each side below the sign switches, so that the cascodes and
-* steering carry the same current at code 0 as near full scale and the steps stay even, and
-* so that the sign swaps only the code's current: the pedestals' mismatch is then an offset
-* of the comparator, not a step at -0/+0 (notes/dac-zero-step-mismatch.md)
-Npd zp vbn pd vss nmos_lvt l=20n nfin=288 asej={aj(288)} adej={aj(288)} psej={pj(288)} pdej={pj(288)}
+* pedestal: 48 units under each side at every code, so that the sign switches, cascodes and
+* steering carry the same current at code 0 as near full scale and the steps stay even
+Npd xm vbn pd vss nmos_lvt l=20n nfin=288 asej={aj(288)} adej={aj(288)} psej={pj(288)} pdej={pj(288)}
 Rpd pd vss {3.47917k*rscale}
-Npdd zn vbn pdd vss nmos_lvt l=20n nfin=288 asej={aj(288)} adej={aj(288)} psej={pj(288)} pdej={pj(288)}
+Npdd xmd vbn pdd vss nmos_lvt l=20n nfin=288 asej={aj(288)} adej={aj(288)} psej={pj(288)} pdej={pj(288)}
 Rpdd pdd vss {3.47917k*rscale}
-* half a unit always on the code side, so that -0 and +0 lie half an LSB either side of the
-* offset and the step at the sign is one unit, of this branch's own matching
-Nuh xm vbn uh vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
-Ruh uh vss {334k*rscale}
+* the junctions of the 79 fins of drain switches, off, so that xmd loads its side as xm does
+Nsdd xmd vss vss vss nmos_lvt l=20n nfin=79 asej={aj(79)} adej={aj(79)} psej={pj(79)} pdej={pj(79)}
 
-* the junctions of the 82 fins of drain switches and half unit, off, on a dummy node xmd that
-* the sign switches swap against xm, so that the array's capacitance loads each side alike
-Nsdd xmd vss vss vss nmos_lvt l=20n nfin=82 asej={aj(82)} adej={aj(82)} psej={pj(82)} pdej={pj(82)}
-
-* sign switches: slvt and 48 fins, so that 63.5 units drop little across them
+* sign switches: slvt and 48 fins, so that 111 units drop little across them
 Nsg_n zn gsb xm vss nmos_slvt l=20n nfin=48 asej={aj(48)} adej={aj(48)} psej={pj(48)} pdej={pj(48)}
 Nsg_p zp gs xm vss nmos_slvt l=20n nfin=48 asej={aj(48)} adej={aj(48)} psej={pj(48)} pdej={pj(48)}
 Nsd_n zn gs xmd vss nmos_slvt l=20n nfin=48 asej={aj(48)} adej={aj(48)} psej={pj(48)} pdej={pj(48)}
@@ -165,7 +157,6 @@ Cw_zp zp vss {cwire}
 Cw_zn zn vss {cwire}
 Cw_pd pd vss {cwire}
 Cw_pdd pdd vss {cwire}
-Cw_uh uh vss {cwire}
 * array wires in proportion to the units they reach
 Cw_u0 u0 vss {1*cwire}
 Cw_u1 u1 vss {2*cwire}

@@ -76,13 +76,10 @@ def test_positive_code_raises_threshold():
     assert decide_once(bank, np.full(20, 1)).all()           # 3.35 mV under 5 mV
     bank = Bank(flat_params(h0=5e-3), far_end="static1", seed=1)
     assert not decide_once(bank, np.full(20, 2)).any()       # 6.7 mV over it
-    # -k lies k + 1 steps under +0 (the DAC's half unit on its code side)
     bank = Bank(flat_params(h0=-5e-3), far_end="static1", seed=1)
-    assert decide_once(bank, np.full(20, -1)).all()          # 6.7 mV under -5 mV
+    assert decide_once(bank, np.full(20, -2)).all()
     bank = Bank(flat_params(h0=-5e-3), far_end="static1", seed=1)
-    assert not decide_once(bank, np.zeros(20, int)).any()    # +0 over it
-    bank = Bank(flat_params(h0=-8e-3), far_end="static1", seed=1)
-    assert not decide_once(bank, np.full(20, -1)).any()      # -6.7 mV over -8 mV
+    assert not decide_once(bank, np.full(20, -1)).any()
 
 
 def test_ideal_zero_codes_and_targets():
@@ -106,18 +103,10 @@ def test_threshold_and_zero_errors():
     cursors[:, 1:4] = [80e-3, -16e-3, -4e-3]
     offsets = np.linspace(-20e-3, 20e-3, 20)
     params = flat_params(mid=-1e-3, offsets=offsets, cursors=cursors)
-    steps = (target_thresholds(params) - offsets) / LSB
-    reached = (steps >= 0) | (steps <= -1)                      # no code lies between -0 and +0
-    exact = np.where(steps < 0, steps + 1, steps)               # -k lies k + 1 steps under +0
-    assert reached.sum() >= 18
-    assert np.allclose(threshold_errors(params, exact)[reached], 0.0)
-    errors = threshold_errors(params, np.where(exact >= 0, exact + 2, exact - 2))
-    assert np.allclose(errors[reached], np.where(exact >= 0, 2, -2)[reached])   # further out, further out
-    codes = np.zeros(20)
-    codes[3], codes[4] = -1, 1
-    errors = threshold_errors(params, codes)
-    assert errors[3] == pytest.approx((offsets[3] - 2 * LSB - target_thresholds(params)[3]) / LSB)
-    assert errors[4] == pytest.approx((offsets[4] + LSB - target_thresholds(params)[4]) / LSB)
+    exact = (target_thresholds(params) - offsets) / LSB
+    assert np.allclose(threshold_errors(params, exact), 0.0)
+    errors = threshold_errors(params, exact + np.arange(20) - 10)
+    assert np.allclose(errors, np.arange(20) - 10)              # a higher code, a higher threshold
     zero = ideal_zero_codes(params)
     gaps = zero_code_errors(params, zero + np.array([0, 1, -1, 2] * 5))
     assert gaps.tolist() == [0, 1, 1, 2] * 5

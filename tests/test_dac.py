@@ -17,11 +17,11 @@ SEARCH_STEPS = 8
 
 
 def straight(offsets=None, lsb=None, comparators=range(NSLICE), codes=None):
-    """Thresholds on a straight line through each comparator's offset, +-k at k + 0.5 steps."""
+    """Thresholds on a straight line through each comparator's offset."""
     offsets = np.zeros(NSLICE) if offsets is None else np.asarray(offsets, float)
     lsb = np.full(NSLICE, LSB) if lsb is None else np.asarray(lsb, float)
     codes = dac.CARRY_CODES if codes is None else codes
-    return {(i, code): dac.Threshold(offsets[i] + lsb[i] * dac.units(code), RESOLUTION)
+    return {(i, code): dac.Threshold(offsets[i] + lsb[i] * dac.value(code), RESOLUTION)
             for i in comparators for code in codes}
 
 
@@ -35,8 +35,6 @@ def test_codes_run_along_the_reference():
     assert [dac.label(c) for c in dac.CARRY_CODES[12:16]] == ["-1", "-0", "+0", "+1"]
     assert dac.value(dac.MINUS_0) == 0 and np.signbit(dac.value(dac.MINUS_0))
     assert dac.value(dac.word(1, 47)) == -47 and dac.value(dac.word(0, 62)) == 62
-    assert dac.units(dac.MINUS_0) == -0.5 and dac.units(dac.PLUS_0) == 0.5
-    assert dac.units(dac.word(1, 47)) == -47.5 and dac.units(dac.PLUS_63) == 63.5
     assert len(dac.STEPS) == 15
     assert (dac.MINUS_0, dac.PLUS_0) in dac.STEPS
     assert (dac.word(1, 63), dac.word(1, 62)) in dac.STEPS and (dac.word(0, 62), dac.PLUS_63) in dac.STEPS
@@ -48,11 +46,12 @@ def test_straight_references():
     lsb = np.full(NSLICE, LSB)
     lsb[14] = 2.6e-3
     figure, worst = dac.figures(straight(offsets, lsb), CARRIERS)
-    assert figure["range_mv"] == pytest.approx((63.5 * LSB - 0.025) * 1e3)
+    assert figure["range_mv"] == pytest.approx((63 * LSB - 0.025) * 1e3)
     assert worst["range_mv"] == "w3k4 at -63"
     assert figure["reversals"] == 0 and worst["reversals"] == "none"
     assert figure["step_mv"] == pytest.approx(LSB * 1e3)
-    assert figure["min_step_mv"] == pytest.approx(LSB * 1e3)        # -0 to +0 a whole step too
+    assert figure["min_step_mv"] == pytest.approx(0, abs=1e-9)
+    assert worst["min_step_mv"].endswith("-0 to +0")
     assert figure["lsb_mv"] == pytest.approx((19 * 2.5 + 2.6) / 20)
     assert figure["lsb_max_mv"] == pytest.approx(2.6) and worst["lsb_max_mv"] == "w2k4"
     assert figure["inl_lsb"] == pytest.approx(0, abs=1e-9)
@@ -72,13 +71,13 @@ def test_a_step_of_4_2_mv_is_found():
 
 def test_a_reversal_across_zero_is_found():
     found = straight()
-    move(found, 2, dac.MINUS_0, LSB + 0.3e-3)       # -0 above +0
+    move(found, 2, dac.MINUS_0, 0.3e-3)             # -0 above +0
     figure, worst = dac.figures(found, CARRIERS)
     assert figure["reversals"] == 1
     assert worst["reversals"] == "w0k2 -0 to +0"
     assert figure["min_step_mv"] == pytest.approx(-0.3)
     close = straight()
-    move(close, 2, dac.MINUS_0, LSB + 0.08e-3)      # within the two resolutions
+    move(close, 2, dac.MINUS_0, 0.08e-3)            # within the two resolutions
     assert dac.figures(close, CARRIERS)[0]["reversals"] == 0
 
 
@@ -109,7 +108,7 @@ def test_reach_is_counted_from_0_v_with_the_offset(first, second):
     lsb = np.full(NSLICE, LSB)
     lsb[first], lsb[second] = 2.45e-3, 2.55e-3
     figure, worst = dac.figures(straight(offsets, lsb), CARRIERS)
-    assert figure["range_mv"] == pytest.approx((63.5 * 2.45e-3 - 0.030) * 1e3)
+    assert figure["range_mv"] == pytest.approx((63 * 2.45e-3 - 0.030) * 1e3)
     assert worst["range_mv"] == f"{blocks.slice_name(first)} at -63"
     assert worst["lsb_min_mv"] == blocks.slice_name(first)
     assert worst["lsb_max_mv"] == blocks.slice_name(second)
@@ -173,13 +172,10 @@ def test_predictions_of_the_carry_codes_and_of_the_ends():
                                                                              ["-3", "-4"]]
     assert [dac.label(s.code) for s in groups[-1]] == ["-62", "-63"]
     center = {s.code: s.center for group in groups for s in group}
-    # the line from the offset to each end, +-k at k + 0.5 units, less the bow towards zero
-    assert center[dac.word(0, 31)] == pytest.approx(0.01 + 31.5 * LSB - dac.BOW * 4 * 31.5 * 32 / 63.5 ** 2)
-    assert center[dac.word(1, 47)] == pytest.approx(0.01 - 47.5 * (LSB + 0.009 / 63.5)
-                                                    + dac.BOW * 4 * 47.5 * 16 / 63.5 ** 2)
-    bow = dac.BOW * 4 * 0.5 * 63 / 63.5 ** 2
-    assert center[dac.PLUS_0] == pytest.approx(0.01 + 0.5 * LSB - bow)
-    assert center[dac.MINUS_0] == pytest.approx(0.01 - 0.5 * (LSB + 0.009 / 63.5) + bow)
+    # the line from the offset to each end, less the bow towards zero
+    assert center[dac.word(0, 31)] == pytest.approx(0.01 + 31 * LSB - dac.BOW * 4 * 31 * 32 / 63 ** 2)
+    assert center[dac.word(1, 47)] == pytest.approx(0.01 - 47 * (LSB + 0.009 / 63) + dac.BOW * 4 * 47 * 16 / 63 ** 2)
+    assert center[dac.MINUS_0] == center[dac.PLUS_0] == pytest.approx(0.01)
     assert center[dac.MINUS_63] == pytest.approx(ends[(4, dac.MINUS_63)].value)
     rng = np.random.default_rng(5)
     dvt = rng.normal(0, 0.01, (NSLICE, 2))
@@ -242,8 +238,7 @@ def test_slot_arrays_carry_each_comparators_mismatch():
 
 def reference(dvt, jump=None):
     """Thresholds that a comparator of mismatch dvt gives at a code: offset, a step that
-    follows dvtp and dvtn, the mid codes bowed towards the offset by dac.BOW as the DAC
-    draws them, and -0 0.2 mV lower."""
+    follows dvtp and dvtn, and -0 0.2 mV below +0."""
     offset = dvt[1] - dvt[0]
     lsb = LSB * (1 + 2 * dvt[0] - 3 * dvt[1])
 
@@ -251,9 +246,7 @@ def reference(dvt, jump=None):
         shift = -0.2e-3 if code == dac.MINUS_0 else 0.0
         if jump and (code & 63) >= jump[0] and dvt[0] == jump[1][0]:
             shift += np.sign(dac.value(code)) * jump[2]
-        share = abs(dac.units(code)) / dac.units(dac.PLUS_63)
-        bow = np.sign(dac.units(code)) * dac.BOW * 4 * share * (1 - share)
-        return offset + lsb * dac.units(code) - bow + shift
+        return offset + lsb * dac.value(code) + shift
     return at
 
 
@@ -310,17 +303,17 @@ def test_bench_on_a_stand_in_bank(monkeypatch, capsys):
     assert [count for _, count, _ in bank.runs] == [10] + [20] * 6
     assert [steps for _, _, steps in bank.runs] == [dac.FIRST_STEPS] + [dac.CARRY_STEPS] * 6
     dvt = blocks.mismatch()
-    lsb = [(reference(dvt[i])(dac.PLUS_63) - reference(dvt[i])(dac.MINUS_63)) / 127 for i in range(NSLICE)]
-    assert figure["lsb_mv"] == pytest.approx(np.mean(lsb) * 1e3, abs=3e-4)    # carriers' ends to 0.13 mV
+    lsb = [(reference(dvt[i])(dac.PLUS_63) - reference(dvt[i])(dac.MINUS_63)) / 126 for i in range(NSLICE)]
+    assert figure["lsb_mv"] == pytest.approx(np.mean(lsb) * 1e3, abs=1e-4)
     assert figure["reversals"] == 0
-    assert 2.0 < figure["inl_lsb"] < 2.4                      # the bow, 5.5 mV on steps of about 2.5 mV
-    assert out.split("worst inl_lsb: ")[1].split("\n")[0].endswith(("at -31", "at -32", "at +31", "at +32"))
+    assert 0.04 < figure["inl_lsb"] < 0.13                    # -0 0.2 mV below the line, to the carries' 0.13 mV
+    assert "worst inl_lsb: w" in out and out.split("worst inl_lsb: ")[1].split("\n")[0].endswith("at -0")
     band = float(out.split("memory band ")[1].split(" mV")[0])
     assert band == pytest.approx(0.4, abs=2 * sar.resolution(dac.MEMORY_HALF, sar.forced_steps(SEARCH_STEPS)) * 1e3)
     assert "w0k2 at +63 reads" in out
     reach = min(min(reference(dvt[i])(dac.PLUS_63), -reference(dvt[i])(dac.MINUS_63)) for i in range(NSLICE))
     # the carry comparators' ends are searched after a forced 1, half the band higher
-    assert figure["range_mv"] == pytest.approx(reach * 1e3, abs=0.1 + 0.2)
+    assert figure["range_mv"] == pytest.approx(reach * 1e3, abs=0.13 + 0.2)      # resolution and half the band
 
 
 def test_bench_finds_a_jump_beyond_its_bracket(monkeypatch, capsys):

@@ -102,9 +102,7 @@ def test_energy_known_answer_and_sign():
 
 def test_code_rounding_and_end_of_reach():
     assert m.to_code(10.0, 3.35) == 3
-    assert m.to_code(-10.0, 3.35) == -2          # -k lies k + 1 steps under +0
-    assert m.to_code(-3.0, 3.35) == 0 and m.to_code(-4.0, 3.35) == -1
-    assert m.to_code(-6.7, 3.35) == -1 and m.to_code(-8.5, 3.35) == -2
+    assert m.to_code(-10.0, 3.35) == -3
     assert m.to_code(5.1, 3.35) == 2 and m.to_code(4.9, 3.35) == 1
     with pytest.raises(MeasureError):
         m.to_code(220.0, 3.35)                   # 66 steps: past the end, never clamped

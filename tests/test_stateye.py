@@ -5,7 +5,7 @@ import pytest
 from scipy.special import ndtri
 
 from model import stateye
-from model.params import FIRST_CURSOR, NCMP, NSLICE, NWAY, UI, ModelParams, ParamsError, code_line
+from model.params import FIRST_CURSOR, NCMP, NSLICE, NWAY, UI, ModelParams, ParamsError
 
 A = 50e-3
 LSB = 1e-3
@@ -62,11 +62,11 @@ def test_a_swapped_sign_of_h1_shows():
     h1 = 15e-3
     right = model(staircase(h1))
     codes = stateye.ideal_codes(right).codes
-    assert codes[0] == 15 and codes[3] == -14 and codes[4] == 50    # -14 lies 15 steps under +0
+    assert codes[0] == 15 and codes[3] == -15 and codes[4] == 50
     assert stateye.statistical_eye(right, codes).halves == pytest.approx(np.full((NWAY, 2), A), abs=0.01e-3)
 
     wrong = stateye.ideal_codes(model(staircase(-h1))).codes
-    assert wrong[0] == -14
+    assert wrong[0] == -15
     halves = stateye.statistical_eye(right, wrong).halves
     assert halves == pytest.approx(np.full((NWAY, 2), A - 2 * h1), abs=0.01e-3)
 
@@ -136,8 +136,7 @@ def test_ideal_codes_known_answer():
     i = 5 * 2 + 1                         # way 2, S(+1, -1): mid + h1 - h2
     assert ideal.targets[i] == pytest.approx(1e-3 - 12e-3 - 5e-3)
     assert ideal.targets[5 * 2 + 2] == pytest.approx(1e-3 + 12e-3 + 5e-3)
-    # a negative code k lies k + 1 steps under +0 (the DAC's half unit): one more step
-    assert ideal.codes[i] == round((1e-3 - 12e-3 - 5e-3 - params.offsets[i]) / LSB) + 1
+    assert ideal.codes[i] == round((1e-3 - 12e-3 - 5e-3 - params.offsets[i]) / LSB)
     assert ideal.zero[i] == round((1e-3 - params.offsets[i]) / LSB)
     assert ideal.codes[14] == round((1e-3 + A - params.offsets[14]) / LSB)
 
@@ -171,16 +170,3 @@ def test_garbled_input_raises():
     nan.cursors[1, 1] = np.nan
     with pytest.raises(ParamsError):
         stateye.levels(nan, np.array([1, 0, 1]), 0, 3)
-
-
-def test_the_code_line_runs_through_the_half_codes():
-    # +k lies k steps above +0, -k k + 1 steps under it (the DAC's half unit); an unequal
-    # pair either side of zero, so that a swapped sign or a missing step shows
-    assert list(code_line(np.array([-63, -2, -1, 0, 1, 63]))) == [-64, -3, -2, 0, 1, 63]
-    params = model(staircase(15e-3), offsets=np.linspace(-9.5e-3, 9.5e-3, NSLICE))
-    codes = np.zeros(NSLICE, int)
-    codes[2], codes[7] = -1, 3
-    got = stateye.thresholds(params, codes)
-    assert got[2] == pytest.approx(params.offsets[2] - 2 * LSB)
-    assert got[7] == pytest.approx(params.offsets[7] + 3 * LSB)
-    assert params.threshold(2, -1) == pytest.approx(got[2])

@@ -371,7 +371,7 @@ def test_search_brackets_about_the_plan_then_about_what_was_found():
     later = codes.copy()
     later[4] = -25
     center, half = u.search_brackets(later, known, 3.2e-3)
-    assert center[4] == pytest.approx(80e-3 - 51 * 3.2e-3)        # -25 lies 51 steps under +25
+    assert center[4] == pytest.approx(80e-3 - 50 * 3.2e-3)
     assert center[0] == pytest.approx(48e-3)
     assert half[0] == pytest.approx(u.LATER_HALF[0])
     with pytest.raises(MeasureError):
@@ -381,7 +381,7 @@ def test_search_brackets_about_the_plan_then_about_what_was_found():
 def test_the_step_per_code_from_the_error_comparators():
     found = np.zeros(NSLICE)
     found[4], found[9] = 80e-3, -85e-3
-    assert u.lsb_from(found, u.INITIAL) == pytest.approx(165e-3 / 51)   # 51 steps from -25 to +25
+    assert u.lsb_from(found, u.INITIAL) == pytest.approx(3.3e-3)
     with pytest.raises(MeasureError):
         u.lsb_from(found[::-1], u.INITIAL)
     with pytest.raises(MeasureError):

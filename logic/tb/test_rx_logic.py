@@ -121,7 +121,7 @@ async def check_trained(link, status):
 
     # with background adaptation E keeps visiting its way's eight levels
     if await link.read(CTRL) & BG_ADAPT:
-        e = error_comparators(params.thresholds(codes))
+        e = error_comparators(params.offsets + params.lsb * codes)
         e_errors = np.min(np.abs(e[:, None] - error_levels(params)), axis=1) / error_comparators(params.lsb * np.ones(len(codes)))
         worst_e = np.max(e_errors)
         assert worst_e <= THRESHOLD_LIMIT_LSB, f"an E threshold {worst_e:.2f} LSB from its nearest level: {np.round(e_errors, 2).tolist()}"

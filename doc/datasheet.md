@@ -200,27 +200,21 @@ same CTLE), and the rest, the bank with its references, latches and clock buffer
 | bank: 20 comparators and references, 40 latches, clock buffers, code_sync; bias | 2.29 mW, 0.143 pJ/bit | 1.68 mW, 0.105 | 3.07 mW, 0.192 |
 | the IP, all it draws from vdd at 16 Gb/s | 4.96 mW, 0.310 pJ/bit | 3.95 mW, 0.247 | 6.10 mW, 0.381 |
 
-The references draw a steady current: the pedestals' 96 units and the code's, about
+The references draw a steady current: the pedestal's 96 units and the code's, about
 70 to 115 µA a DAC at tt (about 0.72 µA a unit), from dp and dn in evaluation and from vdd in precharge.
 
 ### Reference DAC
 
-Each reference is a sign-magnitude current DAC of 85 devices into its comparator's
+Each reference is a sign-magnitude current DAC of 84 devices into its comparator's
 integration nodes (`spice/ref_dac7.sp`). Its units are 6 fins of lvt on 167 kΩ
 each, degenerated so that a unit's current follows its resistor. Bits 0 to 3 are
 binary branches, and the top two bits switch three 16-unit segments, so that a
 15/16, 31/32 or 47/48 carry trades 15 binary units for one segment. Each branch is
-switched at its drain. A half unit is always on, so the code's array carries k + ½
-units at code ±k, and the sign switches send it to one side. A pedestal of 48 units
-is fixed to each side below the sign switches, so that the cascodes and the steering
-carry the same current at code 0 as near full scale, and the sign swaps only the
-code's current: a mismatch between the pedestals is an offset of the comparator, and
-−0 and +0 lie half an LSB either side of the offset, a whole step apart. The 128
-codes then form one line of 127 steps; the model and the logic use the 127 codes
-other than −0, so their line steps twice from −1 to +0 (`model/params.py`,
-`code_line`). A dummy node carrying the junctions of the array's switches is swapped
-against the array's node, so that its capacitance loads both sides alike. A cascode
-on the shared `vcas` holds the array while the integration node falls. A transmission gate a side steers the current into dp or dn
+switched at its drain. A pedestal of 48 units sits under each side at every code,
+its copy on the other side, so that the sign switches, the cascodes and the steering
+carry the same current at code 0 as near full scale; the difference between the
+sides is the code. A cascode on the shared `vcas` holds the array while the
+integration node falls. A transmission gate a side steers the current into dp or dn
 while the comparator evaluates, and a pmos draws it from vdd while it precharges.
 
 The unit current comes from `rx_bias`: a replica of the comparator's input pair
@@ -300,7 +294,19 @@ about an LSB of σ against the 1.0 to 1.3 mV drawn (notes/dac-zero-step-mismatch
 The magnitude carries hold their sign, as a scratch operating-point Monte Carlo of
 the DAC alone (100 draws at tt) had found for them: the worst, 15 to 16, at 0.97 LSB
 with σ 0.30 LSB. The matching target, no reversal at 3σ, is not met (pending
-`dac_matching`); ss and ff are not run. The DAC's settled current at every carry
+`dac_matching`); ss and ff are not run.
+
+The fix was built and run on the branch `dac-half-unit` (37b875b): the pedestals
+fixed to their sides below the sign switches and a half unit always on the code
+side, 85 devices, so the sign swaps only the code's current and −0 to +0 is one
+unit. There `make dac-full` at tt (121 bank runs, 421 CPU-minutes) found no reversal
+in any of the 60 references of the three seeds (smallest step 1.15 mV) and −0 to +0
+2.88 mV as drawn. It is not in this revision: the logic computes its codes in
+sign-magnitude values, whose line runs through 0, so with the half unit its S
+codes came out up to 2.63 LSB from their targets and the logic bench failed 5 of
+19 cases; the lane's margins fell to 58.9 / 49.6 / 50.8 mV, and ss's largest step
+read 4.10 mV (CI of 37b875b, runs/ref_dac/ attempt 8). It waits for the logic and
+the model to count codes along the DAC's 128 levels (notes/dac-zero-step-mismatch.md). The DAC's settled current at every carry
 (`make dac-static`, 20 CPU-s) is the check that catches the fault `dac_bit4_units`.
 
 ### Calibration through the front end

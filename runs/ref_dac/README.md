@@ -123,6 +123,29 @@ the machine with the update bench (8 ngspice processes), so their CPU figures
 (21.5 / 29.5 / 22.3 minutes) are inflated; one bank deck of the dac bench alone
 took 77.4 CPU-s with attempt 6's DAC and 91.4 with this one, 18 % more.
 
+## Attempt 8: pedestals fixed to their sides and a half unit (37b875b, branch dac-half-unit)
+
+The DAC of attempt 7 with the pedestals on zp and zn below the sign switches and a
+half unit always on the code side, 85 devices, for the matching at −0/+0
+(notes/dac-zero-step-mismatch.md). The whole `.ci/run` on a clean clone of 37b875b
+(1561 s, 154.1 CPU-minutes, exit 2):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| reach | 165.0 mV | 168.8 | 152.3 |
+| largest step | 3.82 mV (w3k0, +62 to +63) | 4.10 (w0k2, −63 to −62) | 3.40 |
+| reversals | 0 | 0 | 0 |
+| LSB | 2.99 mV | 3.06 | 2.79 |
+| INL | 2.17 LSB | 2.12 | 1.58 |
+
+ss's 4.10 mV is one step: w0k2's other end steps 3.58 mV, and the other two
+comparators 3.56 to 3.69 mV at ±62/63. With the DAC's own mismatch (`make dac-full`
+at tt, 421 CPU-minutes) no reference of the 60 reversed. Not landed: the logic's
+sign-magnitude arithmetic does not know the half unit, so its S codes lay up to
+2.63 LSB from their targets (the logic bench failed 5 of 19 cases) and the lane's
+margins were 58.9 / 49.6 / 50.8 mV against 64.7 / 53.3 / 53.6 in attempt 7. Main
+keeps attempt 7's DAC.
+
 ## Analysis
 
 The largest step is the last one, at ±62/63, on the comparator whose offset adds
