@@ -17,7 +17,9 @@ OpenROAD flow and the layout fault); **sim e2073c8** is ``signoff sim
 signoff/rx.toml lane`` and ``dac`` at tt, ss and ff on the rebuilt DAC of e2073c8
 with dynamic code storage, and **CI 234e9a4** the whole ``.ci/run`` on a clean
 clone of 234e9a4, the same circuits; **CI d187eca** is the whole ``.ci/run`` on a
-clean clone of d187eca, the DAC with static code latches, and **sim eaf4e91** the
+clean clone of d187eca, the DAC with static code latches, **CI a432155** the same on
+a432155, this revision (the same circuits, model and logic, the dac bench's carries
+placed from ±63 resolved to 0.16 mV), and **sim eaf4e91** the
 ``dac`` bench at tt, ss and ff on that DAC; **make offset** and **make crossed**
 are those targets run on 725d4a4, **make update** the target as each row names it; **make wires2x** is that target run on
 676e40f; **pytest** is ``make test`` in CI. Figures from the model are estimates
@@ -51,7 +53,7 @@ transistors (schematic, estimated wire loads).
      - high
      - DAC unit current from a replica of the comparator's input pair at the bank's common mode, driven by a resistor ratio of vdd; LSB 3.35 mV ± 8 %, full scale at least 195 mV.
      - ``dac`` bench at every corner with the lane's mismatch draw, reach counted from 0 V
-     - On the rebuilt DAC with static code latches, thresholds bisected directly: reach 165.5 / 168.3 / 153.4 mV, reversals 0, largest step 3.61 / 3.85 / 3.45 mV, LSB 3.03 / 3.08 / 2.83 mV at tt / ss / ff (CI d187eca): rows met, the LSB under the plan (pending ``plan_dac_lsb``). With every wire load doubled, on the DAC before its rebuild, 4.11 mV at ss (make wires2x, pending ``wire_ref_step``).
+     - On the rebuilt DAC with static code latches, thresholds bisected directly: reach 165.6 / 168.3 / 153.0 mV, reversals 0, largest step 3.61 / 3.61 / 3.43 mV, LSB 3.02 / 3.08 / 2.83 mV at tt / ss / ff (CI a432155; ss's largest 3.85 mV in CI d187eca, the searches placed otherwise): rows met, the LSB under the plan (pending ``plan_dac_lsb``). With every wire load doubled, on the DAC before its rebuild, 4.11 mV at ss (make wires2x, pending ``wire_ref_step``).
    * - R4
      - With h0 between 60 and 90 mV the error comparator pins at its end at ff, or the margin falls to about 25 mV at ss.
      - high
@@ -87,7 +89,7 @@ transistors (schematic, estimated wire loads).
      - high
      - Thresholds bisected in one run for all 20 comparators, one decision a trial; the DAC's current over all codes from one sweep; faults on short benches, the DAC slip found from the sweep alone; the offset and update benches outside CI.
      - CI's wall and CPU time printed by ``.ci/run``; each bench's ``cpu_min``
-     - 1447 s and 141.2 CPU-minutes on 8 cores, SIGNOFF OPEN (CI d187eca): within 30 minutes, over 120 CPU-minutes; the static latches cost 18 % more a bank deck and the host ran the same deck 1.5 times slower than in CI 234e9a4 (882 s, 77.2 CPU-minutes) (pending ``plan_ci_time``). The flow, over 110 CPU-minutes, runs outside CI (``make flow``).
+     - 1694 s and 161.5 CPU-minutes on 8 cores, SIGNOFF OPEN (CI a432155; 1447 s and 141.2 in CI d187eca, the same benches on a faster turn of the host): within 30 minutes, over 120 CPU-minutes; the static latches cost 18 % more a bank deck and the host ran the same deck 1.5 times slower than in CI 234e9a4 (882 s, 77.2 CPU-minutes) (pending ``plan_ci_time``). The flow, over 110 CPU-minutes, runs outside CI (``make flow``).
    * - S1
      - Seven code bits from routed logic arrive with skew, so a 15/16 or 31/32 change can pass through 0 or 31 and move a threshold by about 50 mV during a payload bit.
      - high
@@ -111,7 +113,7 @@ transistors (schematic, estimated wire loads).
      - high
      - The model bench takes the pulse responses, ``.noise`` and one comparator and its reference; the lane bisects only at the trained codes, beside its deck; the ``dac`` bench bisects eight codes in one run each; ``ref_dac7`` down from 78 to 57 devices; the offset and update benches, at 18 and 3 CPU-minutes a corner, run outside CI.
      - CI's CPU time printed by ``.ci/run`` and each bench's
-     - 141.2 CPU-minutes and 1447 s in all (CI d187eca): lane 17.9 / 16.8 / 18.0, dac 23.9 / 23.1 / 23.8, model 1.9 / 1.8 / 2.4 CPU-minutes a corner, over the 120 (pending ``plan_ci_time``); 77.2 and 882 s in CI 234e9a4 with the dynamic latches on a faster host; offset 18.2-18.4 (make offset, 725d4a4) and update 41 (make update, eight runs sharing the machine) outside CI.
+     - 161.5 CPU-minutes and 1694 s in all (CI a432155): lane 21.1 / 19.3 / 21.3, dac 26.7 / 26.1 / 26.7, model 2.5 / 1.9 / 2.6 CPU-minutes a corner, over the 120 (pending ``plan_ci_time``); 77.2 and 882 s in CI 234e9a4 with the dynamic latches on a faster host; offset 18.2-18.4 (make offset, 725d4a4) and update 41 (make update, eight runs sharing the machine) outside CI.
    * - C2
      - A search stepping w3k0 from −8 to −4 around a zero at −7.1 reads 1 while the reference settles, ends at −4 or −3 and leaves 10 to 14 mV of offset.
      - high
@@ -135,7 +137,7 @@ transistors (schematic, estimated wire loads).
      - high
      - ``ref_dac7`` rebuilt: degenerated units switched at their drains, so no off branch keeps a node that the array reaches; three 16-unit segments for the top bits; a 48-unit pedestal under each side; a cascode per side on ``vcas``; transmission-gate steering. The ``dac`` bench bisects both codes of every carry on three comparators, each carry after a forced 1 for the comparator's memory, and ±63 on all 20; the ``.dc`` sweep is gone.
      - ``ref_step``, ``ref_monotonic`` and ``ref_range`` at every corner (``dac`` bench)
-     - Largest step 3.61 / 3.85 / 3.45 mV, reversals 0 / 0 / 0, reach 165.5 / 168.3 / 153.4 mV at tt / ss / ff (CI d187eca): rows met. Six attempts with dynamic code storage left ss at 4.12 mV; the seventh, with static latches, met it (runs/ref_dac/).
+     - Largest step 3.61 / 3.61 / 3.43 mV, reversals 0 / 0 / 0, reach 165.6 / 168.3 / 153.0 mV at tt / ss / ff (CI a432155): rows met. Six attempts with dynamic code storage left ss at 4.12 mV; the seventh, with static latches, met it (3.85 mV at ss in CI d187eca); the eighth, a half unit for the matching at −0/+0, read 4.10 mV at ss and waits on a branch (runs/ref_dac/).
    * - V2 (analog)
      - A code whose bits straddle an edge makes one decision on a mixed code, about 100 mV off, and the logic cannot place its code outputs inside the DAC's 100 ps window.
      - high
@@ -153,13 +155,13 @@ transistors (schematic, estimated wire loads).
      - medium
      - CPU from the ngspice process's own usage (``os.wait4``); KLU in the transient decks; the channel's forward delay out of the lane; the 2 ps step compared and not taken (2 or 3 decisions of 640 differ at tt and ff, notes/lane-step-2ps.md); ``rshunt`` 1 GΩ in the lane deck, without which the rebuilt DAC's floating latch nodes stopped it at tt.
      - the ``lane`` bench's CPU at every corner; ``tests/test_spicerun.py``
-     - Lane bench 17.9 / 16.8 / 18.0 CPU-minutes at tt / ss / ff, its deck 14.0 / 13.1 / 13.8 (CI d187eca), over the 13 planned (pending ``plan_lane_cpu``); 9.4 / 9.2 / 9.9 in CI 234e9a4 with the dynamic latches, on a host that ran the same bank deck 1.5 times faster.
+     - Lane bench 21.1 / 19.3 / 21.3 CPU-minutes at tt / ss / ff, its deck 16.3 / 15.1 / 16.7 (CI a432155; 17.9 / 16.8 / 18.0 in CI d187eca on a faster turn of the host), over the 13 planned (pending ``plan_lane_cpu``); 9.4 / 9.2 / 9.9 in CI 234e9a4 with the dynamic latches, on a host that ran the same bank deck 1.5 times faster.
    * - P4
      - Every carry on all 20 comparators at every corner is about 190 bank trials a corner, 45 to 55 CPU-minutes against 5.
      - high
      - CI bisects both codes of every carry on three comparators (the most positive, the most negative and the smallest offset) and ±63 on all 20; ``make dac-full`` takes every carry of all 20 with and without the DAC's own mismatch.
      - the ``dac`` bench's CPU; ``make dac-full``
-     - The ``dac`` bench takes 23.9 / 23.1 / 23.8 CPU-minutes at tt / ss / ff (CI d187eca; 12.1 a corner in CI 234e9a4 on a faster host with the dynamic latches), its carries searched after forced trials at twice the run length: over the plan's 5 (pending ``plan_dac_cpu``). ``make dac-full`` at tt: 121 bank runs, 361 CPU-minutes, 48 minutes at four bank runs at once (doc/dac_full.md); ss and ff not run (pending ``dac_full``).
+     - The ``dac`` bench takes 26.7 / 26.1 / 26.7 CPU-minutes at tt / ss / ff (CI a432155; 12.1 a corner in CI 234e9a4 on a faster host with the dynamic latches), its carries searched after forced trials at twice the run length: over the plan's 5 (pending ``plan_dac_cpu``). ``make dac-full`` at tt: 121 bank runs, 361 CPU-minutes, 48 minutes at four bank runs at once (doc/dac_full.md); ss and ff not run (pending ``dac_full``).
    * - P5
      - With unary top bits a 15/16, 31/32 or 47/48 carry still trades 15 binary units for a 16-unit segment; one-fin units give σ 1.34 LSB there.
      - medium

@@ -31,8 +31,9 @@ block of the data path as ASAP7 transistors, schematic with estimated wire loads
 no layout), **schematic** one block's own bench on transistors, **model** the
 Python model with the logic's RTL trained on it under Icarus, **layout** the logic
 routed by the kit's stock OpenROAD flow. The lane, model and reference figures come
-from *CI d187eca* (the whole `.ci/run` on a clean clone, 1447 s and 141.2
-CPU-minutes, SIGNOFF OPEN) on the DAC with static code latches; the CTLE's boost
+from *CI a432155* (the whole `.ci/run` on a clean clone, 1694 s and 161.5
+CPU-minutes, SIGNOFF OPEN) on the DAC with static code latches; the lane and model
+figures are those of CI d187eca again, to the last digit; the CTLE's boost
 and the logic bench come from the same run, the offset after calibration from
 `make offset` on 725d4a4, and the logic's layout from `make flow` on 7cabe23, whose
 CTLE and logic this revision carries unchanged. In every lane run the codes are those that
@@ -48,7 +49,7 @@ the RTL found on the model at the same corner.
 | horizontal opening at an estimated 1e-12 | 0.658 UI | 0.629 | 0.624 | ≥ 0.2 UI | model |
 | training time, reset to TRAINED | 2.43 µs | 2.36 | 2.32 | (stretch, no limit) | model |
 | CTLE boost at 8 GHz over DC, into the bank | | 14.9 dB | | ≥ 12 at ss | schematic |
-| references: reach from 0 V; reversals; largest step | 166 mV; 0; 3.61 mV | 168; 0; 3.85 | 153; 0; 3.45 | ≥ 150; 0; ≤ 4 | schematic |
+| references: reach from 0 V; reversals; largest step | 166 mV; 0; 3.61 mV | 168; 0; 3.61 | 153; 0; 3.43 | ≥ 150; 0; ≤ 4 | schematic |
 | comparator offset after calibration, worst of 60 | 3.54 mV | 3.43 | 3.86 | ≤ 8 | schematic |
 | logic bench: failures in 19 cases; outputs unknown after reset | 0; 0 | | | 0; 0 | RTL under Icarus |
 | logic after global routing (not yet routed): worst setup / hold slack at the kit's slow and fast corners, 5 % derate | slow −0.247 / +0.045 ns; fast −0.079 / +0.004 ns | | | routed: 0 violations; ≥ 0 ns | layout |
@@ -61,7 +62,7 @@ outside CI for their cost (`make offset`, `make update`, `make flow`); their row
 stand on `signoff/pending` with these figures. The offset after calibration was
 measured on the DAC before its rebuild and has not been run since.
 
-The 20 comparators of the lane at tt (CI d187eca): the offset drawn for each
+The 20 comparators of the lane at tt (CI a432155, as in CI d187eca): the offset drawn for each
 (delvtrand σ 10.6 mV on each input device, seed 20261, dvtp − dvtn), the zero code
 and the code that the logic found on the model, the threshold that the model
 predicts at that code and the threshold measured on transistors. Comparator wNkM

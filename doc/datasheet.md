@@ -149,7 +149,11 @@ is the whole `.ci/run` on a clean clone of d187eca, the DAC with static code lat
 (the model's block simulations, the logic trained on the model, the statistical
 eye, the lane on transistors, the references' thresholds, the CTLE bench and the
 logic bench). *sim eaf4e91* is `signoff sim signoff/rx.toml dac` at each corner on
-the DAC of eaf4e91, which d187eca carries unchanged. *CI 7cabe23* is the whole `signoff
+the DAC of eaf4e91, which d187eca carries unchanged. *CI a432155* is the whole
+`.ci/run` on a clean clone of a432155, this revision: the circuits, model and logic of
+d187eca, whose lane, model, CTLE and logic figures it gave again to the last digit;
+its dac bench places the carries from ±63 resolved to 0.16 mV, so the references'
+figures differ in their last digits. *CI 7cabe23* is the whole `signoff
 run signoff/rx.toml` of `.ci/run` on commit 7cabe23, before the DAC's rebuild; its
 CTLE and logic are this revision's. *make flow* is `signoff run signoff/flow.toml`
 on 7cabe23 (doc/flow.md). Each lane run simulates 128 compared bits; that shows the
@@ -178,7 +182,7 @@ at a decision listed below.
 | CTLE compression at ±400 mV at the pad | | 0.28 dB | | ≤ 1 (plan) | schematic | CI 7cabe23 |
 | front-end DC gain, pad to bank | | −16.3 dB | | — | schematic | CI 7cabe23 |
 | CTLE output noise, 10 MHz to 16 GHz | | 1.77 mV | | — | schematic | CI 7cabe23 |
-| references: reach, reversals, largest step | 166 mV, 0, 3.61 mV | 168, 0, 3.85 | 153, 0, 3.45 | ≥ 150; 0; ≤ 4 | schematic | CI d187eca |
+| references: reach, reversals, largest step | 166 mV, 0, 3.61 mV | 168, 0, 3.61 | 153, 0, 3.43 | ≥ 150; 0; ≤ 4 | schematic | CI a432155 |
 | comparator offset after calibration, worst of 60 | 3.54 mV | 3.43 | 3.86 | ≤ 8 (stretch ≤ 4) | schematic | make offset, 725d4a4 (the DAC before its rebuild) |
 | channel SDD21 at 8 GHz | −16.0 dB | | | −16.0 ± 0.3 | model | pytest (`tests/test_channel.py`) |
 
@@ -252,27 +256,33 @@ offset in it, and a step counts as reversed once the brackets of its two codes
 part, from −0 to +0 too. Two searches of one comparator at +63, after a forced 1
 and after a forced 0, bound its memory.
 
-| dac bench (CI d187eca) | tt | ss | ff | limit |
+| dac bench (CI a432155) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| reach from 0 V, least of the 20 | 165.5 mV (w2k4 at +63) | 168.3 (w3k0 at −63) | 153.4 (w0k0 at +63) | ≥ 150 mV |
+| reach from 0 V, least of the 20 | 165.6 mV (w2k4 at +63) | 168.3 (w3k0 at −63) | 153.0 (w0k0 at +63) | ≥ 150 mV |
 | code steps where a reference falls | 0 | 0 | 0 | 0 |
-| largest step between adjacent codes | 3.61 mV (w3k0, −63 to −62) | 3.85 (w2k4, −63 to −62) | 3.45 (w2k4, −63 to −62) | ≤ 4 mV |
+| largest step between adjacent codes | 3.61 mV (w3k0, +62 to +63) | 3.61 (w0k2, −63 to −62) | 3.43 (w3k0, −63 to −62) | ≤ 4 mV |
 | smallest carry step | 0.77 mV (w3k0, −0 to +0) | 1.03 (w2k4, −0 to +0) | 0.26 (w2k4, −0 to +0) | |
-| mean step (LSB), from ±63 of the 20 | 3.03 mV | 3.08 | 2.83 | 3.35 ± 8 % (plan) |
-| INL at the carry codes, endpoint fit | 2.03 LSB | 2.06 | 1.56 | ≤ 1 (plan) |
-| E-to-S step match within a way, worst | 0.69 % | 1.53 | 0.35 | ≤ 3 % (plan) |
-| memory of the last decision, w0k2 at +63 | 0.65 mV | ≥ 0.55 (a bound) | ≥ 1.13 (a bound) | |
-| CPU | 23.9 CPU-min | 23.1 | 23.8 | 5 (plan) |
+| mean step (LSB), from ±63 of the 20 | 3.02 mV | 3.08 | 2.83 | 3.35 ± 8 % (plan) |
+| INL at the carry codes, endpoint fit | 2.04 LSB | 1.99 | 1.55 | ≤ 1 (plan) |
+| E-to-S step match within a way, worst | 0.68 % | 1.56 | 0.38 | ≤ 3 % (plan) |
+| memory of the last decision, w0k2 at +63 | ≥ 0.94 mV (a bound) | ≥ 0.29 (a bound) | 0.52 | |
+| CPU | 26.7 CPU-min | 26.1 | 26.7 | 5 (plan) |
 
 Most carries step 2.0 to 3.6 mV. The steps grow towards full scale, where the
 input pair's transconductance falls with the input, and the largest lie at ±62/63.
 With dynamic code storage (e2073c8) ss's largest was 4.12 mV, w3k0 from +62 to +63
 at 219 mV of input; with the static latches it is 3.46 mV there, and every row is
-met at every corner (runs/ref_dac/). The LSB lies within 9 % over the corners, 8 to
-16 % under the plan's 3.35 mV. The bench's CPU in CI d187eca is about twice that of
-CI 234e9a4 (12.1 CPU-minutes a corner): one bank deck with the static latches costs
-18 % more alone, and the host ran the same deck of the older DAC 1.5 times slower
-than in that run (77.4 against about 50 CPU-s).
+met at every corner (runs/ref_dac/). In CI d187eca, on the same DAC with the carries
+placed from ±63 resolved to 0.04 mV, ss's largest was 3.85 mV (w2k4, −63 to −62): the
+searches' placing alone moved that step to 3.33 mV: half a millivolt at ±62/63 is the
+repeatability that the comparator's memory leaves the searches at ss
+(notes/comparator-tail-memory.md), and the 4 mV row is met by less than that.
+The LSB lies within 9 % over the corners, 8 to 16 % under the plan's 3.35 mV. The
+bench's CPU in CI a432155 is more than twice that of CI 234e9a4 (12.1 CPU-minutes a
+corner): one bank deck with the static latches costs 18 % more alone, and the host
+ran the same deck of the older DAC 1.5 times slower than in that run (77.4 against
+about 50 CPU-s), and slower again on the day of CI a432155 (the lane's deck 7.6
+CPU-s a bit at tt, against 6.1 in CI c452f59).
 
 `make dac-full` (doc/dac_full.md) searches every carry of all 20 comparators, as
 drawn and with delvtrand on every device of each DAC at 18.4 mV / √nfin over three
@@ -609,31 +619,32 @@ kernel for each process (`model/spicerun.py`), never the wall clock.
 
 | bench | tt | ss | ff | run |
 |---|---|---|---|---|
-| model | 1.9 CPU-min | 1.8 | 2.4 | CI d187eca |
-| lane (model, threshold search and the transistor deck) | 17.9 | 16.8 | 18.0 | CI d187eca |
-| lane deck | 14.0 | 13.1 | 13.8 | CI d187eca |
-| lane deck, a bit | 6.6 CPU-s | 6.1 | 6.5 | CI d187eca |
-| dac | 23.9 | 23.1 | 23.8 | CI d187eca |
+| model | 2.5 CPU-min | 1.9 | 2.6 | CI a432155 |
+| lane (model, threshold search and the transistor deck) | 21.1 | 19.3 | 21.3 | CI a432155 |
+| lane deck | 16.3 | 15.1 | 16.7 | CI a432155 |
+| lane deck, a bit | 7.6 CPU-s | 7.1 | 7.8 | CI a432155 |
+| dac | 26.7 | 26.1 | 26.7 | CI a432155 |
 | dac_static (the fault's check, at tt only) | 0.6 | | | sim eaf4e91 |
 | dac_full (outside CI) | 360.8 | not run | not run | make dac-full, eaf4e91 |
 | code_sync (outside CI) | 3.0 | 2.8 | 4.8 | make sync, cb6a352 |
 | update (outside CI) | 41.4 | 40.7 | 41.8 | make update, DAC of eaf4e91 |
-| logic | 1.6 CPU-min | | | CI d187eca |
+| logic | 2.1 CPU-min | | | CI a432155 |
 | flow to global routing (outside CI) | 28 CPU-min | | | make flow |
 | flow, detailed routing's pin access and first pass | 83 CPU-min | | | make flow |
 | offset (outside CI) | 18.4 | 18.2 | 18.3 | make offset, 725d4a4 |
 
 The make and sim runs shared the machine's 8 cores with other ngspice runs (eight
 processes for update and dac_full), which raises a run's own CPU time as well as its
-wall time. The whole `.ci/run` on d187eca (every bench of `signoff/rx.toml` at its
-corners, the three faults and the unit tests) took 1447 s of wall time and 141.2
+wall time. The whole `.ci/run` on a432155 (every bench of `signoff/rx.toml` at its
+corners, the three faults and the unit tests) took 1694 s of wall time and 161.5
 CPU-minutes on 8 cores, SIGNOFF OPEN with the figures above: within 30 minutes, but
-over the 120 CPU-minutes. Two causes add up. One bank deck with the static latches
+over the 120 CPU-minutes; on d187eca it took 1447 s and 141.2 CPU-minutes, the same
+benches on a faster turn of the host. Two causes add up. One bank deck with the static latches
 costs 18 % more than with dynamic storage (91.4 against 77.4 CPU-s, each alone on
 the machine), and the host ran that older deck 1.5 times slower than in CI
 234e9a4, which took 882 s and 77.2 CPU-minutes with the dynamic latches (lane 9.4 /
 9.2 / 9.9, dac 12.1 / 12.0 / 12.1 CPU-minutes a corner). The lane and dac benches
-are 124 of the 141 minutes (pending `plan_ci_time`, `plan_lane_cpu`, `plan_dac_cpu`).
+are 141 of the 161 minutes (pending `plan_ci_time`, `plan_lane_cpu`, `plan_dac_cpu`).
 
 ### Plots
 
