@@ -32,8 +32,8 @@ no layout), **schematic** one block's own bench on transistors, **model** the
 Python model with the logic's RTL trained on it under Icarus, **layout** the logic
 routed by the kit's stock OpenROAD flow. The lane, model and reference figures come
 from *CI a432155* (the whole `.ci/run` on a clean clone, 1694 s and 161.5
-CPU-minutes, SIGNOFF OPEN) on the DAC with static code latches; the lane and model
-figures are those of CI d187eca again, to the last digit; the CTLE's boost
+CPU-minutes, SIGNOFF OPEN) on the DAC with static code latches; every row but the
+references' is the same as in CI c452f59; the CTLE's boost
 and the logic bench come from the same run, the offset after calibration from
 `make offset` on 725d4a4, and the logic's layout from `make flow` on 7cabe23, whose
 CTLE and logic this revision carries unchanged. In every lane run the codes are those that

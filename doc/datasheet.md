@@ -151,9 +151,10 @@ eye, the lane on transistors, the references' thresholds, the CTLE bench and the
 logic bench). *sim eaf4e91* is `signoff sim signoff/rx.toml dac` at each corner on
 the DAC of eaf4e91, which d187eca carries unchanged. *CI a432155* is the whole
 `.ci/run` on a clean clone of a432155, this revision: the circuits, model and logic of
-d187eca, whose lane, model, CTLE and logic figures it gave again to the last digit;
+d187eca; every row of its values.csv but the references' is the same as in CI c452f59,
+which gave d187eca's figures;
 its dac bench places the carries from ±63 resolved to 0.16 mV, so the references'
-figures differ in their last digits. *CI 7cabe23* is the whole `signoff
+figures differ (ss's largest step by 0.24 mV). *CI 7cabe23* is the whole `signoff
 run signoff/rx.toml` of `.ci/run` on commit 7cabe23, before the DAC's rebuild; its
 CTLE and logic are this revision's. *make flow* is `signoff run signoff/flow.toml`
 on 7cabe23 (doc/flow.md). Each lane run simulates 128 compared bits; that shows the
@@ -274,9 +275,10 @@ With dynamic code storage (e2073c8) ss's largest was 4.12 mV, w3k0 from +62 to +
 at 219 mV of input; with the static latches it is 3.46 mV there, and every row is
 met at every corner (runs/ref_dac/). In CI d187eca, on the same DAC with the carries
 placed from ±63 resolved to 0.04 mV, ss's largest was 3.85 mV (w2k4, −63 to −62): the
-searches' placing alone moved that step to 3.33 mV: half a millivolt at ±62/63 is the
-repeatability that the comparator's memory leaves the searches at ss
-(notes/comparator-tail-memory.md), and the 4 mV row is met by less than that.
+searches' placing alone moved that step to 3.33 mV. Half a millivolt at ±62/63 is
+then the bench's repeatability at ss, and the 4 mV row is met by less than that; the
+comparator's memory (notes/comparator-tail-memory.md) is the likely cause, not a
+measured one.
 The LSB lies within 9 % over the corners, 8 to 16 % under the plan's 3.35 mV. The
 bench's CPU in CI a432155 is more than twice that of CI 234e9a4 (12.1 CPU-minutes a
 corner): one bank deck with the static latches costs 18 % more alone, and the host
@@ -316,7 +318,8 @@ sign-magnitude values, whose line runs through 0, so with the half unit its S
 codes came out up to 2.63 LSB from their targets and the logic bench failed 5 of
 19 cases; the lane's margins fell to 58.9 / 49.6 / 50.8 mV, and ss's largest step
 read 4.10 mV (CI of 37b875b, runs/ref_dac/ attempt 8). It waits for the logic and
-the model to count codes along the DAC's 128 levels (notes/dac-zero-step-mismatch.md). The DAC's settled current at every carry
+the model to count codes along the DAC's 128 levels (notes/dac-zero-step-mismatch.md).
+The DAC's settled current at every carry
 (`make dac-static`, 20 CPU-s) is the check that catches the fault `dac_bit4_units`.
 
 ### Calibration through the front end
