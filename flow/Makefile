@@ -1,6 +1,7 @@
 # rx_logic through the kit's stock OpenROAD flow (ORFS, asap7), then its routed
 # layout timed at the kit's slow and fast corners, each corner's Liberty alone:
 #   make -f flow/Makefile OUT=FOLDER        (from the project's root; FOLDER absolute)
+#   make -f flow/Makefile OUT=FOLDER synth  (the flow's synthesis step alone)
 # The flow's results, logs and reports go under FOLDER; timing_slow.rpt and
 # timing_fast.rpt beside them.
 
@@ -14,8 +15,12 @@ ORFS    = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(
           ROOT=$(ROOT) WORK_HOME=$(OUT) NUM_CORES=$(NUM_CORES)
 RESULTS = $(OUT)/results/asap7/rx_logic/base
 
-.PHONY: all
+.PHONY: all synth
 all: $(OUT)/timing_slow.rpt $(OUT)/timing_fast.rpt
+
+# its cell count and area in reports/asap7/rx_logic/base/synth_stat.txt
+synth:
+	$(ORFS) synth
 
 $(RESULTS)/6_final.odb: $(ROOT)/flow/config.mk $(ROOT)/flow/constraint.sdc $(wildcard $(ROOT)/logic/*.sv)
 	$(ORFS) finish

@@ -1,5 +1,5 @@
 # rx_logic through the kit's stock OpenROAD flow (ORFS, platform asap7).
-# Run by flow/run.sh; every path here counts from the project's root (ROOT).
+# Run by flow/Makefile; every path here counts from the project's root (ROOT).
 
 export PLATFORM         = asap7
 export DESIGN_NAME      = rx_logic
@@ -19,8 +19,9 @@ export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 10
 export SETUP_SLACK_MARGIN = 5
 
-# About 25,000 cells and 3,200 um2 of them: a core 45 % full leaves the router room
-# for the 140 code outputs and the clock trees.
+# The cell count and area are what `make logic-cells` prints, from the flow's
+# synthesis step alone. A core 45 % full leaves the router room for the code and
+# load outputs and the clock trees.
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY    = 0.55
 export CORE_ASPECT_RATIO = 1
@@ -34,9 +35,12 @@ export SKIP_LAST_GASP   = 1
 # 32 bits wide and must close in a 2 ns word at the slow corner.
 export ADDER_MAP_FILE :=
 
-# Cost: the logic is about 25,000 cells. Placement is not timing- or
-# routability-driven (timing is repaired after the tree and after global
-# routing), and the floorplan's repair on wire-load estimates is skipped.
+# ABC maps for area: the logic's few long paths close in a 2 ns word either way.
+export ABC_AREA         = 1
+
+# Cost: placement is not timing- or routability-driven (timing is repaired after
+# the tree and after global routing), and the floorplan's repair on wire-load
+# estimates is skipped.
 export REMOVE_ABC_BUFFERS      = 1
 export GPL_TIMING_DRIVEN       = 0
 export GPL_ROUTABILITY_DRIVEN  = 0

@@ -3,10 +3,14 @@ module offset_cal (
   input  logic         rst_n,
   input  logic         clear,
   input  logic         start,
-  input  logic [7:0]   wait_cycles,
   input  logic [159:0] word,
-  output logic [139:0] code,
+  input  logic [3:0]   idle,
+  input  logic [3:0]   settled,
+  output logic         write,
+  output logic [4:0]   write_index,
+  output logic [6:0]   write_level,
   output logic [139:0] zero,
+  output logic [19:0]  zero_valid,
   output logic         done,
   output logic         fail,
   output logic [3:0]   cause,
@@ -17,16 +21,18 @@ module offset_cal (
   localparam int NCMP       = 5;
   localparam int NCOMP      = NWAY * NCMP;
   localparam int NFIRE      = 8;
-  localparam int CODE_BITS  = 7;
+  localparam int LEVEL_BITS = 7;
   localparam int STEPS      = 7;
   localparam int MAJORITY   = 5;
   localparam int DISSENT    = 1;
   localparam int QUIET_STEP = 4;
   localparam int PAIR_WORDS = 4;
-  localparam int HALF_TALLY = PAIR_WORDS * NFIRE;
-  localparam int REACH      = 63;
-  localparam int SPREAD     = 6;
-  localparam int OFFSET     = 64;
+  localparam int HALF_TALLY = PAIR_WORDS * NFIRE / 2;
+  localparam int SHIFTS     = 2;
+  localparam int TOP        = 127;
+  localparam int MIDDLE_X2  = 127;      // twice the level midway between -0 and +0
+  localparam int WAY_SPREAD = 8;
+  localparam int BANK_SPREAD = 6;
 
   localparam logic [3:0] ZERO_OUT_OF_REACH   = 4'd1;
   localparam logic [3:0] INPUT_NOT_QUIET     = 4'd2;
@@ -44,313 +50,314 @@ module offset_cal (
     DONE
   } phase_t;
 
-  typedef enum logic [2:0] {
-    HOLD,
-    CENTRE,
-    NEXT_BIT,
-    TO_LOW,
-    TO_HIGH,
-    ABOVE_ZERO,
-    BELOW_ZERO,
-    AT_ZERO
-  } move_t;
+  phase_t                            phase_q;
+  logic [4:0]                        turn_q;
+  logic [4:0]                        comparator;
+  logic [1:0]                        way_q;
+  logic [2:0]                        step_q;
+  logic [6:0]                        trial_q;
+  logic [6:0]                        low_q;
+  logic [5:0]                        tally_low_q;
+  logic [5:0]                        tally_high_q;
+  logic                              have_other_q;
+  logic [1:0]                        shifts_q;
+  logic [6:0]                        nearest_q;
+  logic [1:0]                        taken_q;
+  logic [NFIRE-1:0]                  fired_q;
+  logic                              switched_q;
+  logic [NCOMP-1:0][LEVEL_BITS-1:0]  zero_q;
+  logic [NWAY-1:0][9:0]              way_sum_q;
+  logic [NCOMP-1:0]                  valid_q;
+  logic                              fail_q;
+  logic [3:0]                        cause_q;
+  logic [4:0]                        index_q;
 
-  // Codes are held as code + 64, so that each search step decides one bit
-  // and sets the next, with no adder per comparator.
-  phase_t                      phase_q;
-  phase_t                      phase_d;
-  logic [2:0]                  step_q;
-  logic [8:0]                  age_q;
-  logic [1:0]                  taken_q;
-  logic [NCOMP-1:0][7:0]       trial_q;
-  logic [NCOMP-1:0][7:0]       zero_q;
-  logic [NCOMP-1:0][6:0]       tally_q;
-  logic                        fail_q;
-  logic                        fail_d;
-  logic [3:0]                  cause_q;
-  logic [3:0]                  cause_d;
-  logic [4:0]                  index_q;
-  logic [4:0]                  index_d;
+  logic                              ready;
+  logic [3:0]                        ones;
+  logic                              vote;
+  logic [6:0]                        decided;
+  logic [7:0]                        upper;
+  logic                              last_step;
+  logic                              last_word;
+  logic                              last_comparator;
+  logic [5:0]                        tally;
+  logic                              pair_counted;
+  logic [5:0]                        tally_low;
+  logic [5:0]                        tally_high;
+  logic                              shift_up;
+  logic                              shift_down;
+  logic [6:0]                        nearest;
+  logic                              nearest_out;
+  logic                              loud;
+  logic                              move;
+  logic [6:0]                        move_level;
+  logic [11:0]                       bank_sum;
+  logic                              way_off;
+  logic                              bank_off;
 
-  move_t                       move;
-  logic                        ready;
-  logic                        last_step;
-  logic                        counting;
-  logic                        last_word;
-  logic [7:0]                  decided_bit;
-  logic [NFIRE-1:0][NCOMP-1:0] fired;
-  logic [3:0][NCOMP-1:0]       ones;
-  logic [NCOMP-1:0]            vote;
-  logic [NCOMP-1:0][3:0]       count;
-  logic [NCOMP-1:0][3:0]       count_q;
-  logic [NCOMP-1:0][6:0]       tally_next;
-  logic [NCOMP-1:0][7:0]       upper;
-  logic [NCOMP-1:0][7:0]       nearest;
-  logic [NCOMP-1:0]            no_crossing;
-  logic [NCOMP-1:0]            out_of_reach;
-  logic [NCOMP-1:0]            loud_high;
-  logic [NCOMP-1:0]            loud_low;
-  logic [NCOMP-1:0]            refused;
-  logic [4:0]                  refused_first;
-  logic [NWAY-1:0][9:0]        way_sum;
-  logic [11:0]                 bank_sum;
-  logic [NWAY-1:0]             way_off;
-  logic [1:0]                  way_first;
-  logic                        bank_off;
-
-  function automatic logic [CODE_BITS-1:0] to_code(input logic [7:0] shifted);
-    logic [5:0] magnitude;
-    magnitude = ~shifted[5:0] + 6'd1;
-    return shifted[6] ? {1'b0, shifted[5:0]} : {1'b1, magnitude};
-  endfunction
-
-  function automatic logic [2*NCOMP-1:0] add3(input logic [NCOMP-1:0] a, b, c);
-    return {(a & b) | (c & (a ^ b)), a ^ b ^ c};
-  endfunction
-
-  // The word holds eight 20-bit slices, one per firing, indexed by comparator.
-  // The votes are counted across the slices with a carry-save tree.
-  always_comb begin
-    logic [NCOMP-1:0] sum_a, carry_a, sum_b, carry_b, sum_c, carry_c;
-    logic [NCOMP-1:0] carry_d, sum_e, carry_e, carry_f;
+  // the present comparator's eight firings, a word after the word register
+  always_ff @(posedge clk) begin
     for (int j = 0; j < NFIRE; j++)
-      fired[j] = word[NCOMP*j +: NCOMP];
-
-    {carry_a, sum_a}   = add3(fired[0], fired[1], fired[2]);
-    {carry_b, sum_b}   = add3(fired[3], fired[4], fired[5]);
-    {carry_c, sum_c}   = add3(fired[6], fired[7], '0);
-    {carry_d, ones[0]} = add3(sum_a, sum_b, sum_c);
-    {carry_e, sum_e}   = add3(carry_a, carry_b, carry_c);
-    {carry_f, ones[1]} = add3(sum_e, carry_d, '0);
-    {ones[3], ones[2]} = add3(carry_e, carry_f, '0);
+      fired_q[j] <= word[NCOMP * j + comparator];
   end
 
-  // Each comparator's ones in a word are registered before the decisions use
-  // them, so that the count and the sequencer's choice, which reaches all 20
-  // codes, each have a word period: a count is of the word one period before.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) count_q <= '0;
-    else        count_q <= count;
+  always_comb begin
+    ones = '0;
+    for (int j = 0; j < NFIRE; j++)
+      ones = ones + {3'd0, fired_q[j]};
   end
 
-  for (genvar i = 0; i < NCOMP; i++) begin : comparator
-    assign count[i]     = {ones[3][i], ones[2][i], ones[1][i], ones[0][i]};
-    assign vote[i]      = (count_q[i] >= 4'(MAJORITY));
-    assign loud_high[i] = (count_q[i] > 4'(DISSENT));
-    assign loud_low[i]  = (count_q[i] < 4'(NFIRE - DISSENT));
+  // A firing says 1 when the input lies above the threshold at the trial level.
+  // The search keeps a level whose threshold lies under the input, and ends on
+  // the lowest level above it (upper). fired_q follows the comparator a word late.
+  assign ready           = settled[way_q] && !switched_q;
 
-    // hi of the finished search
-    assign upper[i]       = {trial_q[i][7:1], vote[i]} + 8'd1;
-    assign no_crossing[i] = (upper[i] > 8'(OFFSET + REACH)) || (upper[i] < 8'(OFFSET - REACH + 1));
+  // The comparators are taken a way at a time in turn, w0k0, w1k0, w2k0, w3k0,
+  // w0k1 and on, so that each one's search overlaps the load of the last one's zero.
+  assign comparator      = 5'(NCMP) * {3'd0, turn_q[1:0]} + {2'd0, turn_q[4:2]};
+  assign vote            = (ones >= 4'(MAJORITY));
+  assign decided         = vote ? trial_q : (trial_q & ~(7'd64 >> step_q));
+  assign upper           = {1'b0, decided} + 8'd1;
+  assign last_step       = (step_q == 3'(STEPS - 1));
+  assign last_word       = (taken_q == 2'(PAIR_WORDS - 1));
+  assign last_comparator = (turn_q == 5'(NCOMP - 1));
 
-    // The ones at lo and at hi together fall short of half their decisions when
-    // the crossing lies nearer lo. A tie keeps hi.
-    assign tally_next[i]   = tally_q[i] + {3'd0, count_q[i]};
-    assign nearest[i]      = zero_q[i] - {7'd0, (tally_next[i] < 7'(HALF_TALLY))};
-    assign out_of_reach[i] = (nearest[i] > 8'(OFFSET + REACH - QUIET_STEP))
-                          || (nearest[i] < 8'(OFFSET - REACH + QUIET_STEP));
-  end
+  // Four words of ones at each level of the pair about the crossing. Noise can
+  // leave the search's last step a level off, so a pair whose upper level still
+  // reads mostly 1, or whose lower level mostly 0, moves a level that way, at
+  // most twice. The ones at the two levels then fall short of half their
+  // decisions when the crossing lies nearer the lower one.
+  assign tally        = ((phase_q == COUNT_LOW) ? tally_low_q : tally_high_q) + {2'd0, ones};
+  assign pair_counted = last_word && have_other_q;
+  assign tally_low    = (phase_q == COUNT_LOW) ? tally : tally_low_q;
+  assign tally_high   = (phase_q == COUNT_HIGH) ? tally : tally_high_q;
+  assign shift_up     = (tally_high > 6'(HALF_TALLY)) && (tally_low >= 6'(HALF_TALLY))
+                     && shifts_q != 2'(SHIFTS) && low_q < 7'(TOP - 1);
+  assign shift_down   = (tally_low < 6'(HALF_TALLY)) && (tally_high <= 6'(HALF_TALLY))
+                     && shifts_q != 2'(SHIFTS) && low_q != 7'd0;
+  assign nearest      = low_q + {6'd0, ({1'b0, tally_low} + {1'b0, tally_high} >= 7'(2 * HALF_TALLY))};
+  assign nearest_out  = (nearest < 7'(QUIET_STEP)) || (nearest > 7'(TOP - QUIET_STEP));
+  assign loud         = (phase_q == QUIET_HIGH) ? (ones > 4'(DISSENT)) : (ones < 4'(NFIRE - DISSENT));
 
-  assign decided_bit = 8'd64 >> step_q;
-  // the count lags the word by a period: the wait is counted from the word counted
-  assign ready       = (age_q > {1'b0, wait_cycles});
-  assign counting    = (phase_q == COUNT_LOW) || (phase_q == COUNT_HIGH);
-  assign last_word   = (taken_q == 2'(PAIR_WORDS - 1));
-
-  // bank check on sums: |mean(way) - mean(bank)| <= 6 and |mean(bank)| <= 6
+  // bank check, a way a word: each way's mean zero within 8 levels of the bank's,
+  // the bank's within 6 of the middle
   always_comb begin
     logic signed [13:0] gap;
     bank_sum = '0;
-    for (int w = 0; w < NWAY; w++) begin
-      way_sum[w] = '0;
-      for (int k = 0; k < NCMP; k++)
-        way_sum[w] = way_sum[w] + {2'd0, zero_q[NCMP*w + k]};
-      bank_sum = bank_sum + {2'd0, way_sum[w]};
-    end
-    for (int w = 0; w < NWAY; w++) begin
-      gap        = $signed({2'd0, way_sum[w], 2'd0}) - $signed({2'd0, bank_sum});
-      way_off[w] = (gap > NCOMP * SPREAD) || (gap < -(NCOMP * SPREAD));
-    end
-    gap      = $signed({2'd0, bank_sum}) - NCOMP * OFFSET;
-    bank_off = (gap > NCOMP * SPREAD) || (gap < -(NCOMP * SPREAD));
-    way_first = '0;
-    for (int w = NWAY - 1; w >= 0; w--)
-      if (way_off[w]) way_first = 2'(w);
+    for (int w = 0; w < NWAY; w++)
+      bank_sum = bank_sum + {2'd0, way_sum_q[w]};
+    gap      = $signed({2'd0, way_sum_q[way_q], 2'd0}) - $signed({2'd0, bank_sum});
+    way_off  = (gap > NCOMP * WAY_SPREAD) || (gap < -(NCOMP * WAY_SPREAD));
+    gap      = $signed({1'b0, bank_sum, 1'b0}) - NCOMP * MIDDLE_X2;
+    bank_off = (gap > 2 * NCOMP * BANK_SPREAD) || (gap < -(2 * NCOMP * BANK_SPREAD));
   end
 
-  assign last_step = (step_q == 3'(STEPS - 1));
-
-  // lowest refused comparator
+  // Each move writes the present comparator's code: its next trial, or its zero
+  // when the comparator is done. The first trial of each comparator, +0, is the
+  // code that RESET loaded, so the search takes its first vote without a move.
   always_comb begin
-    case (phase_q)
-      SEARCH:     refused = last_step ? no_crossing : '0;
-      COUNT_HIGH: refused = last_word ? out_of_reach : '0;
-      QUIET_HIGH: refused = loud_high;
-      QUIET_LOW:  refused = loud_low;
-      default:    refused = '0;
-    endcase
-    refused_first = '0;
-    for (int i = NCOMP - 1; i >= 0; i--)
-      if (refused[i]) refused_first = 5'(i);
-  end
-
-  // shared sequencer
-  always_comb begin
-    phase_d = phase_q;
-    move    = HOLD;
-    fail_d  = fail_q;
-    cause_d = cause_q;
-    index_d = index_q;
-
-    case (phase_q)
-      SEARCH: if (ready) begin
-        if (!last_step) begin
-          move = NEXT_BIT;
-        end else if (|refused) begin
-          fail_d  = 1'b1;
-          cause_d = ZERO_OUT_OF_REACH;
-          index_d = refused_first;
-          phase_d = DONE;
-        end else begin
-          move    = TO_LOW;
-          phase_d = COUNT_LOW;
+    move       = 1'b0;
+    move_level = trial_q;
+    if (!(clear || start) && ready) begin
+      case (phase_q)
+        SEARCH: begin
+          if (!last_step) begin
+            move       = 1'b1;
+            move_level = decided | (7'd32 >> step_q);
+          end
         end
-      end
-
-      COUNT_LOW: if (ready && last_word) begin
-        move    = TO_HIGH;
-        phase_d = COUNT_HIGH;
-      end
-
-      COUNT_HIGH: if (ready && last_word) begin
-        if (|refused) begin
-          fail_d  = 1'b1;
-          cause_d = ZERO_OUT_OF_REACH;
-          index_d = refused_first;
-          phase_d = DONE;
-        end else begin
-          move    = ABOVE_ZERO;
-          phase_d = QUIET_HIGH;
+        COUNT_LOW, COUNT_HIGH: begin
+          if (last_word && !pair_counted) begin
+            move       = 1'b1;
+            move_level = (phase_q == COUNT_LOW) ? low_q + 7'd1 : low_q;
+          end else if (pair_counted && shift_up) begin
+            move       = 1'b1;
+            move_level = low_q + 7'd2;
+          end else if (pair_counted && shift_down) begin
+            move       = 1'b1;
+            move_level = low_q - 7'd1;
+          end else if (pair_counted && !nearest_out) begin
+            move       = 1'b1;
+            move_level = nearest + 7'(QUIET_STEP);
+          end
         end
-      end
-
-      QUIET_HIGH, QUIET_LOW: if (ready) begin
-        if (|refused) begin
-          fail_d  = 1'b1;
-          cause_d = INPUT_NOT_QUIET;
-          index_d = refused_first;
-          phase_d = DONE;
-        end else if (phase_q == QUIET_HIGH) begin
-          move    = BELOW_ZERO;
-          phase_d = QUIET_LOW;
-        end else begin
-          move    = AT_ZERO;
-          phase_d = BANK;
+        QUIET_HIGH: begin
+          move       = !loud;
+          move_level = nearest_q - 7'(QUIET_STEP);
         end
-      end
-
-      BANK: begin
-        if (|way_off) begin
-          fail_d  = 1'b1;
-          cause_d = INPUT_NOT_QUIET_WAY;
-          index_d = {3'd0, way_first};
-        end else if (bank_off) begin
-          fail_d  = 1'b1;
-          cause_d = INPUT_NOT_QUIET_WAY;
-          index_d = BANK_INDEX;
+        QUIET_LOW: begin
+          move       = !loud;
+          move_level = nearest_q;
         end
-        phase_d = DONE;
-      end
-
-      default: ;
-    endcase
-
-    if (clear || start) begin
-      phase_d = IDLE;
-      if (start)
-        phase_d = SEARCH;
-      move    = CENTRE;
-      fail_d  = 1'b0;
-      cause_d = '0;
-      index_d = '0;
+        default: ;
+      endcase
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      phase_q <= IDLE;
-      step_q  <= '0;
-      age_q   <= '0;
-      taken_q <= '0;
-      fail_q  <= 1'b0;
-      cause_q <= '0;
-      index_q <= '0;
+  // sequence
+  always_ff @(posedge clk) begin
+    if (!rst_n || clear || start) begin
+      phase_q      <= IDLE;
+      if (rst_n && start)
+        phase_q    <= SEARCH;
+      turn_q       <= '0;
+      way_q        <= '0;
+      step_q       <= '0;
+      trial_q      <= 7'd64;
+      low_q        <= 7'd64;
+      tally_low_q  <= '0;
+      tally_high_q <= '0;
+      have_other_q <= 1'b0;
+      shifts_q     <= '0;
+      nearest_q    <= 7'd64;
+      taken_q      <= '0;
+      way_sum_q    <= '0;
+      valid_q      <= '0;
+      fail_q       <= 1'b0;
+      cause_q      <= '0;
+      index_q      <= '0;
     end else begin
-      phase_q <= phase_d;
-      fail_q  <= fail_d;
-      cause_q <= cause_d;
-      index_q <= index_d;
+      if (move)
+        trial_q <= move_level;
 
-      if (move == CENTRE)
-        step_q <= '0;
-      else if (move == NEXT_BIT)
-        step_q <= step_q + 3'd1;
+      case (phase_q)
+        SEARCH: if (ready) begin
+          if (!last_step) begin
+            step_q <= step_q + 3'd1;
+          end else if (upper < 8'd2 || upper > 8'(TOP)) begin
+            fail_q  <= 1'b1;
+            cause_q <= ZERO_OUT_OF_REACH;
+            index_q <= comparator;
+            phase_q <= DONE;
+          end else begin
+            // the pair's counts start where the search stands
+            low_q        <= upper[6:0] - 7'd1;
+            tally_low_q  <= '0;
+            tally_high_q <= '0;
+            have_other_q <= 1'b0;
+            shifts_q     <= '0;
+            taken_q      <= '0;
+            phase_q      <= COUNT_HIGH;
+            if (vote)
+              phase_q    <= COUNT_LOW;
+          end
+        end
 
-      if (move != HOLD)
-        age_q <= '0;
-      else if (age_q != 9'h1FF)
-        age_q <= age_q + 9'd1;
+        COUNT_LOW, COUNT_HIGH: if (ready) begin
+          taken_q <= taken_q + 2'd1;
+          if (phase_q == COUNT_LOW)
+            tally_low_q <= tally;
+          else
+            tally_high_q <= tally;
 
-      if (move != HOLD)
-        taken_q <= '0;
-      else if (counting && ready)
-        taken_q <= taken_q + 2'd1;
+          if (last_word && !pair_counted) begin
+            have_other_q <= 1'b1;
+            phase_q      <= COUNT_LOW;
+            if (phase_q == COUNT_LOW)
+              phase_q    <= COUNT_HIGH;
+          end else if (pair_counted && shift_up) begin
+            low_q        <= low_q + 7'd1;
+            tally_low_q  <= tally_high;
+            tally_high_q <= '0;
+            have_other_q <= 1'b1;
+            shifts_q     <= shifts_q + 2'd1;
+            phase_q      <= COUNT_HIGH;
+          end else if (pair_counted && shift_down) begin
+            low_q        <= low_q - 7'd1;
+            tally_low_q  <= '0;
+            tally_high_q <= tally_low;
+            have_other_q <= 1'b1;
+            shifts_q     <= shifts_q + 2'd1;
+            phase_q      <= COUNT_LOW;
+          end else if (pair_counted) begin
+            nearest_q <= nearest;
+            if (nearest_out) begin
+              fail_q  <= 1'b1;
+              cause_q <= ZERO_OUT_OF_REACH;
+              index_q <= comparator;
+              phase_q <= DONE;
+            end else begin
+              phase_q <= QUIET_HIGH;
+            end
+          end
+        end
+
+        QUIET_HIGH, QUIET_LOW: if (ready) begin
+          if (loud) begin
+            fail_q  <= 1'b1;
+            cause_q <= INPUT_NOT_QUIET;
+            index_q <= comparator;
+            phase_q <= DONE;
+          end else if (phase_q == QUIET_HIGH) begin
+            phase_q <= QUIET_LOW;
+          end else begin
+            // the comparator back at its zero, then the next one from +0
+            for (int w = 0; w < NWAY; w++)
+              if (way_q == 2'(w))
+                way_sum_q[w] <= way_sum_q[w] + {3'd0, nearest_q};
+            for (int i = 0; i < NCOMP; i++)
+              if (comparator == 5'(i))
+                valid_q[i] <= 1'b1;
+            trial_q              <= 7'd64;
+            step_q               <= '0;
+            if (last_comparator) begin
+              way_q   <= '0;
+              phase_q <= BANK;
+            end else begin
+              turn_q <= turn_q + 5'd1;
+              way_q  <= way_q + 2'd1;
+              phase_q      <= SEARCH;
+            end
+          end
+        end
+
+        BANK: begin
+          if (way_off) begin
+            fail_q  <= 1'b1;
+            cause_q <= INPUT_NOT_QUIET_WAY;
+            index_q <= {3'd0, way_q};
+            phase_q <= DONE;
+          end else if (way_q != 2'(NWAY - 1)) begin
+            way_q <= way_q + 2'd1;
+          end else begin
+            if (bank_off) begin
+              fail_q  <= 1'b1;
+              cause_q <= INPUT_NOT_QUIET_WAY;
+              index_q <= BANK_INDEX;
+            end
+            phase_q <= DONE;
+          end
+        end
+
+        default: ;
+      endcase
     end
   end
 
-  // per-comparator codes
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      trial_q <= {NCOMP{8'(OFFSET)}};
-      zero_q  <= {NCOMP{8'(OFFSET)}};
-      tally_q <= '0;
-    end else begin
-      for (int i = 0; i < NCOMP; i++) begin
-        case (move)
-          CENTRE:     trial_q[i] <= 8'(OFFSET);
-          NEXT_BIT:   trial_q[i] <= (trial_q[i] & ~decided_bit) | (vote[i] ? decided_bit : '0)
-                                  | (decided_bit >> 1);
-          TO_LOW:     trial_q[i] <= upper[i] - 8'd1;
-          TO_HIGH:    trial_q[i] <= zero_q[i];
-          ABOVE_ZERO: trial_q[i] <= nearest[i] + 8'(QUIET_STEP);
-          BELOW_ZERO: trial_q[i] <= zero_q[i] - 8'(QUIET_STEP);
-          AT_ZERO:    trial_q[i] <= zero_q[i];
-          default:    ;
-        endcase
-
-        if (move == CENTRE)
-          zero_q[i] <= 8'(OFFSET);
-        else if (move == TO_LOW)
-          zero_q[i] <= upper[i];
-        else if (move == ABOVE_ZERO)
-          zero_q[i] <= nearest[i];
-
-        if (move == TO_LOW)
-          tally_q[i] <= '0;
-        else if (counting && ready)
-          tally_q[i] <= tally_next[i];
-      end
-    end
+  // Zero codes have no reset: each is written when its comparator passes, and
+  // is valid from then on.
+  always_ff @(posedge clk) begin
+    for (int i = 0; i < NCOMP; i++)
+      if (phase_q == QUIET_LOW && ready && !loud && comparator == 5'(i))
+        zero_q[i] <= nearest_q;
   end
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) switched_q <= 1'b1;
+    else        switched_q <= clear || start || (phase_q == QUIET_LOW && ready);
+  end
+
+  assign write       = move;
+  assign write_index = comparator;
+  assign write_level = move_level;
 
   always_comb begin
-    for (int i = 0; i < NCOMP; i++) begin
-      code[CODE_BITS*i +: CODE_BITS] = to_code(trial_q[i]);
-      zero[CODE_BITS*i +: CODE_BITS] = to_code(zero_q[i]);
-    end
+    for (int i = 0; i < NCOMP; i++)
+      zero[LEVEL_BITS*i +: LEVEL_BITS] = zero_q[i];
   end
 
-  assign done  = (phase_q == DONE);
+  assign zero_valid = valid_q;
+  assign done       = (phase_q == DONE);
   assign fail  = fail_q;
   assign cause = cause_q;
   assign index = index_q;

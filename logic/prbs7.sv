@@ -16,7 +16,8 @@ module prbs7 (
   localparam int          ORDER       = 7;
   localparam int          LOCK_WORDS  = 2;
   localparam int          LOSS_ERRORS = 8;
-  localparam logic [31:0] COUNT_MAX   = 32'hFFFF_FFFF;
+  localparam int         ERROR_BITS  = 16;
+  localparam int         WORD_BITS   = 24;       // 33 ms of words
   localparam int          GENERATED   = NUI + 2 * ORDER;
 
   logic [ORDER-1:0]     history_q;
@@ -25,8 +26,8 @@ module prbs7 (
   logic [1:0]           clean_q;
   logic                 checked_q;
   logic                 word_error_q;
-  logic [31:0]          errors_q;
-  logic [31:0]          words_q;
+  logic [ERROR_BITS-1:0] errors_q;
+  logic [WORD_BITS-1:0]  words_q;
 
   logic [NUI+ORDER-1:0] received;
   logic [GENERATED-1:0] generated;
@@ -35,7 +36,7 @@ module prbs7 (
   logic [NUI-1:0]       expected;
   logic [5:0]           miss_count;
   logic                 self_clean;
-  logic [32:0]          errors_sum;
+  logic [ERROR_BITS:0]   errors_sum;
 
   // self-synchronising check
   assign received  = {data, history_q};
@@ -69,9 +70,9 @@ module prbs7 (
   // refused. A dead input would otherwise lock and count no errors.
   assign self_clean = (self_miss == '0) && (data[NUI-1:NUI-ORDER] != '0);
 
-  assign errors_sum = {1'b0, errors_q} + {27'd0, miss_count};
+  assign errors_sum = {1'b0, errors_q} + (ERROR_BITS + 1)'(miss_count);
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       history_q    <= '0;
       state_q      <= '0;
@@ -107,8 +108,8 @@ module prbs7 (
         word_error_q <= (miss_count != '0);
         if (miss_count >= 6'(LOSS_ERRORS))
           lock_q <= 1'b0;
-        errors_q <= errors_sum[32] ? COUNT_MAX : errors_sum[31:0];
-        words_q  <= (words_q == COUNT_MAX) ? COUNT_MAX : words_q + 32'd1;
+        errors_q <= errors_sum[ERROR_BITS] ? '1 : errors_sum[ERROR_BITS-1:0];
+        words_q  <= (words_q == '1) ? '1 : words_q + 1'b1;
       end
 
       if (clear_errors) errors_q <= '0;
@@ -119,7 +120,7 @@ module prbs7 (
   assign lock       = lock_q;
   assign checked    = checked_q;
   assign word_error = word_error_q;
-  assign errors     = errors_q;
-  assign words      = words_q;
+  assign errors     = {{(32 - ERROR_BITS){1'b0}}, errors_q};
+  assign words      = {{(32 - WORD_BITS){1'b0}}, words_q};
 
 endmodule

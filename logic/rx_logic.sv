@@ -4,6 +4,7 @@ module rx_logic (
   input  logic         rst_n,
   input  logic [39:0]  din,
   output logic [139:0] dac_code,
+  output logic [3:0]   code_load,
   output logic         cal_en,
   output logic [31:0]  data,
   input  logic         psel,
@@ -18,15 +19,7 @@ module rx_logic (
   output logic         fail
 );
 
-  localparam int NWAY      = 4;
-  localparam int NCMP      = 5;
-  localparam int NSPEC     = 4;
-  localparam int CODE_BITS = 7;
-  localparam int WAY_BITS  = NCMP * CODE_BITS;
-
-  logic [1:0]   sync2g_q;
   logic [1:0]   sync500_q;
-  logic         rst2g_n;
   logic         rst500_n;
 
   logic [159:0] word;
@@ -40,22 +33,32 @@ module rx_logic (
   logic [31:0]  prbs_errors;
   logic [31:0]  prbs_words;
 
-  logic [139:0] cal_code;
-  logic [139:0] code_next;
-  logic [3:0]   slot_en;
-  logic [3:0]   code_take_q;
   logic [139:0] zero;
+  logic [19:0]  zero_valid;
+  logic [3:0]   codes_idle;
+  logic [3:0]   codes_settled;
+  logic [3:0]   engine_settled;
+  logic [3:0]   codes_soon;
+  logic [3:0]   engine_soon;
+  logic         code_write;
+  logic [4:0]   code_write_index;
+  logic [6:0]   code_write_level;
+
+  logic         cal_write;
+  logic [4:0]   cal_write_index;
+  logic [6:0]   cal_write_level;
   logic         cal_done;
   logic         cal_fail;
   logic [3:0]   cal_cause;
   logic [4:0]   cal_index;
 
-  logic [139:0] adapt_code;
-  logic [3:0]   adapt_levels_done;
-  logic [3:0]   adapt_done;
-  logic [3:0]   adapt_fail;
-  logic [15:0]  adapt_cause;
-  logic [19:0]  adapt_index;
+  logic         adapt_write;
+  logic [4:0]   adapt_write_index;
+  logic [6:0]   adapt_write_level;
+  logic         adapt_done;
+  logic         adapt_fail;
+  logic [3:0]   adapt_cause;
+  logic [4:0]   adapt_index;
 
   logic [2:0]   state;
   logic [3:0]   cause;
@@ -64,7 +67,6 @@ module rx_logic (
   logic         engine_clear;
   logic         cal_start;
   logic         adapt_start;
-  logic         adapt_finish;
   logic         adapt_run;
   logic         adapt_background;
   logic         adapt_owns_codes;
@@ -74,7 +76,7 @@ module rx_logic (
   logic         bg_adapt;
   logic         code_override;
   logic         auto_start;
-  logic [7:0]   wait_cycles;
+  logic [3:0]   wait_cycles;
   logic [15:0]  timeout_cal;
   logic [15:0]  timeout_adapt;
   logic [15:0]  timeout_check;
@@ -82,31 +84,24 @@ module rx_logic (
   logic [6:0]   min_eye;
   logic         clear_errors;
   logic         clear_words;
-  logic [139:0] override_code;
+  logic         override_write;
+  logic [4:0]   override_index;
+  logic [6:0]   override_level;
 
-  // reset release in each clock domain
-  always_ff @(posedge clk2g or negedge rst_n) begin
-    if (!rst_n) sync2g_q <= 2'b00;
-    else        sync2g_q <= {sync2g_q[0], 1'b1};
-  end
-
+  // reset release; the clk2g registers hold no state that needs one
   always_ff @(posedge clk500 or negedge rst_n) begin
     if (!rst_n) sync500_q <= 2'b00;
     else        sync500_q <= {sync500_q[0], 1'b1};
   end
 
-  assign rst2g_n  = sync2g_q[1];
   assign rst500_n = sync500_q[1];
 
   // data path
   rx_deser deser (
     .clk2g    (clk2g),
     .clk500   (clk500),
-    .rst2g_n  (rst2g_n),
-    .rst500_n (rst500_n),
     .din      (din),
-    .word     (word),
-    .slot_en  (slot_en)
+    .word     (word)
   );
 
   dfe_select select (
@@ -144,41 +139,41 @@ module rx_logic (
     .rst_n       (rst500_n),
     .clear       (engine_clear),
     .start       (cal_start),
-    .wait_cycles (wait_cycles),
     .word        (word),
-    .code        (cal_code),
+    .settled     (engine_settled),
+    .write       (cal_write),
+    .write_index (cal_write_index),
+    .write_level (cal_write_level),
     .zero        (zero),
+    .zero_valid  (zero_valid),
     .done        (cal_done),
     .fail        (cal_fail),
     .cause       (cal_cause),
     .index       (cal_index)
   );
 
-  for (genvar w = 0; w < NWAY; w++) begin : way
-    ss_adapt #(.WAY(w)) adapt (
-      .clk         (clk500),
-      .rst_n       (rst500_n),
-      .clear       (engine_clear),
-      .start       (adapt_start),
-      .run         (adapt_run),
-      .background  (adapt_background),
-      .finish      (adapt_finish),
-      .wait_cycles (wait_cycles),
-      .min_eye     (min_eye),
-      .data        (decisions),
-      .err         (err),
-      .data_last   (data_last_q),
-      .zero_s      (zero[WAY_BITS*w +: NSPEC*CODE_BITS]),
-      .zero_e      (zero[WAY_BITS*w + NSPEC*CODE_BITS +: CODE_BITS]),
-      .code_s      (adapt_code[WAY_BITS*w +: NSPEC*CODE_BITS]),
-      .code_e      (adapt_code[WAY_BITS*w + NSPEC*CODE_BITS +: CODE_BITS]),
-      .levels_done (adapt_levels_done[w]),
-      .done        (adapt_done[w]),
-      .fail        (adapt_fail[w]),
-      .cause       (adapt_cause[4*w +: 4]),
-      .index       (adapt_index[5*w +: 5])
-    );
-  end
+  ss_adapt adapt (
+    .clk         (clk500),
+    .rst_n       (rst500_n),
+    .clear       (engine_clear),
+    .start       (adapt_start),
+    .run         (adapt_run),
+    .background  (adapt_background),
+    .min_eye     (min_eye),
+    .data        (decisions),
+    .err         (err),
+    .data_last   (data_last_q),
+    .zero        (zero),
+    .settled     (engine_settled),
+    .soon        (engine_soon),
+    .write       (adapt_write),
+    .write_index (adapt_write_index),
+    .write_level (adapt_write_level),
+    .done        (adapt_done),
+    .fail        (adapt_fail),
+    .cause       (adapt_cause),
+    .index       (adapt_index)
+  );
 
   train_seq sequencer (
     .clk               (clk500),
@@ -186,7 +181,6 @@ module rx_logic (
     .restart           (restart),
     .auto_start        (auto_start),
     .bg_adapt          (bg_adapt),
-    .wait_cycles       (wait_cycles),
     .timeout_cal       (timeout_cal),
     .timeout_adapt     (timeout_adapt),
     .timeout_check     (timeout_check),
@@ -195,11 +189,11 @@ module rx_logic (
     .cal_fail          (cal_fail),
     .cal_cause         (cal_cause),
     .cal_index         (cal_index),
-    .adapt_levels_done (adapt_levels_done),
     .adapt_done        (adapt_done),
     .adapt_fail        (adapt_fail),
     .adapt_cause       (adapt_cause),
     .adapt_index       (adapt_index),
+    .codes_settled     (&codes_settled),
     .prbs_lock         (prbs_lock),
     .prbs_checked      (prbs_checked),
     .prbs_word_error   (prbs_word_error),
@@ -213,48 +207,47 @@ module rx_logic (
     .engine_clear      (engine_clear),
     .cal_start         (cal_start),
     .adapt_start       (adapt_start),
-    .adapt_finish      (adapt_finish),
     .adapt_run         (adapt_run),
     .adapt_background  (adapt_background),
     .adapt_owns_codes  (adapt_owns_codes),
     .prbs_resync       (prbs_resync)
   );
 
-  // codes to the bank, from a register: the engines' codes pass a conversion and
-  // the selection, whose paths differ from bit to bit, and a DAC takes a code only
-  // when its seven bits change within one window of its way clock.
+  // One code written a word, by its owner: the register port while the codes are
+  // overridden, which holds the engines, else the engine that trains.
   always_comb begin
-    if (code_override)
-      code_next = override_code;
-    else if (adapt_owns_codes)
-      code_next = adapt_code;
-    else
-      code_next = cal_code;
-  end
-
-  // The register sits on the shallow clk2g tree and takes code_next at the word's
-  // slot-2 edge, 1250 ps after the clk500 edge that moved it, so that a
-  // comparator's seven bits leave one register together. Their window at the DAC
-  // is constrained in flow/constraint.sdc; at both kit corners at once it is not
-  // met (notes/code-window-at-the-dacs.md).
-  // Its enables are registers of their own, one a way for its 35 loads: slot 1
-  // written now means slot 2 at the next edge. Each also reads a different other
-  // slot bit, always 0 with slot 1 (the slots are one-hot), so that synthesis
-  // keeps the four registers apart.
-  always_ff @(posedge clk2g or negedge rst2g_n) begin
-    if (!rst2g_n) code_take_q <= '0;
-    else          code_take_q <= {4{slot_en[1]}} & ~{slot_en[3], slot_en[2], slot_en[0], 1'b0};
-  end
-
-  always_ff @(posedge clk2g or negedge rst2g_n) begin
-    if (!rst2g_n) begin
-      dac_code <= '0;
+    if (code_override) begin
+      code_write       = override_write;
+      code_write_index = override_index;
+      code_write_level = override_level;
+    end else if (adapt_owns_codes) begin
+      code_write       = adapt_write;
+      code_write_index = adapt_write_index;
+      code_write_level = adapt_write_level;
     end else begin
-      for (int w = 0; w < NWAY; w++)
-        if (code_take_q[w])
-          dac_code[WAY_BITS*w +: WAY_BITS] <= code_next[WAY_BITS*w +: WAY_BITS];
+      code_write       = cal_write;
+      code_write_index = cal_write_index;
+      code_write_level = cal_write_level;
     end
   end
+
+  assign engine_settled = code_override ? '0 : codes_settled;
+  assign engine_soon    = code_override ? '0 : codes_soon;
+
+  ref_codes codes (
+    .clk         (clk500),
+    .rst_n       (rst500_n),
+    .clear       (restart),
+    .write       (code_write),
+    .write_index (code_write_index),
+    .write_level (code_write_level),
+    .wait_words  (wait_cycles),
+    .idle        (codes_idle),
+    .settled     (codes_settled),
+    .soon        (codes_soon),
+    .dac_code    (dac_code),
+    .code_load   (code_load)
+  );
 
   // registers
   rx_regs regs (
@@ -278,8 +271,10 @@ module rx_logic (
     .prbs_errors   (prbs_errors),
     .prbs_words    (prbs_words),
     .train_cycles  (train_cycles),
-    .dac_code      (code_next),        // read back as driven; the DACs' register takes it 1250 ps on
+    .dac_code      (dac_code),
     .zero          (zero),
+    .zero_valid    (zero_valid),
+    .codes_idle    (codes_idle),
     .restart       (restart),
     .bg_adapt      (bg_adapt),
     .code_override (code_override),
@@ -291,8 +286,10 @@ module rx_logic (
     .check_words   (check_words),
     .min_eye       (min_eye),
     .clear_errors  (clear_errors),
-    .clear_words   (clear_words),
-    .override_code (override_code)
+    .clear_words      (clear_words),
+    .code_write       (override_write),
+    .code_write_index (override_index),
+    .code_write_level (override_level)
   );
 
 endmodule

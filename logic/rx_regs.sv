@@ -21,11 +21,13 @@ module rx_regs (
   input  logic [31:0]  train_cycles,
   input  logic [139:0] dac_code,
   input  logic [139:0] zero,
+  input  logic [19:0]  zero_valid,
+  input  logic [3:0]   codes_idle,
   output logic         restart,
   output logic         bg_adapt,
   output logic         code_override,
   output logic         auto_start,
-  output logic [7:0]   wait_cycles,
+  output logic [3:0]   wait_cycles,
   output logic [15:0]  timeout_cal,
   output logic [15:0]  timeout_adapt,
   output logic [15:0]  timeout_check,
@@ -33,7 +35,9 @@ module rx_regs (
   output logic [6:0]   min_eye,
   output logic         clear_errors,
   output logic         clear_words,
-  output logic [139:0] override_code
+  output logic         code_write,
+  output logic [4:0]   code_write_index,
+  output logic [6:0]   code_write_level
 );
 
   localparam int NCOMP     = 20;
@@ -54,7 +58,7 @@ module rx_regs (
   localparam logic [7:0] CODE_BASE     = 8'h40;
   localparam logic [7:0] ZERO_BASE     = 8'h90;
 
-  localparam logic [7:0]  WAIT_RESET          = 8'd3;
+  localparam logic [3:0]  WAIT_RESET          = 4'd0;
   localparam logic [15:0] TIMEOUT_CAL_RESET   = 16'd4096;
   localparam logic [15:0] TIMEOUT_ADAPT_RESET = 16'd65535;
   localparam logic [15:0] TIMEOUT_CHECK_RESET = 16'd4096;
@@ -67,13 +71,12 @@ module rx_regs (
   logic                            restart_q;
   logic                            clear_errors_q;
   logic                            clear_words_q;
-  logic [7:0]                      wait_q;
+  logic [3:0]                      wait_q;
   logic [15:0]                     timeout_cal_q;
   logic [15:0]                     timeout_adapt_q;
   logic [15:0]                     timeout_check_q;
   logic [15:0]                     check_words_q;
   logic [6:0]                      min_eye_q;
-  logic [NCOMP-1:0][CODE_BITS-1:0] override_q;
 
   logic                            access;
   logic                            write;
@@ -85,9 +88,12 @@ module rx_regs (
   logic [7:0]                      zero_offset;
   logic [4:0]                      code_index;
   logic [4:0]                      zero_index;
+  logic [1:0]                      code_way;
+  logic                            code_wait;
+  logic [CODE_BITS-1:0]            zero_field;
 
   assign access = psel && penable;
-  assign write  = access && pwrite;
+  assign write  = access && pwrite && pready;
 
   // address decode and read values
   always_comb begin
@@ -97,6 +103,14 @@ module rx_regs (
     zero_index  = zero_offset[6:2];
     code_hit    = (paddr >= CODE_BASE) && (code_offset < 8'(4 * NCOMP)) && (paddr[1:0] == 2'b00);
     zero_hit    = (paddr >= ZERO_BASE) && (zero_offset < 8'(4 * NCOMP)) && (paddr[1:0] == 2'b00);
+    code_way    = (code_index >= 5'd15) ? 2'd3 : (code_index >= 5'd10) ? 2'd2 : (code_index >= 5'd5) ? 2'd1 : 2'd0;
+
+    // zero codes are held as levels, read as the DAC's fields
+    // read as +0 until calibration has passed the comparator
+    zero_field  = zero[CODE_BITS*zero_index +: CODE_BITS];
+    zero_field  = zero_field[6] ? {1'b0, zero_field[5:0]} : {1'b1, ~zero_field[5:0]};
+    if (!zero_valid[zero_index])
+      zero_field = '0;
 
     mapped = 1'b1;
     value  = '0;
@@ -104,7 +118,7 @@ module rx_regs (
       CTRL:          value = {28'd0, auto_start_q, code_override_q, bg_adapt_q, 1'b0};
       STATUS:        value = {25'd0, cal_en, prbs_lock, fail, trained, state};
       CAUSE:         value = {19'd0, index, 4'd0, cause};
-      WAIT:          value = {24'd0, wait_q};
+      WAIT:          value = {28'd0, wait_q};
       TIMEOUT_CAL:   value = {16'd0, timeout_cal_q};
       TIMEOUT_ADAPT: value = {16'd0, timeout_adapt_q};
       TIMEOUT_CHECK: value = {16'd0, timeout_check_q};
@@ -117,21 +131,28 @@ module rx_regs (
         if (code_hit)
           value = {25'd0, dac_code[CODE_BITS*code_index +: CODE_BITS]};
         else if (zero_hit)
-          value = {25'd0, zero[CODE_BITS*zero_index +: CODE_BITS]};
+          value = {25'd0, zero_field};
         else
           mapped = 1'b0;
       end
     endcase
   end
 
-  assign prdata  = (access && !pwrite) ? value : '0;
-  assign pready  = 1'b1;
-  assign pslverr = access && !mapped;
+  // An override of a code waits, with pready low, until its way has finished
+  // its last load; a code is written only with code_override set.
+  assign code_wait = access && pwrite && code_hit && code_override_q && !codes_idle[code_way];
+  assign prdata    = (access && !pwrite) ? value : '0;
+  assign pready    = !code_wait;
+  assign pslverr   = access && pready && (!mapped || (pwrite && code_hit && !code_override_q));
+
+  assign code_write       = write && code_hit && code_override_q;
+  assign code_write_index = code_index;
+  assign code_write_level = pwdata[6] ? {1'b0, ~pwdata[5:0]} : {1'b1, pwdata[5:0]};
 
   // writes
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
-      bg_adapt_q      <= 1'b1;
+      bg_adapt_q      <= 1'b0;
       code_override_q <= 1'b0;
       auto_start_q    <= 1'b1;
       restart_q       <= 1'b0;
@@ -143,7 +164,6 @@ module rx_regs (
       timeout_check_q <= TIMEOUT_CHECK_RESET;
       check_words_q   <= CHECK_WORDS_RESET;
       min_eye_q       <= MIN_EYE_RESET;
-      override_q      <= '0;
     end else begin
       restart_q      <= write && (paddr == CTRL) && pwdata[0];
       clear_errors_q <= write && (paddr == PRBS_ERRORS);
@@ -156,15 +176,13 @@ module rx_regs (
             code_override_q <= pwdata[2];
             auto_start_q    <= pwdata[3];
           end
-          WAIT:          wait_q          <= pwdata[7:0];
+          WAIT:          wait_q          <= pwdata[3:0];
           TIMEOUT_CAL:   timeout_cal_q   <= pwdata[15:0];
           TIMEOUT_ADAPT: timeout_adapt_q <= pwdata[15:0];
           TIMEOUT_CHECK: timeout_check_q <= pwdata[15:0];
           CHECK_WORDS:   check_words_q   <= pwdata[15:0];
           MIN_EYE:       min_eye_q       <= pwdata[6:0];
-          default:
-            if (code_hit)
-              override_q[code_index] <= pwdata[CODE_BITS-1:0];
+          default: ;
         endcase
       end
     end
@@ -182,6 +200,5 @@ module rx_regs (
   assign min_eye       = min_eye_q;
   assign clear_errors  = clear_errors_q;
   assign clear_words   = clear_words_q;
-  assign override_code = override_q;
 
 endmodule

@@ -4,7 +4,6 @@ module train_seq (
   input  logic        restart,
   input  logic        auto_start,
   input  logic        bg_adapt,
-  input  logic [7:0]  wait_cycles,
   input  logic [15:0] timeout_cal,
   input  logic [15:0] timeout_adapt,
   input  logic [15:0] timeout_check,
@@ -13,11 +12,11 @@ module train_seq (
   input  logic        cal_fail,
   input  logic [3:0]  cal_cause,
   input  logic [4:0]  cal_index,
-  input  logic [3:0]  adapt_levels_done,
-  input  logic [3:0]  adapt_done,
-  input  logic [3:0]  adapt_fail,
-  input  logic [15:0] adapt_cause,
-  input  logic [19:0] adapt_index,
+  input  logic        adapt_done,
+  input  logic        adapt_fail,
+  input  logic [3:0]  adapt_cause,
+  input  logic [4:0]  adapt_index,
+  input  logic        codes_settled,
   input  logic        prbs_lock,
   input  logic        prbs_checked,
   input  logic        prbs_word_error,
@@ -31,14 +30,11 @@ module train_seq (
   output logic        engine_clear,
   output logic        cal_start,
   output logic        adapt_start,
-  output logic        adapt_finish,
   output logic        adapt_run,
   output logic        adapt_background,
   output logic        adapt_owns_codes,
   output logic        prbs_resync
 );
-
-  localparam int NWAY = 4;
 
   localparam logic [2:0] RESET   = 3'd0;
   localparam logic [2:0] CAL     = 3'd1;
@@ -53,7 +49,8 @@ module train_seq (
   localparam logic [3:0] TIMEOUT_CAL   = 4'd9;
   localparam logic [3:0] TIMEOUT_ADAPT = 4'd10;
 
-  localparam logic [31:0] CYCLES_MAX = 32'hFFFF_FFFF;
+  localparam int          CYCLE_BITS = 20;       // 2 ms of words
+  localparam logic [CYCLE_BITS-1:0] CYCLES_MAX = '1;
 
   logic [2:0]  state_q;
   logic [2:0]  state_d;
@@ -63,18 +60,15 @@ module train_seq (
   logic [3:0]  cause_d;
   logic [4:0]  index_q;
   logic [4:0]  index_d;
-  logic [31:0] cycles_q;
+  logic [CYCLE_BITS-1:0] cycles_q;
   logic        cal_en_q;
   logic        cal_start_q;
   logic        adapt_start_q;
-  logic        finish_q;
   logic        owner_q;
 
   logic [15:0] timeout;
   logic        expired;
   logic        settling;
-  logic        adapt_failed;
-  logic [1:0]  adapt_first;
 
   always_comb begin
     case (state_q)
@@ -87,15 +81,8 @@ module train_seq (
   assign expired = ({1'b0, timer_q} + 17'd1) >= {1'b0, timeout};
 
   // The checker is held unlocked until the words carry decisions made after
-  // the code change that ended ADAPT.
-  assign settling = ({1'b0, timer_q} < {1'b0, wait_cycles} + 17'd2);
-
-  always_comb begin
-    adapt_failed = |adapt_fail;
-    adapt_first  = '0;
-    for (int w = NWAY - 1; w >= 0; w--)
-      if (adapt_fail[w]) adapt_first = 2'(w);
-  end
+  // the loads of the codes that ended ADAPT.
+  assign settling = !codes_settled;
 
   // next state
   always_comb begin
@@ -121,11 +108,11 @@ module train_seq (
       end
 
       ADAPT: begin
-        if (adapt_failed) begin
+        if (adapt_fail) begin
           state_d = FAIL;
-          cause_d = adapt_cause[4*adapt_first +: 4];
-          index_d = adapt_index[5*adapt_first +: 5];
-        end else if (&adapt_done) begin
+          cause_d = adapt_cause;
+          index_d = adapt_index;
+        end else if (adapt_done) begin
           state_d = CHECK;
         end else if (expired) begin
           state_d = FAIL;
@@ -148,10 +135,10 @@ module train_seq (
         end
       end
 
-      TRAINED: if (adapt_failed) begin
+      TRAINED: if (adapt_fail) begin
         state_d = FAIL;
-        cause_d = adapt_cause[4*adapt_first +: 4];
-        index_d = adapt_index[5*adapt_first +: 5];
+        cause_d = adapt_cause;
+        index_d = adapt_index;
       end
 
       default: ;
@@ -175,7 +162,6 @@ module train_seq (
       cal_en_q      <= 1'b0;
       cal_start_q   <= 1'b0;
       adapt_start_q <= 1'b0;
-      finish_q      <= 1'b0;
       owner_q       <= 1'b0;
     end else begin
       state_q       <= state_d;
@@ -184,7 +170,6 @@ module train_seq (
       cal_en_q      <= (state_d == CAL);
       cal_start_q   <= (state_d == CAL) && (state_q != CAL);
       adapt_start_q <= (state_d == ADAPT) && (state_q != ADAPT);
-      finish_q      <= (state_q == ADAPT) && (&adapt_levels_done) && !finish_q;
 
       if (state_d != state_q)
         timer_q <= '0;
@@ -204,7 +189,7 @@ module train_seq (
       if (restart)
         cycles_q <= '0;
       else if (state_q != TRAINED && state_q != FAIL && cycles_q != CYCLES_MAX)
-        cycles_q <= cycles_q + 32'd1;
+        cycles_q <= cycles_q + 1'b1;
     end
   end
 
@@ -214,11 +199,10 @@ module train_seq (
   assign fail             = (state_q == FAIL);
   assign cause            = cause_q;
   assign index            = index_q;
-  assign train_cycles     = cycles_q;
+  assign train_cycles     = {{(32 - CYCLE_BITS){1'b0}}, cycles_q};
   assign engine_clear     = (state_q == RESET);
   assign cal_start        = cal_start_q;
   assign adapt_start      = adapt_start_q;
-  assign adapt_finish     = finish_q;
   assign adapt_run        = (state_q == ADAPT) || (state_q == TRAINED && bg_adapt);
   assign adapt_background = (state_q == TRAINED) && bg_adapt;
   assign adapt_owns_codes = owner_q;

@@ -5,39 +5,33 @@ import dataclasses
 
 import numpy as np
 
+from model import codes
 from model.measure import prbs7
 from model.params import NCMP, NSLICE, NWAY, ModelParams, ParamsError
 
 FAR_ENDS = ("prbs7", "static1", "1010", "idle", "absent")
 SHORTS = ("working", "failed")
 CODE_BITS = 7
-CODE_MAX = 63
 
 
 # codes
 
 def decode_codes(value):
-    """The 20 signed codes carried by dac_code, {s, m5..m0} in bits 7i..7i+6."""
+    """The 20 fields carried by dac_code, {s, m5..m0} in bits 7i..7i+6."""
     value = int(value)
     if value < 0 or value >> (CODE_BITS * NSLICE):
         raise ValueError("dac_code is 140 bits")
-    codes = np.empty(NSLICE, int)
-    for i in range(NSLICE):
-        field = (value >> (CODE_BITS * i)) & 0x7F
-        magnitude = field & 0x3F
-        codes[i] = -magnitude if field & 0x40 else magnitude
-    return codes
+    return np.array([(value >> (CODE_BITS * i)) & 0x7F for i in range(NSLICE)])
 
 
-def encode_codes(codes):
-    """dac_code for 20 signed codes; a negative zero is never produced."""
-    codes = np.asarray(codes, int)
-    if codes.shape != (NSLICE,) or np.any(np.abs(codes) > CODE_MAX):
-        raise ValueError("20 codes within -63..63")
+def encode_codes(fields):
+    """dac_code for 20 fields, -0 (64) kept apart from +0 (0)."""
+    fields = codes.check(fields)
+    if fields.shape != (NSLICE,):
+        raise ValueError("20 code fields")
     value = 0
-    for i, code in enumerate(codes):
-        field = (0x40 if code < 0 else 0) | abs(int(code))
-        value |= field << (CODE_BITS * i)
+    for i, field in enumerate(fields):
+        value |= int(field) << (CODE_BITS * i)
     return value
 
 
@@ -48,12 +42,22 @@ def speculation(k):
     return (-1 if k & 2 else 1), (-1 if k & 1 else 1)
 
 
+def code_thresholds(params, fields):
+    """Each comparator's threshold at its field, volts."""
+    return params.offsets + params.lsb * codes.position(fields, params.zero_step)
+
+
 def ideal_zero_codes(params, level=None):
-    """The code each comparator's search ends on for a steady input (mid by default):
-    the lowest code whose threshold is not below the input."""
+    """The field on which each comparator's search ends for a steady input (mid by
+    default): the lowest of the DAC's 128 levels whose threshold is not below it."""
     level = params.mid if level is None else level
-    steps = np.round((level - params.offsets) / params.lsb, 6)
-    return np.ceil(steps).astype(int)
+    line = np.arange(codes.FIELDS)
+    fields = codes.from_level(line)
+    zero = np.empty(NSLICE, int)
+    for i in range(NSLICE):
+        above = params.offsets[i] + params.lsb[i] * codes.position(fields, params.zero_step) >= level - 1e-12
+        zero[i] = fields[np.argmax(above)] if above.any() else fields[-1]
+    return zero
 
 
 def target_thresholds(params):
@@ -75,15 +79,14 @@ def error_levels(params):
                       for d0, a, b in signs] for w in range(NWAY)])
 
 
-def threshold_errors(params, codes):
-    """Each threshold's distance from its target at these codes, in LSB."""
-    codes = np.asarray(codes)
-    return (params.offsets + params.lsb * codes - target_thresholds(params)) / params.lsb
+def threshold_errors(params, fields):
+    """Each threshold's distance from its target at these fields, in LSB."""
+    return (code_thresholds(params, fields) - target_thresholds(params)) / params.lsb
 
 
 def zero_code_errors(params, zero):
-    """How many codes each zero code lies from the ideal one."""
-    return np.abs(np.asarray(zero) - ideal_zero_codes(params))
+    """How many of the DAC's levels each zero code lies from the ideal one."""
+    return np.abs(codes.level(zero) - codes.level(ideal_zero_codes(params)))
 
 
 # far end
@@ -149,30 +152,37 @@ class Bank:
         self.history = self.far_end.symbols(self.depth - 1)
         self.taps = {}
 
-        self.codes = np.zeros(NSLICE, int)
-        self.settle_low = np.zeros(NSLICE, int)
-        self.settle_high = np.zeros(NSLICE, int)
+        # The DACs' latches have no reset: they start at random codes.
+        latch_seed, self.load_seed = np.random.SeedSequence(seed).spawn(3)[2].spawn(2)
+        self.codes = np.random.default_rng(latch_seed).integers(0, codes.FIELDS, NSLICE)
+        self.position = codes.position(self.codes, params.zero_step)
+        self.settle_low = self.position.copy()
+        self.settle_high = self.position.copy()
         self.changed_at = np.full(NSLICE, -np.inf)
 
     def send(self, pattern):
         self.far_end.send(pattern)
 
-    def set_codes(self, codes, time):
-        """The codes that reach the bank at `time` (seconds)."""
-        codes = np.array(codes, int)
-        changed = codes != self.codes
+    def set_codes(self, fields, time):
+        """The fields that the DACs' latches take at `time` (seconds)."""
+        fields = codes.check(fields)
+        if fields.shape != (NSLICE,):
+            raise ValueError("20 code fields")
+        changed = fields != self.codes
         if not changed.any():
             return
+        position = codes.position(fields, self.params.zero_step)
 
         # a change inside an earlier settling widens that span
         settling = time - self.changed_at < self.params.settle
-        low = np.where(settling, np.minimum(self.settle_low, codes), np.minimum(self.codes, codes))
-        high = np.where(settling, np.maximum(self.settle_high, codes), np.maximum(self.codes, codes))
+        low = np.where(settling, np.minimum(self.settle_low, position), np.minimum(self.position, position))
+        high = np.where(settling, np.maximum(self.settle_high, position), np.maximum(self.position, position))
 
         self.settle_low = np.where(changed, low, self.settle_low)
         self.settle_high = np.where(changed, high, self.settle_high)
         self.changed_at = np.where(changed, time, self.changed_at)
-        self.codes = codes
+        self.codes = fields
+        self.position = position
 
     def draw(self, count):
         """The inputs of the next `count` firings."""
@@ -204,7 +214,7 @@ class Bank:
         level = self.params.mid + gain * firings.signal + firings.noise
 
         offsets, lsb = self.params.offsets, self.params.lsb
-        decision = level > offsets + lsb * self.codes
+        decision = level > offsets + lsb * self.position
         if times[0, 0] - self.changed_at.max() >= self.params.settle:
             return decision
 

@@ -9,7 +9,7 @@ import re
 
 import numpy as np
 
-from . import measure, spicerun
+from . import codes, measure, spicerun
 from .measure import MeasureError
 
 UI = 62.5e-12
@@ -79,15 +79,15 @@ def bias_lines():
             "Xbias ibias cm vbn_ctle vbn_dac vcas vdd_ip 0 rx_bias"]
 
 
-def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE), extra=(), control=(), loads=None):
+def _bank_deck(corner, title, fields, levels, dvt, waves=None, part=range(NSLICE), extra=(), control=(), loads=None):
     """The slicers `part` of the 20, as in the lane (clkbuf and code_sync per group of
-    five, trunk loads, rx_bias at a 0.50 V common mode), each with its own codes[c, i]
-    and input levels[c, i] (V, differential, 100 ohm a side) or its own PWL wave.
-    loads[group] is the PWL of that group's code_load; by default it is held high, so
+    five, trunk loads, rx_bias at a 0.50 V common mode), each with its own code field
+    fields[c, i] and input levels[c, i] (V, differential, 100 ohm a side) or its own
+    PWL wave. loads[group] is the PWL of that group's code_load; by default it is held high, so
     the DACs take their codes in every precharge. ld starts high where code_load does. Latch a is held
     transparent so that qa shows each decision. `extra` lines join the circuit and
     `control` lines follow the run."""
-    trials = codes.shape[0]
+    trials = fields.shape[0]
     lines = [spicerun.preamble(corner, title, levels=["spice/slicer.sp"])]
     # a 1 Gohm shunt on every node (0.7 nA at most, a thousandth of an LSB) lets the
     # operating point of the latched DAC codes converge at ff
@@ -106,7 +106,7 @@ def _bank_deck(corner, title, codes, levels, dvt, waves=None, part=range(NSLICE)
         if loads is None or loads[group][0][1]:
             lines.append(f".ic v(ld{group})={corner.vdd:.6g}")
     for i in part:
-        bits = np.array([measure.code_bits(int(code)) for code in codes[:, i]])
+        bits = np.array([codes.bits(field) for field in fields[:, i]])
         names = ["s", "m5", "m4", "m3", "m2", "m1", "m0"]
         for b, name in enumerate(names):
             lines.append(_steps(f"V{name}_{i} {name}_{i} 0", [float(v) * corner.vdd for v in bits[:, b]]))
@@ -143,22 +143,22 @@ TSTEP_LINE = 1.5e-12           # largest time step of decks with the transmitter
 TSTEP_RETRY = 1e-12            # taken once where a line deck stopped with "Timestep too small"
 
 
-def bank_run(corner, name, codes, levels, dvt, waves=None):
+def bank_run(corner, name, fields, levels, dvt, waves=None):
     """Decisions [trial, slicer] of one run. An unsettled line is an error.
 
     The first evaluation after the operating point is not a fair trial (it leans
     to 1 on this bank), so every run starts with a warm-up trial, a copy of the
     first, whose decision is dropped."""
-    codes = np.asarray(codes)
-    codes = np.concatenate([codes[:1], codes])
+    fields = np.asarray(fields)
+    fields = np.concatenate([fields[:1], fields])
     if waves is None:
         levels = np.asarray(levels, float)
         levels = np.concatenate([levels[:1], levels])
     # Two decks of ten slicers (two ways each) run side by side, one thread each.
     parts = [range(0, NSLICE // 2), range(NSLICE // 2, NSLICE)]
-    decks = [(f"{name}_{k}", _bank_deck(corner, f"{name}_{k}", codes, levels, dvt, waves, part)) for k, part in enumerate(parts)]
+    decks = [(f"{name}_{k}", _bank_deck(corner, f"{name}_{k}", fields, levels, dvt, waves, part)) for k, part in enumerate(parts)]
     texts = [text for text, _ in spicerun.run_many(corner, decks, minutes=20)]
-    return decisions(texts, codes.shape[0], NSLICE, corner.vdd, name)[1:]
+    return decisions(texts, fields.shape[0], NSLICE, corner.vdd, name)[1:]
 
 
 def decisions(texts, trials, slicers, vdd, name, part=None, warmup=1):
@@ -203,32 +203,32 @@ def crossing(grid, decided, rising=True):
     return np.array(found)
 
 
-def thresholds(corner, codes, dvt, name, center=None, half=24e-3, coarse=13, fine=11, resolution=0.35e-3):
-    """Each comparator's threshold (V) at its fixed code: a coarse grid of input
+def thresholds(corner, fields, dvt, name, center=None, half=24e-3, coarse=13, fine=11, resolution=0.35e-3):
+    """Each comparator's threshold (V) at its fixed code field: a coarse grid of input
     levels about `center` (V), then grids inside the step where the decision
     turned, until the step is below `resolution`. Where the crossing is not inside
     the first grid, or no center is given, the search spans the whole bracket
     (+-VTH_BRACKET), outside which a threshold is an error. Codes never change
     within a run: a code change disturbs the reference for longer than a period."""
-    codes = np.asarray(codes)
+    fields = np.asarray(fields)
     whole = center is None
     if whole:
         center, half = np.zeros(NSLICE), VTH_BRACKET
     grid = center[None, :] + np.linspace(-half, half, coarse)[:, None]
-    got = bank_run(corner, f"{name}0", np.repeat(codes[None, :], coarse, 0), grid, dvt)
+    got = bank_run(corner, f"{name}0", np.repeat(fields[None, :], coarse, 0), grid, dvt)
     try:
         a = crossing(grid, got)
     except MeasureError:
         if whole:
             raise
-        return thresholds(corner, codes, dvt, name + "w", None, coarse=coarse, fine=fine, resolution=resolution)
+        return thresholds(corner, fields, dvt, name + "w", None, coarse=coarse, fine=fine, resolution=resolution)
     lo = grid[a, np.arange(NSLICE)]
     width = grid[1] - grid[0]
     stage = 1
     while np.max(width) > resolution and stage < MAX_STAGES:
         sub = width / (fine + 1)
         grid = lo[None, :] + sub[None, :] * np.arange(1, fine + 1)[:, None]
-        got = bank_run(corner, f"{name}{stage}", np.repeat(codes[None, :], fine, 0), grid, dvt)
+        got = bank_run(corner, f"{name}{stage}", np.repeat(fields[None, :], fine, 0), grid, dvt)
         hi = lo + width
         for i in range(NSLICE):
             ones = np.nonzero(got[:, i] == 1)[0]
@@ -297,12 +297,12 @@ def _ip_supplies():
             "Vss_b vss_b 0 0"]
 
 
-def _rx_instance(codes, dvt, clocks, loads=("cl0", "cl1", "cl2", "cl3")):
+def _rx_instance(fields, dvt, clocks, loads=("cl0", "cl1", "cl2", "cl3")):
     """The rx_slice instance: pads, cal_en low, bias, 12 clock nets, 4 code_load nets,
-    140 code bits, 40 lines."""
+    140 code bits from the 20 code fields, 40 lines."""
     code_nodes = []
     for i in range(NSLICE):
-        code_nodes += ["chi" if b else "clo" for b in measure.code_bits(int(codes[i]))]
+        code_nodes += ["chi" if b else "clo" for b in codes.bits(fields[i])]
     lines = [f"q{w}{k}{s}" for w in range(NWAY) for k in range(NCMP) for s in "ab"]
     params = " ".join(f"dp{w}{k}={dvt[w * NCMP + k, 0]:.6g} dn{w}{k}={dvt[w * NCMP + k, 1]:.6g}"
                       for w in range(NWAY) for k in range(NCMP))

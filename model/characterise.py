@@ -9,6 +9,7 @@ import numpy as np
 
 from . import blocks, channel, measure, spicerun
 from .blocks import CM, NCMP, NSLICE, NWAY, UI
+from .codes import from_signed
 from .measure import MeasureError
 from .params import FIRST_CURSOR, ModelParams
 
@@ -230,12 +231,12 @@ def readout(t, outp, outn, when, vdd):
 
 
 def group_run(corner, name, codes, dvt, levels=None, shapes=None):
-    """One run of a way's five slicers, codes[i] and dvt[i] held, each trial's input a
+    """One run of a way's five slicers, signed codes[i] and dvt[i] held, each trial's input a
     level (levels[trial, i], V) or a shape (shapes[i][trial], see wave_points). A
     warm-up trial, a copy of the first, goes in front and is dropped."""
     trials = len(levels) if levels is not None else len(shapes[0])
     full_codes = np.zeros((trials + 1, NSLICE), int)
-    full_codes[:, :NCMP] = codes
+    full_codes[:, :NCMP] = from_signed(codes)
     full_dvt = np.zeros((NSLICE, 2))
     full_dvt[:NCMP] = dvt
     full_levels, full_waves = None, None

@@ -73,7 +73,7 @@ def label(code):
 
 
 def value(code):
-    """The code as run_search takes it: the negative zero is the float -0.0."""
+    """A word's signed value in codes, -0 and +0 both at zero."""
     return -float(code & 63) if code & 64 else float(code & 63)
 
 
@@ -299,13 +299,13 @@ def pack(groups):
 
 def slot_arrays(run, dvt):
     """run_search's slots and per-slot arrays (20,) for a run's decks, deck k from slot
-    k * DECK, unused slots at code 0."""
+    k * DECK, unused slots at +0."""
     slots = {k * DECK + j: s for k, deck in enumerate(run) for j, s in enumerate(deck)}
-    codes, center, half = np.zeros(NSLICE), np.zeros(NSLICE), np.ones(NSLICE)
+    codes, center, half = np.full(NSLICE, PLUS_0), np.zeros(NSLICE), np.ones(NSLICE)
     history = np.full(NSLICE, -1)
     mismatch = np.zeros((NSLICE, 2))
     for k, s in slots.items():
-        codes[k], center[k], half[k], history[k] = value(s.code), s.center, s.half, s.history
+        codes[k], center[k], half[k], history[k] = s.code, s.center, s.half, s.history
         mismatch[k] = dvt[s.comparator]
     return slots, codes, mismatch, center, half, history
 

@@ -17,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import blocks, channel, logic_sim, measure, sar, spicerun, stateye
+from . import blocks, channel, codes, logic_sim, measure, sar, spicerun, stateye
 from .blocks import NCMP, NSLICE, NWAY, UI
 from .measure import MeasureError
 
@@ -64,7 +64,7 @@ def _pulse(name, node, first, period):
             f"R{name} {node}_s {node} 50"]
 
 
-def lane_deck(corner, codes, dvt, bits, plan, stop, step):
+def lane_deck(corner, fields, dvt, bits, plan, stop, step):
     chan = corner.folder / "channel.sp"
     channel.write_spice(chan, delay=False)
     lines = [spicerun.preamble(corner, "lane")]
@@ -85,7 +85,7 @@ def lane_deck(corner, codes, dvt, bits, plan, stop, step):
     clock_nets = [f"ck4_{w}" for w in range(NWAY)] + [f"ck2{s}_{w}" for w in range(NWAY) for s in "ab"]
     lines += _pulse("clk_logic", "clk_logic", *plan["clk_logic"])
     lines.append("Cclk_logic clk_logic 0 2f")
-    lines.append(blocks._rx_instance(codes, dvt, clock_nets))
+    lines.append(blocks._rx_instance(fields, dvt, clock_nets))
     # The codes were loaded before the run: ld starts high, so the DACs hold the codes
     # from the operating point on, and code_load is low.
     for w in range(NWAY):
@@ -183,25 +183,25 @@ class TransistorRun:
     statistics: spicerun.Statistics
 
 
-def transistor_run(corner, codes, dvt, edge0, sent, step=None):
+def transistor_run(corner, fields, dvt, edge0, sent, step=None):
     """The whole transistor deck with fixed codes, at the line decks' step unless another is given."""
     step = blocks.TSTEP_LINE if step is None else step
     plan = clock_plan(edge0)
     stop = edge0 + TX_BITS * UI + 2 * PERIOD4 + T_D + 200e-12
-    deck, names = lane_deck(corner, codes, dvt, sent, plan, stop, step)
+    deck, names = lane_deck(corner, fields, dvt, sent, plan, stop, step)
     text, cpu = spicerun.run_line_deck(corner, "lane", deck, step, blocks.TSTEP_RETRY, minutes=40)
     t, vec = measure.read_wrdata(corner.folder / "lane.txt", names)
     return TransistorRun(t, vec, plan, cpu, spicerun.statistics(text))
 
 
-def search(corner, codes, dvt, predicted):
+def search(corner, fields, dvt, predicted):
     """Thresholds at the trained codes by bisection about the prediction; grids where
     a bisection ends at its bracket or a decision resolves late."""
     try:
-        return sar.input_search(corner, "vth", codes, dvt, predicted.copy(), SEARCH_HALF, SEARCH_STEPS)
+        return sar.input_search(corner, "vth", fields, dvt, predicted.copy(), SEARCH_HALF, SEARCH_STEPS)
     except MeasureError as error:
         print(f"bisection: {error}; thresholds by grids instead")
-    return blocks.thresholds(corner, codes, dvt, "vth", center=predicted.copy(), half=SEARCH_HALF,
+    return blocks.thresholds(corner, fields, dvt, "vth", center=predicted.copy(), half=SEARCH_HALF,
                              coarse=SEARCH_COARSE, fine=SEARCH_FINE, resolution=SEARCH_RESOLUTION)
 
 
@@ -220,7 +220,7 @@ def first_edge(model):
 @dataclasses.dataclass
 class Lane:
     dvt: np.ndarray
-    codes: np.ndarray
+    codes: np.ndarray           # fields
     predicted: np.ndarray       # thresholds at the codes, by the model, V
     vth: np.ndarray             # and searched on the bank, V
     transistor: TransistorRun
@@ -238,26 +238,28 @@ class Lane:
 
 
 def trained(model):
-    """The trained codes, the lane's mismatch draw and the thresholds that the model predicts."""
-    codes = np.asarray(model.training.codes, int)
-    return codes, blocks.mismatch(), model.params.offsets + model.params.lsb * codes
+    """The trained codes' fields, the lane's mismatch draw and the thresholds that the model predicts."""
+    fields = codes.check(model.training.codes)
+    if fields.shape != (NSLICE,):
+        raise MeasureError(f"the training left {fields.size} codes, not {NSLICE}")
+    return fields, blocks.mismatch(), model.params.threshold(np.arange(NSLICE), fields)
 
 
 def simulate(corner, model, step=None, vth=None):
     """The lane with the codes that the logic found on the model and its figures. The
     thresholds at those codes are searched beside the whole deck unless given."""
-    codes, dvt, predicted = trained(model)
+    fields, dvt, predicted = trained(model)
     params = model.params
     edge0 = first_edge(model)
     sent = measure.prbs7(TX_BITS + 64)
 
     if vth is None:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            lane_run = pool.submit(transistor_run, corner, codes, dvt, edge0, sent, step)
-            vth = search(corner, codes, dvt, predicted)
+            lane_run = pool.submit(transistor_run, corner, fields, dvt, edge0, sent, step)
+            vth = search(corner, fields, dvt, predicted)
             transistor = lane_run.result()
     else:
-        transistor = transistor_run(corner, codes, dvt, edge0, sent, step)
+        transistor = transistor_run(corner, fields, dvt, edge0, sent, step)
     t, vec, plan = transistor.t, transistor.vectors, transistor.plan
 
     # bits
@@ -282,7 +284,7 @@ def simulate(corner, model, step=None, vth=None):
     error_pct = measure.eye_error_pct(model_halves, lane_halves)
 
     energy = measure.energy_per_bit(t, vec["idd"], corner.vdd, instants[0], instants[0] + bits * UI, BIT_RATE)
-    return Lane(dvt, codes, predicted, vth, transistor, decisions, lag, errors + unsettled, unsettled, uis,
+    return Lane(dvt, fields, predicted, vth, transistor, decisions, lag, errors + unsettled, unsettled, uis,
                 margin, worst, lane_halves, model_halves, error_pct, energy)
 
 
@@ -312,13 +314,14 @@ def figures(lane):
     print(f"cpu_s_per_bit = {lane.transistor.cpu / TX_BITS:.3f}")
 
 
-def report(corner, model, dvt, codes, predicted, vth, lane_halves, model_halves):
+def report(corner, model, dvt, fields, predicted, vth, lane_halves, model_halves):
+    zero = codes.check(model.training.zero)
     print(f"lane at corner {corner.name}: vdd {corner.vdd} V, {corner.temp} C")
     print("comparators (offset drawn = dvtp - dvtn; thresholds predicted by the model and measured at the codes):")
     print("  slice  offset_drawn_mV  zero_code  code  predicted_mV  threshold_mV")
     for i in range(NSLICE):
-        print(f"  {blocks.slice_name(i)}  {(dvt[i, 0] - dvt[i, 1]) * 1e3:+7.2f}  {int(model.training.zero[i]):+4d}"
-              f"  {int(codes[i]):+4d}  {predicted[i] * 1e3:+7.2f}  {vth[i] * 1e3:+7.2f}")
+        print(f"  {blocks.slice_name(i)}  {(dvt[i, 0] - dvt[i, 1]) * 1e3:+7.2f}  {codes.text(zero[i]):>4}"
+              f"  {codes.text(fields[i]):>4}  {predicted[i] * 1e3:+7.2f}  {vth[i] * 1e3:+7.2f}")
     print("eye halves, noiseless, mV (worst 1 over its threshold / worst 0 under it):")
     for w in range(NWAY):
         print(f"  way {w}: lane {lane_halves[w, 0] * 1e3:6.2f} / {lane_halves[w, 1] * 1e3:6.2f}"

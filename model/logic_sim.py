@@ -27,6 +27,7 @@ RTL_FILES = [_ROOT / "logic" / name for name in (
     "dfe_select.sv",
     "rx_deser.sv",
     "prbs7.sv",
+    "ref_codes.sv",
     "offset_cal.sv",
     "ss_adapt.sv",
     "train_seq.sv",

@@ -1,5 +1,5 @@
 """Measurements of the lane: reading ngspice's output, crossings, sampling at
-capture instants, PRBS7 and its sync, errors, margin, energy and code rounding.
+capture instants, PRBS7 and its sync, errors, margin, energy and code bits.
 
 Each function raises MeasureError on an input it can't judge (missing, empty,
 garbled, NaN, outside the run); nothing here returns a silent zero.
@@ -10,6 +10,8 @@ import re
 from pathlib import Path
 
 import numpy as np
+
+from . import codes
 
 
 class MeasureError(RuntimeError):
@@ -206,26 +208,11 @@ def energy_per_bit(t, supply_current, vdd, t0, t1, bit_rate):
     return power / bit_rate
 
 
-def to_code(target_mv, lsb_mv, reach=63):
-    """The nearest sign-magnitude code to a threshold in mV for a step of lsb_mv.
-
-    A code past the end of reach is an error, never a silent clamp.
-    """
-    if not lsb_mv > 0 or not math.isfinite(target_mv):
-        raise MeasureError(f"can't round {target_mv} mV on a step of {lsb_mv} mV")
-    code = int(np.round(target_mv / lsb_mv))
-    if abs(code) > reach:
-        raise MeasureError(f"end of reach: {target_mv:.1f} mV needs code {code}, past +-{reach}")
-    return code
-
-
 def code_bits(code):
-    """(s, m5..m0) of a sign-magnitude code in -63..63; s = 1 for a negative code."""
+    """(s, m5..m0) of a signed code in -63..63; s = 1 for a negative code."""
     if not -63 <= code <= 63:
         raise MeasureError(f"code {code} is outside -63..63")
-    sign = 1 if code < 0 else 0
-    mag = abs(code)
-    return [sign] + [(mag >> b) & 1 for b in range(5, -1, -1)]
+    return codes.bits(codes.from_signed(code))
 
 
 def eye_halves(signal, thresholds, bits, ways, nway=4):

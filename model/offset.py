@@ -16,6 +16,7 @@ import numpy as np
 from . import blocks, characterise, lane, measure, sar, spicerun
 from .blocks import CM, NCMP, NSLICE, NWAY, UI
 from .characterise import cpu_seconds
+from .codes import from_signed
 from .measure import MeasureError
 
 DIES = ((20262, "idle"), (20263, "idle"), (20264, "1010"))
@@ -172,7 +173,7 @@ def far_end_lines(kind, stop):
 def _instance(codes, dvt):
     """rx_slice with cal_en high, the way clocks on ck4_w, every latch a open and latch b shut."""
     clocks = [f"ck4_{w}" for w in range(NWAY)] + ["chi", "clo"] * NWAY
-    text = blocks._rx_instance(codes, dvt, clocks)
+    text = blocks._rx_instance(from_signed(codes), dvt, clocks)
     head = "Xrx padp padn clo ibias "
     if not text.startswith(head):
         raise MeasureError("the receiver's instance no longer starts with its pads, cal_en and ibias")
@@ -352,7 +353,7 @@ def read_trials(text, trials, vdd, name):
 class Calibration:
     seed: int
     far_end: str
-    zero: np.ndarray | None     # codes found, or None where the search failed
+    zero: np.ndarray | None     # signed codes found, or None where the search failed
     codes: list                 # codes of each step
     decided: list               # decisions of each step
     bank: np.ndarray            # the bank's input at each way's sampling instant, each step's deciding trial, V
@@ -461,12 +462,13 @@ def residuals(corner, calibration):
     center = np.repeat(np.mean(calibration.bank, axis=0), NCMP)
     name = f"r{calibration.seed}"
     try:
-        found = sar.input_search(corner, name, calibration.zero, dvt, center, RESIDUAL_HALF, RESIDUAL_STEPS)
+        found = sar.input_search(corner, name, from_signed(calibration.zero), dvt, center, RESIDUAL_HALF,
+                                 RESIDUAL_STEPS)
         return found, RESIDUAL_STEPS + 1
     except MeasureError as error:
         print(f"die {calibration.seed}: {error}; searching again over +-{blocks.VTH_BRACKET * 1e3:.0f} mV")
-    found = sar.input_search(corner, name + "w", calibration.zero, dvt, np.zeros(NSLICE), blocks.VTH_BRACKET,
-                             WIDE_STEPS)
+    found = sar.input_search(corner, name + "w", from_signed(calibration.zero), dvt, np.zeros(NSLICE),
+                             blocks.VTH_BRACKET, WIDE_STEPS)
     return found, RESIDUAL_STEPS + 1 + WIDE_STEPS + 1
 
 

@@ -2,14 +2,17 @@
 
 A level at way w's sampling instant is mid + sum_k h[w, k] d[n - k], with d = +-1
 and k from FIRST_CURSOR on. Comparator i = 5 w + k decides 1 when the level plus
-its noise lies above offset[i] + lsb[i] * code, code in -63..63.
+its noise lies above threshold(i, field) for its code's 7-bit field.
 """
 
 import dataclasses
 import json
+import numbers
 from pathlib import Path
 
 import numpy as np
+
+from . import codes
 
 NWAY, NCMP = 4, 5
 NSLICE = NWAY * NCMP
@@ -26,7 +29,7 @@ class ModelParams:
     corner: str
     cursors: np.ndarray          # (4, K) volts, cursor FIRST_CURSOR + j in column j, each way at its own instant
     mid: float                   # front end's offset at the bank, volts
-    offsets: np.ndarray          # (20,) threshold at code 0, volts
+    offsets: np.ndarray          # (20,) threshold midway between -0 and +0, volts
     lsb: np.ndarray              # (20,) threshold step per code, volts
     noise_rms: float             # comparator and CTLE noise together, volts rms at the bank
     settle: float = 1.0e-9       # a code's threshold lies between old and new for this long, seconds
@@ -35,6 +38,7 @@ class ModelParams:
     pulse_t: np.ndarray | None = None    # mean full-swing pulse response: time from the main cursor, seconds
     pulse_v: np.ndarray | None = None    # and its value, volts (d = +-1 convention)
     instants: np.ndarray | None = None   # (4,) each way's sampling instant against the bench phase, seconds
+    zero_step: float = 0.0       # LSB from -0 to +0: 0 with the pedestals swapped by the sign, 1 for the half-unit DAC
 
     def __post_init__(self):
         self.cursors = np.atleast_2d(np.asarray(self.cursors, float))
@@ -58,6 +62,8 @@ class ModelParams:
             raise ParamsError("every comparator's step must be positive")
         if not self.noise_rms >= 0 or not self.settle >= 0 or not 0 <= self.cal_leak <= 1:
             raise ParamsError("noise, settling and leakage must be non-negative (leakage at most 1)")
+        if not isinstance(self.zero_step, numbers.Real) or not 0 <= self.zero_step <= 1:
+            raise ParamsError(f"the step from -0 to +0 must lie within 0..1 LSB, not {self.zero_step}")
         if (self.pulse_t is None) != (self.pulse_v is None):
             raise ParamsError("the pulse response needs both its times and its values")
 
@@ -65,9 +71,9 @@ class ModelParams:
         """Cursor k of way `way`, volts."""
         return float(self.cursors[way, k - FIRST_CURSOR])
 
-    def threshold(self, i, code):
-        """Comparator i's threshold at a code, volts."""
-        return self.offsets[i] + self.lsb[i] * code
+    def threshold(self, i, field):
+        """Comparator i's threshold at a code's field, volts."""
+        return self.offsets[i] + self.lsb[i] * codes.position(field, self.zero_step)
 
     def to_json(self, path):
         data = {}

@@ -9,8 +9,9 @@
 The eye is the differential signal at the bank's input, folded on the way clocks'
 edges, with the comparators' sampling instant marked. The bathtub is the model's
 error probability against sampling phase with the trained codes, and the training
-trace the 20 codes that the logic drove from reset. The layout is the routed
-logic's cells where the flow placed them (its final DEF), coloured by block.
+trace the thresholds of the 20 codes that the logic drove from reset, in LSB from
+each comparator's offset. The layout is the routed logic's cells where the flow
+placed them (its final DEF), coloured by block.
 """
 
 import json
@@ -20,8 +21,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, stateye
-from .blocks import NCMP, NWAY, UI
+from . import codes, measure, stateye
+from .blocks import NCMP, NSLICE, NWAY, UI
 from .lane import FIRST_COMPARED, TX_BITS
 from .params import ModelParams
 
@@ -101,8 +102,7 @@ def _training_result(folder):
 
 def bathtub(folder, out):
     params = ModelParams.from_json(Path(folder) / "params.json")
-    codes = np.array(_training_result(folder)["codes"])
-    eye = stateye.statistical_eye(params, codes)
+    eye = stateye.statistical_eye(params, codes.check(_training_result(folder)["codes"]))
     fig, ax = _figure()
     for w in range(NWAY):
         ax.semilogy(eye.phases * 1e12, np.maximum(eye.bathtub[w], 1e-40), lw=1, label=f"way {w}")
@@ -135,17 +135,20 @@ def model_eye(folder, out):
 
 
 def training(folder, out):
+    params = ModelParams.from_json(Path(folder) / "params.json")
     trace = _training_result(folder)["trace"]
     if len(trace) < 2:
         raise measure.MeasureError(f"the training trace in {folder} has fewer than two points")
+    if any(len(point) != 2 or len(point[1]) != NSLICE for point in trace):
+        raise measure.MeasureError(f"the training trace in {folder} does not hold 20 codes at every point")
     times = np.array([point[0] for point in trace])
-    codes = np.array([point[1] for point in trace])
+    steps = codes.position([point[1] for point in trace], params.zero_step)
     fig, ax = _figure()
-    for i in range(codes.shape[1]):
+    for i in range(steps.shape[1]):
         way, k = divmod(i, NCMP)
-        ax.step(times, codes[:, i], where="post", lw=0.7, color=f"C{k}", label=f"k{k}" if way == 0 else None)
+        ax.step(times, steps[:, i], where="post", lw=0.7, color=f"C{k}", label=f"k{k}" if way == 0 else None)
     ax.set_xlabel("link time from reset release (us)")
-    ax.set_ylabel("code")
+    ax.set_ylabel("threshold from the offset (LSB)")
     ax.set_title("training on the model: the 20 codes (colour: comparator k of its way)", fontsize=9)
     ax.legend(fontsize=7, ncol=5)
     _save(fig, ax, out)

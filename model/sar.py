@@ -20,7 +20,7 @@ import re
 
 import numpy as np
 
-from . import blocks, measure, spicerun
+from . import blocks, codes, measure, spicerun
 from .blocks import CM, NSLICE
 from .measure import MeasureError
 
@@ -211,12 +211,12 @@ def check_ends(found, end, name="search"):
         raise MeasureError(f"{name}: threshold beyond the end of the bracket: {', '.join(beyond)}")
 
 
-def search_deck(corner, name, codes, negative, dvt, center, half, steps, part, warmup=1, history=None,
+def search_deck(corner, name, fields, dvt, center, half, steps, part, warmup=1, history=None,
                 slicers=None, library=(), force=FORCE, loads=None):
-    """A bank deck of the slicers `part` whose inputs follow their loops; `negative`
-    marks the slicers whose zero code is -0, history[i] (0 or 1, else -1) the slicers
-    searched after forced trials, slicers[i] a subcircuit that stands in for the
-    slicer (its definition among the `library` lines)."""
+    """A bank deck of the slicers `part` at their code fields whose inputs follow their
+    loops; history[i] (0 or 1, else -1) marks the slicers searched after forced trials,
+    slicers[i] a subcircuit that stands in for the slicer (its definition among the
+    `library` lines)."""
     trials = warmup + steps
     history = np.full(NSLICE, -1) if history is None else np.asarray(history)
     forced = [i for i in part if history[i] >= 0]
@@ -227,16 +227,12 @@ def search_deck(corner, name, codes, negative, dvt, center, half, steps, part, w
     waves = [[(0.0, float(center[i]))] for i in range(NSLICE)]
     loops = [line for i in part for line in loop_lines(i, center[i], half[i], corner.vdd,
                                                        "pushf" if i in forced else "push", i in forced)]
-    deck = blocks._bank_deck(corner, name, np.repeat(codes[None, :], trials, 0), None, dvt, waves, part,
+    deck = blocks._bank_deck(corner, name, np.repeat(fields[None, :], trials, 0), None, dvt, waves, part,
                              extra=sources + loops + list(library), control=measure_lines(trials, part), loads=loads)
     for i in part:
         deck, count = re.subn(rf"(?m)^Vi(?P<side>[pn]){i} i(?P=side){i}s 0 PWL\(.*\)\n", "", deck)
         if count != 2:
             raise MeasureError(f"{name}: the bank deck holds {count} input sources of {blocks.slice_name(i)}, not 2")
-        if negative[i]:
-            deck, count = re.subn(rf"(?m)^Vs_{i} s_{i} 0 DC 0$", f"Vs_{i} s_{i} 0 DC {corner.vdd:.6g}", deck)
-            if count != 1:
-                raise MeasureError(f"{name}: no sign source of {blocks.slice_name(i)} to set for -0")
         if slicers is not None and slicers[i]:
             deck, count = re.subn(rf"(?m)^(Xs{i} .*) slicer (dvtp=)", rf"\1 {slicers[i]} \2", deck)
             if count != 1:
@@ -252,28 +248,29 @@ class Search:
     decided: np.ndarray         # [trial, slicer] 0 or 1
 
 
-def run_search(corner, name, codes, dvt, center, half, steps, part=range(NSLICE), warmup=1, history=None,
+def run_search(corner, name, fields, dvt, center, half, steps, part=range(NSLICE), warmup=1, history=None,
                slicers=None, library=(), lost=None, force=FORCE, loads=None):
     """The bisection of input_search, returning the ends reached instead of raising.
     A slicer with history[i] 0 or 1 takes forced_steps(steps) searched trials, each
     after a trial forced to that decision, `force` past its level; its rows of the
     result's levels and decisions hold its searched trials first, then NaN and 0.
     loads[group] is a way's code_load as blocks._bank_deck takes it."""
-    codes = np.asarray(codes)
-    negative = np.signbit(codes) & (codes == 0)
-    codes = codes.astype(int)
+    try:
+        fields = codes.check(fields)
+    except codes.CodeError as error:
+        raise MeasureError(f"{name}: {error}") from None
     center = np.array(np.broadcast_to(center, NSLICE), float)
     half = np.array(np.broadcast_to(half, NSLICE), float)
     history = np.full(NSLICE, -1) if history is None else np.asarray(history, int)
     part = list(part)
-    if codes.shape != (NSLICE,) or not part or np.any(half[part] <= 0) or not np.all(np.isfinite(center[part])):
-        raise MeasureError(f"{name}: a search needs 20 codes, a center and a positive half-width for each slicer")
+    if fields.shape != (NSLICE,) or not part or np.any(half[part] <= 0) or not np.all(np.isfinite(center[part])):
+        raise MeasureError(f"{name}: a search needs 20 code fields, a center and a positive half-width for each slicer")
     if history.shape != (NSLICE,) or np.any(history[part] > 1):
         raise MeasureError(f"{name}: a history is 0 or 1 for each slicer that has one")
     if any(history[i] >= 0 for i in part) and warmup < 1:
         raise MeasureError(f"{name}: a forced search needs a warm-up trial to force")
     groups = [[i for i in part if i < NSLICE // 2], [i for i in part if i >= NSLICE // 2]]
-    decks = [(f"{name}_{k}", search_deck(corner, f"{name}_{k}", codes, negative, dvt, center, half, steps, group,
+    decks = [(f"{name}_{k}", search_deck(corner, f"{name}_{k}", fields, dvt, center, half, steps, group,
                                          warmup, history, slicers, library, force, loads))
              for k, group in enumerate(groups) if group]
     texts = [text for text, _ in spicerun.run_many(corner, decks, minutes=20)]
@@ -314,14 +311,13 @@ def read_search(texts, vdd, name, center, half, steps, part, warmup=1, history=N
     return Search(found, end, levels, decided)
 
 
-def input_search(corner, name, codes, dvt, center, half, steps, part=range(NSLICE), warmup=1):
-    """Each slicer's threshold (V, differential at its input) at its fixed code, found
-    by `steps` bisection trials in [center - half, center + half] after a warm-up, to
-    resolution(half, steps). Codes run from -63 to 63; a float -0.0 stands for the
-    negative zero. Slicers outside `part` read NaN. Ways 0-1 and 2-3 run as two decks
-    side by side. A threshold beyond an end of its bracket is an error. The first
-    evaluation after the operating point leans to 1, so `warmup` trials at the center
-    go first and their decisions are dropped."""
-    got = run_search(corner, name, codes, dvt, center, half, steps, part, warmup)
+def input_search(corner, name, fields, dvt, center, half, steps, part=range(NSLICE), warmup=1):
+    """Each slicer's threshold (V, differential at its input) at its fixed code field,
+    found by `steps` bisection trials in [center - half, center + half] after a
+    warm-up, to resolution(half, steps). Slicers outside `part` read NaN. Ways 0-1
+    and 2-3 run as two decks side by side. A threshold beyond an end of its bracket
+    is an error. The first evaluation after the operating point leans to 1, so
+    `warmup` trials at the center go first and their decisions are dropped."""
+    got = run_search(corner, name, fields, dvt, center, half, steps, part, warmup)
     check_ends(got.found, got.end, name)
     return got.found

@@ -6,7 +6,7 @@ import itertools
 import numpy as np
 from scipy.special import ndtr
 
-from . import measure
+from . import codes
 from .params import FIRST_CURSOR, NCMP, NSLICE, NWAY, ModelParams, ParamsError
 
 JITTER = 0.3e-12               # random jitter, s rms
@@ -25,6 +25,11 @@ class Eye:
     ui: float
 
     @property
+    def height(self):
+        """The eye height at TARGET: the smallest of the eight eye halves, V."""
+        return float(np.min(self.halves))
+
+    @property
     def h_open_ui(self):
         return float(np.min(self.opening) / self.ui)
 
@@ -35,8 +40,8 @@ class Eye:
 
 @dataclasses.dataclass
 class IdealCodes:
-    zero: np.ndarray           # code whose threshold lies nearest the shorted input (mid)
-    codes: np.ndarray          # S(a, b) at mid + a h1 + b h2, E at mid + h0
+    zero: np.ndarray           # field of the code whose threshold lies nearest the shorted input (mid)
+    codes: np.ndarray          # fields nearest S(a, b) at mid + a h1 + b h2 and E at mid + h0
     targets: np.ndarray        # the thresholds aimed at, V
 
 
@@ -59,12 +64,15 @@ def check(params):
         raise ParamsError("each of the four ways needs its sampling instant")
 
 
-def thresholds(params, codes):
-    """Each comparator's threshold at its code, V."""
-    codes = np.asarray(codes)
-    if codes.shape != (NSLICE,) or not np.all(np.abs(codes) <= 63) or not np.all(codes == np.round(codes)):
-        raise ParamsError("codes must be 20 whole numbers in -63..63")
-    return params.offsets + params.lsb * codes
+def thresholds(params, fields):
+    """Each comparator's threshold at its code's field, V."""
+    try:
+        fields = codes.check(fields)
+    except codes.CodeError as error:
+        raise ParamsError(f"the eye needs 20 code fields: {error}") from None
+    if fields.shape != (NSLICE,):
+        raise ParamsError(f"the eye needs 20 code fields, not {fields.size}")
+    return params.threshold(np.arange(NSLICE), fields)
 
 
 def cursors_at(params, way, phase):
@@ -202,17 +210,27 @@ def eye_halves(params, threshold, way, target=TARGET):
     return np.array(halves)
 
 
-def statistical_eye(params, codes):
+def statistical_eye(params, fields):
     """Bathtub of each way against the phase from the bench phase, the opening at
     TARGET around it and each way's eye halves there, with the trained codes."""
     check(params)
-    threshold = thresholds(params, codes)
+    threshold = thresholds(params, fields)
     count = int(round(params.ui / 2 / PHASE_STEP))
     phases = PHASE_STEP * np.arange(-count, count + 1)
     tubs = np.array([bathtub(params, threshold, way, phases) for way in range(NWAY)])
     widths = np.array([opening(phases, tub) for tub in tubs])
     halves = np.array([eye_halves(params, threshold, way) for way in range(NWAY)])
     return Eye(phases, tubs, widths, halves, params.ui)
+
+
+def eye_height(params, threshold):
+    """The eye height at TARGET, as Eye.height, at the bench phase with thresholds
+    given in volts."""
+    check(params)
+    threshold = np.asarray(threshold, float)
+    if threshold.shape != (NSLICE,) or not np.all(np.isfinite(threshold)):
+        raise ParamsError("the eye needs 20 finite thresholds, V")
+    return float(min(np.min(eye_halves(params, threshold, way)) for way in range(NWAY)))
 
 
 def levels(params, bits, first, stop):
@@ -235,8 +253,9 @@ def levels(params, bits, first, stop):
 
 
 def ideal_codes(params):
-    """The codes the equations give: each comparator's zero code at the shorted input
-    (mid), S(a, b) at mid + a h1 + b h2 and E at mid + h0, each way its own cursors."""
+    """The codes the equations give, as fields: each comparator's zero code at the
+    shorted input (mid), S(a, b) at mid + a h1 + b h2 and E at mid + h0, each way its
+    own cursors. A target past the end of reach is a CodeError."""
     params.check()
     targets = np.empty(NSLICE)
     for way in range(NWAY):
@@ -245,9 +264,6 @@ def ideal_codes(params):
             targets[way * NCMP + branch(a, b)] = params.mid + a * h1 + b * h2
         targets[way * NCMP + NCMP - 1] = params.mid + h0
 
-    def code(target, i):
-        return measure.to_code((target - params.offsets[i]) * 1e3, params.lsb[i] * 1e3)
-
-    zero = np.array([code(params.mid, i) for i in range(NSLICE)])
-    codes = np.array([code(targets[i], i) for i in range(NSLICE)])
-    return IdealCodes(zero, codes, targets)
+    zero = codes.nearest((params.mid - params.offsets) / params.lsb, params.zero_step)
+    nearest = codes.nearest((targets - params.offsets) / params.lsb, params.zero_step)
+    return IdealCodes(zero, nearest, targets)

@@ -24,13 +24,13 @@ class TrainingError(RuntimeError):
 
 @dataclasses.dataclass
 class TrainResult:
-    codes: list                  # 20 signed codes driven at the end
-    zero: list                   # 20 zero codes found by calibration
+    codes: list                  # 20 code fields (s * 64 + m) driven at the end
+    zero: list                   # 20 zero code fields found by calibration
     state: str                   # TRAINED or FAIL
     cause: str                   # cause name, NONE when trained
     index: int                   # comparator or way the cause names
     training_us: float           # TRAIN_CYCLES x 2 ns
-    trace: list                  # (time from reset release in us, 20 codes) at each change
+    trace: list                  # (time from reset release in us, 20 code fields) at each change
     cpu_s: float
 
 

@@ -12,6 +12,7 @@ import numpy as np
 from . import blocks, measure, records, sar, spicerun
 from .blocks import CLOCK_START, NCMP, NSLICE, NWAY, PERIOD, edge
 from .characterise import cpu_seconds
+from .codes import from_signed
 from .measure import MeasureError
 
 WORD = 2e-9                    # the logic's word at 500 MHz
@@ -143,7 +144,7 @@ def thresholds(corner):
                 part += list(deck)
         center, half = search_brackets(codes, known, lsb)
         steps = 2 * (FIRST_STEPS if known is None else LATER_STEPS) - 1
-        search = sar.run_search(corner, f"threshold{k}", codes.astype(float), np.zeros((NSLICE, 2)), center, half,
+        search = sar.run_search(corner, f"threshold{k}", from_signed(codes), np.zeros((NSLICE, 2)), center, half,
                                 steps, part, SEARCH_WARMUP, history, force=FORCE, loads=HOLD)
         sar.check_ends(search.found, search.end, f"threshold{k}")
         got = search.found
@@ -399,7 +400,7 @@ def build_deck(corner, deck, steps, plan, times, rng):
     and each way's code_load from the bench."""
     rounds = max(s.round for s in steps) + 1
     groups = sorted({i // NCMP for i in DECKS[deck]})
-    codes = np.tile(np.array(INITIAL), (times.trials, 1))
+    codes = np.tile(from_signed(INITIAL), (times.trials, 1))
     loads = {g: load_points(times, rounds) for g in groups}
     name = f"update_{deck}"
     text = blocks._bank_deck(corner, name, codes, plan.levels, np.zeros((NSLICE, 2)), part=DECKS[deck],

@@ -229,7 +229,8 @@ def test_slot_arrays_carry_each_comparators_mismatch():
     second = [dac.Search(12, dac.word(1, 5), 0.02, 0.006, history=0)] + [dac.Search(1, dac.PLUS_63, 0.1, 0.01)] * 4
     slots, codes, mismatch, center, half, history = dac.slot_arrays([first, second], dvt)
     assert list(slots) == [0, 1, 2, 3, 4, 10, 11, 12, 13, 14]
-    assert np.signbit(codes[0]) and codes[0] == 0 and codes[10] == -5 and codes[11] == 63
+    assert codes[0] == dac.MINUS_0 and codes[10] == dac.word(1, 5) and codes[11] == dac.PLUS_63
+    assert codes[5] == dac.PLUS_0                       # an unused slot
     assert np.array_equal(mismatch[[0, 10, 11]], dvt[[7, 12, 1]])
     assert list(history[[0, 10, 11]]) == [-1, 0, -1] and list(half[[0, 10]]) == [0.003, 0.006]
 
@@ -269,8 +270,7 @@ class FakeBank:
                 self.cells.add(slicers[k])
         found, end = np.full(NSLICE, np.nan), np.zeros(NSLICE, np.int8)
         for k in part:
-            negative = np.signbit(codes[k])
-            code = dac.word(negative, int(abs(codes[k])))
+            code = int(codes[k])
             vth = reference(dvt[k], self.jump)(code)
             if history[k] >= 0:
                 vth += self.memory / 2 * (1 if history[k] else -1)

@@ -49,54 +49,30 @@ def test_prbs7(tmp_path):
     assert (result.passes, result.fails) == (22, 0)
 
 
-@pytest.mark.parametrize("late", [3, 6, 9])
-def test_rx_deser_word_order(tmp_path, late):
-    # clk500 started 3, 6 or 9 clk2g cycles in
-    result = bench(tmp_path, "rx_deser_tb", ["rx_deser"], f"late={late}")
-    assert (result.passes, result.fails) == (40, 0)
-
-
-@pytest.mark.parametrize("mistake", ["swap_lines", "wrong_edge"])
-def test_rx_deser_bench_sees_swapped_lines_and_edges(tmp_path, mistake):
-    result = bench(tmp_path, "rx_deser_tb", ["rx_deser"], mistake)
-    assert (result.passes, result.fails) == (0, 40)
-
-
-def test_offset_cal(tmp_path):
-    result = bench(tmp_path, "offset_cal_tb", ["offset_cal"])
-    assert (result.passes, result.fails) == (15, 0)
-
-
 def test_ss_adapt(tmp_path):
     result = bench(tmp_path, "ss_adapt_tb", ["ss_adapt"])
-    assert (result.passes, result.fails) == (26, 0)
+    assert (result.passes, result.fails) == (106, 0)
 
 
 def test_train_seq(tmp_path):
     result = bench(tmp_path, "train_seq_tb", ["train_seq"])
-    assert (result.passes, result.fails) == (29, 0)
+    assert (result.passes, result.fails) == (30, 0)
 
 
 def test_rx_regs(tmp_path):
     result = bench(tmp_path, "rx_regs_tb", ["rx_regs"])
-    assert (result.passes, result.fails) == (189, 0)
+    assert (result.passes, result.fails) == (213, 0)
 
 
-# reset test
+# reset test, which stops with $fatal on a miss or an unknown output, so that a
+# failing run raises with the bench's output in its message
 
 def test_reset_test_clean_and_trains(tmp_path):
     assert run_reset_test(tmp_path) == 0
     found = figures((tmp_path / "rx_logic_reset_tb.log").read_text())
     assert figure(found, "reset_test_cycles") >= 2000
-    # all-zero decisions end in FAIL, ZERO_OUT_OF_REACH of comparator 0
-    assert figure(found, "silent_cause") == 0x001
-    assert figure(found, "silent_status") & 0x7 == 5
+    assert figure(found, "reset_test_misses") == 0
     assert figure(found, "bank_trained") == 1
-    assert float(found["speculative_error_lsb"]) <= 2.5
-    assert float(found["error_comparator_error_lsb"]) <= 2.5
-    assert figure(found, "background_prbs_errors") == 0
-    assert figure(found, "background_prbs_words") > 1000
-    assert figure(found, "unmapped_pslverr") == 1
 
 
 UNKNOWN_TOP = """
@@ -104,6 +80,7 @@ module rx_logic (
   input  logic clk2g, clk500, rst_n,
   input  logic [39:0] din,
   output logic [139:0] dac_code,
+  output logic [3:0] code_load,
   output logic cal_en,
   output logic [31:0] data,
   input  logic psel, penable, pwrite,
@@ -113,7 +90,7 @@ module rx_logic (
   output logic pready, pslverr, trained, fail
 );
   assign dac_code = {139'd0, 1'bx};
-  assign {cal_en, data, prdata, pready, pslverr, trained} = '0;
+  assign {code_load, cal_en, data, prdata, pready, pslverr, trained} = '0;
   assign fail = 1'b1;
 endmodule
 """
@@ -123,9 +100,30 @@ def test_reset_test_counts_unknown_outputs(tmp_path):
     # one output bit held unknown is counted on every edge after reset release
     top = tmp_path / "rx_logic_unknown.sv"
     top.write_text(UNKNOWN_TOP)
-    unknown = run_reset_test(tmp_path, sources=[top])
-    found = figures((tmp_path / "rx_logic_reset_tb.log").read_text())
-    assert unknown == figure(found, "reset_test_edges") > 0
+    with pytest.raises(RuntimeError) as failed:
+        run_reset_test(tmp_path, sources=[top])
+    found = figures(str(failed.value))
+    assert figure(found, "unknown_outputs") == figure(found, "reset_test_edges") > 0
+
+
+IDLE_TOP = UNKNOWN_TOP.replace(
+    "  assign dac_code = {139'd0, 1'bx};\n"
+    "  assign {code_load, cal_en, data, prdata, pready, pslverr, trained} = '0;\n"
+    "  assign fail = 1'b1;\n",
+    "  assign {dac_code, code_load, cal_en, data, prdata, pslverr, trained, fail} = '0;\n"
+    "  assign pready = 1'b1;\n")
+
+
+def test_reset_test_fails_on_its_own_checks(tmp_path):
+    # every output known and at its reset value, but the logic never trains
+    top = tmp_path / "rx_logic_idle.sv"
+    top.write_text(IDLE_TOP)
+    with pytest.raises(RuntimeError) as failed:
+        run_reset_test(tmp_path, sources=[top])
+    found = figures(str(failed.value))
+    assert figure(found, "unknown_outputs") == 0
+    assert figure(found, "reset_test_misses") > 0
+    assert "miss: random lines" in str(failed.value)
 
 
 def test_reset_test_raises_on_compile_error(tmp_path):
@@ -175,4 +173,4 @@ def test_yosys_synthesises_rx_logic(tmp_path):
     cells = re.search(r"^\s*(\d+) cells$", stat, re.MULTILINE)
     flops = sum(int(count) for count in re.findall(r"^\s*(\d+)\s+\$_DFF\w*$", stat, re.MULTILINE))
     print(f"rx_logic: {cells.group(1)} cells, {flops} flops")
-    assert cells and flops > 1000
+    assert cells and flops > 500

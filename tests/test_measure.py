@@ -100,12 +100,7 @@ def test_energy_known_answer_and_sign():
         m.energy_per_bit(t, i, 0.7, 1e-9, 11e-9, 16e9)
 
 
-def test_code_rounding_and_end_of_reach():
-    assert m.to_code(10.0, 3.35) == 3
-    assert m.to_code(-10.0, 3.35) == -3
-    assert m.to_code(5.1, 3.35) == 2 and m.to_code(4.9, 3.35) == 1
-    with pytest.raises(MeasureError):
-        m.to_code(220.0, 3.35)                   # 66 steps: past the end, never clamped
+def test_code_bits_of_signed_codes():
     assert m.code_bits(-37) == [1, 1, 0, 0, 1, 0, 1]
     assert m.code_bits(5) == [0, 0, 0, 0, 1, 0, 1]
     with pytest.raises(MeasureError):

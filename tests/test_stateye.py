@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 from scipy.special import ndtri
 
-from model import stateye
+from model import bench, codes, stateye
+from model.measure import MeasureError
 from model.params import FIRST_CURSOR, NCMP, NSLICE, NWAY, UI, ModelParams, ParamsError
 
 A = 50e-3
@@ -19,14 +20,14 @@ def triangle(t):
     return A * np.maximum(0.0, 1 - np.abs(t) / UI)
 
 
-def model(shape, noise=0.0, offsets=None, instants=(0.0, 0.0, 0.0, 0.0), mid=0.0):
+def model(shape, noise=0.0, offsets=None, instants=(0.0, 0.0, 0.0, 0.0), mid=0.0, zero_step=0.0):
     t = np.arange(-4 * UI, 12 * UI, 0.125e-12)
     v = shape(t)
     k = np.arange(FIRST_CURSOR, 9)
     table = np.array([np.interp(instant + k * UI, t, v) for instant in instants])
     offsets = np.zeros(NSLICE) if offsets is None else np.asarray(offsets, float)
     return ModelParams("test", table, mid, offsets, np.full(NSLICE, LSB), noise, pulse_t=t, pulse_v=v,
-                       instants=np.array(instants))
+                       instants=np.array(instants), zero_step=zero_step)
 
 
 def way_offsets(shifts):
@@ -61,14 +62,55 @@ def staircase(h1, h2=0.0):
 def test_a_swapped_sign_of_h1_shows():
     h1 = 15e-3
     right = model(staircase(h1))
-    codes = stateye.ideal_codes(right).codes
-    assert codes[0] == 15 and codes[3] == -15 and codes[4] == 50
-    assert stateye.statistical_eye(right, codes).halves == pytest.approx(np.full((NWAY, 2), A), abs=0.01e-3)
+    ideal = stateye.ideal_codes(right).codes
+    assert [codes.text(field) for field in ideal[:5]] == ["+15", "+15", "-15", "-15", "+50"]
+    assert stateye.statistical_eye(right, ideal).halves == pytest.approx(np.full((NWAY, 2), A), abs=0.01e-3)
 
     wrong = stateye.ideal_codes(model(staircase(-h1))).codes
-    assert wrong[0] == -15
+    assert codes.text(wrong[0]) == "-15"
     halves = stateye.statistical_eye(right, wrong).halves
     assert halves == pytest.approx(np.full((NWAY, 2), A - 2 * h1), abs=0.01e-3)
+
+
+def test_eye_height_trained_against_exact():
+    right = model(staircase(15e-3))
+    ideal = stateye.ideal_codes(right)
+    trained = stateye.statistical_eye(right, ideal.codes).height
+    exact = stateye.eye_height(right, ideal.targets)
+    assert trained == pytest.approx(A, abs=0.01e-3) and exact == pytest.approx(A, abs=0.01e-3)
+    assert bench.height_ratio_pct(trained, exact) == pytest.approx(100.0, abs=0.01)
+
+    # S(+1, +1) of way 2 four codes high: its ones lose 4 mV
+    moved = ideal.codes.copy()
+    moved[2 * NCMP] = codes.from_text("+19")
+    eye = stateye.statistical_eye(right, moved)
+    assert eye.height == pytest.approx(A - 4e-3, abs=0.01e-3)
+    assert eye.halves[2] == pytest.approx([A - 4e-3, A], abs=0.01e-3)
+    assert stateye.eye_height(right, stateye.thresholds(right, moved)) == pytest.approx(eye.height, abs=1e-9)
+    assert bench.height_ratio_pct(eye.height, exact) == pytest.approx(92.0, abs=0.01)
+
+
+def test_eye_height_refuses_garbled_thresholds():
+    good = model(rectangle)
+    with pytest.raises(ParamsError):
+        stateye.eye_height(good, np.zeros(NSLICE - 1))
+    with pytest.raises(ParamsError):
+        stateye.eye_height(good, np.full(NSLICE, np.nan))
+    with pytest.raises(MeasureError):
+        bench.height_ratio_pct(20e-3, 0.0)
+    with pytest.raises(MeasureError):
+        bench.height_ratio_pct(20e-3, -5e-3)
+
+
+def test_minus_zero_lies_half_a_step_under_plus_zero():
+    params = model(rectangle, zero_step=1.0)
+    plus, minus = codes.from_text("+0"), codes.from_text("-0")
+    assert params.threshold(3, plus) == pytest.approx(0.5 * LSB)
+    assert params.threshold(3, minus) == pytest.approx(-0.5 * LSB)
+    assert model(rectangle).threshold(3, minus) == pytest.approx(0.0, abs=1e-15)
+    fields = np.full(NSLICE, plus)
+    fields[7] = minus
+    assert stateye.thresholds(params, fields)[[6, 7]] == pytest.approx([0.5 * LSB, -0.5 * LSB])
 
 
 def test_levels_follow_the_bits_and_the_sign_of_h1():
@@ -99,6 +141,7 @@ def test_the_worst_way_is_found_whichever_it_is(worse, better):
     assert eye.opening[worse] < eye.opening[better] < eye.opening[0] - 0.5e-12
     # a threshold raised by 8 mV takes 8 mV from the ones and gives it to the zeros
     assert eye.halves[worse, 1] - eye.halves[worse, 0] == pytest.approx(16e-3, abs=0.1e-3)
+    assert eye.height == pytest.approx(eye.halves[worse, 0])
 
 
 def test_a_late_way_shifts_its_bathtub():
@@ -130,15 +173,20 @@ def test_opening_in_both_orders():
     assert stateye.opening(phases, np.full(phases.size, 1e-3)) == 0.0
 
 
-def test_ideal_codes_known_answer():
-    params = model(staircase(-12e-3, 5e-3), mid=1e-3, offsets=np.linspace(-9.5e-3, 9.5e-3, NSLICE))
+@pytest.mark.parametrize("zero_step, code_w2k1, zero_w2k1", [(0.0, "-18", "-1"), (1.0, "-17", "-0")])
+def test_ideal_codes_known_answer(zero_step, code_w2k1, zero_w2k1):
+    offsets = np.linspace(-9.3e-3, 9.7e-3, NSLICE)
+    params = model(staircase(-12e-3, 5e-3), mid=1e-3, offsets=offsets, zero_step=zero_step)
     ideal = stateye.ideal_codes(params)
     i = 5 * 2 + 1                         # way 2, S(+1, -1): mid + h1 - h2
     assert ideal.targets[i] == pytest.approx(1e-3 - 12e-3 - 5e-3)
     assert ideal.targets[5 * 2 + 2] == pytest.approx(1e-3 + 12e-3 + 5e-3)
-    assert ideal.codes[i] == round((1e-3 - 12e-3 - 5e-3 - params.offsets[i]) / LSB)
-    assert ideal.zero[i] == round((1e-3 - params.offsets[i]) / LSB)
-    assert ideal.codes[14] == round((1e-3 + A - params.offsets[14]) / LSB)
+    # offsets of w2k1, w2k2, w2k4 and w1k0: +1.7, +2.7, +4.7 and -4.3 mV
+    assert codes.text(ideal.codes[i]) == code_w2k1         # -17.7 LSB: -17 lies at -17.5 with a step of 1
+    assert codes.text(ideal.codes[12]) == "+15"            # +15.3
+    assert codes.text(ideal.codes[14]) == "+46"            # +46.3
+    assert codes.text(ideal.zero[i]) == zero_w2k1          # -0.7: -1 at 0 LSB from -0 to +0, -0 at 1
+    assert codes.text(ideal.zero[5]) == "+5"               # +5.3
 
 
 def test_garbled_input_raises():
@@ -151,7 +199,9 @@ def test_garbled_input_raises():
     with pytest.raises(ParamsError):
         stateye.statistical_eye(good, codes[:19])
     with pytest.raises(ParamsError):
-        stateye.statistical_eye(good, np.full(NSLICE, 64))
+        stateye.statistical_eye(good, np.full(NSLICE, 128))
+    with pytest.raises(ParamsError):
+        stateye.statistical_eye(good, np.full(NSLICE, -5))
     with pytest.raises(ParamsError):
         stateye.statistical_eye({"cursors": good.cursors}, codes)
     backwards = model(rectangle)

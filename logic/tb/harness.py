@@ -8,14 +8,18 @@ import numpy as np
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import First, RisingEdge, Timer
 
+from model import codes as code_line
 from model.bank import Bank, decode_codes
-from model.params import NSLICE
+from model.params import NCMP, NSLICE, NWAY
 
 HALF_PERIOD_PS = 250
 WORD_PS = 2000
 LINE_DELAY_PS = 20
 FIRINGS_PER_WORD = 8
 LINE_BITS = 40
+WAY_PERIOD_PS = 250
+LOAD_LATENCIES = (1, 2, 3)          # way periods from code_load to the DACs' latches
+PREADY_LIMIT = 16                    # clk500 cycles an access may wait
 
 STATES = ("RESET", "CAL", "ADAPT", "CHECK", "TRAINED", "FAIL")
 CAUSES = ("NONE", "ZERO_OUT_OF_REACH", "INPUT_NOT_QUIET", "INPUT_NOT_QUIET_WAY", "LEVEL_PAST_REACH",
@@ -52,11 +56,6 @@ class Status:
         return text
 
 
-def signed_code(field):
-    magnitude = field & 0x3F
-    return -magnitude if field & 0x40 else magnitude
-
-
 def bits_of_words(words):
     """The bits of 32-bit data words in time order, bit 0 of each word first."""
     words = np.asarray(words, dtype=np.uint64)
@@ -84,7 +83,8 @@ class Link:
     """The bench's side of the link: the far end follows cal_en, sending
     `far_end_in_cal` while it is high and `far_end_in_data` otherwise."""
 
-    def __init__(self, dut, bank, far_end_in_cal="idle", far_end_in_data="prbs7", clk500_phase=0):
+    def __init__(self, dut, bank, far_end_in_cal="idle", far_end_in_data="prbs7", clk500_phase=0,
+                 clk500_skew_ps=0, load_latencies=LOAD_LATENCIES):
         if not isinstance(bank, Bank):
             raise HarnessError("the link needs a bank model")
         self.dut = dut
@@ -92,6 +92,11 @@ class Link:
         self.far_end_in_cal = far_end_in_cal
         self.far_end_in_data = far_end_in_data
         self.clk500_phase = clk500_phase
+        self.clk500_skew_ps = clk500_skew_ps
+        self.load_latencies = tuple(load_latencies)
+        self.load_rng = np.random.default_rng(bank.load_seed)
+        self.loading = np.zeros(NWAY, bool)
+        self.loads = np.zeros(NWAY, int)
         self.cal_en = False
         self.firings = None
         self.times = None
@@ -115,6 +120,7 @@ class Link:
         dut.rst_n.value = 0
         dut.clk500_run.value = 0
         dut.clk500_phase.value = self.clk500_phase
+        dut.clk500_skew.value = self.clk500_skew_ps
         dut.psel.value = 0
         dut.penable.value = 0
         dut.pwrite.value = 0
@@ -127,7 +133,8 @@ class Link:
         self.bank.send(self.far_end_in_data)
         self.tasks = [cocotb.start_soon(self._drive_lines()),
                       cocotb.start_soon(self._watch(dut.dac_code)),
-                      cocotb.start_soon(self._watch(dut.cal_en))]
+                      cocotb.start_soon(self._watch(dut.cal_en)),
+                      *[cocotb.start_soon(self._watch_load(w)) for w in range(NWAY)]]
         if clk500_late_cycles is None:
             dut.clk500_run.value = 1
         await self.words_pass(reset_words)
@@ -196,9 +203,12 @@ class Link:
         dut.pwdata.value = value
         await RisingEdge(dut.clk500)
         dut.penable.value = 1
-        await RisingEdge(dut.clk500)
-        if resolved(dut.pready, "pready") != 1:
-            raise HarnessError(f"pready low in the access phase at 0x{address:02X}")
+        for _ in range(PREADY_LIMIT):
+            await RisingEdge(dut.clk500)
+            if resolved(dut.pready, "pready") == 1:
+                break
+        else:
+            raise HarnessError(f"pready low for {PREADY_LIMIT} cycles in the access phase at 0x{address:02X}")
         error = resolved(dut.pslverr, "pslverr")
         data = resolved(dut.prdata, "prdata")
         dut.psel.value = 0
@@ -232,24 +242,32 @@ class Link:
         return status
 
     async def register_codes(self, base):
-        return np.array([signed_code(await self.read(base + 4 * i)) for i in range(NSLICE)])
+        """The 20 fields of the CODE or ZERO registers."""
+        return code_line.check([await self.read(base + 4 * i) for i in range(NSLICE)])
 
     def driven_codes(self):
+        """The fields on dac_code."""
         return decode_codes(resolved(self.dut.dac_code, "dac_code"))
+
+    def latched_codes(self):
+        """The fields that the DACs' latches hold."""
+        return self.bank.codes.copy()
 
     # the bank on the latch lines
 
     def _follow(self, change_ps):
-        """Take the codes and cal_en that changed at change_ps into the bank, and
-        decide again the firings of this word still to come."""
-        codes = self.driven_codes()
+        """Take cal_en, and the codes of every way whose latches are open, into the
+        bank at change_ps, and decide again the firings of this word still to come."""
         cal_en = bool(resolved(self.dut.cal_en, "cal_en"))
         if cal_en != self.cal_en:
             self.bank.send(self.far_end_in_cal if cal_en else self.far_end_in_data)
             self.cal_en = cal_en
-        if not self.trace or not np.array_equal(self.trace[-1][1], codes):
-            self.trace.append((change_ps, codes))
-        self.bank.set_codes(codes, change_ps * 1e-12)
+        if self.loading.any():
+            open_latches = np.repeat(self.loading, NCMP)
+            latched = np.where(open_latches, self.driven_codes(), self.bank.codes)
+            if not self.trace or not np.array_equal(self.trace[-1][1], latched):
+                self.trace.append((change_ps, latched))
+            self.bank.set_codes(latched, change_ps * 1e-12)
 
         if self.firings is None:
             return
@@ -288,6 +306,25 @@ class Link:
                 self._decide(0)
                 self._write_lines()
                 await word
+        except Exception as error:      # noqa: BLE001  raised again by check()
+            self.error = error
+
+    async def _watch_load(self, way):
+        """A DAC retimes its way's code_load on its own clock: its latches open and
+        shut a seeded one to three way periods after the load's edges."""
+        settle = Timer(1, unit="ps")
+        try:
+            while True:
+                await self.dut.code_load.value_change
+                await settle
+                level = resolved(self.dut.code_load, "code_load") >> way & 1
+                if level == self.loading[way]:
+                    continue
+                latency = int(self.load_rng.choice(self.load_latencies))
+                await Timer(latency * WAY_PERIOD_PS - 1, unit="ps")
+                self.loading[way] = bool(level)
+                self.loads[way] += level
+                self._follow(now_ps())
         except Exception as error:      # noqa: BLE001  raised again by check()
             self.error = error
 

@@ -11,27 +11,23 @@ module rx_deser_tb;
   localparam int  SETTLE      = 4;
   localparam int  WORDS       = 40;
 
-  logic         clk2g    = 1'b0;
-  logic         clk500   = 1'b0;
-  logic         rst2g_n  = 1'b1;
-  logic         rst500_n = 1'b1;
-  logic [39:0]  din      = '0;
+  logic         clk2g  = 1'b0;
+  logic         clk500 = 1'b0;
+  logic [39:0]  din    = '0;
   logic [159:0] word;
 
   rx_deser dut (
-    .clk2g    (clk2g),
-    .clk500   (clk500),
-    .rst2g_n  (rst2g_n),
-    .rst500_n (rst500_n),
-    .din      (din),
-    .word     (word),
-    .slot_en  ()
+    .clk2g  (clk2g),
+    .clk500 (clk500),
+    .din    (din),
+    .word   (word)
   );
 
   int passes = 0;
   int misses = 0;
   int period = 0;
   int late   = 6;
+  int skew   = 0;
   bit swap_lines;
   bit wrong_edge;
 
@@ -44,29 +40,19 @@ module rx_deser_tb;
 
   always #(HALF_2G) clk2g = ~clk2g;
 
-  // clk500 starts late, its rising edges on falling edges of clk2g
+  // clk500 starts late, its rising edges `skew` ps from falling edges of clk2g
   initial begin
     void'($value$plusargs("late=%d", late));
+    void'($value$plusargs("skew=%d", skew));
     swap_lines = $test$plusargs("swap_lines");
     wrong_edge = $test$plusargs("wrong_edge");
-    #(2 * HALF_2G * late);
+    #(2 * int'(HALF_2G) * late + skew);
     forever begin
       clk500 = 1'b1;
       #(HALF_500);
       clk500 = 1'b0;
       #(HALF_500);
     end
-  end
-
-  initial begin
-    #(HALF_2G / 2);
-    rst2g_n  = 1'b0;
-    rst500_n = 1'b0;
-    #(4 * HALF_2G);
-    rst2g_n  = 1'b1;
-    wait (clk500);
-    @(negedge clk500);
-    rst500_n = 1'b1;
   end
 
   always @(posedge clk2g) period++;
@@ -91,17 +77,20 @@ module rx_deser_tb;
     drive(1'b1, 8 * period + 4);
   end
 
-  // the word taken at the clk500 edge in period r holds periods r-4 to r-1
+  // The word taken at the clk500 edge nominally on clk2g's falling edge in period
+  // r holds periods r-4 to r-1. The period is counted from that nominal edge and
+  // not from the live count, so that a word taken a period off is wrong.
   initial begin : run
     int checked;
     int first_ui;
     int wrong;
+    longint nominal;
     checked = 0;
-    wait (rst500_n);
     repeat (SETTLE) @(posedge clk500);
     while (checked < WORDS) begin
       @(posedge clk500);
-      first_ui = 8 * (period - 4);
+      nominal  = longint'($time) - skew;
+      first_ui = 8 * (int'(nominal / (2 * HALF_2G)) - 4);
       #1;
       wrong = 0;
       for (int u = 0; u < NUI; u++)

@@ -9,8 +9,10 @@ module rx_logic_bench;
 
   logic         clk2g        = 1'b1;
   logic         clk500       = 1'b0;
+  logic         clk500_early = 1'b0;
   logic         clk500_run   = 1'b0;
   logic [1:0]   clk500_phase = 2'd0;
+  int           clk500_skew  = 0;
   logic [1:0]   fall_count   = 2'd0;
   logic [2:0]   slot         = 3'd0;
 
@@ -26,6 +28,7 @@ module rx_logic_bench;
   logic [31:0]  pwdata  = '0;
 
   logic [139:0] dac_code;
+  logic [3:0]   code_load;
   logic         cal_en;
   logic [31:0]  data;
   logic [31:0]  prdata;
@@ -35,20 +38,14 @@ module rx_logic_bench;
   logic         fail;
 
   // clocks and latch lines
-  // Both clocks change in this one process, so no update of either domain can
-  // fall between a clk2g falling edge and the clk500 rising edge on it. Slot 0
-  // starts on the clk2g falling edge that carries the clk500 rising edge.
+  // clk500's edges are decided at the clk2g rising edge before the falling edge
+  // that they stand on, and reach the logic clk500_skew ps from that falling edge.
+  // Slot 0 starts on the clk2g falling edge that carries the clk500 rising edge.
   always begin
     #LINE_DELAY;
     din = lines[SLOT_BITS*slot +: SLOT_BITS];
     #(HALF_2G - LINE_DELAY);
     clk2g = 1'b0;
-    if (!clk500_run)
-      clk500 = 1'b0;
-    else if (fall_count == clk500_phase)
-      clk500 = 1'b1;
-    else if (fall_count == clk500_phase + 2'd2)
-      clk500 = 1'b0;
     slot = (fall_count == clk500_phase) ? 3'd0 : slot + 3'd1;
     fall_count = fall_count + 2'd1;
     #LINE_DELAY;
@@ -56,14 +53,24 @@ module rx_logic_bench;
     #(HALF_2G - LINE_DELAY);
     clk2g = 1'b1;
     slot = slot + 3'd1;
+    if (!clk500_run)
+      clk500_early = 1'b0;
+    else if (fall_count == clk500_phase)
+      clk500_early = 1'b1;
+    else if (fall_count == clk500_phase + 2'd2)
+      clk500_early = 1'b0;
   end
+
+  always @(clk500_early)
+    clk500 <= #(HALF_2G + clk500_skew) clk500_early;
 
   rx_logic dut (
     .clk2g    (clk2g),
     .clk500   (clk500),
     .rst_n    (rst_n),
     .din      (din),
-    .dac_code (dac_code),
+    .dac_code  (dac_code),
+    .code_load (code_load),
     .cal_en   (cal_en),
     .data     (data),
     .psel     (psel),

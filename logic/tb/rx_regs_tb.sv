@@ -2,8 +2,11 @@
 
 module rx_regs_tb;
 
-  localparam time PERIOD = 2000;
-  localparam int  NCOMP  = 20;
+  localparam time PERIOD     = 2000;
+  localparam int  NCOMP      = 20;
+  localparam int  NCMP       = 5;
+  localparam int  WAIT_LIMIT = 64;
+  localparam int  BUSY_WORDS = 7;
 
   localparam logic [7:0] CTRL          = 8'h00;
   localparam logic [7:0] STATUS        = 8'h04;
@@ -19,6 +22,10 @@ module rx_regs_tb;
   localparam logic [7:0] TRAIN_CYCLES  = 8'h2C;
   localparam logic [7:0] CODE_BASE     = 8'h40;
   localparam logic [7:0] ZERO_BASE     = 8'h90;
+
+  // +63, -0, +0 and -63
+  localparam logic [27:0] END_FIELDS = {7'h7F, 7'h00, 7'h40, 7'h3F};
+  localparam logic [27:0] END_LEVELS = {7'd0, 7'd64, 7'd63, 7'd127};
 
   localparam int                      NUNMAPPED = 8;
   localparam logic [8*NUNMAPPED-1:0] UNMAPPED  =
@@ -45,12 +52,13 @@ module rx_regs_tb;
   logic [31:0]  prbs_words   = '0;
   logic [31:0]  train_cycles = '0;
   logic [139:0] dac_code     = '0;
-  logic [139:0] zero         = '0;
+  logic [139:0] zero         = {NCOMP{7'd64}};
+  logic [3:0]   codes_idle   = '1;
   logic         restart;
   logic         bg_adapt;
   logic         code_override;
   logic         auto_start;
-  logic [7:0]   wait_cycles;
+  logic [3:0]   wait_cycles;
   logic [15:0]  timeout_cal;
   logic [15:0]  timeout_adapt;
   logic [15:0]  timeout_check;
@@ -58,7 +66,9 @@ module rx_regs_tb;
   logic [6:0]   min_eye;
   logic         clear_errors;
   logic         clear_words;
-  logic [139:0] override_code;
+  logic         code_write;
+  logic [4:0]   code_write_index;
+  logic [6:0]   code_write_level;
 
   rx_regs dut (
     .clk           (clk),
@@ -83,6 +93,7 @@ module rx_regs_tb;
     .train_cycles  (train_cycles),
     .dac_code      (dac_code),
     .zero          (zero),
+    .codes_idle    (codes_idle),
     .restart       (restart),
     .bg_adapt      (bg_adapt),
     .code_override (code_override),
@@ -94,8 +105,10 @@ module rx_regs_tb;
     .check_words   (check_words),
     .min_eye       (min_eye),
     .clear_errors  (clear_errors),
-    .clear_words   (clear_words),
-    .override_code (override_code)
+    .clear_words      (clear_words),
+    .code_write       (code_write),
+    .code_write_index (code_write_index),
+    .code_write_level (code_write_level)
   );
 
   always #(PERIOD/2) clk = ~clk;
@@ -105,6 +118,9 @@ module rx_regs_tb;
   int restarts = 0;
   int error_clears = 0;
   int word_clears = 0;
+  int code_writes = 0;
+  int written_index = 0;
+  int written_level = 0;
   bit idle_clean = 1'b1;
 
   task automatic check(input bit ok, input string what);
@@ -120,12 +136,29 @@ module rx_regs_tb;
     restarts     += restart;
     error_clears += clear_errors;
     word_clears  += clear_words;
+    if (code_write === 1'b1) begin
+      code_writes++;
+      written_index = code_write_index;
+      written_level = code_write_level;
+    end else if (code_write !== 1'b0) begin
+      idle_clean = 1'b0;
+    end
     if (!(psel && penable && !pwrite) && prdata !== '0) idle_clean = 1'b0;
-    if (pready !== 1'b1) idle_clean = 1'b0;
+    if (!(psel && penable) && pready !== 1'b1) idle_clean = 1'b0;
   end
 
+  // the level of a code on the 128-level line, -63 at 0, -0 at 63, +0 at 64
+  function automatic int level_of(input logic [6:0] field);
+    return field[6] ? 63 - int'(field[5:0]) : 64 + int'(field[5:0]);
+  endfunction
+
+  function automatic logic [6:0] field_of(input int level);
+    return level >= 64 ? {1'b0, 6'(level - 64)} : {1'b1, 6'(63 - level)};
+  endfunction
+
+  // the access phase lasts until pready
   task automatic apb_write(input logic [7:0] address, input logic [31:0] value,
-                           output logic error);
+                           output logic error, output int waits);
     @(negedge clk);
     psel    = 1'b1;
     penable = 1'b0;
@@ -135,6 +168,12 @@ module rx_regs_tb;
     @(negedge clk);
     penable = 1'b1;
     #(PERIOD/4);
+    waits = 0;
+    while (pready !== 1'b1 && waits < WAIT_LIMIT) begin
+      @(negedge clk);
+      #(PERIOD/4);
+      waits++;
+    end
     error = pslverr;
     @(negedge clk);
     psel    = 1'b0;
@@ -172,23 +211,35 @@ module rx_regs_tb;
   task automatic expect_write(input logic [7:0] address, input logic [31:0] value,
                               input string label);
     logic error;
-    apb_write(address, value, error);
-    check(!error, $sformatf("%s at %02h: pslverr on write", label, address));
+    int   waits;
+    apb_write(address, value, error, waits);
+    check(!error && waits == 0, $sformatf("%s at %02h: pslverr %0d after %0d waits on write",
+                                          label, address, error, waits));
+  endtask
+
+  // a way loading for a count of words from the access phase of a write begun with it
+  task automatic hold_busy(input int way, input int words);
+    codes_idle[way] = 1'b0;
+    repeat (2 + words) @(negedge clk);
+    codes_idle[way] = 1'b1;
   endtask
 
   initial begin : run
     logic [31:0] value;
     logic        error;
-    logic [6:0]  expected_code;
+    int          waits;
+    int          writes;
+    logic [6:0]  field;
 
-    #(PERIOD/4) rst_n = 1'b0;
-    #(PERIOD) rst_n = 1'b1;
+    rst_n = 1'b0;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
 
     // reset values
-    expect_read(CTRL, 32'hA, "reset");
+    expect_read(CTRL, 32'h8, "reset");
     expect_read(STATUS, 32'h0, "reset");
     expect_read(CAUSE, 32'h0, "reset");
-    expect_read(WAIT, 32'd3, "reset");
+    expect_read(WAIT, 32'd0, "reset");
     expect_read(TIMEOUT_CAL, 32'd4096, "reset");
     expect_read(TIMEOUT_ADAPT, 32'd65535, "reset");
     expect_read(TIMEOUT_CHECK, 32'd4096, "reset");
@@ -201,14 +252,14 @@ module rx_regs_tb;
       expect_read(CODE_BASE + 8'(4*i), 32'h0, "reset");
       expect_read(ZERO_BASE + 8'(4*i), 32'h0, "reset");
     end
-    check(auto_start && bg_adapt && !code_override && wait_cycles == 3
+    check(auto_start && !bg_adapt && !code_override && wait_cycles == 0
           && timeout_cal == 4096 && timeout_adapt == 65535 && timeout_check == 4096
-          && check_words == 64 && min_eye == 8 && override_code == '0,
+          && check_words == 64 && min_eye == 8 && code_writes == 0,
           "control outputs at reset");
 
     // read and write, with the field widths
     expect_write(WAIT, 32'hFFFF_FFFF, "all ones");
-    expect_read(WAIT, 32'hFF, "all ones");
+    expect_read(WAIT, 32'hF, "all ones");
     expect_write(TIMEOUT_CAL, 32'hFFFF_FFFF, "all ones");
     expect_read(TIMEOUT_CAL, 32'hFFFF, "all ones");
     expect_write(MIN_EYE, 32'hFFFF_FFFF, "all ones");
@@ -223,6 +274,7 @@ module rx_regs_tb;
     expect_write(TIMEOUT_CHECK, 32'd3456, "value");
     expect_write(CHECK_WORDS, 32'd77, "value");
     expect_write(MIN_EYE, 32'd11, "value");
+    expect_read(WAIT, 32'd9, "value");
     expect_read(TIMEOUT_ADAPT, 32'd2345, "value");
     expect_read(TIMEOUT_CHECK, 32'd3456, "value");
     expect_read(CHECK_WORDS, 32'd77, "value");
@@ -268,40 +320,108 @@ module rx_regs_tb;
     expect_write(CAUSE, 32'hFFFF_FFFF, "read only");
     expect_write(TRAIN_CYCLES, 32'hFFFF_FFFF, "read only");
     expect_write(ZERO_BASE, 32'hFFFF_FFFF, "read only");
-    check(wait_cycles == 9 && override_code == '0 && restarts == 1, "read-only write took effect");
+    check(wait_cycles == 9 && code_writes == 0 && restarts == 1, "read-only write took effect");
 
-    // codes read as driven, written to the override
+    // codes read as driven, zeros as the fields of their levels
     for (int i = 0; i < NCOMP; i++) begin
       dac_code[7*i +: 7] = 7'(5*i + 3);
-      zero[7*i +: 7]     = 7'(7*i + 64);
+      zero[7*i +: 7]     = 7'(6*i + 5);
     end
     for (int i = 0; i < NCOMP; i++) begin
       expect_read(CODE_BASE + 8'(4*i), {25'd0, 7'(5*i + 3)}, "code");
-      expect_read(ZERO_BASE + 8'(4*i), {25'd0, 7'(7*i + 64)}, "zero");
+      expect_read(ZERO_BASE + 8'(4*i), {25'd0, field_of(6*i + 5)}, "zero");
     end
-    for (int i = 0; i < NCOMP; i++)
-      expect_write(CODE_BASE + 8'(4*i), {25'h1FF_FFFF, 7'(3*i + 1)}, "override");
+    zero[7*3 +: 7] = 7'd63;
+    expect_read(ZERO_BASE + 8'd12, 32'h40, "zero at -0");
+    zero[7*3 +: 7] = 7'd64;
+    expect_read(ZERO_BASE + 8'd12, 32'h00, "zero at +0");
+
+    // a code write without code_override is refused
+    expect_write(CTRL, 32'h8, "override off");
+    for (int i = 0; i < NCOMP; i += 7) begin
+      apb_write(CODE_BASE + 8'(4*i), 32'h05, error, waits);
+      check(error && waits == 0 && code_writes == 0,
+            $sformatf("code %0d written without override: pslverr %0d, %0d waits, %0d writes", i,
+                      error, waits, code_writes));
+    end
+    codes_idle = 4'b0000;
+    apb_write(CODE_BASE + 8'd4, 32'h05, error, waits);
+    check(error && waits == 0 && code_writes == 0, "a refused write waited for its way");
+    codes_idle = 4'b1111;
+
+    // with code_override, one code_write a code at its level
+    expect_write(CTRL, 32'hC, "override on");
     for (int i = 0; i < NCOMP; i++) begin
-      expected_code = 7'(3*i + 1);
-      check(override_code[7*i +: 7] == expected_code,
-            $sformatf("override %0d holds %02h", i, override_code[7*i +: 7]));
+      field  = 7'(37*i + 11);
+      writes = code_writes;
+      expect_write(CODE_BASE + 8'(4*i), {25'h1FF_FFFF, field}, "code");
+      check(code_writes == writes + 1 && written_index == i && written_level == level_of(field),
+            $sformatf("code %0d field %02h: %0d writes, index %0d level %0d, expected level %0d", i,
+                      field, code_writes - writes, written_index, written_level, level_of(field)));
     end
-    expect_read(CODE_BASE + 8'd8, 32'd13, "code after override write");
+    for (int i = 0; i < 4; i++) begin
+      writes = code_writes;
+      expect_write(CODE_BASE + 8'd8, {25'd0, END_FIELDS[7*i +: 7]}, "line end");
+      check(code_writes == writes + 1 && written_level == END_LEVELS[7*i +: 7],
+            $sformatf("field %02h went out at level %0d, expected %0d", END_FIELDS[7*i +: 7],
+                      written_level, END_LEVELS[7*i +: 7]));
+    end
+    expect_read(CODE_BASE + 8'd8, 32'd13, "code after a write");
+
+    // a write to a loading way waits with pready low, others pass at once
+    writes = code_writes;
+    fork
+      hold_busy(2, BUSY_WORDS);
+      apb_write(CODE_BASE + 8'(4*12), 32'h45, error, waits);
+    join
+    check(!error && waits == BUSY_WORDS && code_writes == writes + 1 && written_index == 12
+          && written_level == 58,
+          $sformatf("write to a loading way: pslverr %0d, %0d waits, %0d writes, index %0d level %0d",
+                    error, waits, code_writes - writes, written_index, written_level));
+    codes_idle = 4'b1011;
+    writes     = code_writes;
+    apb_write(CODE_BASE + 8'(4*NCMP*3), 32'h02, error, waits);
+    check(!error && waits == 0 && code_writes == writes + 1 && written_index == 15,
+          "a write to way 3 waited on way 2's load");
+    apb_write(CODE_BASE + 8'(4*(NCMP*2 - 1)), 32'h02, error, waits);
+    check(!error && waits == 0 && code_writes == writes + 2 && written_index == 9,
+          "a write to way 1 waited on way 2's load");
+    apb_read(CODE_BASE + 8'(4*NCMP*2), value, error);
+    check(!error && value == 32'd53, "a read of a loading way's code did not pass");
+    for (int i = NCMP*2; i < NCMP*3; i += 4) begin
+      writes = code_writes;
+      fork
+        hold_busy(2, 3);
+        apb_write(CODE_BASE + 8'(4*i), 32'h01, error, waits);
+      join
+      check(!error && waits == 3 && code_writes == writes + 1 && written_index == i,
+            $sformatf("code %0d of way 2 went out after %0d waits, %0d writes", i, waits,
+                      code_writes - writes));
+    end
+    codes_idle = 4'b1111;
 
     // unmapped addresses
+    writes = code_writes;
     for (int a = 0; a < NUNMAPPED; a++) begin
       logic [7:0] address;
       address = UNMAPPED[8*a +: 8];
       apb_read(address, value, error);
       check(error && value == 0, $sformatf("read of %02h: pslverr %0d data %08h", address, error,
                                             value));
-      apb_write(address, 32'h0000_0055, error);
+      apb_write(address, 32'h0000_0055, error, waits);
       check(error, $sformatf("write of %02h: no pslverr", address));
     end
-    check(override_code[7*0 +: 7] == 7'd1 && override_code[7*1 +: 7] == 7'd4,
-          "misaligned write reached an override");
+    check(code_writes == writes, "a misaligned write reached a code");
 
-    check(idle_clean, "prdata not 0 outside a read, or pready low");
+    // a synchronous reset
+    @(negedge clk);
+    rst_n = 1'b0;
+    @(negedge clk);
+    rst_n = 1'b1;
+    check(!code_override && !bg_adapt && auto_start && wait_cycles == 0 && min_eye == 8,
+          "registers not reset");
+
+    check(idle_clean, "prdata not 0 outside a read, pready low outside an access, or code_write unknown");
 
     $display("pass = %0d", passes);
     $display("fail = %0d", misses);

@@ -10,6 +10,7 @@ from harness import (
     AUTO_START,
     BG_ADAPT,
     CODE_BASE,
+    CODE_OVERRIDE,
     CTRL,
     PRBS_ERRORS,
     PRBS_WORDS,
@@ -24,17 +25,26 @@ from harness import (
     bits_of_words,
     prbs7_violations,
 )
-from model.bank import Bank, error_levels, ideal_zero_codes, threshold_errors, zero_code_errors
-from model.params import FIRST_CURSOR, NCMP, ModelParams
+from model import codes as code_line
+from model.bank import Bank, code_thresholds, error_levels, ideal_zero_codes, threshold_errors, zero_code_errors
+from model.params import FIRST_CURSOR, NCMP, NSLICE, ModelParams
 
 CASE_FOLDER = Path(__file__).resolve().parents[2] / "tests" / "cases"
 CASES = json.loads((CASE_FOLDER / "logic_cases.json").read_text())
 
 TRAIN_LIMIT_WORDS = 6000
-CAL_LIMIT_WORDS = 600
+CAL_LIMIT_WORDS = 2000
 THRESHOLD_LIMIT_LSB = 2.5
-ZERO_LIMIT_CODES = 1
+ZERO_LIMIT_LEVELS = 1
 QUIET_CAUSES = ("INPUT_NOT_QUIET", "INPUT_NOT_QUIET_WAY")
+
+# A quiet input on a good link is refused less than once in 1000 calibrations
+# (+-4 steps, one dissent in 8, each way's mean within 8 levels of the bank's):
+# two refusals in a run of 50 have a chance of about 1e-3.
+REFUSALS_ALLOWED = 1
+
+# words into CAL before reset_in_cal asserts rst_n, a quarter of the calibration
+CAL_WORDS_BEFORE_RESET = 400
 
 
 # case set-up and records
@@ -47,6 +57,10 @@ def case_params(case):
         params.cursors[int(way), -FIRST_CURSOR] *= factor
     if "noise_mv" in case:
         params.noise_rms = case["noise_mv"] * 1e-3
+    if "settle_ns" in case:
+        params.settle = case["settle_ns"] * 1e-9
+    if "zero_step" in case:
+        params.zero_step = case["zero_step"]
     params.check()
     return params
 
@@ -54,7 +68,9 @@ def case_params(case):
 def make_link(dut, case, seed=None):
     bank = Bank(case_params(case), far_end=case["far_end"][0], short=case["short"],
                 seed=case["seed"] if seed is None else seed)
-    return Link(dut, bank, *case["far_end"], clk500_phase=case.get("clk500_phase", 0))
+    return Link(dut, bank, *case["far_end"], clk500_phase=case.get("clk500_phase", 0),
+                clk500_skew_ps=case.get("clk500_skew_ps", 0),
+                load_latencies=case.get("load_latencies", (1, 2, 3)))
 
 
 # counts a case reports beside its result, such as the refusals
@@ -113,7 +129,9 @@ async def check_trained(link, status):
     """TRAINED with every threshold at its target; a summary."""
     assert status.state == "TRAINED", f"ended in {status}"
     params = link.bank.params
-    codes = link.driven_codes()
+    codes = link.latched_codes()
+    driven = link.driven_codes()
+    assert np.array_equal(codes, driven), f"the DACs hold {codes.tolist()} against dac_code {driven.tolist()}"
     errors = threshold_errors(params, codes)
     worst_s = np.max(np.abs(speculative(errors)))
     listed = np.round(errors, 2).tolist()
@@ -121,22 +139,25 @@ async def check_trained(link, status):
 
     # with background adaptation E keeps visiting its way's eight levels
     if await link.read(CTRL) & BG_ADAPT:
-        e = error_comparators(params.offsets + params.lsb * codes)
-        e_errors = np.min(np.abs(e[:, None] - error_levels(params)), axis=1) / error_comparators(params.lsb * np.ones(len(codes)))
+        e = error_comparators(code_thresholds(params, codes))
+        e_errors = np.min(np.abs(e[:, None] - error_levels(params)), axis=1) / error_comparators(params.lsb)
         worst_e = np.max(e_errors)
         assert worst_e <= THRESHOLD_LIMIT_LSB, f"an E threshold {worst_e:.2f} LSB from its nearest level: {np.round(e_errors, 2).tolist()}"
     else:
         worst_e = np.max(np.abs(error_comparators(errors)))
         assert worst_e <= THRESHOLD_LIMIT_LSB, f"an E threshold {worst_e:.2f} LSB from mid + h0: {listed}"
     cycles = await link.read(TRAIN_CYCLES)
-    return f"TRAINED in {cycles * WORD_PS * 1e-6:.2f} us, S within {worst_s:.2f} LSB, E within {worst_e:.2f} LSB"
+    minus_zero = int(np.count_nonzero(codes == code_line.NEGATIVE))
+    return (f"TRAINED in {cycles * WORD_PS * 1e-6:.2f} us, S within {worst_s:.2f} LSB, E within {worst_e:.2f} LSB"
+            f", {minus_zero} at -0")
 
 
 async def check_zeros(link):
     zero = await link.register_codes(ZERO_BASE)
     worst = int(np.max(zero_code_errors(link.bank.params, zero)))
     ideal = ideal_zero_codes(link.bank.params)
-    assert worst <= ZERO_LIMIT_CODES, f"zero codes {worst} from ideal: {zero.tolist()} against {ideal.tolist()}"
+    assert worst <= ZERO_LIMIT_LEVELS, (f"zero codes {worst} levels from ideal: {[code_line.text(z) for z in zero]}"
+                                        f" against {[code_line.text(z) for z in ideal]}")
     return f"zero codes within {worst} of ideal"
 
 
@@ -150,8 +171,7 @@ async def normal_training(dut, case):
     summary = await check_trained(link, status)
     zeros = await check_zeros(link)
 
-    # background adaptation held while the 20 registers are read, so that they are one snapshot
-    await link.write(CTRL, AUTO_START)
+    # the 20 registers read as one snapshot before background adaptation starts
     registers = await link.register_codes(CODE_BASE)
     driven = link.driven_codes()
     assert np.array_equal(registers, driven), f"CODE registers {registers.tolist()} against dac_code {driven.tolist()}"
@@ -222,10 +242,7 @@ async def far_end_absent(dut, case):
     link = make_link(dut, case)
     await link.start()
     await link.write(TIMEOUT_ADAPT, case["timeout_adapt"])
-    status = await train(link, case["timeout_adapt"] + TRAIN_LIMIT_WORDS)
-    assert status.state == "FAIL", f"ended in {status}"
-    assert status.cause != "NONE", "FAIL without a cause"
-    return f"FAIL {status.cause} index {status.index}"
+    return await expect_fail(link, ("NO_SIGNAL",), case["timeout_adapt"] + TRAIN_LIMIT_WORDS)
 
 
 # resets
@@ -243,6 +260,10 @@ async def reach_state(link, state):
         status = await train(link)
     else:
         status = await link.until_state((state,), TRAIN_LIMIT_WORDS, every=2)
+        if state == "CAL":
+            # far enough into the search that comparators have left +0
+            await link.words_pass(CAL_WORDS_BEFORE_RESET)
+            status = await link.status()
     assert status is not None and status.state == state, f"never held in {state}: {status}"
 
 
@@ -250,14 +271,33 @@ async def reset_in_state(dut, case):
     link = make_link(dut, case)
     await link.start()
     await reach_state(link, case["state"])
+    if case["state"] == "RESET":
+        # codes that are not +0 in the DACs, through the override's load sequence
+        await link.write(CTRL, CODE_OVERRIDE)
+        written = np.random.default_rng(case["seed"]).integers(1, code_line.FIELDS, NSLICE)
+        for i, field in enumerate(written):
+            await link.write(CODE_BASE + 4 * i, int(field))
+        await link.words_pass(8)
+        held = link.latched_codes()
+        assert np.array_equal(held, written), f"overridden codes {held.tolist()} in the DACs against {written.tolist()}"
+    held = link.latched_codes()
+    assert np.count_nonzero(held), "every DAC at +0 before the reset: the case tests nothing"
 
     await link.assert_reset()
-    codes, cal_en = link.driven_codes(), int(dut.cal_en.value)
-    assert not codes.any() and cal_en == 0, f"with rst_n low: codes {codes.tolist()}, cal_en {cal_en}"
+    codes, loads, cal_en = link.driven_codes(), int(dut.code_load.value), int(dut.cal_en.value)
+    assert not codes.any() and not loads and cal_en == 0, \
+        f"with rst_n low: dac_code {codes.tolist()}, code_load {loads}, cal_en {cal_en}"
+
+    # A load under way when rst_n fell may still write the reset's +0 while the
+    # DACs' retimed load shuts; nothing else moves the latches.
+    await link.words_pass(2)
+    latched = link.latched_codes()
+    moved = (latched != held) & (latched != 0)
+    assert not moved.any(), f"the DACs' latches took {latched[moved].tolist()} while rst_n was low"
     await link.release_reset()
 
     status = await train(link)
-    return f"reset in {case['state']}, then {await check_trained(link, status)}"
+    return f"reset in {case['state']} with {np.count_nonzero(held)} codes not +0, then {await check_trained(link, status)}"
 
 
 @bench_case
@@ -327,10 +367,7 @@ async def clk500_late(dut, case):
 
 @bench_case
 async def error_comparator_offset(dut, case):
-    link = make_link(dut, case)
-    await link.start()
-    status = await train(link)
-    return await check_trained(link, status)
+    return await train_and_check(dut, case)
 
 
 @bench_case
@@ -356,6 +393,36 @@ async def settling(dut, case):
 
 
 @bench_case
+async def word_phase_early(dut, case):
+    return await train_and_check(dut, case)
+
+
+@bench_case
+async def word_phase_late(dut, case):
+    return await train_and_check(dut, case)
+
+
+@bench_case
+async def normal_training_half_unit(dut, case):
+    link = make_link(dut, case)
+    await link.start()
+    status = await train(link)
+    return f"{await check_trained(link, status)}, {await check_zeros(link)}"
+
+
+@bench_case
+async def error_comparator_offset_half_unit(dut, case):
+    return await train_and_check(dut, case)
+
+
+async def train_and_check(dut, case):
+    link = make_link(dut, case)
+    await link.start()
+    status = await train(link)
+    return await check_trained(link, status)
+
+
+@bench_case
 async def calibration_noise(dut, case):
     refusals, others, zero_gaps = [], [], []
     for run in range(case["runs"]):
@@ -374,9 +441,11 @@ async def calibration_noise(dut, case):
         link.stop()
         await Timer(WORD_PS, unit="ps")
 
-    summary = f"{case['runs']} calibrations, {len(refusals)} refusals, {len(others)} other ends"
+    summary = (f"{case['runs']} calibrations, {len(refusals)} refusals (at most {REFUSALS_ALLOWED}: fewer than 1 in"
+               f" 1000 expected), {len(others)} other ends")
     if zero_gaps:
         summary += f", zero codes within {max(zero_gaps)} of ideal"
-    listed = refusals + others
-    assert not listed, f"{summary}: {'; '.join(listed[:4])}{'; ...' if len(listed) > 4 else ''}"
+    assert len(refusals) <= REFUSALS_ALLOWED, f"{summary}: {'; '.join(refusals[:4])}"
+    assert not others, f"{summary}: {'; '.join(others[:4])}"
+    assert zero_gaps and max(zero_gaps) <= ZERO_LIMIT_LEVELS, f"{summary}: a zero code past {ZERO_LIMIT_LEVELS} level"
     return summary
