@@ -118,7 +118,7 @@ transistors (schematic, estimated wire loads).
      - A search stepping w3k0 from −8 to −4 around a zero at −7.1 reads 1 while the reference settles, ends at −4 or −3 and leaves 10 to 14 mV of offset.
      - high
      - Every decision that ``offset_cal`` and ``ss_adapt`` use is taken at least WAIT words after that comparator's last code change (``offset_cal`` counts a word a period after it arrives and waits WAIT + 1) (register, 3 by default, from 475 ps of settling at ss plus up to 250 ps to the next precharge); the model answers from the worst threshold between old and new code for 1 ns after each change.
-     - ``logic`` case with settling modelled; the planted fault ``logic_no_wait``; the ``update`` bench's settling
+     - ``logic`` case with settling modelled; the planted fault ``logic_wait_from_change``; the ``update`` bench's settling
      - Every zero code on its ideal value with settling modelled; without the wait the fault is caught (16 failures, CI 7cabe23). The bench passed from WAIT = 2 on the logic before the code register (676e40f); not rerun since. Settling 225 / 475 / 225 ps at tt / ss / ff (make update).
    * - C3
      - A common 20 mV threshold error moves one eye half down and the other up, so the eye height and its error stay the same.
@@ -168,3 +168,57 @@ transistors (schematic, estimated wire loads).
      - The carry target is no reversal at 3σ of the DAC's own mismatch; degenerated 6-fin units meet it within 60 devices of the array and its dynamic storage, and static code latches take 24 more.
      - the Monte Carlo under V7; the device count in ``spice/ref_dac7.sp``
      - 84 devices (pending ``plan_dac_devices``); 3.25σ at the worst carry (scratch run, on the array of e2073c8, which this revision keeps). With 10-fin units the worst carry stood at 4.2σ, but the steps at ±62/63 grew to 1.3 to 1.4 LSB (runs/ref_dac/).
+   * - V2 (logic)
+     - The code outputs face a 100 ps window at the DACs that no routed logic meets at both kit corners (−0.247 ns of setup at the slow corner after global routing), and a change that straddles an edge decides on a mixed code.
+     - high
+     - ``rx_logic`` drives ``code_load[3:0]``: a way's codes change on a word, its ``code_load`` rises a word later for one word, and the codes hold a word after it falls (``ref_codes``). ``dac_code`` leaves registers on clk500 as a max-delay of a word and ``code_load`` of half a word, with no hold window (``flow/constraint.sdc``).
+     - the ``logic`` bench, whose bank model takes a way's codes only while its ``code_load``, one to three way periods late, is high; the constraints read by the stock flow's synthesis step (``make logic-cells``)
+     - RESULT_V2
+   * - V3
+     - The logic was 25,446 asap7 cells, 81 % of it engines that act once in five words; the stock flow took 28 CPU-minutes to global routing and left 5,980 violations after its first detailed-routing pass.
+     - high
+     - One calibration engine walks the 20 comparators in turn; one adaptation datapath serves the four ways a word at a time, each way tracking its levels in pairs so that it keeps one upper level; each code is stored once (``ref_codes``); the deserialiser's slots shift on every clk2g edge; the DFE selection is one sixteen-UI chain and a four-way choice.
+     - ``make logic-cells`` (the stock flow's synthesis step on ``flow/config.mk``); training time on the model at every corner (``model`` bench)
+     - RESULT_V3
+   * - V4
+     - clk500's toggle was sampled on the clk2g edge that coincides with its own, which worked only because clk500's tree is deeper; a slip of one clk2g period assembles words from the wrong slots.
+     - high
+     - The slots shift on every rising edge of clk2g and the word register takes the last four on clk500's rising edge, half a clk2g period from them, so no slot is chosen by a sample of clk500; clk500 may stand 50 ps either side of clk2g's falling edge, the budget that the SDC times between the two clocks.
+     - ``logic`` cases ``word_phase_early`` and ``word_phase_late`` (clk500 at −50 and +50 ps); ``rx_deser_tb`` at both ends; a scratch copy with the old sampled toggle
+     - RESULT_V4
+   * - V5
+     - Four cases could not fail: ``reset_in_reset`` checked codes that were 0 without any reset, ``far_end_absent`` took any cause, ``calibration_noise`` asserted nothing on the zeros, ``settling`` was normal training without noise; the reset test judged nothing of its own.
+     - medium
+     - ``far_end_absent`` asserts NO_SIGNAL; ``calibration_noise`` asserts zero codes within a level and at most one refusal in 50, against the bound of one in 1000; ``reset_in_reset`` writes 20 codes that are not +0 through the override before the reset; ``settling`` has every load three way periods late, 1.5 ns of settling and 4.5 mV of noise; the reset test checks every output while reset is held and fails on any of its own results.
+     - the ``logic`` bench; each changed case run once on a scratch copy with a slip it should catch
+     - RESULT_V5
+   * - P1
+     - The DACs' latches have no reset, so calibration's first vote at +0 runs on whatever code a latch held at power-up.
+     - high
+     - RESET loads all four ways with +0 (the reset and a restart both start a load of every way), and calibration takes no vote before its way has settled after that load.
+     - the bank model's latches start at seeded random codes that survive reset; ``reset_in_reset``; a scratch copy that skips the reset load
+     - RESULT_P1
+   * - P2
+     - A wait counted from the code change reads decisions made before the code acts, a word and more later.
+     - high
+     - Every wait counts from ``code_load``'s fall: a way's decisions count from the third word after it (the word register and the engine's or dfe_select's register), plus WAIT words (register, 0 by default, since the update bench measured every step settled before ``ld`` fell).
+     - the planted fault ``logic_wait_from_change`` (the wait counted from the change); the ``settling`` case
+     - RESULT_P2
+   * - P3
+     - A way's mean zero less the bank's has σ 1.74 LSB, so ±6 LSB refuses 2 to 6 good dies in 1000, the same dies at every retrain.
+     - medium
+     - Each way's mean zero within ±8 levels of the bank's mean, the bank's within ±6 of the middle of the line.
+     - ``calibration_noise`` (50 calibrations, 3.0 mV rms)
+     - RESULT_P3
+   * - W7
+     - With the trained codes the model's eye was 8 to 14 % shorter than with exact thresholds, the S thresholds missing their targets by up to 6.2 mV at ff.
+     - medium
+     - Each level is averaged over 32 sign-sign steps of one level; T is rounded to the nearest level, a half away from zero; a noisy last search step no longer leaves a zero a level off (notes/calibration-search-last-step.md). The model bench prints the eye height at 1e-12 with the trained codes and with exact thresholds.
+     - ``eye_height_ratio_pct`` of the ``model`` bench at tt, ss and ff
+     - RESULT_W7
+   * - Q5
+     - A −0 that the logic wrote ran as +0, a level higher, in the model and the lane, since codes passed as signed integers.
+     - medium
+     - Codes travel as 7-bit sign-magnitude fields, −0 included, from the logic to the bank model, the model and every deck (``model/codes.py``); the bank model takes its code line from the parameters (``zero_step``: 0 today, 1 on the half-unit DAC).
+     - ``tests/test_code_decks.py`` (a −0 in the training result reaches the lane's deck as s = 1, m = 0); the ``logic`` bench's cases on both code lines
+     - RESULT_Q5

@@ -13,24 +13,33 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import blocks, characterise, lane, measure, sar, spicerun
+from . import blocks, characterise, codes, lane, measure, sar, spicerun
 from .blocks import CM, NCMP, NSLICE, NWAY, UI
 from .characterise import cpu_seconds
-from .codes import from_signed
 from .measure import MeasureError
 
 DIES = ((20262, "idle"), (20263, "idle"), (20264, "1010"))
 
-# offset_cal's search, codes held as code + 64
-OFFSET = 64
-REACH = 63
+# offset_cal's walk, along the DAC's 128 levels
+PLUS_ZERO = 64                # the level of +0, where each comparator's search starts
 STEPS = 7
+NFIRE = 8                     # firings of a comparator in a word
+PAIR_WORDS = 4                # words counted at each level of the pair
+SHIFTS = 2
 QUIET_STEP = 4
+DISSENT = 1                   # of NFIRE, at each quiet level
+WAY_SPREAD = 8                # levels from a way's mean zero to the bank's
+BANK_SPREAD = 6               # levels from the bank's mean zero to the middle, 63.5
 ZERO_OUT_OF_REACH = 1
+INPUT_NOT_QUIET = 2
+INPUT_NOT_QUIET_WAY = 3
+BANK_INDEX = 31
+TURNS = [NCMP * (t % NWAY) + t // NWAY for t in range(NSLICE)]
 
 
 class SearchFailed(MeasureError):
-    """offset_cal would end in FAIL: its cause and the lowest comparator refused."""
+    """offset_cal would end in FAIL: its cause and index (a comparator, a way, or
+    BANK_INDEX for the bank)."""
 
     def __init__(self, message, cause, index):
         super().__init__(message)
@@ -38,85 +47,184 @@ class SearchFailed(MeasureError):
         self.index = index
 
 
-class Search:
-    """offset_cal's zero-code search for the 20 comparators of one bank.
+class _Walk:
+    """One comparator's part of the search."""
 
-    Each step takes, for every comparator, the count of ones among the decisions
-    taken at its present code. Seven steps decide one bit each; the last two codes
-    lo and hi are then decided again, and the nearer one is kept: hi unless the ones
-    at both together fall short of the decisions at one (a tie keeps hi). A search
-    that finds no crossing, or a zero within QUIET_STEP of an end, fails."""
-
-    def __init__(self, count=NSLICE):
-        self.trial = np.full(count, OFFSET, int)
-        self.zero = np.full(count, OFFSET, int)
-        self.tally = np.zeros(count, int)
-        self.per_code = None
-        self.step = 0
+    def __init__(self, index):
+        self.index = index
+        self.level = PLUS_ZERO
         self.phase = "search"
+        self.step = 0
+        self.base = 0
+        self.low = None
+        self.tallies = [None, None]
+        self.per_level = None
+        self.shifts = 0
+        self.nearest = None
+        self.failure = None
 
-    @property
-    def done(self):
-        return self.phase == "done"
+    def take(self, ones, total):
+        if self.phase == "search":
+            bit = PLUS_ZERO >> self.step
+            if 2 * ones > total:
+                self.base += bit
+            if self.step < STEPS - 1:
+                self.step += 1
+                self.level = self.base + bit // 2
+            elif self.base + 1 > codes.FIELDS - 1:
+                self._refuse(ZERO_OUT_OF_REACH, "it decided 1 up to +63")
+            elif self.base + 1 < 2:
+                self._refuse(ZERO_OUT_OF_REACH, "it decided 0 down to -62")
+            else:
+                self.low = self.base
+                self.phase = "pair"
+        elif self.phase == "pair":
+            self._count(ones, total)
+        elif self.phase == "quiet above":
+            if ones * NFIRE > DISSENT * total:
+                self._refuse(INPUT_NOT_QUIET, f"{ones} of {total} decisions are 1 at {self._text(self.level)},"
+                             f" above its zero")
+            else:
+                self.level = self.nearest - QUIET_STEP
+                self.phase = "quiet below"
+        elif self.phase == "quiet below":
+            if (total - ones) * NFIRE > DISSENT * total:
+                self._refuse(INPUT_NOT_QUIET, f"{total - ones} of {total} decisions are 0 at {self._text(self.level)},"
+                             f" below its zero")
+            else:
+                self.level = self.nearest
+                self.phase = "passed"
+
+    def _count(self, ones, total):
+        if self.per_level is None:
+            self.per_level = total
+        elif total != self.per_level:
+            raise MeasureError(f"{blocks.slice_name(self.index)}: {total} decisions at one level of the pair"
+                               f" against {self.per_level} at the other")
+        side = self.level - self.low
+        self.tallies[side] = ones
+        if self.tallies[1 - side] is None:
+            self.level = self.low + 1 - side
+            return
+
+        low, high = self.tallies
+        if self.shifts < SHIFTS and 2 * high > total and 2 * low >= total and self.low < codes.FIELDS - 2:
+            self.low += 1
+            self.tallies = [high, None]
+            self.level = self.low + 1
+            self.shifts += 1
+        elif self.shifts < SHIFTS and 2 * low < total and 2 * high <= total and self.low > 0:
+            self.low -= 1
+            self.tallies = [None, low]
+            self.level = self.low
+            self.shifts += 1
+        else:
+            self.nearest = self.low + int(low + high >= total)
+            if not QUIET_STEP <= self.nearest <= codes.FIELDS - 1 - QUIET_STEP:
+                self._refuse(ZERO_OUT_OF_REACH, f"its zero {self._text(self.nearest)} lies within {QUIET_STEP}"
+                             " levels of an end")
+            else:
+                self.level = self.nearest + QUIET_STEP
+                self.phase = "quiet above"
+
+    @staticmethod
+    def _text(level):
+        return codes.text(codes.from_level(level))
+
+    def _refuse(self, cause, why):
+        self.phase = "failed"
+        self.failure = SearchFailed(f"{blocks.slice_name(self.index)}: {why}", cause, self.index)
+
+
+class Search:
+    """offset_cal's walk for the 20 comparators of one bank, along the DAC's 128
+    levels, its codes given as fields.
+
+    offset_cal takes the comparators in turn, w0k0, w1k0, w2k0, w3k0, w0k1 and on.
+    Here they run side by side, a step each at every take(): each comparator's
+    decisions depend on its own code alone, so the zero codes and the failure
+    named come out as they would in turn. Each step takes, for every comparator,
+    the count of ones among the decisions at its present level (a word of NFIRE in
+    the logic, and PAIR_WORDS words at each level of the pair).
+
+    From +0, seven steps of bisection find the lowest level whose majority is 0.
+    The pair of levels below it and at it are counted, the last step's level
+    first. While the pair's upper level still reads mostly 1, or its lower level
+    mostly 0, the pair moves a level that way, at most SHIFTS times. The lower
+    level is kept when the ones at both fall short of the decisions at one,
+    else the upper (a tie keeps the upper). The zero must read quiet QUIET_STEP
+    levels above and below it, with at most DISSENT of NFIRE decisions the other
+    way. Last, each way's mean zero must lie within WAY_SPREAD levels of the
+    bank's, and the bank's within BANK_SPREAD of 63.5, midway between -0 and +0.
+    A failure raises SearchFailed with offset_cal's cause and index: the
+    comparator first in turn, then the first way, then BANK_INDEX."""
+
+    def __init__(self):
+        self.walks = [_Walk(i) for i in range(NSLICE)]
+        self.zero = None
+        self.done = False
+
+    def levels(self):
+        return np.array([walk.level for walk in self.walks])
 
     def codes(self):
-        return self.trial - OFFSET
+        """The fields each comparator is to be at for the next step."""
+        return codes.from_level(self.levels())
+
+    def counting(self):
+        """The comparators whose next step counts a level of the pair."""
+        return np.array([walk.phase == "pair" for walk in self.walks])
 
     def take(self, ones, total=1):
-        """Move on from the ones among `total` decisions at each comparator's present code."""
-        ones = np.asarray(ones)
-        if ones.shape != self.trial.shape or not np.issubdtype(ones.dtype, np.integer):
-            raise MeasureError(f"the search needs {self.trial.size} whole counts of ones, not {ones!r}")
-        if total < 1 or np.any(ones < 0) or np.any(ones > total):
-            raise MeasureError(f"counts of ones must lie within 0..{total}")
-        ones = ones.astype(int)
-
-        if self.phase == "search":
-            vote = (2 * ones > total).astype(int)
-            if self.step < STEPS - 1:
-                bit = OFFSET >> self.step
-                self.trial = (self.trial & ~bit) | (vote * bit) | (bit >> 1)
-                self.step += 1
-                return
-            upper = ((self.trial & ~1) | vote) + 1
-            self._refuse((upper > OFFSET + REACH) | (upper < OFFSET - REACH + 1), upper - 1,
-                         "its search found no crossing within reach")
-            self.zero = upper
-            self.trial = upper - 1
-            self.tally[:] = 0
-            self.phase = "low"
-        elif self.phase == "low":
-            self.tally += ones
-            self.per_code = total
-            self.trial = self.zero.copy()
-            self.phase = "high"
-        elif self.phase == "high":
-            if total != self.per_code:
-                raise MeasureError(f"{total} decisions at hi against {self.per_code} at lo")
-            nearest = self.zero - (self.tally + ones < total).astype(int)
-            self._refuse((nearest > OFFSET + REACH - QUIET_STEP) | (nearest < OFFSET - REACH + QUIET_STEP), nearest,
-                         "its zero lies within the quiet step of the end of reach")
-            self.zero = nearest
-            self.trial = nearest.copy()
-            self.phase = "done"
-        else:
+        """Move on from the ones among `total` decisions (one number, or one a
+        comparator) at each comparator's present level."""
+        if self.done:
             raise MeasureError("the search is already done")
+        ones = np.asarray(ones)
+        try:
+            total = np.broadcast_to(np.asarray(total), (NSLICE,))
+        except ValueError:
+            raise MeasureError(f"the search needs one total or {NSLICE}, not {total!r}") from None
+        if ones.shape != (NSLICE,) or ones.dtype.kind not in "iu" or total.dtype.kind not in "iu":
+            raise MeasureError(f"the search needs {NSLICE} whole counts of ones, not {ones!r}")
+        if np.any(total < 1) or np.any(ones < 0) or np.any(ones > total):
+            raise MeasureError("counts of ones must lie within 0..total")
 
-    def _refuse(self, refused, shifted, why):
-        if refused.any():
-            index = int(np.argmax(refused))
-            self.phase = "failed"
-            raise SearchFailed(f"{blocks.slice_name(index)}: {why} (code {int(shifted[index]) - OFFSET})",
-                               ZERO_OUT_OF_REACH, index)
+        for walk in self.walks:
+            if walk.phase not in ("passed", "failed"):
+                walk.take(int(ones[walk.index]), int(total[walk.index]))
+        self._judge()
+
+    def _judge(self):
+        for i in TURNS:
+            if self.walks[i].phase == "failed":
+                self.done = True
+                raise self.walks[i].failure
+            if self.walks[i].phase != "passed":
+                return
+
+        # sums kept whole, against the mean of -0 and +0 at 63.5
+        self.done = True
+        self.zero = self.codes()
+        zero = codes.level(self.zero)
+        ways = zero.reshape(NWAY, NCMP).sum(axis=1)
+        bank = int(ways.sum())
+        for w in range(NWAY):
+            if abs(NWAY * int(ways[w]) - bank) > NSLICE * WAY_SPREAD:
+                raise SearchFailed(f"way {w}: its mean zero lies {ways[w] / NCMP - bank / NSLICE:+.2f} levels from"
+                                   " the bank's", INPUT_NOT_QUIET_WAY, w)
+        if abs(2 * bank - NSLICE * (codes.FIELDS - 1)) > 2 * NSLICE * BANK_SPREAD:
+            raise SearchFailed(f"the bank's mean zero lies at level {bank / NSLICE:.2f}", INPUT_NOT_QUIET_WAY,
+                               BANK_INDEX)
 
 
-def zero_codes(decide, count=NSLICE):
-    """Run the search to its end on decide(codes) -> (ones, total). Returns the zero codes."""
-    search = Search(count)
+def zero_codes(decide):
+    """Run the search to its end on decide(fields, counting) -> (ones, total), with
+    counting as Search.counting(). Returns the zero fields."""
+    search = Search()
     while not search.done:
-        ones, total = decide(search.codes())
-        search.take(ones, total)
-    return search.codes()
+        search.take(*decide(search.codes(), search.counting()))
+    return search.zero
 
 
 # ---- the search on transistors --------------------------------------------------------
@@ -170,18 +278,18 @@ def far_end_lines(kind, stop):
     return lines
 
 
-def _instance(codes, dvt):
+def _instance(fields, dvt):
     """rx_slice with cal_en high, the way clocks on ck4_w, every latch a open and latch b shut."""
     clocks = [f"ck4_{w}" for w in range(NWAY)] + ["chi", "clo"] * NWAY
-    text = blocks._rx_instance(from_signed(codes), dvt, clocks)
+    text = blocks._rx_instance(fields, dvt, clocks)
     head = "Xrx padp padn clo ibias "
     if not text.startswith(head):
         raise MeasureError("the receiver's instance no longer starts with its pads, cal_en and ibias")
     return "Xrx padp padn chi ibias " + text[len(head):]
 
 
-def search_deck(corner, title, codes, dvt, far_end, edge0, nodeset=(), operating_point=False):
-    """One step of the search: the receiver at `codes`, TRIALS trials from way 0's edge
+def search_deck(corner, title, fields, dvt, far_end, edge0, nodeset=(), operating_point=False):
+    """One step of the search: the receiver at code `fields`, TRIALS trials from way 0's edge
     at edge0. With operating_point, the deck only writes its operating point."""
     plan = lane.clock_plan(edge0)
     stop = plan[f"ck4_{NWAY - 1}"][0] + (TRIALS - 1) * blocks.PERIOD + blocks.READ + 5e-12
@@ -190,7 +298,7 @@ def search_deck(corner, title, codes, dvt, far_end, edge0, nodeset=(), operating
     lines += far_end_lines(far_end, stop)
     for w in range(NWAY):
         lines += lane._pulse(f"ck4_{w}", f"ck4_{w}", *plan[f"ck4_{w}"])
-    lines.append(_instance(codes, dvt))
+    lines.append(_instance(fields, dvt))
     for w in range(NWAY):
         lines += blocks.code_load_lines(f"cl{w}")
         lines.append(f".ic v(xrx.xway{w}.ld)={corner.vdd:.6g}")
@@ -257,50 +365,52 @@ def read_raw(text):
 
 
 def dac_sweep(corner, values):
-    """Every internal node of ref_dac7 at each code -63..63, in precharge, with its ports
-    at the receiver's operating point: {code: {node: V}}. One .dc sweep drives the code
-    bits from the swept value."""
+    """Every internal node of ref_dac7 at each of its 128 codes, in precharge, with its
+    ports at the receiver's operating point: {field: {node: V}}. One .dc sweep along
+    the levels drives the code bits from the swept value."""
     name = "offset_dac"
     slicer = "xrx.xway0.xs0"
     ports = {"dp": f"{slicer}.dp", "dn": f"{slicer}.dn", "clk": "xrx.xway0.clk4", "vbn": "xrx.vbn_dac"}
     missing = [node for node in ports.values() if node not in values]
     if missing:
         raise MeasureError(f"the operating point has no {', '.join(missing)}")
-    lines = [spicerun.preamble(corner, name, levels=[]), "Vdd vdd 0 {vdd}", "Vcode code 0 0"]
+    lines = [spicerun.preamble(corner, name, levels=[]), "Vdd vdd 0 {vdd}", "Vlevel n_level 0 0"]
     lines += [f"V{port} {port} 0 {values[node]:.9g}" for port, node in ports.items()]
-    lines.append("Bs s 0 V = {vdd} * (v(code) < 0 ? 1 : 0)")
+    magnitude = "(v(n_level) > 63.5 ? v(n_level) - 64 : 63 - v(n_level))"
+    lines.append("Bs s 0 V = {vdd} * (v(n_level) < 63.5 ? 1 : 0)")
     for b in range(6):
-        lines.append(f"Bm{b} m{b} 0 V = {{vdd}} * (floor((abs(v(code)) + 0.25) / {2 ** b})"
-                     f" - 2 * floor((abs(v(code)) + 0.25) / {2 ** (b + 1)}))")
+        lines.append(f"Bm{b} m{b} 0 V = {{vdd}} * (floor(({magnitude} + 0.25) / {2 ** b})"
+                     f" - 2 * floor(({magnitude} + 0.25) / {2 ** (b + 1)}))")
     lines += ["Xd dp dn clk s m5 m4 m3 m2 m1 m0 vbn vdd 0 ref_dac7", SHUNT]
-    lines += [".control", "set filetype=ascii", "dc Vcode -63 63 1", f"write {name}.raw",
+    lines += [".control", "set filetype=ascii", f"dc Vlevel 0 {codes.FIELDS - 1} 1", f"write {name}.raw",
               *spicerun.ENDING, ".endc", ".end"]
     spicerun.run(corner, name, "\n".join(lines) + "\n")
     path = corner.folder / f"{name}.raw"
     if not path.is_file():
         raise MeasureError(f"the DAC's sweep wrote no {path.name}")
     names, table = read_raw(path.read_text())
-    codes = table[:, names.index("v(code)")] if "v(code)" in names else None
-    if codes is None or not np.allclose(codes, np.arange(-63, 64)):
-        raise MeasureError("the DAC's sweep does not step through the codes -63..63")
+    levels = np.arange(codes.FIELDS)
+    if "v(n_level)" not in names or not np.allclose(table[:, names.index("v(n_level)")], levels):
+        raise MeasureError("the DAC's sweep does not step through the levels 0..127")
     inside = {k: n[5:-1] for k, n in enumerate(names) if n.startswith("v(xd.") and "#" not in n}
-    return {code: {node: float(table[row, k]) for k, node in inside.items()} for row, code in enumerate(range(-63, 64))}
+    return {int(field): {node: float(table[row, k]) for k, node in inside.items()}
+            for row, field in enumerate(codes.from_level(levels))}
 
 
-def nodesets(values, sweep, codes):
-    """.nodeset lines for a run at `codes`: the receiver's operating point at code 0,
+def nodesets(values, sweep, fields):
+    """.nodeset lines for a run at code `fields`: the receiver's operating point at +0,
     each reference's own nodes from the sweep at its code. From these the operating
     point takes a few iterations; from scratch it needs gmin stepping and costs a
     quarter of a run."""
     lines = [f".nodeset v({node})={value:.9g}" for node, value in values.items() if ".xdac." not in node]
-    for i, code in enumerate(codes):
+    for i, field in enumerate(fields):
         way, k = divmod(i, NCMP)
-        lines += [f".nodeset v(xrx.xway{way}.xs{k}.xdac.{node})={value:.9g}" for node, value in sweep[int(code)].items()]
+        lines += [f".nodeset v(xrx.xway{way}.xs{k}.xdac.{node})={value:.9g}" for node, value in sweep[int(field)].items()]
     return lines
 
 
 def operating_point(corner):
-    """(the receiver's operating point in calibration at code 0, its references' nodes
+    """(the receiver's operating point in calibration at +0, its references' nodes
     at every code), or None where either can't be had: each run then finds its
     operating point from scratch."""
     name = "offset_op"
@@ -353,8 +463,8 @@ def read_trials(text, trials, vdd, name):
 class Calibration:
     seed: int
     far_end: str
-    zero: np.ndarray | None     # signed codes found, or None where the search failed
-    codes: list                 # codes of each step
+    zero: np.ndarray | None     # zero fields found, or None where the search failed
+    codes: list                 # fields of each step
     decided: list               # decisions of each step
     bank: np.ndarray            # the bank's input at each way's sampling instant, each step's deciding trial, V
     common: np.ndarray          # its common mode, V
@@ -370,7 +480,7 @@ def calibrate(corner, seed, far_end, edge0, start):
     started from `start` (operating_point's)."""
     dvt = blocks.mismatch(seed)
     search = Search()
-    codes, decided, bank, common = [], [], [], []
+    tried, decided, bank, common = [], [], [], []
     failure = None
     while not search.done:
         name = f"d{seed}_step{len(decided)}"
@@ -386,7 +496,7 @@ def calibrate(corner, seed, far_end, edge0, start):
             print(f"{name}: {error}; run again without nodesets")
             text = search_run(corner, name + "_again", search.codes(), dvt, far_end, edge0, [])
         bits, seen, level = read_trials(text, TRIALS, corner.vdd, f"die {seed}, step {len(decided)}")
-        codes.append(search.codes())
+        tried.append(search.codes())
         decided.append(bits[-1])
         bank.append(seen[-1])
         common.append(level[-1])
@@ -395,12 +505,12 @@ def calibrate(corner, seed, far_end, edge0, start):
         except SearchFailed as error:
             failure = f"die {seed}: {error}"
             break
-    return Calibration(seed, far_end, None if failure else search.codes(), codes, decided,
+    return Calibration(seed, far_end, None if failure else search.zero, tried, decided,
                        np.array(bank), np.array(common), failure)
 
 
-def search_run(corner, name, codes, dvt, far_end, edge0, hint, minutes=RUN_MINUTES):
-    deck = search_deck(corner, name, codes, dvt, far_end, edge0, hint)
+def search_run(corner, name, fields, dvt, far_end, edge0, hint, minutes=RUN_MINUTES):
+    deck = search_deck(corner, name, fields, dvt, far_end, edge0, hint)
     text, _ = spicerun.run_line_deck(corner, name, deck, blocks.TSTEP, blocks.TSTEP_LINE, minutes=minutes)
     return text
 
@@ -462,13 +572,12 @@ def residuals(corner, calibration):
     center = np.repeat(np.mean(calibration.bank, axis=0), NCMP)
     name = f"r{calibration.seed}"
     try:
-        found = sar.input_search(corner, name, from_signed(calibration.zero), dvt, center, RESIDUAL_HALF,
-                                 RESIDUAL_STEPS)
+        found = sar.input_search(corner, name, calibration.zero, dvt, center, RESIDUAL_HALF, RESIDUAL_STEPS)
         return found, RESIDUAL_STEPS + 1
     except MeasureError as error:
         print(f"die {calibration.seed}: {error}; searching again over +-{blocks.VTH_BRACKET * 1e3:.0f} mV")
-    found = sar.input_search(corner, name + "w", from_signed(calibration.zero), dvt, np.zeros(NSLICE),
-                             blocks.VTH_BRACKET, WIDE_STEPS)
+    found = sar.input_search(corner, name + "w", calibration.zero, dvt, np.zeros(NSLICE), blocks.VTH_BRACKET,
+                             WIDE_STEPS)
     return found, RESIDUAL_STEPS + 1 + WIDE_STEPS + 1
 
 
@@ -504,7 +613,7 @@ def report(corner, calibrations, found, edge0, tone):
               f" common mode {np.mean(cal.common):.4f} V")
         print("  slice  offset_drawn_mV  zero_code  residual_mV")
         for i in range(NSLICE):
-            zero = f"{int(cal.zero[i]):+4d}" if cal.zero is not None else "   -"
+            zero = f"{codes.text(cal.zero[i]):>4}" if cal.zero is not None else "   -"
             residual = f"{found[cal.seed][i] * 1e3:+7.2f}" if cal.seed in found else "      -"
             print(f"  {blocks.slice_name(i)}  {(dvt[i, 0] - dvt[i, 1]) * 1e3:+7.2f}  {zero}  {residual}")
         steps = " ".join("".join(str(int(b)) for b in bits) for bits in cal.decided)

@@ -51,7 +51,7 @@ def test_prbs7(tmp_path):
 
 def test_ss_adapt(tmp_path):
     result = bench(tmp_path, "ss_adapt_tb", ["ss_adapt"])
-    assert (result.passes, result.fails) == (106, 0)
+    assert (result.passes, result.fails) == (107, 0)
 
 
 def test_train_seq(tmp_path):

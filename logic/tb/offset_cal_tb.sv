@@ -36,6 +36,7 @@ module offset_cal_tb;
   logic [4:0]   write_index;
   logic [6:0]   write_level;
   logic [139:0] zero;
+  logic [19:0]  zero_valid;
   logic         done;
   logic         fail;
   logic [3:0]   cause;
@@ -53,6 +54,7 @@ module offset_cal_tb;
     .write_index (write_index),
     .write_level (write_level),
     .zero        (zero),
+    .zero_valid  (zero_valid),
     .done        (done),
     .fail        (fail),
     .cause       (cause),
@@ -89,6 +91,7 @@ module offset_cal_tb;
   int planned_cause;
   int planned_comparator;
   int planned_done;
+  bit planned_valid [NCOMP];
   int vote_word;
   int last_move [NWAY];
   bit switched;
@@ -210,6 +213,8 @@ module offset_cal_tb;
     switched           = 1'b1;
     for (int v = 0; v < NWAY; v++)
       last_move[v] = -1;
+    for (int k = 0; k < NCOMP; k++)
+      planned_valid[k] = 1'b0;
 
     for (int turn = 0; turn < NCOMP; turn++) begin
       i = NCMP * (turn % NWAY) + turn / NWAY;
@@ -278,6 +283,7 @@ module offset_cal_tb;
         return;
       end
       move(i, nearest);
+      planned_valid[i] = 1'b1;
       switched = 1'b1;
     end
 
@@ -325,6 +331,14 @@ module offset_cal_tb;
           && (planned_cause == PASSED || planned_comparator == want_index),
           $sformatf("%s: done %0d fail %0d cause %0d index %0d, expected cause %0d index %0d (plan %0d %0d)",
                     label, done, fail, cause, index, want_cause, want_index, planned_cause, planned_comparator));
+
+    // zeros valid for the comparators passed, and known where the test gives them
+    wrong = 0;
+    for (int i = 0; i < NCOMP; i++)
+      if (zero_valid[i] !== planned_valid[i])
+        wrong++;
+    check(wrong == 0, $sformatf("%s: zero_valid %h off the comparators passed in %0d places", label, zero_valid,
+                                wrong));
 
     if (zeros_known) begin
       wrong = 0;
@@ -491,8 +505,8 @@ module offset_cal_tb;
     crossing[1]  = LEVELS;
     check_run("always 0", ZERO_OUT_OF_REACH, 15, 1'b0);
     spread_bank();
-    crossing[6] = 2;
-    check_run("zero at level 2", ZERO_OUT_OF_REACH, 6, 1'b0);
+    crossing[6] = 3;
+    check_run("zero at level 3", ZERO_OUT_OF_REACH, 6, 1'b0);
     spread_bank();
     crossing[17] = 124;
     check_run("zero at level 124", ZERO_OUT_OF_REACH, 17, 1'b0);

@@ -153,17 +153,17 @@ module prbs7_tb;
     end
     check(!locked, "all-one stream locked");
 
-    // the counters saturate
+    // the counters saturate, errors at 16 bits and words at 24
     repeat (3) send(prbs_word());
     check(lock == 1'b1, "no lock ahead of the saturation case");
-    force dut.errors_q = 32'hFFFF_FFF0;
-    force dut.words_q  = 32'hFFFF_FFFF;
+    force dut.errors_q = 16'hFFF0;
+    force dut.words_q  = 24'hFF_FFFF;
     #1;
     release dut.errors_q;
     release dut.words_q;
     send(~prbs_word());
-    check(errors == 32'hFFFF_FFFF, $sformatf("errors did not saturate: %08h", errors));
-    check(words == 32'hFFFF_FFFF, $sformatf("words did not saturate: %08h", words));
+    check(errors == 32'h0000_FFFF, $sformatf("errors did not saturate: %08h", errors));
+    check(words == 32'h00FF_FFFF, $sformatf("words did not saturate: %08h", words));
 
     $display("pass = %0d", passes);
     $display("fail = %0d", misses);

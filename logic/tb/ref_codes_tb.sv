@@ -95,8 +95,14 @@ module ref_codes_tb;
   endtask
 
   task automatic wait_idle();
-    while (idle !== 4'b1111)
+    int words;
+    words = 0;
+    while (idle !== 4'b1111 && words < 100) begin
       @(negedge clk);
+      words++;
+    end
+    if (idle !== 4'b1111)
+      check(1'b0, $sformatf("ways idle %b after 100 words", idle));
   endtask
 
   task automatic written(input int word_of_way0, input int word_of_way1, input int word_of_way2,

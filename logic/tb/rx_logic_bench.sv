@@ -3,6 +3,7 @@
 module rx_logic_bench;
 
   localparam time HALF_2G    = 250;
+  localparam int  HALF_PS    = 250;
   localparam time LINE_DELAY = 20;
   localparam int  NSLOT      = 8;
   localparam int  SLOT_BITS  = 40;
@@ -61,8 +62,9 @@ module rx_logic_bench;
       clk500_early = 1'b0;
   end
 
+  // the delay in signed ps: an early clk500 (a negative skew) must not wrap
   always @(clk500_early)
-    clk500 <= #(HALF_2G + clk500_skew) clk500_early;
+    clk500 <= #(HALF_PS + clk500_skew) clk500_early;
 
   rx_logic dut (
     .clk2g    (clk2g),

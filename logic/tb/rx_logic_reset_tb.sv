@@ -332,6 +332,7 @@ module rx_logic_reset_tb;
                                       fail));
   endtask
 
+  // rst_n falls and rises away from every clock edge
   task automatic hold_reset();
     @(posedge clk500);
     #(HALF_2G + 37);

@@ -25,6 +25,7 @@ module ss_adapt_tb;
   logic [1:0]   data_last  = '0;
   logic [139:0] zero       = '0;
   logic [3:0]   settled    = '1;
+  logic [3:0]   soon       = '1;
   logic         write;
   logic [4:0]   write_index;
   logic [6:0]   write_level;
@@ -64,9 +65,9 @@ module ss_adapt_tb;
   int          write_count = 0;
   int          unsettled_writes = 0;
   int          stray_writes = 0;
-  int          first_index [4];
-  int          first_word [4];
-  int          first_level [4];
+  int          first_index [NWAY];
+  int          first_word [NWAY];
+  int          first_level [NWAY];
   int          sweeps [NWAY];
   int          final_word [NWAY];
   int          final_level [NWAY];
@@ -126,8 +127,10 @@ module ss_adapt_tb;
     return zero_s[w][k] + int'(round_away(noiseless_trim(w, k)));
   endfunction
 
+  // E ends at its zero plus half the span of the last pair
   function automatic int expected_e(input int w);
-    return int'($floor((tracked(w, 1.0, 0) + tracked(w, 1.0, NSPEC - 1)) / 2.0 + 0.5));
+    return zero_e[w]
+         + int'($floor((tracked(w, 1.0, NSPEC - 1) - tracked(w, -1.0, NSPEC - 1)) / 2.0 + 0.5));
   endfunction
 
   function automatic real target_s(input int w, input int k);
@@ -135,7 +138,7 @@ module ss_adapt_tb;
   endfunction
 
   function automatic real target_e(input int w);
-    return h0 + true_zero[w];
+    return h0 + real'(zero_e[w]);
   endfunction
 
   function automatic real distance(input int code_level, input real target);
@@ -160,7 +163,7 @@ module ss_adapt_tb;
       w = write_index / NCMP;
       k = write_index % NCMP;
       if (!settled[w]) unsettled_writes++;
-      if (write_count < 4) begin
+      if (write_count < NWAY) begin
         first_index[write_count] = write_index;
         first_word[write_count]  = words;
         first_level[write_count] = write_level;
@@ -216,8 +219,10 @@ module ss_adapt_tb;
     data      <= bits;
     err       <= answers;
     data_last <= sent_last;
-    for (int v = 0; v < NWAY; v++)
+    for (int v = 0; v < NWAY; v++) begin
       settled[v] <= (quiet[v] == 0);
+      soon[v]    <= (quiet[v] <= 1);
+    end
     sent_last = bits[31:30];
   end
 
@@ -316,6 +321,7 @@ module ss_adapt_tb;
   initial begin : run_cases
     int taken;
     int written;
+    logic [NWAY-1:0] served;
     int positive_whole;
     int negative_whole;
     int positive_half;
@@ -355,7 +361,8 @@ module ss_adapt_tb;
     check(positive_whole > 0 && negative_whole > 0 && positive_half > 0 && negative_half > 0,
           "levels do not exercise the rounding of T");
 
-    // one way a word, the lowest first, each from E at its zero; nothing without run
+    // the four ways in turn on four words, each from E at its zero; nothing without run
+    served = '0;
     begin_training(1'b0);
     repeat (QUIET) @(negedge clk);
     check(write_count == 0, $sformatf("%0d writes with run low", write_count));
@@ -363,11 +370,14 @@ module ss_adapt_tb;
     wait_end(taken);
     check(done && !fail, $sformatf("known levels: done %0d fail %0d cause %0d index %0d after %0d words",
                                    done, fail, cause, index, taken));
-    for (int n = 0; n < NWAY; n++)
-      check(first_index[n] == NCMP * n + NSPEC && first_word[n] == first_word[0] + n
-            && first_level[n] == zero_e[n],
+    for (int n = 0; n < NWAY; n++) begin
+      served[first_index[n] / NCMP] = 1'b1;
+      check(first_index[n] % NCMP == NSPEC && first_word[n] == first_word[0] + n
+            && first_level[n] == zero_e[first_index[n] / NCMP],
             $sformatf("write %0d went to comparator %0d on word %0d at level %0d", n,
                       first_index[n], first_word[n], first_level[n]));
+    end
+    check(served == '1, $sformatf("the first four writes served ways %b", served));
     check_clean("known levels");
     check_exact("known levels");
     check_near("known levels", 1.0);

@@ -16,12 +16,12 @@ bench TX ─ channel ─ pad/term ─ cal sw ─ CTLE1 ─ CTLE2 ─ CTLE3 ─�
 0.8 Vppd   RLGC       200 fF     input   boost   boost   flat   ├─ way1 (4 GHz, 90°)                              ├─ din[39:0]
 100 Ω      −16 dB     taps 0.35  short                          ├─ way2 (180°)                                    │
 15 ps      @ 8 GHz                                              └─ way3 (270°)                                    ┘
-                                                                          ▲ dac_code[139:0], cal_en
+                                                                          ▲ dac_code[139:0], code_load[3:0], cal_en
 rx_logic:                                                                 │
 din ─ rx_deser (clk2g, both edges) ─ 160-bit word @ clk500 ─┬─ dfe_select ─ data[31:0] ─ prbs7 checker
-                                                            ├─ offset_cal (zero codes, cal_en)
-                                                            ├─ ss_adapt × 4 (levels, speculative codes)
-                                                            └─ train_seq, rx_regs (APB) ─ code select ─ code register (clk2g) ─ dac_code
+                                                            ├─ offset_cal (one engine, 20 comparators in turn)
+                                                            ├─ ss_adapt (one datapath, four ways)
+                                                            └─ train_seq, rx_regs (APB) ─ ref_codes (codes and loads) ─ dac_code, code_load
 ```
 
 ## Operating conditions
@@ -58,73 +58,87 @@ decision delay plus the latch's own delay.
 ## Logic (`logic/rx_logic.sv`)
 
 The logic takes the 40 latch lines at 2 GHz, the even lines (latch a) on the
-rising edge of `clk2g` and the odd lines (latch b) on the falling edge, and builds
-a 160-bit word of 32 UIs on each rising edge of `clk500`. `dfe_select` picks
-S(d[n−1], d[n−2]) for every UI, carrying the last two decisions across words, and
-the word leaves on `data`. A PRBS7 checker watches the data. After reset the
-training sequencer calibrates every comparator's zero code with the input short
-on, adapts each way's speculative thresholds from its error comparator, checks the
-link on PRBS7 and drives the 20 codes on `dac_code`.
+rising edge of `clk2g` and the odd lines (latch b) on the falling edge, and shifts
+them through four slots on every rising edge of `clk2g`. On each rising edge of
+`clk500` the word register takes the last four, a 160-bit word of 32 UIs.
+`dfe_select` picks S(d[n−1], d[n−2]) for every UI, carrying the last two decisions
+across words, and the word leaves on `data`. A PRBS7 checker watches the data.
+After reset the training sequencer calibrates every comparator's zero with the
+input short on, adapts each way's speculative thresholds from its error
+comparator and checks the link on PRBS7. `ref_codes` holds each of the 20 codes
+once and drives them on `dac_code` with each way's `code_load`.
 
 | port | direction | width | what |
 |---|---|---|---|
-| clk2g | in | 1 | capture clock, 2 GHz; each rising edge of clk500 falls on one of its falling edges |
-| clk500 | in | 1 | word clock, 500 MHz; may start after reset release |
-| rst_n | in | 1 | asynchronous reset, released in step with each clock |
+| clk2g | in | 1 | capture clock, 2 GHz |
+| clk500 | in | 1 | word clock, 500 MHz; its rising edge within ±50 ps of a falling edge of clk2g at the pins; may start after reset release |
+| rst_n | in | 1 | asynchronous reset; released through two flip-flops on clk500 |
 | din | in | 40 | `din[10w + 2k]` latch line a of comparator k of way w, `din[10w + 2k + 1]` its line b |
-| dac_code | out | 140 | `dac_code[7i +: 7]` = {s, m5 … m0} of comparator i = 5w + k, sign-magnitude, s = 1 negative; from registers on clk2g that take a new code at the word's third clk2g edge, 1250 ps after the clk500 edge that moved it |
+| dac_code | out | 140 | `dac_code[7i +: 7]` = {s, m5 … m0} of comparator i = 5w + k, sign-magnitude, s = 1 negative, −0 (0x40) apart from +0 (0x00); from registers on clk500, +0 at once while rst_n is low; a max-delay path of a word |
+| code_load | out | 4 | way w's load: high for one word, a word after its codes change, the codes held a word after it falls; low at once while rst_n is low; a max-delay path of half a word |
 | cal_en | out | 1 | high: input short on, for calibration |
 | data | out | 32 | `data[u]` the decision of UI u of the word, u = 0 earliest |
 | psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | | APB on clk500 |
-| prdata[31:0], pready, pslverr | out | | APB; no wait states; pslverr on an unmapped or misaligned address |
+| prdata[31:0], pready, pslverr | out | | APB; pready low only while an overridden code waits for its way's load; pslverr on an unmapped or misaligned address, or a code written without CTRL.code_override |
 | trained, fail | out | 1 | the sequencer's state |
+
+The logic counts codes along the DAC's 128 levels: −63 is level 0, −0 level 63,
++0 level 64 and +63 level 127, so −0 and +0 are two levels in every sum, mean and
+comparison, and `ref_codes` writes the sign-magnitude field that the DAC takes.
+"Code 0" is +0 (s = 0, m = 0): the reset load, the search's first trial and the
+value that a CODE register override writes for 0x00; −0 is written as 0x40.
+
+### Code load
+
+A way's codes change on a word edge, one code a write. `code_load[w]` rises on
+the next word edge for one word, and the way's codes hold for a word after it
+falls. The DAC's `code_sync` retimes the load on the way's own clock, so its
+latches take all seven bits together at the start of a precharge (see the
+reference DAC below). A reset loads every way with +0; a restart writes +0
+through the 20 codes, a code a word, and each way loads after its last. Every
+decision that calibration or adaptation uses was made after its way's
+`code_load` fell: a way's decisions count from the third word after the fall (the
+word register and dfe_select's or the calibration engine's own register) plus
+WAIT words. The update bench found every step settled 1.5 ns before `ld` fell at
+tt and ss, so WAIT is 0 at reset.
 
 ### Training
 
 | state | what happens | ends |
 |---|---|---|
-| RESET | every code 0 | after reset release, with CTRL.auto_start set |
-| CAL | cal_en high. Each comparator's zero code by binary search, each vote the 8 decisions of one word; the nearer of the last two codes from 32 decisions at each; a quiet check at ±4 codes with one dissent in 8 allowed; each way's mean zero within ±6 codes of the bank's and the bank's within ±6 of 0 | ADAPT, or FAIL with ZERO_OUT_OF_REACH or INPUT_NOT_QUIET |
-| ADAPT | each way's error comparator tracks the eight levels L(d0, a, b) by sign-sign steps (8 halving to 1, then 16 steps of 1 averaged); T(a, b) = (cE(+1, a, b) + cE(−1, a, b))/2 − zE; S code = zS + T; E at the mean upper level | CHECK, or FAIL with LEVEL_PAST_REACH, CODE_PAST_REACH or NO_SIGNAL |
-| CHECK | PRBS7 lock, then CHECK_WORDS words without an error | TRAINED, or FAIL with NO_LOCK or CHECK_ERRORS |
-| TRAINED | with CTRL.bg_adapt set (the reset value), adaptation keeps sweeping and the codes follow it; clear, the codes are held | a restart or reset |
+| RESET | every code +0, every way loaded | after reset release, with CTRL.auto_start set |
+| CAL | cal_en high. One engine walks the comparators a way at a time in turn (w0k0, w1k0, w2k0, w3k0, w0k1, …). Each zero by a binary search along the 128 levels from +0, each vote the majority of the comparator's 8 decisions in one word; then four words of decisions at each of the two levels about the crossing, the pair moved a level (at most twice) while its upper level reads mostly 1 or its lower mostly 0, and the nearer level kept; a quiet check at ±4 levels with one dissent in 8 allowed; then each way's mean zero within ±8 levels of the bank's and the bank's within ±6 of the middle | ADAPT, or FAIL with ZERO_OUT_OF_REACH, INPUT_NOT_QUIET or INPUT_NOT_QUIET_WAY |
+| ADAPT | One datapath serves the four ways, a way a word in turn. Each way's error comparator tracks its levels in pairs, L(+1, a, b) then L(−1, a, b), for the four S comparators in turn: sign-sign steps from 8, halved at each reversal to 1, then 32 steps of 1 whose levels are averaged. When a pair is done, T(a, b) = (L(+1, a, b) + L(−1, a, b))/2 − zE is rounded to the nearest level, a half away from zero, and S(a, b) = zS + T is written. E ends at zE plus half the last pair's span | CHECK, or FAIL with LEVEL_PAST_REACH, CODE_PAST_REACH or NO_SIGNAL |
+| CHECK | once every way has settled after its last load, PRBS7 lock, then CHECK_WORDS words without an error | TRAINED, or FAIL with NO_LOCK or CHECK_ERRORS |
+| TRAINED | with CTRL.bg_adapt set, adaptation keeps sweeping and the codes follow it; clear (the reset value), the codes are held | a restart or reset |
 | FAIL | codes held, CAUSE names the reason and the comparator or way | a restart or reset |
 
-Every decision that calibration or adaptation uses is taken at least WAIT words
-after the last change of that comparator's code (offset_cal counts a word one
-period after it arrives, and so waits WAIT + 1), so a reference still settling, and the
-decisions already in the capture pipeline, are never counted. A code that would
-pass the end of the reference's reach is a cause, never a clamp. Each state has a
-time-out in clk500 cycles.
+A code that would pass the end of the reference's reach is a cause, never a clamp.
+Each state has a time-out in clk500 cycles.
 
 ### Registers
 
 | address | name | access | reset | fields |
 |---|---|---|---|---|
-| 0x00 | CTRL | rw | 0xA | [0] restart (write 1, reads 0), [1] bg_adapt, [2] code_override, [3] auto_start |
+| 0x00 | CTRL | rw | 0x8 | [0] restart (write 1, reads 0), [1] bg_adapt, [2] code_override, [3] auto_start |
 | 0x04 | STATUS | ro | 0 | [2:0] state (0 RESET, 1 CAL, 2 ADAPT, 3 CHECK, 4 TRAINED, 5 FAIL), [3] trained, [4] fail, [5] prbs_lock, [6] cal_en |
 | 0x08 | CAUSE | ro | 0 | [3:0] cause, [12:8] index (comparator, way, or 31 for the bank) |
-| 0x0C | WAIT | rw | 3 | [7:0] clk500 cycles after a code change before a decision counts |
+| 0x0C | WAIT | rw | 0 | [3:0] words after the third word from code_load's fall before a decision counts |
 | 0x10 | TIMEOUT_CAL | rw | 4096 | [15:0] clk500 cycles |
 | 0x14 | TIMEOUT_ADAPT | rw | 65535 | [15:0] |
 | 0x18 | TIMEOUT_CHECK | rw | 4096 | [15:0] |
 | 0x1C | CHECK_WORDS | rw | 64 | [15:0] |
-| 0x20 | MIN_EYE | rw | 8 | [6:0] least upper-to-lower level span, codes |
-| 0x24 | PRBS_ERRORS | ro, write clears | 0 | [31:0] bit errors while locked, saturating |
-| 0x28 | PRBS_WORDS | ro, write clears | 0 | [31:0] words checked while locked, saturating |
-| 0x2C | TRAIN_CYCLES | ro | 0 | [31:0] clk500 cycles from reset release to TRAINED |
-| 0x40 + 4i | CODE[i] | rw | 0 | read: [6:0] the code the logic drives now (the code register takes it 1250 ps on); write: the override code, driven while CTRL.code_override is set |
-| 0x90 + 4i | ZERO[i] | ro | 0 | [6:0] the zero code found by calibration |
+| 0x20 | MIN_EYE | rw | 8 | [6:0] least span of a pair, L(+1, a, b) − L(−1, a, b), in levels |
+| 0x24 | PRBS_ERRORS | ro, write clears | 0 | [15:0] bit errors while locked, saturating |
+| 0x28 | PRBS_WORDS | ro, write clears | 0 | [23:0] words checked while locked, saturating |
+| 0x2C | TRAIN_CYCLES | ro | 0 | [19:0] clk500 cycles from reset release to TRAINED, saturating |
+| 0x40 + 4i | CODE[i] | rw | 0 | [6:0] the field on dac_code; a write needs CTRL.code_override (else pslverr), holds the engines, waits with pready low until the way's last load is done, and goes out through the load sequence |
+| 0x90 + 4i | ZERO[i] | ro | 0 | [6:0] the zero that calibration found, as a field; +0 until calibration has passed comparator i |
 
-Background adaptation (CTRL.bg_adapt) is on from reset: in TRAINED the error
-comparators keep visiting their ways' eight levels and the speculative codes follow
-them one step at a time. A code change takes effect in the DAC at the start of a
-precharge with all seven bits together (see the reference DAC below), and no
-decision in the update bench saw a threshold outside the old and the new code's
-±0.5 LSB. WAIT covers the settling: the update bench measured 475 ps at ss from a
-code's change to a settled decision, with up to 250 ps more until the way's next
-precharge; the logic's bench models 1 ns of settling at the worst threshold and
-passes from WAIT = 2, so the reset value of 3 leaves a word of margin.
+Background adaptation (CTRL.bg_adapt) is off at reset, since the update bench
+still counts wrong decisions on transistors (pending `bench_update_ci`): in
+TRAINED with it set, the error comparators sweep their levels again and the
+speculative codes follow them, each change through the load sequence.
 
 | cause | name | index |
 |---|---|---|
