@@ -4,7 +4,6 @@ module offset_cal (
   input  logic         clear,
   input  logic         start,
   input  logic [159:0] word,
-  input  logic [3:0]   idle,
   input  logic [3:0]   settled,
   output logic         write,
   output logic [4:0]   write_index,

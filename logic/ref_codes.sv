@@ -67,7 +67,7 @@ module ref_codes (
     end
   end
 
-  assign store       = walking_q || (write && write_index < 5'(NCOMP));
+  assign store       = walking_q || (write && !clear && write_index < 5'(NCOMP));
   assign store_index = walking_q ? walk_q : write_index;
   assign store_level = walking_q ? 7'd64 : write_level;
   assign write_way   = way_of(store_index);

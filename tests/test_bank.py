@@ -20,6 +20,7 @@ from model.bank import (  # noqa: E402
     threshold_errors,
     zero_code_errors,
 )
+from model import codes  # noqa: E402
 from model.measure import prbs7  # noqa: E402
 from model.params import ModelParams, ParamsError  # noqa: E402
 
@@ -45,11 +46,11 @@ def decide_once(bank, codes, time=10 * NS, cal_en=False):
 
 def test_dac_code_sign_magnitude():
     value = (0b1000101 << 21) | (0b0000101 << 28) | (0b0111111 << 133)
-    codes = decode_codes(value)
-    assert codes[3] == -5 and codes[4] == 5 and codes[19] == 63
-    assert np.count_nonzero(codes) == 3
-    assert decode_codes(1 << 6)[0] == 0            # negative zero reads as 0
-    roundtrip = np.linspace(-63, 63, 20).astype(int)
+    fields = decode_codes(value)
+    assert codes.text(fields[3]) == "-5" and codes.text(fields[4]) == "+5" and codes.text(fields[19]) == "+63"
+    assert np.count_nonzero(fields) == 3
+    assert codes.text(decode_codes(1 << 6)[0]) == "-0"      # -0 stays apart from +0
+    roundtrip = np.arange(0, 128, 6)[:20]
     assert np.array_equal(decode_codes(encode_codes(roundtrip)), roundtrip)
 
 
@@ -57,7 +58,7 @@ def test_dac_code_out_of_range_raises():
     with pytest.raises(ValueError):
         decode_codes(1 << 140)
     with pytest.raises(ValueError):
-        encode_codes(np.full(20, 64))
+        encode_codes(np.full(20, 128))
 
 
 # thresholds
@@ -77,17 +78,17 @@ def test_positive_code_raises_threshold():
     bank = Bank(flat_params(h0=5e-3), far_end="static1", seed=1)
     assert not decide_once(bank, np.full(20, 2)).any()       # 6.7 mV over it
     bank = Bank(flat_params(h0=-5e-3), far_end="static1", seed=1)
-    assert decide_once(bank, np.full(20, -2)).all()
+    assert decide_once(bank, np.full(20, codes.from_text("-2"))).all()
     bank = Bank(flat_params(h0=-5e-3), far_end="static1", seed=1)
-    assert not decide_once(bank, np.full(20, -1)).any()
+    assert not decide_once(bank, np.full(20, codes.from_text("-1"))).any()
 
 
 def test_ideal_zero_codes_and_targets():
     offsets = np.zeros(20)
     offsets[0], offsets[1] = -10e-3, 10e-3
     params = flat_params(mid=1e-3, offsets=offsets)
-    zero = ideal_zero_codes(params)
-    assert zero[0] == 4 and zero[1] == -2 and zero[2] == 1    # 11/3.35 = 3.3, -9/3.35 = -2.7
+    zero = [codes.text(z) for z in ideal_zero_codes(params)]
+    assert zero[:3] == ["+4", "-2", "+1"]                    # 11/3.35 = 3.3, -9/3.35 = -2.7, 1/3.35
     cursors = np.zeros((4, 4))
     cursors[:, 1:4] = [80e-3, -16e-3, -4e-3]
     targets = target_thresholds(flat_params(mid=-1e-3, cursors=cursors))
@@ -101,15 +102,20 @@ def test_ideal_zero_codes_and_targets():
 def test_threshold_and_zero_errors():
     cursors = np.zeros((4, 4))
     cursors[:, 1:4] = [80e-3, -16e-3, -4e-3]
-    offsets = np.linspace(-20e-3, 20e-3, 20)
-    params = flat_params(mid=-1e-3, offsets=offsets, cursors=cursors)
-    exact = (target_thresholds(params) - offsets) / LSB
-    assert np.allclose(threshold_errors(params, exact), 0.0)
-    errors = threshold_errors(params, exact + np.arange(20) - 10)
-    assert np.allclose(errors, np.arange(20) - 10)              # a higher code, a higher threshold
+    exact = np.arange(20) - 10                                   # a code a comparator, both signs
+    targets = target_thresholds(flat_params(mid=-1e-3, cursors=cursors))
+    params = flat_params(mid=-1e-3, offsets=targets - LSB * exact, cursors=cursors)
+    assert np.allclose(threshold_errors(params, codes.from_signed(exact)), 0.0)
+    moved = np.array([3, -2] * 10)
+    errors = threshold_errors(params, codes.from_signed(exact + moved))
+    assert np.allclose(errors, moved)                             # a higher code, a higher threshold
     zero = ideal_zero_codes(params)
-    gaps = zero_code_errors(params, zero + np.array([0, 1, -1, 2] * 5))
+    gaps = zero_code_errors(params, codes.from_level(codes.level(zero) + np.array([0, 1, -1, 2] * 5)))
     assert gaps.tolist() == [0, 1, 1, 2] * 5
+    # on the half-unit line -0 and +0 lie half a step either side of the offset
+    half = flat_params(mid=-1e-3, offsets=targets, cursors=cursors)
+    half.zero_step = 1.0
+    assert np.allclose(threshold_errors(half, np.full(20, codes.from_text("-0"))), -0.5)
 
 
 # the bench's data checks
@@ -189,9 +195,21 @@ def test_far_end_switches_to_data():
 # settling
 
 def settling_bank(level):
+    # the latches start at random codes: +0 loaded and settled well before
     bank = Bank(flat_params(h0=level), far_end="static1", seed=1)
-    bank.set_codes(np.zeros(20, int), 0.0)
+    bank.set_codes(np.zeros(20, int), -1e-6)
     return bank
+
+
+def test_latches_start_at_random_codes_that_a_load_replaces():
+    first = Bank(flat_params(), seed=1).codes
+    assert np.count_nonzero(first) > 10 and not np.array_equal(first, Bank(flat_params(), seed=2).codes)
+    assert np.array_equal(first, Bank(flat_params(), seed=1).codes)
+    bank = Bank(flat_params(), seed=1)
+    bank.set_codes(np.zeros(20, int), 0.0)
+    assert not bank.codes.any()
+    with pytest.raises(codes.CodeError):
+        bank.set_codes(np.full(20, -1), 0.0)
 
 
 def test_settling_answers_against_the_new_code_until_its_end():

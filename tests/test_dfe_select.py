@@ -182,6 +182,9 @@ def test_yosys_synth_clean():
     res = subprocess.run(["yosys", "-p", script], cwd=ROOT, env=env,
                          capture_output=True, text=True, timeout=120)
     assert res.returncode == 0, res.stdout[-4000:] + res.stderr[-4000:]
-    # 32 data + 32 err flops; the carried decisions equal data[31:30].
+    # 32 data flops with reset (the carried decisions equal data[31:30]) and 32 err
+    # flops without
     dffs = re.findall(r"^\s*(\d+)\s+\$_DFF_PN0_\s*$", res.stdout, re.MULTILINE)
-    assert dffs and int(dffs[-1]) == 64
+    plain = re.findall(r"^\s*(\d+)\s+\$_DFF_P_\s*$", res.stdout, re.MULTILINE)
+    assert dffs and int(dffs[-1]) == 32
+    assert plain and int(plain[-1]) == 32

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks, lane, offset, spicerun
+from model import blocks, codes, lane, offset, spicerun
 from model.blocks import CM, NSLICE, NWAY, UI
 from model.measure import MeasureError
 
@@ -109,10 +109,10 @@ def test_raw_file_known_answer_and_garbled():
 
 def test_nodesets_give_each_reference_its_own_code():
     values = {"xrx.vbn_dac": 0.296, "xrx.xway0.xs0.xdac.g5": 0.0, "xrx.xway1.xs2.dp": 0.7}
-    sweep = {code: {"g5": 0.296 if abs(code) >= 32 else 0.0, "sb": 0.7 if code >= 0 else 0.0} for code in range(-63, 64)}
-    codes = np.zeros(NSLICE, int)
-    codes[7] = -40
-    lines = offset.nodesets(values, sweep, codes)
+    sweep = {field: {"g5": 0.296 if field & 32 else 0.0, "sb": 0.0 if field & 64 else 0.7} for field in range(128)}
+    fields = np.zeros(NSLICE, int)
+    fields[7] = codes.from_text("-40")
+    lines = offset.nodesets(values, sweep, fields)
     assert ".nodeset v(xrx.vbn_dac)=0.296" in lines and ".nodeset v(xrx.xway1.xs2.dp)=0.7" in lines
     assert ".nodeset v(xrx.xway1.xs2.xdac.g5)=0.296" in lines and ".nodeset v(xrx.xway1.xs2.xdac.sb)=0" in lines
     assert ".nodeset v(xrx.xway0.xs0.xdac.g5)=0" in lines
@@ -122,8 +122,8 @@ def test_nodesets_give_each_reference_its_own_code():
 # the decks
 
 def test_search_deck_reads_each_way_on_its_own_edges(tmp_path):
-    codes = np.arange(NSLICE) - 10
-    deck = offset.search_deck(corner(tmp_path), "s", codes, blocks.mismatch(20262), "idle", 50e-12)
+    fields = codes.from_signed(np.arange(NSLICE) - 10)
+    deck = offset.search_deck(corner(tmp_path), "s", fields, blocks.mismatch(20262), "idle", 50e-12)
     assert "\nXrx padp padn chi ibias ck4_0 ck4_1 ck4_2 ck4_3 chi clo chi clo" in deck
     assert f".tran {blocks.TSTEP:.3g} " in deck and offset.SHUNT in deck
     plan = lane.clock_plan(50e-12)
@@ -132,7 +132,7 @@ def test_search_deck_reads_each_way_on_its_own_edges(tmp_path):
         assert f"meas tran dq1_{5 * w + k} find v(q{w}{k}a) at={first + blocks.PERIOD + blocks.READ:.6g}" in deck
         assert f"meas tran vb1_{w} find bank at={first + blocks.PERIOD + offset.APERTURE:.6g}" in deck
     assert len(re.findall(r"(?m)^meas tran dq", deck)) == offset.TRIALS * NSLICE
-    op = offset.search_deck(corner(tmp_path), "o", codes, blocks.mismatch(20262), "idle", 50e-12,
+    op = offset.search_deck(corner(tmp_path), "o", fields, blocks.mismatch(20262), "idle", 50e-12,
                             operating_point=True)
     assert ".tran" not in op and "print all > o.op" in op
 
@@ -173,13 +173,13 @@ def test_peak_instant_of_a_known_tone():
 # the search on a stand-in receiver
 
 def fake_receiver(monkeypatch, thresholds, seen=None):
-    """search_deck hands over the codes; a run decides 1 where 0 V lies above
-    comparator i's threshold at its code, offset + 3.35 mV per code."""
-    monkeypatch.setattr(offset, "search_deck", lambda corner, title, codes, *rest: np.array(codes))
+    """search_deck hands over the fields; a run decides 1 where 0 V lies above
+    comparator i's threshold at its code, offset + 3.35 mV per code, -0 and +0 alike."""
+    monkeypatch.setattr(offset, "search_deck", lambda corner, title, fields, *rest: np.array(fields))
 
     def run(corner, name, deck, minutes=20):
         decided = np.zeros((offset.TRIALS, NSLICE), int)
-        decided[:] = (thresholds + 3.35e-3 * deck < 0).astype(int)
+        decided[:] = (thresholds + 3.35e-3 * codes.position(deck, 0.0) < 0).astype(int)
         decided[0] = 1 - decided[0]                     # the warm-up leans wrong and is dropped
         bank = np.full((offset.TRIALS, NWAY), 0.3e-3)
         if seen is not None:
@@ -190,15 +190,24 @@ def fake_receiver(monkeypatch, thresholds, seen=None):
                         lambda corner, name, deck, step, retry, minutes=20: run(corner, name, deck, minutes))
 
 
+OFFSETS = np.tile(np.linspace(-40e-3, 45e-3, 5), 4) + 1e-3
+
+
+def lowest_level_not_below(offsets):
+    """The fields of the lowest levels whose thresholds are not below 0 V: -0 where
+    the offset is positive, since -0 and +0 sit at the offset alike."""
+    steps = np.ceil(-offsets / 3.35e-3).astype(int)
+    return codes.from_level(np.where(steps > 0, 64 + steps, 63 + steps))
+
+
 def test_calibrate_finds_the_known_codes(monkeypatch, tmp_path):
-    offsets = np.linspace(-40e-3, 45e-3, NSLICE) + 1e-3
     seen = []
-    fake_receiver(monkeypatch, offsets, seen)
+    fake_receiver(monkeypatch, OFFSETS, seen)
     cal = offset.calibrate(corner(tmp_path), 20262, "idle", 50e-12, [])
-    want = np.ceil(-offsets / 3.35e-3).astype(int)      # the lowest code whose threshold is not below 0 V
     assert cal.failure is None
-    assert cal.zero.tolist() == want.tolist()
-    assert cal.runs == 9 and seen[0] == "d20262_step0" and len(seen) == 9
+    assert cal.zero.tolist() == lowest_level_not_below(OFFSETS).tolist()
+    # seven steps of search, two of the pair and two quiet
+    assert cal.runs == 11 and seen[0] == "d20262_step0" and len(seen) == 11
     assert np.allclose(cal.bank, 0.3e-3)
 
 
@@ -206,8 +215,7 @@ def test_a_stalled_run_from_the_nodesets_runs_again_from_scratch(monkeypatch, tm
     """A run from the nodesets that stops (a time-out) is run once more without them,
     under its shorter limit first and the whole one after; a run from scratch that
     stops ends the search."""
-    offsets = np.linspace(-40e-3, 45e-3, NSLICE) + 1e-3
-    fake_receiver(monkeypatch, offsets)
+    fake_receiver(monkeypatch, OFFSETS)
     calls = []
     honest = offset.search_run
 
@@ -217,9 +225,9 @@ def test_a_stalled_run_from_the_nodesets_runs_again_from_scratch(monkeypatch, tm
             raise MeasureError(f"ngspice deck {name} ran past {minutes} minutes")
         return honest(corner, name, codes, dvt, far_end, edge0, hint, minutes)
     monkeypatch.setattr(offset, "search_run", stalling)
-    hint = ({"xrx.outp": 0.5}, {c: {} for c in range(-63, 64)})
+    hint = ({"xrx.outp": 0.5}, {field: {} for field in range(128)})
     cal = offset.calibrate(corner(tmp_path), 20262, "idle", 50e-12, hint)
-    assert cal.failure is None and cal.zero.tolist() == np.ceil(-offsets / 3.35e-3).astype(int).tolist()
+    assert cal.failure is None and cal.zero.tolist() == lowest_level_not_below(OFFSETS).tolist()
     assert ("d20262_step2", True, offset.HINT_MINUTES) in calls
     assert ("d20262_step2_again", False, offset.RUN_MINUTES) in calls
     assert offset.HINT_MINUTES < offset.RUN_MINUTES
@@ -227,16 +235,16 @@ def test_a_stalled_run_from_the_nodesets_runs_again_from_scratch(monkeypatch, tm
         offset.calibrate(corner(tmp_path), 20262, "idle", 50e-12, [])
 
 
-@pytest.mark.parametrize("index, level", [(4, 0.25), (11, -0.25)])
-def test_calibrate_names_a_comparator_past_reach(monkeypatch, tmp_path, index, level):
+# w0k4 comes after w1k2 in turn, and w2k4 after w2k1; w0k0 is first
+@pytest.mark.parametrize("index, later, level, runs", [(7, 4, 0.25, 11), (11, 14, -0.25, 11), (0, 3, 0.25, 7)])
+def test_calibrate_names_a_comparator_past_reach(monkeypatch, tmp_path, index, later, level, runs):
     offsets = np.zeros(NSLICE)
-    offsets[index] = level
-    offsets[index + 3] = level
+    offsets[[index, later]] = level
     fake_receiver(monkeypatch, offsets)
     cal = offset.calibrate(corner(tmp_path), 20264, "1010", 150e-12, [])
     assert cal.zero is None
     assert f"die 20264: {blocks.slice_name(index)}:" in cal.failure
-    assert cal.runs == offset.STEPS
+    assert cal.runs == runs
 
 
 # the residual and its worst

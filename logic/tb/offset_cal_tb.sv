@@ -30,7 +30,6 @@ module offset_cal_tb;
   logic         clear   = 1'b0;
   logic         start   = 1'b0;
   logic [159:0] word    = '0;
-  logic [3:0]   idle    = '1;
   logic [3:0]   settled = '1;
   logic         write;
   logic [4:0]   write_index;
@@ -48,7 +47,6 @@ module offset_cal_tb;
     .clear       (clear),
     .start       (start),
     .word        (word),
-    .idle        (idle),
     .settled     (settled),
     .write       (write),
     .write_index (write_index),
@@ -148,7 +146,6 @@ module offset_cal_tb;
     end
     for (int v = 0; v < NWAY; v++) begin
       settled[v] <= (age[v] >= settle[v] - (early ? 1 : 0));
-      idle[v]    <= (age[v] >= 2);
     end
     word <= next;
   end

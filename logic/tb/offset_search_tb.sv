@@ -36,7 +36,6 @@ module offset_search_tb;
     .clear       (clear),
     .start       (start),
     .word        (word),
-    .idle        (idle),
     .settled     (settled),
     .write       (write),
     .write_index (write_index),
