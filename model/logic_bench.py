@@ -7,6 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from model.logic_cells import REPORT, CellCountError, read_report, run_synth, synth_figures
 from model.logic_sim import run_reset_test
 from model.training import ROOT, TrainingError, build_bench, cpu_seconds, run_bench
 
@@ -52,6 +53,16 @@ def run_cases(folder):
     return [records[name] for name in cases]
 
 
+def cell_count(folder):
+    """(cells, area) of rx_logic by the stock flow's synthesis step in `folder`."""
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        run_synth(folder)
+        return synth_figures(read_report(folder / REPORT))
+    except CellCountError as error:
+        raise BenchError(f"the cell count did not run: {error}") from None
+
+
 def case_line(record):
     """One printed line a case. signoff reads "name = value" lines as figures, so
     the line carries no equals sign."""
@@ -64,6 +75,7 @@ def main():
     try:
         unknown = reset_unknowns(folder / "reset")
         records = run_cases(folder / "cases")
+        cells, area = cell_count(folder / "synth")
     except (BenchError, TrainingError) as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
         return 2
@@ -79,6 +91,8 @@ def main():
     print(f"cases = {len(records)}")
     print(f"unknown_outputs = {unknown}")
     print(f"refusals = {sum(refusals)}")
+    print(f"cells = {cells}")
+    print(f"area_um2 = {area:.1f}")
     print(f"cpu_min = {cpu_seconds() / 60:.2f}")
     return 0
 

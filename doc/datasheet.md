@@ -525,38 +525,75 @@ comparator M of way N.
 
 ### The logic's bench
 
-The `logic` bench (CI 7cabe23) runs rx_logic under Icarus with cocotb, every
-decision of the 20 comparators computed by the bank model (`model/bank.py`) from
-typical parameters (`tests/cases/bank_tt.json`: h0 79.7 mV, h1 −16.1, h2 −4.1,
-3.0 mV rms of noise, 1 ns of settling at the worst threshold between the old and
-the new code after every change). All 19 cases passed, and the reset test, which
-checks every output on every edge of both clocks from reset release through
-training, counted no unknown output.
+The `logic` bench (CI_RUN) runs rx_logic under Icarus with cocotb, every decision
+of the 20 comparators computed by the bank model (`model/bank.py`) from typical
+parameters (`tests/cases/bank_tt.json`: h0 79.7 mV, h1 −16.1, h2 −4.1, 3.0 mV rms
+of noise). The bank model's DAC latches start at seeded random codes that no reset
+clears, and take a way's codes only while its `code_load`, one to three way
+periods late (seeded), is high; after each code that a latch takes, the comparator
+answers for 1 ns from the worst threshold between the old and the new code. Its
+code line comes from the parameters: −0 and +0 at one threshold (the DAC of this
+revision), or half a step either side of the offset (the half-unit DAC). All 23
+cases passed, and the reset test, which checks every output while reset is held
+and on every edge of both clocks from reset release through training, and fails
+on any result of its own, counted no unknown output.
 
 | case | what it shows | result |
 |---|---|---|
-| normal training | reset to TRAINED, then 1e5 PRBS7 bits with background adaptation moving the codes | TRAINED, 0 errors; S thresholds within 2.5 LSB of mid + a·h1 + b·h2, E within 2.5 LSB of the level it visits |
+| normal training | reset to TRAINED, then 1e5 PRBS7 bits with background adaptation moving the codes | LOGIC_NORMAL |
 | offset beyond reach | comparator 7 at +250 mV | FAIL ZERO_OUT_OF_REACH, comparator 7 |
 | static 1, 1010 through the working short | far end sending during calibration | both TRAINED |
 | PRBS through a failed short | the quiet check refuses | FAIL INPUT_NOT_QUIET |
 | far end absent | no signal | FAIL NO_SIGNAL |
-| reset in each state, restart in TRAINED and FAIL | clean restart | TRAINED each time |
+| reset in each state, restart in TRAINED and FAIL | dac_code +0 and code_load low at once, the latches untouched, then the reset load | TRAINED each time; in RESET with 20 overridden codes not +0 |
 | 500 MHz clock late | alignment after start | TRAINED |
-| error comparator at +40 mV | S thresholds without E's offset | within 1.98 LSB |
+| clk500 50 ps early, 50 ps late | the word phase at both ends of its budget | TRAINED both |
+| error comparator at +40 mV | S thresholds without E's offset | LOGIC_EOFFSET |
+| both cases again on the half-unit code line | −0 and +0 half a step either side of the offset | LOGIC_HALF |
 | level past reach | h0 of way 2 ×2.7 | FAIL LEVEL_PAST_REACH, way 2 |
-| settling on every code change | decisions taken after the wait | every zero code ideal |
-| 50 calibrations with 3.0 mV of noise | false refusals of the quiet check | 0 of 50 |
+| settling | every load three way periods late, 1.5 ns of settling, 4.5 mV of noise | every zero within a level, TRAINED |
+| 50 calibrations with 3.0 mV of noise | false refusals against the bound of one in 1000 | 0 of 50, every zero within a level |
+
+Each changed case was run once on a scratch copy with a slip that it should
+catch, and each failed there: a logic whose quiet check never reports NO_SIGNAL
+ended `far_end_absent` in NO_LOCK; a calibration that keeps the level below its
+pair missed `calibration_noise` (19 refusals in 50, zeros 3 levels off); a logic
+that skips the reset load missed `normal_training` (zeros 3 levels off); the
+deserialiser of 7da0cec, which samples clk500's toggle on the clk2g edge that
+coincides with clk500's, missed `word_phase_early`. The slip with the wait counted
+from the code change stands in `signoff/rx.toml` as a fault.
 
 Four slips are planted as patches on a copy (`tests/faults/`). Three stand in
-`signoff/rx.toml` and were caught in CI 7cabe23: offset_cal taking its decisions
-without the wait after a code change fails the logic bench (16 failures), a boost
-stage's degeneration capacitor written 15f in place of 150f fails the horizontal
-opening (0 UI at every corner), and bit 4 of ref_dac7 with the units of bit 3 makes
-the DAC's current fall at 15/16 and 47/48, which the dac bench reports as 80
-reversals from its sweep alone. The fourth, the layout's, stands in
-`signoff/flow.toml` beside the flow (below).
+`signoff/rx.toml` and were caught in CI_RUN: the wait after a code change counted
+from the change instead of `code_load`'s fall fails the logic bench (LOGIC_FAULT),
+a boost stage's degeneration capacitor written 15f in place of 150f fails the
+horizontal opening, and bit 4 of ref_dac7 with the units of bit 3 makes the DAC's
+current fall at 15/16 and 47/48 (`make dac-static`). The fourth, the layout's,
+stands in `signoff/flow.toml` beside the flow (below).
+
+### The logic's size
+
+The stock flow's own synthesis step on `flow/config.mk` (`make logic-cells`, which
+prints the count from the flow's `synth_stat.txt`) maps rx_logic to CELLS_NOW asap7
+cells, AREA_NOW µm², in CELLS_CPU CPU-minutes, against 25,446 cells before. The engines
+that acted once in five words are one calibration engine and one adaptation
+datapath, and each code is stored once.
+
+| module | cells (the same step, hierarchy kept) |
+|---|---|
+HIER_TABLE
+
+Timed with ideal clocks and no wires at the slow Liberty with the SDC, the
+synthesised netlist has STA_SYNTH ps of setup slack on its worst path (the latch
+lines' capture, held by the input delays); the flow below has not been run on it.
+Training takes TRAIN_US µs from reset release to TRAINED on the model at tt / ss /
+ff (`model` bench, CI_RUN), against 2.4 µs with the twenty engines.
 
 ### The logic's layout
+
+Everything in this section is of the logic of 7cabe23, the 25,446 cells with
+twenty calibration engines and the code outputs on clk2g. The lean logic of this
+revision has not been through the flow.
 
 `make flow` takes rx_logic through the kit's stock OpenROAD flow (ORFS, platform
 asap7) by `flow/Makefile` with `flow/config.mk` and `flow/constraint.sdc` (ps and
