@@ -9,10 +9,12 @@ four at the speculative thresholds T(a,b) ≈ a·h1 + b·h2 and an error compara
 the upper data level. Every comparator carries its own 7-bit sign-magnitude current
 DAC at its integration nodes, so the references, not a summer, do the equalising,
 and each reference absorbs its comparator's offset, the front end's nonlinearity
-and its way's path mismatch. The logic trains the 20 references itself: it
-calibrates each comparator's zero with CTLE1's inputs tied together, adapts each way's
-speculative thresholds from its error comparator by sign-sign steps, and checks the
-link on PRBS7. Circuits are hand-written SPICE, the logic is SystemVerilog, and the
+and its way's path mismatch. The logic trains the 20 references itself: one engine
+calibrates each comparator's zero in turn with CTLE1's inputs tied together, one
+datapath adapts each way's speculative thresholds from its error comparator by
+sign-sign steps, and the link is checked on PRBS7. It counts codes along the DAC's
+128 levels, −0 and +0 apart, holds each code once, and changes a way's codes only
+through that way's `code_load`. Circuits are hand-written SPICE, the logic is SystemVerilog, and the
 model and benches are Python. It is a pre-layout design: the analog blocks stay
 schematic. The [datasheet](doc/datasheet.md) has the interface, the registers and
 every figure.
@@ -139,13 +141,13 @@ release (the datasheet's Release section).
   `rx_bias`, `sa_comp`, `ref_dac7`, `sr_latch`, `demux_latch`, `clkbuf`, `code_sync`)
   and the levels above (`ctle.sp`, `slicer.sp`, `way.sp`, `rx_slice.sp`).
 - `benches/` ngspice decks (`ctle.sp`, and `ctle_deck.sh`, which runs it as a command).
-- `model/` Python: the channel (`channel.py`), the model's block simulations
+- `model/` Python: codes as the DACs take them (`codes.py`), the channel (`channel.py`), the model's block simulations
   (`characterise.py`), the statistical eye (`stateye.py`), the bank as the logic
   sees it (`bank.py`), training (`training.py`), the `model` and `lane` benches
   (`bench.py`, `lane.py`), the bank's own runs (`blocks.py`), measurements
   (`measure.py`), bisection of the bank's thresholds in one run (`sar.py`), the `dac`,
   `dac_static`, `offset`, `update` and `code_sync` benches (`dac.py`, `dac_static.py`,
-  `offset.py`, `update.py`, `code_sync.py`), the logic's bench (`logic_bench.py`, `logic_sim.py`), the flow
+  `offset.py`, `update.py`, `code_sync.py`), the logic's bench (`logic_bench.py`, `logic_sim.py`) and cell count (`logic_cells.py`), the flow
   bench (`flow_bench.py`), the lane's deck against its fuller forms (`deck_checks.py`),
   the tables of recorded runs (`records.py`) and the plots (`plots.py`).
 - `logic/` SystemVerilog, one module a file, top `rx_logic`; `logic/tb/` the cocotb
