@@ -22,7 +22,10 @@ a432155, this revision (the same circuits, model and logic, the dac bench's carr
 placed from ±63 resolved to 0.16 mV), and **sim eaf4e91** the
 ``dac`` bench at tt, ss and ff on that DAC; **make offset** and **make crossed**
 are those targets run on 725d4a4, **make update** the target as each row names it; **make wires2x** is that target run on
-676e40f; **pytest** is ``make test`` in CI. Figures from the model are estimates
+676e40f; **pytest** is ``make test`` in CI; **CI 497efdc** is the whole
+``.ci/run`` on a clean clone of 497efdc, the lean logic on the same circuits, and
+**scratch copies** are copies of that tree with one deliberate slip, each run once
+on the named cases of the ``logic`` bench and not kept. Figures from the model are estimates
 with the noise and jitter that the model assumes; figures from the lane are on
 transistors (schematic, estimated wire loads).
 

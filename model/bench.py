@@ -126,7 +126,11 @@ def figures(result):
     print(f"code_error_max = {int(np.max(np.abs(codes.level(trained) - codes.level(result.ideal.codes))))}")
     print(f"eye_height_trained_mv = {eye.height * 1e3:.2f}")
     print(f"eye_height_exact_mv = {result.exact_height * 1e3:.2f}")
-    print(f"eye_height_ratio_pct = {height_ratio_pct(eye.height, result.exact_height):.1f}")
+    if result.exact_height > 0:
+        print(f"eye_height_ratio_pct = {height_ratio_pct(eye.height, result.exact_height):.1f}")
+    else:
+        # the rows on the eye fail on their own figures; the ratio has no meaning here
+        print("eye height ratio: none, the eye with exact thresholds is closed")
 
 
 def height_ratio_pct(trained, exact):

@@ -73,7 +73,7 @@ def case_line(record):
 def main():
     folder = run_folder()
     try:
-        unknown = reset_unknowns(folder / "reset")
+        reset = reset_unknowns(folder / "reset")
         records = run_cases(folder / "cases")
         cells, area = cell_count(folder / "synth")
     except (BenchError, TrainingError) as error:
@@ -87,9 +87,11 @@ def main():
         print("logic bench could not run: no case counted refusals", file=sys.stderr)
         return 2
 
-    print(f"failures = {sum(record['result'] != 'pass' for record in records)}")
+    print(f"reset test: {reset.misses} of its own checks missed")
+    failures = sum(record['result'] != 'pass' for record in records) + (reset.misses > 0)
+    print(f"failures = {failures}")
     print(f"cases = {len(records)}")
-    print(f"unknown_outputs = {unknown}")
+    print(f"unknown_outputs = {reset.unknown_outputs}")
     print(f"refusals = {sum(refusals)}")
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.1f}")

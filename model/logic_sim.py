@@ -9,6 +9,7 @@ Bits are 0/1; a 0 decision stands for -1.
 
 from __future__ import annotations
 
+import dataclasses
 import re
 import subprocess
 import tempfile
@@ -176,15 +177,22 @@ def figure(found: dict[str, str], name: str) -> int:
         raise RuntimeError(f"'{name} = {found[name]}' is not an integer") from None
 
 
-def run_reset_test(folder, sources=RTL_FILES, testbench=RESET_TB, timeout: float = 600.0) -> int:
-    """Run rx_logic from power up through reset and training in Icarus; the count of
-    output bits seen unknown, summed over every clock edge after reset release.
+@dataclasses.dataclass
+class ResetTest:
+    unknown_outputs: int        # output bits seen unknown, summed over every edge after reset release
+    misses: int                 # the test's own checks that failed
+
+
+def run_reset_test(folder, sources=RTL_FILES, testbench=RESET_TB, timeout: float = 600.0) -> ResetTest:
+    """Run rx_logic from power up through reset and training in Icarus; the unknown
+    output bits and the test's own failed checks.
 
     Raises RuntimeError on a compile error, a crash, a missing or garbled
-    unknown_outputs or reset_test_cycles line, or fewer than 2000 clk500 cycles checked.
+    unknown_outputs, reset_test_misses or reset_test_cycles line, or fewer than
+    2000 clk500 cycles checked.
     """
     found = figures(simulate(RESET_TOP, [*sources, testbench], folder, timeout=timeout))
     cycles = figure(found, "reset_test_cycles")
     if cycles < MIN_RESET_CYCLES:
         raise RuntimeError(f"the reset test checked {cycles} clk500 cycles, fewer than {MIN_RESET_CYCLES}")
-    return figure(found, "unknown_outputs")
+    return ResetTest(figure(found, "unknown_outputs"), figure(found, "reset_test_misses"))

@@ -71,3 +71,14 @@ def test_codes_are_printed_with_their_sign(capsys):
 def test_a_wrong_mode_is_refused(capsys):
     assert bench.main(["bench", "eye"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def test_a_closed_exact_eye_prints_heights_and_no_ratio(capsys):
+    closed = result()
+    closed.exact_height = -1.8e-3
+    bench.figures(closed)
+    out = capsys.readouterr().out
+    values = dict(re.findall(r"(?m)^(\w+) = (\S+)$", out))
+    assert float(values["eye_height_exact_mv"]) == pytest.approx(-1.8)
+    assert "eye_height_ratio_pct" not in values and "exact thresholds is closed" in out
+    assert float(values["h_open_ui"]) > 0          # the other figures still print

@@ -64,11 +64,11 @@ def test_rx_regs(tmp_path):
     assert (result.passes, result.fails) == (213, 0)
 
 
-# reset test, which stops with $fatal on a miss or an unknown output, so that a
-# failing run raises with the bench's output in its message
+# reset test
 
 def test_reset_test_clean_and_trains(tmp_path):
-    assert run_reset_test(tmp_path) == 0
+    result = run_reset_test(tmp_path)
+    assert (result.unknown_outputs, result.misses) == (0, 0)
     found = figures((tmp_path / "rx_logic_reset_tb.log").read_text())
     assert figure(found, "reset_test_cycles") >= 2000
     assert figure(found, "reset_test_misses") == 0
@@ -100,10 +100,9 @@ def test_reset_test_counts_unknown_outputs(tmp_path):
     # one output bit held unknown is counted on every edge after reset release
     top = tmp_path / "rx_logic_unknown.sv"
     top.write_text(UNKNOWN_TOP)
-    with pytest.raises(RuntimeError) as failed:
-        run_reset_test(tmp_path, sources=[top])
-    found = figures(str(failed.value))
-    assert figure(found, "unknown_outputs") == figure(found, "reset_test_edges") > 0
+    result = run_reset_test(tmp_path, sources=[top])
+    found = figures((tmp_path / "rx_logic_reset_tb.log").read_text())
+    assert result.unknown_outputs == figure(found, "reset_test_edges") > 0
 
 
 IDLE_TOP = UNKNOWN_TOP.replace(
@@ -118,12 +117,9 @@ def test_reset_test_fails_on_its_own_checks(tmp_path):
     # every output known and at its reset value, but the logic never trains
     top = tmp_path / "rx_logic_idle.sv"
     top.write_text(IDLE_TOP)
-    with pytest.raises(RuntimeError) as failed:
-        run_reset_test(tmp_path, sources=[top])
-    found = figures(str(failed.value))
-    assert figure(found, "unknown_outputs") == 0
-    assert figure(found, "reset_test_misses") > 0
-    assert "miss: random lines" in str(failed.value)
+    result = run_reset_test(tmp_path, sources=[top])
+    assert result.unknown_outputs == 0 and result.misses > 0
+    assert "miss: random lines" in (tmp_path / "rx_logic_reset_tb.log").read_text()
 
 
 def test_reset_test_raises_on_compile_error(tmp_path):
@@ -138,6 +134,7 @@ def test_reset_test_raises_on_compile_error(tmp_path):
     '$display("unknown_outputs = 0");',
     '$display("reset_test_cycles = 1999"); $display("unknown_outputs = 0");',
     '$display("reset_test_cycles = 2500"); $display("unknown_outputs = x");',
+    '$display("reset_test_cycles = 2500"); $display("unknown_outputs = 0");',
     '$fatal(1, "stopped");',
 ])
 def test_reset_test_raises_on_missing_or_short_result(tmp_path, body):

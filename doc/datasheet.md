@@ -574,18 +574,27 @@ stands in `signoff/flow.toml` beside the flow (below).
 ### The logic's size
 
 The stock flow's own synthesis step on `flow/config.mk` (`make logic-cells`, which
-prints the count from the flow's `synth_stat.txt`) maps rx_logic to CELLS_NOW asap7
-cells, AREA_NOW µm², in CELLS_CPU CPU-minutes, against 25,446 cells before. The engines
+prints the count from the flow's `synth_stat.txt`) maps rx_logic to 9,792 asap7
+cells, 1,286 µm², in 0.8 CPU-minutes, against 25,446 cells before. The engines
 that acted once in five words are one calibration engine and one adaptation
 datapath, and each code is stored once.
 
 | module | cells (the same step, hierarchy kept) |
 |---|---|
-HIER_TABLE
+| ss_adapt (one datapath, four ways) | 2,489 |
+| offset_cal (one engine, the zero codes) | 2,130 |
+| rx_regs | 1,192 |
+| dfe_select | 1,104 |
+| ref_codes (the 20 codes and the loads) | 1,088 |
+| prbs7 | 797 |
+| train_seq | 703 |
+| rx_deser | 360 |
+| rx_logic's own | 81 |
+| in all, hierarchy kept | 9,944 |
 
 Timed with ideal clocks and no wires at the slow Liberty with the SDC, the
-synthesised netlist has STA_SYNTH ps of setup slack on its worst path (the latch
-lines' capture, held by the input delays); the flow below has not been run on it.
+synthesised netlist has +50.5 ps of setup slack on its worst path (the latch
+lines' capture, held by the input delays) and +13.6 ps of hold slack; the flow below has not been run on it.
 Training takes TRAIN_US µs from reset release to TRAINED on the model at tt / ss /
 ff (`model` bench, CI_RUN), against 2.4 µs with the twenty engines.
 

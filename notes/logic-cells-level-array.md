@@ -14,6 +14,7 @@ the kit's one such cell, whose inverted output takes an inverter more.
 **Fix.** E tracks each way's levels in pairs, L(+1, a, b) then L(-1, a, b), and
 writes S(a, b) as soon as a pair is done, so a way keeps one upper level, not
 eight. The deserialiser's slots shift on every clk2g edge in place of taking a
-slot enable, the DFE selection runs one chain through the word, and the datapath's
-registers have no asynchronous reset where they are set before they are read.
-The logic is 9,717 cells.
+slot enable, the datapath's registers have no asynchronous reset where they are
+set before they are read, the calibration engine's bank check takes a way a word,
+and the PRBS counters and the training timer are 16, 24 and 20 bits wide. The
+logic is 9,792 cells (the logic bench, by the same step).
