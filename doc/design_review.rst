@@ -176,52 +176,52 @@ transistors (schematic, estimated wire loads).
      - high
      - ``rx_logic`` drives ``code_load[3:0]``: a way's codes change on a word, its ``code_load`` rises a word later for one word, and the codes hold a word after it falls (``ref_codes``). ``dac_code`` leaves registers on clk500 as a max-delay of a word and ``code_load`` of half a word, with no hold window (``flow/constraint.sdc``).
      - the ``logic`` bench, whose bank model takes a way's codes only while its ``code_load``, one to three way periods late, is high; the constraints read by the stock flow's synthesis step (``make logic-cells``)
-     - RESULT_V2
+     - Every ``logic`` case passes with the bank taking codes only at its modelled loads, 23 of 23 (CI c055f75). Not yet routed (pending ``route_violations``).
    * - V3
      - The logic was 25,446 asap7 cells, 81 % of it engines that act once in five words; the stock flow took 28 CPU-minutes to global routing and left 5,980 violations after its first detailed-routing pass.
      - high
      - One calibration engine walks the 20 comparators in turn; one adaptation datapath serves the four ways a word at a time, each way tracking its levels in pairs so that it keeps one upper level; each code is stored once (``ref_codes``); the deserialiser's slots shift on every clk2g edge; the DFE selection is one sixteen-UI chain and a four-way choice.
      - ``make logic-cells`` (the stock flow's synthesis step on ``flow/config.mk``); training time on the model at every corner (``model`` bench)
-     - RESULT_V3
+     - 9,792 asap7 cells, 1,286 µm² (``logic_cells``, CI c055f75), against 25,446; training 7.83 / 7.55 / 7.83 µs at tt / ss / ff on the model (CI c055f75), against the 10 µs bound. The netlist has +50.5 ps of setup slack at synthesis with ideal clocks at the slow Liberty (notes/adaptation-path-at-synthesis.md). A run of ``flow/Makefile`` by hand on it routed with 0 violations and +0.077 / +0.030 ns of setup / hold slack at the slow corner and +0.096 / +0.019 ns at the fast, with the 5 % derate, in 57 CPU-minutes; the flow bench is not yet in CI (pending ``route_violations``).
    * - V4
      - clk500's toggle was sampled on the clk2g edge that coincides with its own, which worked only because clk500's tree is deeper; a slip of one clk2g period assembles words from the wrong slots.
      - high
      - The slots shift on every rising edge of clk2g and the word register takes the last four on clk500's rising edge, half a clk2g period from them, so no slot is chosen by a sample of clk500; clk500 may stand 50 ps either side of clk2g's falling edge, the budget that the SDC times between the two clocks.
      - ``logic`` cases ``word_phase_early`` and ``word_phase_late`` (clk500 at −50 and +50 ps); ``rx_deser_tb`` at both ends; a scratch copy with the old sampled toggle
-     - RESULT_V4
+     - Both cases TRAINED (CI c055f75); ``rx_deser_tb`` 40 of 40 at −50, 0 and +50 ps (pytest). On a scratch copy with the deserialiser of 7da0cec, ``word_phase_early`` ended neither TRAINED nor FAIL within 6000 words.
    * - V5
      - Four cases could not fail: ``reset_in_reset`` checked codes that were 0 without any reset, ``far_end_absent`` took any cause, ``calibration_noise`` asserted nothing on the zeros, ``settling`` was normal training without noise; the reset test judged nothing of its own.
      - medium
      - ``far_end_absent`` asserts NO_SIGNAL; ``calibration_noise`` asserts zero codes within a level and at most one refusal in 50, against the bound of one in 1000; ``reset_in_reset`` writes 20 codes that are not +0 through the override before the reset; ``settling`` has every load three way periods late, 1.5 ns of settling and 4.5 mV of noise; the reset test checks every output while reset is held and fails on any of its own results.
      - the ``logic`` bench; each changed case run once on a scratch copy with a slip it should catch
-     - RESULT_V5
+     - 23 of 23 cases pass and the reset test misses none of its checks and counts no unknown output (CI c055f75). On scratch copies: ``far_end_absent`` missed with the NO_SIGNAL check removed (it ended in NO_LOCK); ``calibration_noise`` missed with each zero taken a level below its pair (19 refusals in 50, zeros 3 levels off); ``normal_training`` missed with the reset load skipped (zeros 3 levels off); ``word_phase_early`` missed with the old deserialiser; the reset test missed 12 of its checks with the wait counted from the change.
    * - P1
      - The DACs' latches have no reset, so calibration's first vote at +0 runs on whatever code a latch held at power-up.
      - high
      - RESET loads all four ways with +0 (the reset and a restart both start a load of every way), and calibration takes no vote before its way has settled after that load.
      - the bank model's latches start at seeded random codes that survive reset; ``reset_in_reset``; a scratch copy that skips the reset load
-     - RESULT_P1
+     - Every case starts from random latch codes and passes, ``reset_in_reset`` with 20 overridden codes not +0 (CI c055f75); a scratch copy that skips the reset load missed ``normal_training``.
    * - P2
      - A wait counted from the code change reads decisions made before the code acts, a word and more later.
      - high
      - Every wait counts from ``code_load``'s fall: a way's decisions count from the third word after it (the word register and the engine's or dfe_select's register), plus WAIT words (register, 0 by default, since the update bench measured every step settled before ``ld`` fell).
      - the planted fault ``logic_wait_from_change`` (the wait counted from the change); the ``settling`` case
-     - RESULT_P2
+     - The fault is caught: 23 of 23 cases fail with it, and the reset test misses 12 of its checks (CI c055f75). ``settling`` passes, every zero within a level.
    * - P3
      - A way's mean zero less the bank's has σ 1.74 LSB, so ±6 LSB refuses 2 to 6 good dies in 1000, the same dies at every retrain.
      - medium
      - Each way's mean zero within ±8 levels of the bank's mean, the bank's within ±6 of the middle of the line.
      - ``calibration_noise`` (50 calibrations, 3.0 mV rms)
-     - RESULT_P3
+     - 0 refusals in 50 calibrations, every zero within a level (CI c055f75).
    * - W7
      - With the trained codes the model's eye was 8 to 14 % shorter than with exact thresholds, the S thresholds missing their targets by up to 6.2 mV at ff.
      - medium
      - Each level is averaged over 32 sign-sign steps of one level; T is rounded to the nearest level, a half away from zero; a noisy last search step no longer leaves a zero a level off (notes/calibration-search-last-step.md). The model bench prints the eye height at 1e-12 with the trained codes and with exact thresholds.
      - ``eye_height_ratio_pct`` of the ``model`` bench at tt, ss and ff
-     - RESULT_W7
+     - The trained eye is 88.5 / 87.4 / 91.9 % of the exact one at tt / ss / ff (43.8 / 37.7 / 35.4 against 49.5 / 43.1 / 38.6 mV, CI c055f75), against the 95 % aimed at: pending ``trained_eye_ratio``, whose reason gives the rounding that remains.
    * - Q5
      - A −0 that the logic wrote ran as +0, a level higher, in the model and the lane, since codes passed as signed integers.
      - medium
      - Codes travel as 7-bit sign-magnitude fields, −0 included, from the logic to the bank model, the model and every deck (``model/codes.py``); the bank model takes its code line from the parameters (``zero_step``: 0 today, 1 on the half-unit DAC).
      - ``tests/test_code_decks.py`` (a −0 in the training result reaches the lane's deck as s = 1, m = 0); the ``logic`` bench's cases on both code lines
-     - RESULT_Q5
+     - ``tests/test_code_decks.py`` passes (pytest, CI c055f75); both half-unit cases TRAINED with every S within 1.51 LSB; the lane at tt ran w1k0 at −0, the code the logic wrote, with 0 errors in 128 bits (CI c055f75).

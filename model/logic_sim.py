@@ -196,3 +196,23 @@ def run_reset_test(folder, sources=RTL_FILES, testbench=RESET_TB, timeout: float
     if cycles < MIN_RESET_CYCLES:
         raise RuntimeError(f"the reset test checked {cycles} clk500 cycles, fewer than {MIN_RESET_CYCLES}")
     return ResetTest(figure(found, "unknown_outputs"), figure(found, "reset_test_misses"))
+
+
+@dataclasses.dataclass
+class UnitBench:
+    passes: int
+    fails: int
+    misses: list                # the bench's "miss:" lines
+
+
+def run_unit_bench(folder, name, modules, *plusargs) -> UnitBench:
+    """Run logic/tb/<name>.sv over the given logic modules; its pass and fail counts.
+
+    Raises RuntimeError as simulate does, or on a missing pass or fail line.
+    """
+    sources = [_ROOT / "logic" / f"{module}.sv" for module in modules] + [_ROOT / "logic" / "tb" / f"{name}.sv"]
+    output = simulate(name, sources, folder, plusargs)
+    found = figures(output)
+    misses = [line for line in output.splitlines() if line.startswith("miss:")]
+    return UnitBench(figure(found, "pass"), figure(found, "fail"), misses)
+

@@ -1,7 +1,6 @@
 """The receiver logic's unit benches and reset test under Icarus, and a Yosys
 synthesis check of rx_logic."""
 
-import dataclasses
 import os
 import re
 import subprocess
@@ -18,28 +17,17 @@ from model.logic_sim import (  # noqa: E402
     figure,
     figures,
     run_reset_test,
-    simulate,
+    run_unit_bench,
 )
 
 LOGIC = ROOT / "logic"
-TB = LOGIC / "tb"
-
-
-@dataclasses.dataclass
-class BenchResult:
-    passes: int
-    fails: int
-    misses: list
 
 
 def bench(folder, name, modules, *plusargs):
     """Run logic/tb/<name>.sv over the given logic modules; its pass and fail counts."""
-    sources = [LOGIC / f"{module}.sv" for module in modules] + [TB / f"{name}.sv"]
-    output = simulate(name, sources, folder, plusargs)
-    found = figures(output)
-    misses = [line for line in output.splitlines() if line.startswith("miss:")]
-    print("\n".join(misses))
-    return BenchResult(figure(found, "pass"), figure(found, "fail"), misses)
+    result = run_unit_bench(folder, name, modules, *plusargs)
+    print("\n".join(result.misses))
+    return result
 
 
 # unit benches

@@ -1,7 +1,6 @@
 """Unit benches of the calibration engine, the code store and the deserialiser
 under Icarus."""
 
-import dataclasses
 import sys
 from pathlib import Path
 
@@ -10,27 +9,15 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.logic_sim import figure, figures, simulate  # noqa: E402
+from model.logic_sim import run_unit_bench  # noqa: E402
 
-LOGIC = ROOT / "logic"
-TB = LOGIC / "tb"
-
-
-@dataclasses.dataclass
-class BenchResult:
-    passes: int
-    fails: int
-    misses: list
 
 
 def bench(folder, name, modules, *plusargs):
     """Run logic/tb/<name>.sv over the given logic modules; its pass and fail counts."""
-    sources = [LOGIC / f"{module}.sv" for module in modules] + [TB / f"{name}.sv"]
-    output = simulate(name, sources, folder, plusargs)
-    found = figures(output)
-    misses = [line for line in output.splitlines() if line.startswith("miss:")]
-    print("\n".join(misses))
-    return BenchResult(figure(found, "pass"), figure(found, "fail"), misses)
+    result = run_unit_bench(folder, name, modules, *plusargs)
+    print("\n".join(result.misses))
+    return result
 
 
 def test_offset_cal(tmp_path):

@@ -32,30 +32,30 @@ Each figure names where it comes from: **lane** is the lane on transistors (ever
 block of the data path as ASAP7 transistors, schematic with estimated wire loads,
 no layout), **schematic** one block's own bench on transistors, **model** the
 Python model with the logic's RTL trained on it under Icarus, **layout** the logic
-routed by the kit's stock OpenROAD flow. The lane, model and reference figures come
-from *CI a432155* (the whole `.ci/run` on a clean clone, 1694 s and 161.5
-CPU-minutes, SIGNOFF OPEN) on the DAC with static code latches; every row but the
-references' is the same as in CI c452f59; the CTLE's boost
-and the logic bench come from the same run, the offset after calibration from
-`make offset` on 725d4a4, and the logic's layout from `make flow` on 7cabe23, whose
-CTLE and logic this revision carries unchanged. In every lane run the codes are those that
-the RTL found on the model at the same corner.
+routed by the kit's stock OpenROAD flow. The lane, model, reference, CTLE and logic
+figures come from *CI c055f75* (the whole `.ci/run` on a clean clone, 1417 s and
+135.1 CPU-minutes, SIGNOFF OPEN) with the lean logic on the DAC with static code
+latches; the offset after calibration comes from `make offset` on 725d4a4, and the
+layout figures from `make flow` on 7cabe23, on the logic before the lean one. In
+every lane run the codes are those that the RTL found on the model at the same
+corner.
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
 | PRBS7 errors through pads and channel | 0 | 0 | 0 | 0 | lane |
 | bits compared, in one run | 128 | 128 | 128 | ≥ 127 | lane |
-| vertical margin, worst over the bits | 64.7 mV | 53.3 | 53.6 | ≥ 20 mV | lane |
-| analog energy (all that the IP draws from vdd) | 0.309 pJ/bit | 0.247 | 0.380 | ≤ 1.2 at tt | lane |
-| model against lane, worst of the eight eye halves | 8.7 % | 15.8 | 10.9 | ≤ 20 % | model and lane |
-| horizontal opening at an estimated 1e-12 | 0.658 UI | 0.629 | 0.624 | ≥ 0.2 UI | model |
-| training time, reset to TRAINED | 2.43 µs | 2.36 | 2.32 | (stretch, no limit) | model |
+| vertical margin, worst over the bits | 64.7 mV | 51.1 | 51.9 | ≥ 20 mV | lane |
+| analog energy (all that the IP draws from vdd) | 0.310 pJ/bit | 0.247 | 0.382 | ≤ 1.2 at tt | lane |
+| model against lane, worst of the eight eye halves | 8.2 % | 15.5 | 11.0 | ≤ 20 % | model and lane |
+| horizontal opening at an estimated 1e-12 | 0.651 UI | 0.620 | 0.652 | ≥ 0.2 UI | model |
+| eye height at an estimated 1e-12, trained codes against exact thresholds | 88.5 % | 87.4 | 91.9 | (95 % aimed at) | model |
+| training time, reset to TRAINED | 7.83 µs | 7.55 | 7.83 | < 10 µs (plan; stretch row) | model |
 | CTLE boost at 8 GHz over DC, into the bank | | 14.9 dB | | ≥ 12 at ss | schematic |
 | references: reach from 0 V; reversals; largest step | 166 mV; 0; 3.61 mV | 168; 0; 3.61 | 153; 0; 3.43 | ≥ 150; 0; ≤ 4 | schematic |
 | comparator offset after calibration, worst of 60 | 3.54 mV | 3.43 | 3.86 | ≤ 8 | schematic |
-| logic bench: failures in 19 cases; outputs unknown after reset | 0; 0 | | | 0; 0 | RTL under Icarus |
-| logic after global routing (not yet routed): worst setup / hold slack at the kit's slow and fast corners, 5 % derate | slow −0.247 / +0.045 ns; fast −0.079 / +0.004 ns | | | routed: 0 violations; ≥ 0 ns | layout |
-
+| logic bench: failures in 23 cases; outputs unknown after reset | 0; 0 | | | 0; 0 | RTL under Icarus |
+| logic size by the stock flow's synthesis step | 9,792 asap7 cells | | | ≤ 10,000 | synthesis |
+| logic of 7cabe23 after global routing (not yet routed): worst setup / hold slack at the kit's slow and fast corners, 5 % derate | slow −0.247 / +0.045 ns; fast −0.079 / +0.004 ns | | | routed: 0 violations; ≥ 0 ns | layout |
 Only 128 bits are simulated in each lane run: that shows the lane working at a
 corner and proves no low error rate. The horizontal opening is a model estimate
 with 0.3 ps rms random jitter, 1 ps of interleave skew and 3.3 mV rms of noise at a
@@ -64,7 +64,7 @@ outside CI for their cost (`make offset`, `make update`, `make flow`); their row
 stand on `signoff/pending` with these figures. The offset after calibration was
 measured on the DAC before its rebuild and has not been run since.
 
-The 20 comparators of the lane at tt (CI a432155, as in CI d187eca): the offset drawn for each
+The 20 comparators of the lane at tt (CI c055f75): the offset drawn for each
 (delvtrand σ 10.6 mV on each input device, seed 20261, dvtp − dvtn), the zero code
 and the code that the logic found on the model, the threshold that the model
 predicts at that code and the threshold measured on transistors. Comparator wNkM
@@ -73,26 +73,26 @@ M = 2·(a = −1) + (b = −1), M = 4 the error comparator.
 
 | comparator | offset drawn (mV) | zero code | code | predicted (mV) | measured (mV) |
 |---|---|---|---|---|---|
-| w0k0 | +24.20 | +8 | +0 | -24.13 | -23.65 |
-| w0k1 | -3.74 | -2 | -7 | -15.86 | -15.37 |
-| w0k2 | -0.12 | +0 | +4 | +11.73 | +10.66 |
+| w0k0 | +24.20 | +8 | +1 | -21.30 | -20.81 |
+| w0k1 | -3.74 | -2 | -6 | -13.02 | -13.32 |
+| w0k2 | -0.12 | -0 | +3 | +8.89 | +9.18 |
 | w0k3 | +12.00 | +4 | +13 | +25.04 | +23.20 |
-| w0k4 | -17.47 | -6 | +12 | +51.64 | +49.80 |
-| w1k0 | +15.40 | +5 | -3 | -23.85 | -23.56 |
-| w1k1 | -4.17 | -2 | -7 | -15.39 | -14.91 |
-| w1k2 | +14.21 | +5 | +10 | +14.26 | +12.62 |
+| w0k4 | -17.47 | -6 | +22 | +79.98 | +78.91 |
+| w1k0 | +15.40 | +5 | -0 | -15.35 | -15.26 |
+| w1k1 | -4.17 | -2 | -6 | -12.56 | -12.07 |
+| w1k2 | +14.21 | +5 | +11 | +17.10 | +15.45 |
 | w1k3 | +5.07 | +2 | +11 | +26.32 | +24.68 |
-| w1k4 | -16.70 | -6 | +13 | +53.77 | +51.74 |
-| w2k0 | +3.78 | +1 | -7 | -23.46 | -23.75 |
+| w1k4 | -16.70 | -6 | +21 | +76.44 | +74.79 |
+| w2k0 | +3.78 | +1 | -6 | -20.62 | -20.14 |
 | w2k1 | +12.63 | +4 | -1 | -15.31 | -15.22 |
 | w2k2 | +4.02 | +1 | +5 | +10.26 | +10.36 |
-| w2k3 | -2.19 | -2 | +6 | +19.36 | +18.30 |
-| w2k4 | +25.09 | +9 | +29 | +57.04 | +57.52 |
+| w2k3 | -2.19 | -1 | +6 | +19.36 | +18.30 |
+| w2k4 | +25.09 | +9 | +37 | +79.70 | +81.74 |
 | w3k0 | -23.83 | -9 | -17 | -23.83 | -23.35 |
-| w3k1 | +9.16 | +3 | -2 | -14.58 | -14.49 |
-| w3k2 | +13.01 | +4 | +8 | +9.96 | +8.32 |
-| w3k3 | -19.71 | -7 | +1 | +22.91 | +23.20 |
-| w3k4 | +8.40 | +3 | +25 | +62.63 | +60.99 |
+| w3k1 | +9.16 | +3 | -1 | -11.75 | -12.81 |
+| w3k2 | +13.01 | +5 | +9 | +12.79 | +11.15 |
+| w3k3 | -19.71 | -7 | -0 | +20.08 | +19.01 |
+| w3k4 | +8.40 | +3 | +31 | +79.64 | +80.12 |
 
 ![lane eye at tt](doc/lane_eye_tt.png) ![model bathtub at tt](doc/model_bathtub_tt.png)
 

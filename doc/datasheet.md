@@ -158,13 +158,15 @@ Each figure names where it comes from: **lane** is the lane on transistors (ever
 block of the data path as ASAP7 transistors, schematic with estimated wire loads,
 no layout), **schematic** one block's own bench on transistors, **model** the
 Python model, with the RTL trained on it under Icarus, **RTL** the logic's own
-bench, **layout** the logic routed by the kit's stock OpenROAD flow. *CI d187eca*
+bench, **layout** the logic routed by the kit's stock OpenROAD flow. *CI c055f75*
+is the whole `.ci/run` on a clean clone of c055f75, this revision: the lean logic
+on the circuits of a432155, whose references' figures it repeats. *CI d187eca*
 is the whole `.ci/run` on a clean clone of d187eca, the DAC with static code latches
 (the model's block simulations, the logic trained on the model, the statistical
 eye, the lane on transistors, the references' thresholds, the CTLE bench and the
 logic bench). *sim eaf4e91* is `signoff sim signoff/rx.toml dac` at each corner on
 the DAC of eaf4e91, which d187eca carries unchanged. *CI a432155* is the whole
-`.ci/run` on a clean clone of a432155, this revision: the circuits, model and logic of
+`.ci/run` on a clean clone of a432155: the circuits, model and logic of
 d187eca; every row of its values.csv but the references' is the same as in CI c452f59,
 which gave d187eca's figures;
 its dac bench places the carries from ±63 resolved to 0.16 mV, so the references'
@@ -178,15 +180,16 @@ at a decision listed below.
 
 | figure | tt | ss | ff | limit | from | run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 | lane | CI d187eca |
-| bits compared after the sync, in one run | 128 | 128 | 128 | ≥ 127 | lane | CI d187eca |
-| vertical margin, worst over the bits | 64.7 mV | 53.3 | 53.6 | ≥ 20 mV | lane | CI d187eca |
-| analog energy, all that the IP draws from vdd | 0.310 pJ/bit | 0.247 | 0.381 | ≤ 1.2 at tt | lane | CI d187eca |
-| model eye halves against the lane's, worst of eight | 8.7 % | 15.8 | 10.9 | ≤ 20 % | model and lane | CI d187eca |
-| horizontal opening at an estimated 1e-12 | 0.658 UI | 0.629 | 0.624 | ≥ 0.2 UI | model | CI d187eca |
-| training time, reset release to TRAINED, link time | 2.43 µs | 2.36 | 2.32 | stretch | model | CI d187eca |
-| thresholds measured at the trained codes against the model's prediction, worst | 2.03 mV | 2.04 | 0.87 | — | lane | CI d187eca |
-| capture window at the logic's instants (setup + hold) | 244 ps | 226 | 261 | > 0 | lane | CI d187eca |
+| PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 | lane | CI c055f75 |
+| bits compared after the sync, in one run | 128 | 128 | 128 | ≥ 127 | lane | CI c055f75 |
+| vertical margin, worst over the bits | 64.7 mV | 51.1 | 51.9 | ≥ 20 mV | lane | CI c055f75 |
+| analog energy, all that the IP draws from vdd | 0.310 pJ/bit | 0.247 | 0.382 | ≤ 1.2 at tt | lane | CI c055f75 |
+| model eye halves against the lane's, worst of eight | 8.2 % | 15.5 | 11.0 | ≤ 20 % | model and lane | CI c055f75 |
+| horizontal opening at an estimated 1e-12 | 0.651 UI | 0.620 | 0.652 | ≥ 0.2 UI | model | CI c055f75 |
+| eye height at an estimated 1e-12, trained codes; with every threshold on its target | 43.8 mV; 49.5 | 37.7; 43.1 | 35.4; 38.6 | 95 % of the exact (aim) | model | CI c055f75 |
+| training time, reset release to TRAINED, link time | 7.83 µs | 7.55 | 7.83 | stretch; < 10 (plan) | model | CI c055f75 |
+| thresholds measured at the trained codes against the model's prediction, worst | 2.03 mV | 2.03 | 0.68 | — | lane | CI c055f75 |
+| capture window at the logic's instants (setup + hold) | 251 ps | 228 | 265 | > 0 | lane | CI c055f75 |
 | main cursor h0 / h1 / h2 at the bank | 79.3 / −17.2 / −4.4 mV | 70.0 / −11.2 / −7.8 | 67.4 / −13.0 / −0.0 | h0 70–80 (plan) | model's block simulation | CI d187eca |
 | reference step per code (one comparator, ±32) | 2.83 mV | 2.88 | 2.70 | 3.35 ± 8 % (plan) | schematic | CI d187eca |
 | noise at a decision: CTLE output (1 MHz to 100 GHz) / total with 1.5 mV of comparator | 2.97 / 3.33 mV | 2.59 / 2.99 | 2.95 / 3.31 | — | schematic | CI d187eca |
@@ -197,7 +200,7 @@ at a decision listed below.
 | CTLE compression at ±400 mV at the pad | | 0.28 dB | | ≤ 1 (plan) | schematic | CI 7cabe23 |
 | front-end DC gain, pad to bank | | −16.3 dB | | — | schematic | CI 7cabe23 |
 | CTLE output noise, 10 MHz to 16 GHz | | 1.77 mV | | — | schematic | CI 7cabe23 |
-| references: reach, reversals, largest step | 166 mV, 0, 3.61 mV | 168, 0, 3.61 | 153, 0, 3.43 | ≥ 150; 0; ≤ 4 | schematic | CI a432155 |
+| references: reach, reversals, largest step | 166 mV, 0, 3.61 mV | 168, 0, 3.61 | 153, 0, 3.43 | ≥ 150; 0; ≤ 4 | schematic | CI c055f75 |
 | comparator offset after calibration, worst of 60 | 3.54 mV | 3.43 | 3.86 | ≤ 8 (stretch ≤ 4) | schematic | make offset, 725d4a4 (the DAC before its rebuild) |
 | channel SDD21 at 8 GHz | −16.0 dB | | | −16.0 ± 0.3 | model | pytest (`tests/test_channel.py`) |
 
@@ -525,7 +528,7 @@ comparator M of way N.
 
 ### The logic's bench
 
-The `logic` bench (CI_RUN) runs rx_logic under Icarus with cocotb, every decision
+The `logic` bench (CI c055f75) runs rx_logic under Icarus with cocotb, every decision
 of the 20 comparators computed by the bank model (`model/bank.py`) from typical
 parameters (`tests/cases/bank_tt.json`: h0 79.7 mV, h1 −16.1, h2 −4.1, 3.0 mV rms
 of noise). The bank model's DAC latches start at seeded random codes that no reset
@@ -540,7 +543,7 @@ on any result of its own, counted no unknown output.
 
 | case | what it shows | result |
 |---|---|---|
-| normal training | reset to TRAINED, then 1e5 PRBS7 bits with background adaptation moving the codes | LOGIC_NORMAL |
+| normal training | reset to TRAINED, then 1e5 PRBS7 bits with background adaptation moving the codes | TRAINED in 7.60 µs, 0 errors in 1e5 bits; S thresholds within 1.43 LSB of mid + a·h1 + b·h2, E within 0.64 LSB of mid + h0 |
 | offset beyond reach | comparator 7 at +250 mV | FAIL ZERO_OUT_OF_REACH, comparator 7 |
 | static 1, 1010 through the working short | far end sending during calibration | both TRAINED |
 | PRBS through a failed short | the quiet check refuses | FAIL INPUT_NOT_QUIET |
@@ -548,8 +551,8 @@ on any result of its own, counted no unknown output.
 | reset in each state, restart in TRAINED and FAIL | dac_code +0 and code_load low at once, the latches untouched, then the reset load | TRAINED each time; in RESET with 20 overridden codes not +0 |
 | 500 MHz clock late | alignment after start | TRAINED |
 | clk500 50 ps early, 50 ps late | the word phase at both ends of its budget | TRAINED both |
-| error comparator at +40 mV | S thresholds without E's offset | LOGIC_EOFFSET |
-| both cases again on the half-unit code line | −0 and +0 half a step either side of the offset | LOGIC_HALF |
+| error comparator at +40 mV | S thresholds without E's offset | within 1.87 LSB |
+| both cases again on the half-unit code line | −0 and +0 half a step either side of the offset | both TRAINED, S within 1.51 and 1.30 LSB |
 | level past reach | h0 of way 2 ×2.7 | FAIL LEVEL_PAST_REACH, way 2 |
 | settling | every load three way periods late, 1.5 ns of settling, 4.5 mV of noise | every zero within a level, TRAINED |
 | 50 calibrations with 3.0 mV of noise | false refusals against the bound of one in 1000 | 0 of 50, every zero within a level |
@@ -564,8 +567,8 @@ coincides with clk500's, missed `word_phase_early`. The slip with the wait count
 from the code change stands in `signoff/rx.toml` as a fault.
 
 Four slips are planted as patches on a copy (`tests/faults/`). Three stand in
-`signoff/rx.toml` and were caught in CI_RUN: the wait after a code change counted
-from the change instead of `code_load`'s fall fails the logic bench (LOGIC_FAULT),
+`signoff/rx.toml` and were caught in CI c055f75: the wait after a code change counted
+from the change instead of `code_load`'s fall fails the logic bench (23 of 23 cases fail, and the reset test misses 12 of its checks),
 a boost stage's degeneration capacitor written 15f in place of 150f fails the
 horizontal opening, and bit 4 of ref_dac7 with the units of bit 3 makes the DAC's
 current fall at 15/16 and 47/48 (`make dac-static`). The fourth, the layout's,
@@ -595,8 +598,26 @@ datapath, and each code is stored once.
 Timed with ideal clocks and no wires at the slow Liberty with the SDC, the
 synthesised netlist has +50.5 ps of setup slack on its worst path (the latch
 lines' capture, held by the input delays) and +13.6 ps of hold slack; the flow below has not been run on it.
-Training takes TRAIN_US µs from reset release to TRAINED on the model at tt / ss /
-ff (`model` bench, CI_RUN), against 2.4 µs with the twenty engines.
+Training takes 7.83 / 7.55 / 7.83 µs from reset release to TRAINED on the model at tt / ss /
+ff (`model` bench, CI c055f75), against 2.4 µs with the twenty engines.
+
+The flow bench is not in CI yet. One run of `flow/Makefile` by hand on this logic,
+outside signoff, beside a CI run at nice 19 with two OpenROAD threads, routed it
+with no violation left (routing DRC, antenna, unrouted), and `flow/timing.tcl` at
+each kit corner alone with the 5 % derate read it as below, by the flow bench's own
+reader (`model/flow_bench.py`).
+
+| figure (layout, run by hand) | slow | fast | limit |
+|---|---|---|---|
+| violations after detailed routing | 0 | | 0 |
+| worst setup slack | +0.077 ns | +0.096 ns | ≥ 0 |
+| worst hold slack | +0.030 ns | +0.019 ns | ≥ 0 |
+| slew and capacitance violations | 0 | 0 | |
+| derate applied, early and late, on cells and nets | 5.0 % | 5.0 % | ≥ 5 % |
+
+It took 57 CPU-minutes, 44 of them in the detailed router's five passes (from
+1,978 violations after the first to none) and 9 in global routing, against the 15
+that CI can give it.
 
 ### The logic's layout
 
@@ -682,32 +703,34 @@ kernel for each process (`model/spicerun.py`), never the wall clock.
 
 | bench | tt | ss | ff | run |
 |---|---|---|---|---|
-| model | 2.5 CPU-min | 1.9 | 2.6 | CI a432155 |
-| lane (model, threshold search and the transistor deck) | 21.1 | 19.3 | 21.3 | CI a432155 |
-| lane deck | 16.3 | 15.1 | 16.7 | CI a432155 |
-| lane deck, a bit | 7.6 CPU-s | 7.1 | 7.8 | CI a432155 |
-| dac | 26.7 | 26.1 | 26.7 | CI a432155 |
+| model | 2.4 CPU-min | 1.8 | 2.1 | CI c055f75 |
+| lane (model, threshold search and the transistor deck) | 16.4 | 15.4 | 16.7 | CI c055f75 |
+| lane deck | 12.4 | 11.7 | 12.8 | CI c055f75 |
+| lane deck, a bit | 5.8 CPU-s | 5.5 | 6.0 | CI c055f75 |
+| dac | 21.8 | 21.2 | 22.0 | CI c055f75 |
 | dac_static (the fault's check, at tt only) | 0.6 | | | sim eaf4e91 |
 | dac_full (outside CI) | 360.8 | not run | not run | make dac-full, eaf4e91 |
 | code_sync (outside CI) | 3.0 | 2.8 | 4.8 | make sync, cb6a352 |
 | update (outside CI) | 41.4 | 40.7 | 41.8 | make update, DAC of eaf4e91 |
-| logic | 2.1 CPU-min | | | CI a432155 |
+| logic (cases, reset test and the cell count) | 5.7 CPU-min | | | CI c055f75 |
+| flow by hand, to a routed layout (outside signoff) | 57 CPU-min | | | run by hand on the logic of c055f75 |
 | flow to global routing (outside CI) | 28 CPU-min | | | make flow |
 | flow, detailed routing's pin access and first pass | 83 CPU-min | | | make flow |
 | offset (outside CI) | 18.4 | 18.2 | 18.3 | make offset, 725d4a4 |
 
 The make and sim runs shared the machine's 8 cores with other ngspice runs (eight
 processes for update and dac_full), which raises a run's own CPU time as well as its
-wall time. The whole `.ci/run` on a432155 (every bench of `signoff/rx.toml` at its
-corners, the three faults and the unit tests) took 1694 s of wall time and 161.5
-CPU-minutes on 8 cores, SIGNOFF OPEN with the figures above: within 30 minutes, but
-over the 120 CPU-minutes; on d187eca it took 1447 s and 141.2 CPU-minutes, the same
-benches on a faster turn of the host. Two causes add up. One bank deck with the static latches
-costs 18 % more than with dynamic storage (91.4 against 77.4 CPU-s, each alone on
-the machine), and the host ran that older deck 1.5 times slower than in CI
-234e9a4, which took 882 s and 77.2 CPU-minutes with the dynamic latches (lane 9.4 /
-9.2 / 9.9, dac 12.1 / 12.0 / 12.1 CPU-minutes a corner). The lane and dac benches
-are 141 of the 161 minutes (pending `plan_ci_time`, `plan_lane_cpu`, `plan_dac_cpu`).
+wall time. The whole `.ci/run` on c055f75 (every bench of `signoff/rx.toml` at its
+corners, the three faults and the unit tests) took 1417 s of wall time and 135.1
+CPU-minutes on 8 cores, SIGNOFF OPEN with the figures above: within 30 minutes and
+the 150 CPU-minutes, over the aim of 120. On a432155 it took 1694 s and 161.5
+CPU-minutes and on d187eca 1447 s and 141.2, the same lane and dac decks on slower
+turns of the host; CI 234e9a4 took 882 s and 77.2 CPU-minutes with the dynamic
+latches, whose bank deck costs 18 % less (91.4 against 77.4 CPU-s, each alone on
+the machine). In CI c055f75 the lane and dac benches are 114 of the 135 minutes,
+each over its share of 16 and 14 a corner at tt and ff (lane) and at every corner
+(dac), and the logic bench takes 5.7 against its 2.5 (pending `plan_ci_time`,
+`plan_lane_cpu`, `plan_dac_cpu`, `plan_logic_cpu`).
 
 ### Plots
 
@@ -720,7 +743,7 @@ are 141 of the 161 minutes (pending `plan_ci_time`, `plan_lane_cpu`, `plan_dac_c
 ![model bathtub at tt](model_bathtub_tt.png)
 
 The plots come from `make plots PLOT_RUN=` a folder holding the three corners' lane
-runs of CI d187eca (the generator is `model/plots.py`, and `model/channel.py` for
+runs of CI c055f75 (the generator is `model/plots.py`, and `model/channel.py` for
 the loss). The lane's eyes are the bank's input in the lane on transistors, 128
 bits a corner, folded on each way's clock edge, red for a 1 sent and blue for a 0;
 the dashed line is the comparators' sampling instant from the model's
@@ -728,7 +751,9 @@ characterisation. The model's eye is the same bits' noiseless level at the bank
 from the model's pulse responses at tt; the bathtub is the model's error
 probability against the sampling phase with the trained codes (an estimate, with
 the jitter and noise above), and the training trace the 20 codes that the logic
-drove from reset release, on the model at tt, which reaches TRAINED at 2.43 µs.
+latched from reset release, on the model at tt: the calibration a way at a time in
+turn, then E's level pairs and each S code when its pair is done, TRAINED at
+7.83 µs.
 The routed logic's plot is under the logic's layout.
 
 ### Release
