@@ -116,13 +116,13 @@ transistors (schematic, estimated wire loads).
      - high
      - The model bench takes the pulse responses, ``.noise`` and one comparator and its reference; the lane bisects only at the trained codes, beside its deck; the ``dac`` bench bisects eight codes in one run each; ``ref_dac7`` down from 78 to 57 devices; the offset and update benches, at 18 and 3 CPU-minutes a corner, run outside CI.
      - CI's CPU time printed by ``.ci/run`` and each bench's
-     - 161.5 CPU-minutes and 1694 s in all (CI a432155): lane 21.1 / 19.3 / 21.3, dac 26.7 / 26.1 / 26.7, model 2.5 / 1.9 / 2.6 CPU-minutes a corner, over the 120 (pending ``plan_ci_time``); 77.2 and 882 s in CI 234e9a4 with the dynamic latches on a faster host; offset 18.2-18.4 (make offset, 725d4a4) and update 41 (make update, eight runs sharing the machine) outside CI.
+     - 135.1 CPU-minutes and 1417 s in all (CI c055f75): lane 16.4 / 15.4 / 16.7, dac 21.8 / 21.2 / 22.0, model 2.4 / 1.8 / 2.1 CPU-minutes a corner, logic 5.7, within the 150 and over the aim of 120 (pending ``plan_ci_time``); 161.5 and 1694 s in CI a432155; 77.2 and 882 s in CI 234e9a4 with the dynamic latches on a faster host; offset 18.2-18.4 (make offset, 725d4a4) and update 41 (make update, eight runs sharing the machine) outside CI.
    * - C2
      - A search stepping w3k0 from −8 to −4 around a zero at −7.1 reads 1 while the reference settles, ends at −4 or −3 and leaves 10 to 14 mV of offset.
      - high
-     - Every decision that ``offset_cal`` and ``ss_adapt`` use is taken at least WAIT words after that comparator's last code change (``offset_cal`` counts a word a period after it arrives and waits WAIT + 1) (register, 3 by default, from 475 ps of settling at ss plus up to 250 ps to the next precharge); the model answers from the worst threshold between old and new code for 1 ns after each change.
+     - Every decision that ``offset_cal`` and ``ss_adapt`` use was made after its way's ``code_load`` fell: from the third word after the fall, plus WAIT words (register, 0 at reset); the bank model answers from the worst threshold between old and new code for 1 ns after each load.
      - ``logic`` case with settling modelled; the planted fault ``logic_wait_from_change``; the ``update`` bench's settling
-     - Every zero code on its ideal value with settling modelled; without the wait the fault is caught (16 failures, CI 7cabe23). The bench passed from WAIT = 2 on the logic before the code register (676e40f); not rerun since. Settling 225 / 475 / 225 ps at tt / ss / ff (make update).
+     - Every zero code within a level with 1.5 ns of settling after loads three way periods late, and the fault with the wait counted from the change is caught, 23 of 23 cases failing (CI c055f75; see P2). Settling 225 / 475 / 225 ps at tt / ss / ff (make update).
    * - C3
      - A common 20 mV threshold error moves one eye half down and the other up, so the eye height and its error stay the same.
      - high
