@@ -97,6 +97,7 @@ class Link:
         self.load_rng = np.random.default_rng(bank.load_seed)
         self.loading = np.zeros(NWAY, bool)
         self.loads = np.zeros(NWAY, int)
+        self.dac_fields = None
         self.cal_en = False
         self.firings = None
         self.times = None
@@ -128,11 +129,12 @@ class Link:
         dut.pwdata.value = 0
         dut.lines.value = 0
         await Timer(WORD_PS, unit="ps")
+        self.dac_fields = self.driven_codes()
         self._follow(now_ps())
 
         self.bank.send(self.far_end_in_data)
         self.tasks = [cocotb.start_soon(self._drive_lines()),
-                      cocotb.start_soon(self._watch(dut.dac_code)),
+                      cocotb.start_soon(self._watch(dut.dac_code, codes=True)),
                       cocotb.start_soon(self._watch(dut.cal_en)),
                       *[cocotb.start_soon(self._watch_load(w)) for w in range(NWAY)]]
         if clk500_late_cycles is None:
@@ -257,19 +259,23 @@ class Link:
 
     def _follow(self, change_ps):
         """Take cal_en, and the codes of every way whose latches are open, into the
-        bank at change_ps, and decide again the firings of this word still to come."""
+        bank at change_ps, and decide again the firings of this word still to come
+        if either changed. dac_code is read where it changes (`_watch`)."""
+        changed = False
         cal_en = bool(resolved(self.dut.cal_en, "cal_en"))
         if cal_en != self.cal_en:
             self.bank.send(self.far_end_in_cal if cal_en else self.far_end_in_data)
             self.cal_en = cal_en
+            changed = True
         if self.loading.any():
             open_latches = np.repeat(self.loading, NCMP)
-            latched = np.where(open_latches, self.driven_codes(), self.bank.codes)
-            if not self.trace or not np.array_equal(self.trace[-1][1], latched):
+            latched = np.where(open_latches, self.dac_fields, self.bank.codes)
+            if not np.array_equal(latched, self.bank.codes):
                 self.trace.append((change_ps, latched))
-            self.bank.set_codes(latched, change_ps * 1e-12)
+                self.bank.set_codes(latched, change_ps * 1e-12)
+                changed = True
 
-        if self.firings is None:
+        if self.firings is None or not changed:
             return
         later = np.flatnonzero(self.times > now_ps())
         if later.size:
@@ -328,13 +334,15 @@ class Link:
         except Exception as error:      # noqa: BLE001  raised again by check()
             self.error = error
 
-    async def _watch(self, signal):
+    async def _watch(self, signal, codes=False):
         settle = Timer(1, unit="ps")
         try:
             while True:
                 await signal.value_change
                 change_ps = now_ps()
                 await settle
+                if codes:
+                    self.dac_fields = self.driven_codes()
                 self._follow(change_ps)
         except Exception as error:      # noqa: BLE001  raised again by check()
             self.error = error
