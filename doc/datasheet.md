@@ -617,7 +617,8 @@ reader (`model/flow_bench.py`).
 
 It took 57 CPU-minutes, 44 of them in the detailed router's five passes (from
 1,978 violations after the first to none) and 9 in global routing, against the 15
-that CI can give it.
+that CI can give it. Two more runs, with placement driven by routability or a core
+30 % full, routed as cleanly and took 60 (runs/flow/).
 
 ### The logic's layout
 
