@@ -724,7 +724,8 @@ processes for update and dac_full), which raises a run's own CPU time as well as
 wall time. The whole `.ci/run` on c055f75 (every bench of `signoff/rx.toml` at its
 corners, the three faults and the unit tests) took 1417 s of wall time and 135.1
 CPU-minutes on 8 cores, SIGNOFF OPEN with the figures above: within 30 minutes and
-the 150 CPU-minutes, over the aim of 120. On a432155 it took 1694 s and 161.5
+the 150 CPU-minutes, over the aim of 120; on 0a0b348, whose logic bench's harness reads
+dac_code only where it changes, 1357 s and 131.0 with the same figures. On a432155 it took 1694 s and 161.5
 CPU-minutes and on d187eca 1447 s and 141.2, the same lane and dac decks on slower
 turns of the host; CI 234e9a4 took 882 s and 77.2 CPU-minutes with the dynamic
 latches, whose bank deck costs 18 % less (91.4 against 77.4 CPU-s, each alone on
