@@ -44,7 +44,7 @@ def speculation(k):
 
 def code_thresholds(params, fields):
     """Each comparator's threshold at its field, volts."""
-    return params.offsets + params.lsb * codes.position(fields, params.zero_step)
+    return params.threshold(np.arange(NSLICE), codes.check(fields))
 
 
 def ideal_zero_codes(params, level=None):
@@ -55,7 +55,7 @@ def ideal_zero_codes(params, level=None):
     fields = codes.from_level(line)
     zero = np.empty(NSLICE, int)
     for i in range(NSLICE):
-        above = params.offsets[i] + params.lsb[i] * codes.position(fields, params.zero_step) >= level - 1e-12
+        above = params.threshold(i, fields) >= level - 1e-12
         zero[i] = fields[np.argmax(above)] if above.any() else fields[-1]
     return zero
 
