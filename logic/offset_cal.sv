@@ -76,7 +76,6 @@ module offset_cal (
   logic                              vote;
   logic [6:0]                        decided;
   logic [7:0]                        upper;
-  logic                              crossed;
   logic                              last_step;
   logic                              last_word;
   logic                              last_comparator;
@@ -118,7 +117,6 @@ module offset_cal (
   assign vote            = (ones >= 4'(MAJORITY));
   assign decided         = vote ? trial_q : (trial_q & ~(7'd64 >> step_q));
   assign upper           = {1'b0, decided} + 8'd1;
-  assign crossed         = (upper >= 8'd2) && (upper <= 8'(TOP));
   assign last_step       = (step_q == 3'(STEPS - 1));
   assign last_word       = (taken_q == 2'(PAIR_WORDS - 1));
   assign last_comparator = (turn_q == 5'(NCOMP - 1));
@@ -225,7 +223,7 @@ module offset_cal (
         SEARCH: if (ready) begin
           if (!last_step) begin
             step_q <= step_q + 3'd1;
-          end else if (!crossed) begin
+          end else if (upper < 8'd2 || upper > 8'(TOP)) begin
             fail_q  <= 1'b1;
             cause_q <= ZERO_OUT_OF_REACH;
             index_q <= comparator;
