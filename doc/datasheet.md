@@ -580,7 +580,9 @@ The stock flow's own synthesis step on `flow/config.mk` (`make logic-cells`, whi
 prints the count from the flow's `synth_stat.txt`) maps rx_logic to 9,792 asap7
 cells, 1,286 µm², in 0.8 CPU-minutes, against 25,446 cells before. The engines
 that acted once in five words are one calibration engine and one adaptation
-datapath, and each code is stored once.
+datapath, and each code is stored once. The count sits 2 % under the limit, and an
+equivalent rewrite of one line moved it by 358 cells (notes/logic-cells-mapping-spread.md):
+every change to the logic is counted before it lands.
 
 | module | cells (the same step, hierarchy kept) |
 |---|---|
