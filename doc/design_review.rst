@@ -22,7 +22,8 @@ a432155, this revision (the same circuits, model and logic, the dac bench's carr
 placed from ±63 resolved to 0.16 mV), and **sim eaf4e91** the
 ``dac`` bench at tt, ss and ff on that DAC; **make offset** and **make crossed**
 are those targets run on 725d4a4, **make update** the target as each row names it; **make wires2x** is that target run on
-676e40f; **pytest** is ``make test`` in CI; **CI 497efdc** is the whole
+676e40f; **make dac-ends** is that target (``signoff/crossed.toml``) run on the
+circuits of 37d1960; **pytest** is ``make test`` in CI; **CI 497efdc** is the whole
 ``.ci/run`` on a clean clone of 497efdc, the lean logic on the same circuits, and
 **scratch copies** are copies of that tree with one deliberate slip, each run once
 on the named cases of the ``logic`` bench and not kept. Figures from the model are estimates
@@ -225,3 +226,9 @@ transistors (schematic, estimated wire loads).
      - Codes travel as 7-bit sign-magnitude fields, −0 included, from the logic to the bank model, the model and every deck (``model/codes.py``); the bank model takes its code line from the parameters (``zero_step``: 0 today, 1 on the half-unit DAC).
      - ``tests/test_code_decks.py`` (a −0 in the training result reaches the lane's deck as s = 1, m = 0); the ``logic`` bench's cases on both code lines
      - ``tests/test_code_decks.py`` passes (pytest, CI c055f75); both half-unit cases TRAINED with every S within 1.51 LSB; the lane at tt ran w1k0 at −0, the code the logic wrote, with 0 errors in 128 bits (CI c055f75).
+   * - V1 (crossings)
+     - Slow transistors at 0.735 V: +62 to +63 steps 4.48 / 5.42 mV at −40 / 105 C.
+     - high
+     - Not found in three attempts (runs/ref_dac/).
+     - ``make dac-ends``
+     - Unmet, pending ``crossed:spec:ref_step_high_supply``.

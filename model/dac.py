@@ -1,5 +1,6 @@
 """The references as thresholds on their comparators: `python -m model.dac` (bench
-`dac`) and `python -m model.dac full` (bench `dac_full`, make dac-full).
+`dac`), `python -m model.dac full` (bench `dac_full`, make dac-full) and `python -m
+model.dac ends` (bench `dac_ends`, make dac-ends).
 
 Each threshold is bisected directly on a comparator of the bank at a fixed code.
 The searches are packed into bank runs of whole ways, any slot carrying any
@@ -670,12 +671,99 @@ def full(corner):
     return 0
 
 
+# The end steps of one nominal comparator on the whole bank's bias with the other 19
+# at +0, as the references sit near zero once trained. The four end codes are first
+# placed together, plainly, on four nominal comparators of one deck over +-60 to
+# +-330 mV, so that a unit of half or of one and a half times the plan's is still
+# placed; then each code is searched in a run of its own about that, every searched
+# trial after one forced to a 1. The placing's neighbours at +-62/63 move a threshold
+# about 0.85 mV each, well inside the forced search's bracket.
+ENDS_CODES = (word(0, 62), PLUS_63, word(1, 62), MINUS_63)
+ENDS_PLACE = (195e-3, 135e-3, 11)
+ENDS_HALF = 8e-3
+ENDS_STEPS = 16            # 8 searched, 0.031 mV
+
+
+def end_figures(found):
+    """(figures, worst) of one comparator's thresholds found[code] (Threshold) at
+    ENDS_CODES: the larger end step, the reach from 0 V and any reversed end step."""
+    for code in ENDS_CODES:
+        got = found.get(code)
+        if got is None or not (math.isfinite(got.value) and math.isfinite(got.resolution)):
+            raise MeasureError(f"no threshold at {label(code)}")
+        if got.end:
+            raise MeasureError(f"the threshold at {label(code)} lies beyond its bracket")
+    steps = [(word(0, 62), PLUS_63), (MINUS_63, word(1, 62))]
+    rises = [(found[upper].value - found[lower].value, found[upper].resolution + found[lower].resolution, lower, upper)
+             for lower, upper in steps]
+    step, _, lower, upper = max(rises, key=lambda r: abs(r[0]))
+    out = {"step_mv": abs(step) * 1e3, "reversals": sum(1 for r in rises if r[0] < -r[1])}
+    worst = {"step_mv": f"{label(lower)} to {label(upper)}",
+             "reversals": ", ".join(f"{label(r[2])} to {label(r[3])}" for r in rises if r[0] < -r[1]) or "none"}
+    reach = [(found[PLUS_63].value, "+63"), (-found[MINUS_63].value, "-63")]
+    out["range_mv"], worst["range_mv"] = min(reach)[0] * 1e3, f"at {min(reach)[1]}"
+    return out, worst
+
+
+def ends(corner):
+    dvt = np.zeros((NSLICE, 2))
+    comparator = 0
+    center, half, steps = ENDS_PLACE
+    placing = [w * NCMP for w in range(NWAY)]
+    fields = np.full(NSLICE, PLUS_0)
+    fields[placing] = ENDS_CODES
+    centers = np.zeros(NSLICE)
+    centers[placing] = [-center if code & 64 else center for code in ENDS_CODES]
+    got = sar.bank_search(corner, "ends_place", fields, dvt, centers, half, steps, placing, WARMUP)
+    sar.check_ends(got.found, got.end, "ends_place")
+    placed = dict(zip(ENDS_CODES, got.found[placing]))
+
+    history = np.full(NSLICE, -1)
+    history[comparator] = 1
+
+    def one(code):
+        fields = np.full(NSLICE, PLUS_0)
+        fields[comparator] = code
+        centers = np.zeros(NSLICE)
+        centers[comparator] = placed[code]
+        got = sar.bank_search(corner, f"ends_{label(code).replace('+', 'p').replace('-', 'm')}", fields, dvt, centers,
+                              ENDS_HALF, ENDS_STEPS, [comparator], WARMUP, history)
+        count = sar.forced_steps(ENDS_STEPS)
+        return code, Threshold(float(got.found[comparator]), float(sar.resolution(ENDS_HALF, count)),
+                               int(got.end[comparator]))
+
+    with ThreadPoolExecutor(max_workers=len(ENDS_CODES)) as pool:
+        found = dict(pool.map(one, ENDS_CODES))
+    figure, worst = end_figures(found)
+    resolution = sar.resolution(ENDS_HALF, sar.forced_steps(ENDS_STEPS))
+
+    print(f"dac_ends at corner {corner.name}: vdd {corner.vdd} V, {corner.temp} C")
+    print(f"{blocks.slice_name(comparator)} with no mismatch, the other 19 at +0 with their inputs at 0 V, "
+          "all 20 on one rx_bias, a run a code")
+    print(f"method: placed plainly over {center * 1e3:.0f} +- {half * 1e3:.0f} mV on "
+          f"{', '.join(blocks.slice_name(i) for i in placing)} in one run, then bisected after {WARMUP} warm-up "
+          f"trials with every searched trial after one forced {sar.FORCE * 1e3:.0f} mV to a 1, "
+          f"{sar.forced_steps(ENDS_STEPS)} searched trials over +-{ENDS_HALF * 1e3:.0f} mV about the placing, "
+          f"resolution {resolution * 1e3:.3f} mV")
+    print("  code    placed (mV)  threshold (mV)")
+    for code in ENDS_CODES:
+        print(f"  {label(code):>4}  {placed[code] * 1e3:+9.2f}  {found[code].value * 1e3:+9.3f}")
+    for name in ("range_mv", "reversals", "step_mv"):
+        print(f"  worst {name}: {worst[name]}")
+    print(f"range_mv = {figure['range_mv']:.2f}")
+    print(f"reversals = {figure['reversals']:d}")
+    print(f"step_mv = {figure['step_mv']:.3f}")
+    print(f"cpu_min = {cpu_seconds() / 60:.2f}")
+    return 0
+
+
 def main(argv):
-    if argv[1:] not in ([], ["full"]):
-        print("usage: python -m model.dac [full]", file=sys.stderr)
+    modes = {(): bench, ("full",): full, ("ends",): ends}
+    if tuple(argv[1:]) not in modes:
+        print("usage: python -m model.dac [full | ends]", file=sys.stderr)
         return 2
     corner = spicerun.corner_from_env()
-    return full(corner) if argv[1:] == ["full"] else bench(corner)
+    return modes[tuple(argv[1:])](corner)
 
 
 if __name__ == "__main__":

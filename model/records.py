@@ -44,6 +44,7 @@ KEY_FIGURES = {
     "model": ["h_open_ui", "h0_mv", "h1_mv", "lsb_mv", "noise_mv", "t_d_ps", "training_us", "code_error_max"],
     "dac": ["range_mv", "reversals", "step_mv", "min_step_mv", "lsb_mv", "lsb_min_mv", "lsb_max_mv", "inl_lsb",
             "step_match_pct", "cpu_min"],
+    "dac_ends": ["step_mv", "range_mv", "reversals", "cpu_min"],
     "dac_full": ["range_mv", "reversals", "step_mv", "min_step_mv", "lsb_mv", "inl_lsb", "step_match_pct",
                  *(f"{name}_seed{seed}" for seed in DAC_SEEDS
                    for name in ("reversals", "step_mv", "min_step_mv")), "cpu_min"],

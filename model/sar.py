@@ -212,11 +212,12 @@ def check_ends(found, end, name="search"):
 
 
 def search_deck(corner, name, fields, dvt, center, half, steps, part, warmup=1, history=None,
-                slicers=None, library=(), force=FORCE, loads=None):
-    """A bank deck of the slicers `part` at their code fields whose inputs follow their
-    loops; history[i] (0 or 1, else -1) marks the slicers searched after forced trials,
-    slicers[i] a subcircuit that stands in for the slicer (its definition among the
-    `library` lines)."""
+                slicers=None, library=(), force=FORCE, loads=None, members=None):
+    """A bank deck of the slicers `members` (by default `part`) at their code fields,
+    those of `part` with inputs that follow their loops and the rest held at their
+    centers; history[i] (0 or 1, else -1) marks the slicers searched after forced
+    trials, slicers[i] a subcircuit that stands in for the slicer (its definition
+    among the `library` lines)."""
     trials = warmup + steps
     history = np.full(NSLICE, -1) if history is None else np.asarray(history)
     forced = [i for i in part if history[i] >= 0]
@@ -227,7 +228,10 @@ def search_deck(corner, name, fields, dvt, center, half, steps, part, warmup=1, 
     waves = [[(0.0, float(center[i]))] for i in range(NSLICE)]
     loops = [line for i in part for line in loop_lines(i, center[i], half[i], corner.vdd,
                                                        "pushf" if i in forced else "push", i in forced)]
-    deck = blocks._bank_deck(corner, name, np.repeat(fields[None, :], trials, 0), None, dvt, waves, part,
+    members = part if members is None else members
+    if any(i not in members for i in part):
+        raise MeasureError(f"{name}: a searched slicer is not in the deck")
+    deck = blocks._bank_deck(corner, name, np.repeat(fields[None, :], trials, 0), None, dvt, waves, members,
                              extra=sources + loops + list(library), control=measure_lines(trials, part), loads=loads)
     for i in part:
         deck, count = re.subn(rf"(?m)^Vi(?P<side>[pn]){i} i(?P=side){i}s 0 PWL\(.*\)\n", "", deck)
@@ -248,13 +252,8 @@ class Search:
     decided: np.ndarray         # [trial, slicer] 0 or 1
 
 
-def run_search(corner, name, fields, dvt, center, half, steps, part=range(NSLICE), warmup=1, history=None,
-               slicers=None, library=(), lost=None, force=FORCE, loads=None):
-    """The bisection of input_search, returning the ends reached instead of raising.
-    A slicer with history[i] 0 or 1 takes forced_steps(steps) searched trials, each
-    after a trial forced to that decision, `force` past its level; its rows of the
-    result's levels and decisions hold its searched trials first, then NaN and 0.
-    loads[group] is a way's code_load as blocks._bank_deck takes it."""
+def search_inputs(name, fields, center, half, history, part, warmup):
+    """(fields, center, half, history, part) of a search as arrays, or an error naming it."""
     try:
         fields = codes.check(fields)
     except codes.CodeError as error:
@@ -269,12 +268,35 @@ def run_search(corner, name, fields, dvt, center, half, steps, part=range(NSLICE
         raise MeasureError(f"{name}: a history is 0 or 1 for each slicer that has one")
     if any(history[i] >= 0 for i in part) and warmup < 1:
         raise MeasureError(f"{name}: a forced search needs a warm-up trial to force")
+    return fields, center, half, history, part
+
+
+def run_search(corner, name, fields, dvt, center, half, steps, part=range(NSLICE), warmup=1, history=None,
+               slicers=None, library=(), lost=None, force=FORCE, loads=None):
+    """The bisection of input_search, returning the ends reached instead of raising.
+    A slicer with history[i] 0 or 1 takes forced_steps(steps) searched trials, each
+    after a trial forced to that decision, `force` past its level; its rows of the
+    result's levels and decisions hold its searched trials first, then NaN and 0.
+    loads[group] is a way's code_load as blocks._bank_deck takes it."""
+    fields, center, half, history, part = search_inputs(name, fields, center, half, history, part, warmup)
     groups = [[i for i in part if i < NSLICE // 2], [i for i in part if i >= NSLICE // 2]]
     decks = [(f"{name}_{k}", search_deck(corner, f"{name}_{k}", fields, dvt, center, half, steps, group,
                                          warmup, history, slicers, library, force, loads))
              for k, group in enumerate(groups) if group]
     texts = [text for text, _ in spicerun.run_many(corner, decks, minutes=20)]
     return read_search(texts, corner.vdd, name, center, half, steps, part, warmup, history, lost, force)
+
+
+def bank_search(corner, name, fields, dvt, center, half, steps, part, warmup=1, history=None, force=FORCE):
+    """run_search on one deck of the whole bank on one bias: the slicers of `part`
+    searched, the others at their codes with their inputs held at their centers."""
+    fields, center, half, history, part = search_inputs(name, fields, center, half, history, part, warmup)
+    if not np.all(np.isfinite(center)):
+        raise MeasureError(f"{name}: a slicer held at its center needs a finite one")
+    deck = search_deck(corner, name, fields, dvt, center, half, steps, part, warmup, history, force=force,
+                       members=range(NSLICE))
+    text, _ = spicerun.run(corner, name, deck, minutes=30)
+    return read_search([text], corner.vdd, name, center, half, steps, part, warmup, history, None, force)
 
 
 def read_search(texts, vdd, name, center, half, steps, part, warmup=1, history=None, lost=None, force=FORCE):

@@ -62,7 +62,10 @@ with 0.3 ps rms random jitter, 1 ps of interleave skew and 3.3 mV rms of noise a
 decision at tt. The offset bench, the live code-update bench and the flow run
 outside CI for their cost (`make offset`, `make update`, `make flow`); their rows
 stand on `signoff/pending` with these figures. The offset after calibration was
-measured on the DAC before its rebuild and has not been run since.
+measured on the DAC before its rebuild and has not been run since. The references
+meet their rows at tt, ss and ff; with slow transistors at 0.735 V their end step is
+4.48 / 5.42 mV at −40 / 105 C (`make dac-ends`, schematic), over the 4 mV row
+(pending `crossed:spec:ref_step_high_supply`).
 
 The 20 comparators of the lane at tt (CI c055f75): the offset drawn for each
 (delvtrand σ 10.6 mV on each input device, seed 20261, dvtp − dvtn), the zero code
@@ -109,7 +112,9 @@ benches at tt, ss and ff, `make dac-full` every carry of all 20 references, on
 the DAC as drawn and with mismatch on the DAC's own devices over three seeds,
 `make dac-static` one reference DAC's settled current at every carry (the check
 that catches the fault `dac_bit4_units`), `make sync` `code_sync`'s timing, τ and
-MTBF, `make crossed` each block's shortest bench at the crossed corners, `make wires2x`
+MTBF, `make crossed` each block's shortest bench at the crossed corners, `make
+dac-ends` a nominal reference's end steps and reach where slow transistors meet the
+high supply and fast ones the low (`signoff/crossed.toml`), `make wires2x`
 the margins with every wire load doubled and `make flow` the logic through the
 kit's stock OpenROAD flow with the layout fault (`signoff/flow.toml`, about an
 hour of CPU); each writes its table into `doc/`.
@@ -145,7 +150,7 @@ release (the datasheet's Release section).
   (`characterise.py`), the statistical eye (`stateye.py`), the bank as the logic
   sees it (`bank.py`), training (`training.py`), the `model` and `lane` benches
   (`bench.py`, `lane.py`), the bank's own runs (`blocks.py`), measurements
-  (`measure.py`), bisection of the bank's thresholds in one run (`sar.py`), the `dac`,
+  (`measure.py`), bisection of the bank's thresholds in one run (`sar.py`), the `dac`, `dac_ends`,
   `dac_static`, `offset`, `update` and `code_sync` benches (`dac.py`, `dac_static.py`,
   `offset.py`, `update.py`, `code_sync.py`), the logic's bench (`logic_bench.py`, `logic_sim.py`) and cell count (`logic_cells.py`), the flow
   bench (`flow_bench.py`), the lane's deck against its fuller forms (`deck_checks.py`),
@@ -156,7 +161,8 @@ release (the datasheet's Release section).
   for the kit's stock flow, `Makefile` that runs it, and `timing.tcl` that times the
   routed layout at each kit corner alone.
 - `signoff/` the configuration (`rx.toml`), the benches run outside CI
-  (`extra.toml`), the flow and its layout fault (`flow.toml`), the locked limits'
+  (`extra.toml`), the references at the crossings of supply and temperature
+  (`crossed.toml`), the flow and its layout fault (`flow.toml`), the locked limits'
   copy and `pending`.
 - `runs/` the recorded attempts at a figure left out of reach.
 - `tests/` unit tests, `cases/` for inputs the project writes, `fixtures/` for files

@@ -290,18 +290,30 @@ Most carries step 2.0 to 3.6 mV. The steps grow towards full scale, where the
 input pair's transconductance falls with the input, and the largest lie at ±62/63.
 With dynamic code storage (e2073c8) ss's largest was 4.12 mV, w3k0 from +62 to +63
 at 219 mV of input; with the static latches it is 3.46 mV there, and every row is
-met at every corner (runs/ref_dac/). In CI d187eca, on the same DAC with the carries
-placed from ±63 resolved to 0.04 mV, ss's largest was 3.85 mV (w2k4, −63 to −62): the
-searches' placing alone moved that step to 3.33 mV. Half a millivolt at ±62/63 is
-then the bench's repeatability at ss, and the 4 mV row is met by less than that; the
-comparator's memory (notes/comparator-tail-memory.md) is the likely cause, not a
-measured one.
-The LSB lies within 9 % over the corners, 8 to 16 % under the plan's 3.35 mV. The
+met at tt, ss and ff, the corners that the `dac` bench runs (runs/ref_dac/). In CI
+d187eca, on the same DAC with the carries placed from ±63 resolved to 0.04 mV, ss's
+largest was 3.85 mV (w2k4, −63 to −62): the searches' placing alone moved that step
+to 3.33 mV. Half a millivolt at ±62/63 is then the bench's repeatability at ss, and
+the 4 mV row is met by less than that; the comparator's memory
+(notes/comparator-tail-memory.md) is the likely cause, not a measured one.
+
+The LSB lies within 9 % over tt, ss and ff, 8 to 16 % under the plan's 3.35 mV. The
 bench's CPU in CI a432155 is more than twice that of CI 234e9a4 (12.1 CPU-minutes a
 corner): one bank deck with the static latches costs 18 % more alone, and the host
 ran the same deck of the older DAC 1.5 times slower than in that run (77.4 against
-about 50 CPU-s), and slower again on the day of CI a432155 (the lane's deck 7.6
-CPU-s a bit at tt, against 6.1 in CI c452f59).
+about 50 CPU-s), and slower again on the day of CI a432155 (the lane's deck 7.6 CPU-s
+a bit at tt, against 6.1 in CI c452f59).
+
+With slow transistors at 0.735 V the step row is not met. A nominal reference with
+the other 19 at +0 steps 4.48 mV from +62 to +63 at −40 C and 5.42 mV at 105 C (`make
+dac-ends` on the circuits of 37d1960, doc/dac_ends.md). The unit follows dV, which
+rises faster than vdd so as to follow the process at CI's corners, where ss runs at
+0.665 V; with slow transistors at 0.735 V +63 reaches 220 mV, where the end steps are
+steepest (notes/ref-step-high-supply.md, three attempts in runs/ref_dac/, pending
+`crossed:spec:ref_step_high_supply`). At the other end, fast transistors at 0.665 V,
+the nominal reference reaches 153.7 mV at −40 C and 164.3 mV at 105 C; the least of
+the lane's draw, whose offsets reach 25 mV, has not been run there (pending
+`crossed_ref_range`).
 
 `make dac-full` (doc/dac_full.md) searches every carry of all 20 comparators, as
 drawn and with delvtrand on every device of each DAC at 18.4 mV / √nfin over three
@@ -455,6 +467,12 @@ the references' reach. Neither case is mended; both stand on the pending list
 ctle bench first stopped because its evaluating bank settled on the wrong side;
 that bench fault was mended (notes/bank-latch-side.md). The lane was not run at any
 crossing.
+
+The table takes slow transistors at −40 C with 0.665 V only. With slow transistors at
+0.735 V the references' end step is over the 4 mV row at both ends of temperature,
+4.48 mV at −40 C and 5.42 mV at 105 C (`make dac-ends`, doc/dac_ends.md), and at
+−40 C the `model` bench's training ended in INPUT_NOT_QUIET (pending
+`crossed:spec:ref_step_high_supply` and `crossed_ss_cold_high`).
 
 ### Doubled wire loads
 

@@ -146,6 +146,81 @@ sign-magnitude arithmetic does not know the half unit, so its S codes lay up to
 margins were 58.9 / 49.6 / 50.8 mV against 64.7 / 53.3 / 53.6 in attempt 7. Main
 keeps attempt 7's DAC.
 
+## At the crossings of supply and temperature (make dac-ends)
+
+The rows hold at tt, ss and ff, but not where slow transistors meet the high supply.
+`make dac-ends` reads the end steps of a nominal reference on the whole bank's bias
+with the other 19 at +0. At ss and 0.735 V, +62 to +63 steps 4.48 mV at −40 C and
+5.42 mV at 105 C (doc/dac_ends.md; a first run at −40 C read 4.43 mV). The three
+attempts below ran on scratch copies of 37d1960, not kept: a scratch bench of one
+way (five nominal slicers on one `rx_bias`) bisected +16, +32, +48, +62 and +63
+after forced 1s at the nine crossings of tt, ss and ff with 0.665 and 0.735 V and
+−40 and 105 C, and `make dac-static`'s deck gave the unit current. They give
+estimates, not the row's figure. That bench read 4.25 mV at ss, 105 C and 0.735 V,
+where make dac-ends reads 5.42 mV, with four neighbours at +16 to +63 instead of
+nineteen at +0; at ss the step after forced 1s moves by about a millivolt with how
+it is read (W3 of the review).
+
+### Attempt 9: a comparator whose gain holds to full scale
+
+The end steps grow because the input pair's transconductance falls as it is steered
+(the bow, the endpoint INL of 2 LSB). A larger tail switch keeps the common source
+down and the pair nearly pseudo-differential:
+
+| sa_comp | +63 over the nine crossings | largest +62 to +63 | slope at +63 over the mean step |
+|---|---|---|---|
+| as drawn: pair 3 fins, tail 12 fins lvt | 153.1 to 222.8 mV | 4.47 mV (ss, −40 C, 0.735 V) | 1.08 to 1.19 |
+| tail 24 fins lvt | 121.5 to 190.1 mV | 3.31 mV | 1.02 to 1.13 |
+| tail 36 fins lvt | 99.1 to 166.2 mV | 2.76 mV | 0.96 to 1.15 |
+| pair 2 fins, tail 36 fins slvt | 127.5 to 229.6 mV | 3.96 mV | 0.96 to 1.13 |
+
+The bow falls, least at ss and −40 C, where the pair's own threshold limits it, but
+the spread of +63 over the crossings widens from 1.46 to between 1.56 and 1.80: the
+bias's dV rises with vdd to make up for the comparator's gain, which with a stiff
+tail no longer follows the supply. Scaled so that the least reach is 180 mV, every
+variant steps over 4 mV at ss and 0.735 V. A larger tail also loads the way's clock:
+at ss its 20 to 80 % rise went from 12.0 ps to 15.9 ps with a 36-fin tail and 17.8
+ps with a 48-fin one (both with a 2-fin pair).
+
+### Attempt 10: a unit that tracks the process and not the supply
+
+On the same runs, the threshold at +63 over dV is a process constant: 2.51 to 2.55
+at ss, 2.33 at tt and 2.00 to 2.16 at ff, within 4 % over supply and temperature at
+each. A dV flat in supply and temperature, less 0.18 times the change of the CTLE's
+reference diode (`vbn_ctle`, lvt at 25 µA a fin) for each 100 mV of dV, would hold
++63 within 1.06 over the nine crossings (a fit to the measured curves). The bias has
+no voltage flat in supply: built from vdd and cm through resistors, the fit needs a
+cm coefficient of 0.25, so ±30 mV of line common mode would move the unit by 9 %.
+Keeping today's share of the supply (dV rising 1.0 to 1.34 times as fast as vdd)
+gives 1.17 to 1.22, and 4.1 to 4.3 mV at ss, −40 C and 0.735 V. Not built.
+
+### Attempt 11: a threshold-difference reference in the bias
+
+An rvt diode and an slvt follower in a loop through a stacked pmos mirror (0.5 µA a
+fin each, so I·R is the flavours' threshold difference, 130 mV), the CTLE's diode
+through 1.8 MΩ into the follower's source, and the replica's gates at m and at m −
+dV. Operating points at the nine crossings, with the comparator's measured curves:
+dV 65.5 to 91.5 mV and +63 from 168.7 mV (ff, −40 C, 0.665 V) to 207.3 mV (ff, 105
+C, 0.735 V), a spread of 1.23 against 1.46 today. The reference still rose 5 % from
+−40 to 105 C and dV 5 % from 0.665 to 0.735 V. The estimated largest step was 3.9 to
+4.0 mV at ss, 105 C and 0.735 V, and +63 at ss, −40 C and 0.735 V fell from 223 to
+186 mV, where the front end gains most. Not built.
+
+### Where the crossing stands
+
+The front end gains most at ss and −40 C (h0 113.5 mV at 0.665 V, doc/crossed.md),
+so the error comparator needs its whole reach there, and a cut of the unit at the
+high supply trades the step for the upper levels. With today's comparator the slope
+at +63 is 1.19 times the mean step at that input at ss, so a reach of 215 mV (an
+upper level near 190 mV and an offset of 25 mV, the largest of the lane's draw)
+comes with a step of about 4.1 mV whatever the bias does. Both hold only together: a
+comparator whose gain holds to about 240 mV of input (attempt 9 brings the slope to
+1.10 at ss and −40 C) and a unit that tracks the process within about 5 % and not
+the supply (attempts 10 and 11), which needs a voltage in the bias that is flat with
+supply and temperature. The model bench at ss, −40 C and 0.735 V did not give the
+upper level: its training ended in INPUT_NOT_QUIET (pending `crossed_ss_cold_high`).
+The row stays on the pending list (`crossed:spec:ref_step_high_supply`) with today's figures.
+
 ## Analysis
 
 The largest step is the last one, at ±62/63, on the comparator whose offset adds
