@@ -305,15 +305,15 @@ about 50 CPU-s), and slower again on the day of CI a432155 (the lane's deck 7.6 
 a bit at tt, against 6.1 in CI c452f59).
 
 With slow transistors at 0.735 V the step row is not met. A nominal reference with
-the other 19 at +0 steps 4.48 mV from +62 to +63 at −40 C and 5.42 mV at 105 C (`make
-dac-ends` on the circuits of 37d1960, doc/dac_ends.md). The unit follows dV, which
-rises faster than vdd so as to follow the process at CI's corners, where ss runs at
-0.665 V; with slow transistors at 0.735 V +63 reaches 220 mV, where the end steps are
-steepest (notes/ref-step-high-supply.md, three attempts in runs/ref_dac/, pending
-`crossed:spec:ref_step_high_supply`). At the other end, fast transistors at 0.665 V,
-the nominal reference reaches 153.7 mV at −40 C and 164.3 mV at 105 C; the least of
-the lane's draw, whose offsets reach 25 mV, has not been run there (pending
-`crossed_ref_range`).
+the other 19 at +0 steps 4.48 mV from +62 to +63 at −40 C and 5.42 mV at 105 C
+(schematic, `make dac-ends` on the circuits of 37d1960, doc/dac_ends.md). The unit
+follows dV, which rises faster than vdd so as to follow the process at CI's corners,
+where ss runs at 0.665 V; with slow transistors at 0.735 V +63 reaches 220 to 223 mV
+in that run, where the end steps are steepest (notes/ref-step-high-supply.md, three
+attempts in runs/ref_dac/, pending `crossed:spec:ref_step_high_supply`). At the other
+end, fast transistors at 0.665 V, the nominal reference reaches 153.7 mV at −40 C and
+164.3 mV at 105 C; the least of the lane's draw, whose offsets reach 25 mV, has not
+been run there (pending `crossed_ref_range`).
 
 `make dac-full` (doc/dac_full.md) searches every carry of all 20 comparators, as
 drawn and with delvtrand on every device of each DAC at 18.4 mV / √nfin over three
@@ -470,9 +470,10 @@ crossing.
 
 The table takes slow transistors at −40 C with 0.665 V only. With slow transistors at
 0.735 V the references' end step is over the 4 mV row at both ends of temperature,
-4.48 mV at −40 C and 5.42 mV at 105 C (`make dac-ends`, doc/dac_ends.md), and at
-−40 C the `model` bench's training ended in INPUT_NOT_QUIET (pending
-`crossed:spec:ref_step_high_supply` and `crossed_ss_cold_high`).
+4.48 mV at −40 C and 5.42 mV at 105 C (schematic, `make dac-ends`, doc/dac_ends.md),
+and at −40 C the `model` bench's training on the model (`signoff sim`, same circuits)
+ended in INPUT_NOT_QUIET (pending `crossed:spec:ref_step_high_supply` and
+`crossed_ss_cold_high`).
 
 ### Doubled wire loads
 
