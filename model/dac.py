@@ -42,9 +42,11 @@ FIRST_STEPS = 9
 # the carries' forced ones at ss (a 4 mV half-width, tried on 6a38992, sent ss's +-62/63 to the
 # whole bracket)
 CARRY_HALF = 8e-3
-# the mid codes lie under the line from the offset to +-63, by about this much at
-# 31/32 and as a parabola in the magnitude (5.3 to 6.0 mV at every corner)
-BOW = 5.5e-3
+# the mid codes' distance under the line from the offset to +-63 at 31/32, as a
+# parabola in the magnitude: with the code units on a shared source resistor
+# (ref_dac7) they lie from 0.7 mV under the line at ss to 2.8 mV over it at ff, so the
+# searches are placed 1 mV over it
+BOW = -1.0e-3
 REACH_HALF = 12e-3
 # The comparator remembers its last decision over a band that grows with the code
 # (0.5 mV at 0 and about 2 mV at 32 at tt), and a plain bisection lands anywhere in

@@ -66,23 +66,29 @@ Nk0_p g0 g0b vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)
 * current units: 6 fins on 167 kohm each, so that a unit's current follows its resistor
 * and varies about 5 % with the fins' threshold mismatch; at 10 fins the larger drains
 * gave up to 4.3 mV at the 62/63 carries.
+* The code units' resistors meet on us, 650 ohm above vss, which every unit switched on
+* raises: the code current is 63 units' worth over about 1.2 at full scale, and a unit
+* there gives about 0.7 of one near zero. The input pair needs more input per unit of
+* current as it is steered (0.85 to 1.25 of the mean step at ss), so the thresholds'
+* steps come out even; the pedestals keep their own resistors to vss.
 * Bits 0 to 3 are binary branches, the top two bits three 16-unit segments, so that a
 * 15/16, 31/32 or 47/48 carry trades 15 binary units for one segment. The switch sits at
 * the drain, so that an off branch is open at the array and leaves no charge for it.
 Nu0 d0 vbn u0 vss nmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
-Ru0 u0 vss {167k*rscale}
+Ru0 u0 us {167k*rscale}
 Nu1 d1 vbn u1 vss nmos_lvt l=20n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)}
-Ru1 u1 vss {83.5k*rscale}
+Ru1 u1 us {83.5k*rscale}
 Nu2 d2 vbn u2 vss nmos_lvt l=20n nfin=24 asej={aj(24)} adej={aj(24)} psej={pj(24)} pdej={pj(24)}
-Ru2 u2 vss {41.75k*rscale}
+Ru2 u2 us {41.75k*rscale}
 Nu3 d3 vbn u3 vss nmos_lvt l=20n nfin=48 asej={aj(48)} adej={aj(48)} psej={pj(48)} pdej={pj(48)}
-Ru3 u3 vss {20.875k*rscale}
+Ru3 u3 us {20.875k*rscale}
 Nua da vbn ua vss nmos_lvt l=20n nfin=96 asej={aj(96)} adej={aj(96)} psej={pj(96)} pdej={pj(96)}
-Rua ua vss {10.4375k*rscale}
+Rua ua us {10.4375k*rscale}
 Nub db vbn ub vss nmos_lvt l=20n nfin=96 asej={aj(96)} adej={aj(96)} psej={pj(96)} pdej={pj(96)}
-Rub ub vss {10.4375k*rscale}
+Rub ub us {10.4375k*rscale}
 Nuc dc vbn uc vss nmos_lvt l=20n nfin=96 asej={aj(96)} adej={aj(96)} psej={pj(96)} pdej={pj(96)}
-Ruc uc vss {10.4375k*rscale}
+Ruc uc us {10.4375k*rscale}
+Rus us vss {650*rscale}
 
 * drain switches, a fin a unit, so that every branch drops alike
 Ns0 xm g0 d0 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
@@ -102,12 +108,15 @@ Ncp5 nc45 g5b vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2
 Ncp4 gc g4b nc45 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Nsc xm gc dc vss nmos_lvt l=20n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(16)} pdej={pj(16)}
 
-* pedestal: 48 units under each side at every code, so that the sign switches, cascodes and
-* steering carry the same current at code 0 as near full scale and the steps stay even
-Npd xm vbn pd vss nmos_lvt l=20n nfin=288 asej={aj(288)} adej={aj(288)} psej={pj(288)} pdej={pj(288)}
-Rpd pd vss {3.47917k*rscale}
-Npdd xmd vbn pdd vss nmos_lvt l=20n nfin=288 asej={aj(288)} adej={aj(288)} psej={pj(288)} pdej={pj(288)}
-Rpdd pdd vss {3.47917k*rscale}
+* pedestal: 38 units under each side at every code, so that the sign switches, cascodes and
+* steering carry the same current at code 0 as near full scale and the steps stay even;
+* 38 and not 48: a unit on its own resistor carries a quarter more than a code unit's
+* mean share of full scale, and 38 keep the pedestal's current where the linear DAC had it
+* (with 48 the comparator remembered more of its last decision, notes/dac-pedestal-current.md)
+Npd xm vbn pd vss nmos_lvt l=20n nfin=228 asej={aj(228)} adej={aj(228)} psej={pj(228)} pdej={pj(228)}
+Rpd pd vss {4.3947k*rscale}
+Npdd xmd vbn pdd vss nmos_lvt l=20n nfin=228 asej={aj(228)} adej={aj(228)} psej={pj(228)} pdej={pj(228)}
+Rpdd pdd vss {4.3947k*rscale}
 * the junctions of the 79 fins of drain switches, off, so that xmd loads its side as xm does
 Nsdd xmd vss vss vss nmos_lvt l=20n nfin=79 asej={aj(79)} adej={aj(79)} psej={pj(79)} pdej={pj(79)}
 
@@ -165,6 +174,7 @@ Cw_u3 u3 vss {8*cwire}
 Cw_ua ua vss {16*cwire}
 Cw_ub ub vss {16*cwire}
 Cw_uc uc vss {16*cwire}
+Cw_us us vss {64*cwire}
 Cw_d0 d0 vss {1*cwire}
 Cw_d1 d1 vss {2*cwire}
 Cw_d2 d2 vss {4*cwire}

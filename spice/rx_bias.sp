@@ -51,11 +51,12 @@ NRt rt vdd vss vss nmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} p
 * loads: matched pmos mirror, 4 fins keeps the replica drains near 0.35 V
 NLa xa xa vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={2*(4*27e-9+54e-9)} pdej={2*(4*27e-9+54e-9)}
 NLb xb xa vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={2*(4*27e-9+54e-9)} pdej={2*(4*27e-9+54e-9)}
-* sink of the difference current: NS = 10 of the DAC's units, as a unit is built,
-* a closed drain switch over its source and degeneration
-NSw xb vdd qs vss nmos_lvt l=20n nfin=10 asej={10*1.458e-15} adej={10*1.458e-15} psej={2*(10*27e-9+54e-9)} pdej={2*(10*27e-9+54e-9)}
-NSu qs vbn_dac rs vss nmos_lvt l=20n nfin=60 asej={60*1.458e-15} adej={60*1.458e-15} psej={2*(60*27e-9+54e-9)} pdej={2*(60*27e-9+54e-9)}
-RSu rs vss {16.7k*rscale}
+* sink of the difference current: NS = 8 of the DAC's units, as a unit is built,
+* a closed drain switch over its source and degeneration. 8 and not 10: the DAC's code
+* units share 650 ohm of source (ref_dac7), which takes about a sixth from full scale
+NSw xb vdd qs vss nmos_lvt l=20n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={2*(8*27e-9+54e-9)} pdej={2*(8*27e-9+54e-9)}
+NSu qs vbn_dac rs vss nmos_lvt l=20n nfin=48 asej={48*1.458e-15} adej={48*1.458e-15} psej={2*(48*27e-9+54e-9)} pdej={2*(48*27e-9+54e-9)}
+RSu rs vss {20.875k*rscale}
 * OTA2 (xb vs xa) sets vbn_dac so that xb = xa: the mirror then balances exactly; slvt inputs for headroom at 0.35 V
 N2a d2 xb t2 vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*(2*27e-9+54e-9)} pdej={2*(2*27e-9+54e-9)}
 N2b vbn_dac xa t2 vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*(2*27e-9+54e-9)} pdej={2*(2*27e-9+54e-9)}
