@@ -18,12 +18,13 @@ signoff/rx.toml lane`` and ``dac`` at tt, ss and ff on the rebuilt DAC of e2073c
 with dynamic code storage, and **CI 234e9a4** the whole ``.ci/run`` on a clean
 clone of 234e9a4, the same circuits; **CI d187eca** is the whole ``.ci/run`` on a
 clean clone of d187eca, the DAC with static code latches, **CI a432155** the same on
-a432155, this revision (the same circuits, model and logic, the dac bench's carries
+a432155 (the same circuits, model and logic, the dac bench's carries
 placed from ±63 resolved to 0.16 mV), and **sim eaf4e91** the
-``dac`` bench at tt, ss and ff on that DAC; **make offset** and **make crossed**
-are those targets run on 725d4a4, **make update** the target as each row names it; **make wires2x** is that target run on
-676e40f; **make dac-ends** is that target (``signoff/crossed.toml``) run on the
-circuits of 37d1960; **pytest** is ``make test`` in CI; **CI 497efdc** is the whole
+``dac`` bench at tt, ss and ff on that DAC; **sim 1c789b2** is ``signoff sim
+signoff/rx.toml dac`` at tt, ss and ff on 1c789b2, whose code units share a source
+resistor; **make offset** is that target run on 1c789b2 and **make crossed** on 725d4a4, **make update** the target as each row names it; **make wires2x** is that target run on
+676e40f; **make dac-ends** is that target (``signoff/crossed.toml``) run on
+1c789b2; **pytest** is ``make test`` in CI; **CI 497efdc** is the whole
 ``.ci/run`` on a clean clone of 497efdc, the lean logic on the same circuits, and
 **scratch copies** are copies of that tree with one deliberate slip, each run once
 on the named cases of the ``logic`` bench and not kept. Figures from the model are estimates
@@ -57,7 +58,7 @@ transistors (schematic, estimated wire loads).
      - high
      - DAC unit current from a replica of the comparator's input pair at the bank's common mode, driven by a resistor ratio of vdd; LSB 3.35 mV ± 8 %, full scale at least 195 mV.
      - ``dac`` bench at every corner with the lane's mismatch draw, reach counted from 0 V
-     - On the rebuilt DAC with static code latches, thresholds bisected directly: reach 165.6 / 168.3 / 153.0 mV, reversals 0, largest step 3.61 / 3.61 / 3.43 mV, LSB 3.02 / 3.08 / 2.83 mV at tt / ss / ff (CI a432155; ss's largest 3.85 mV in CI d187eca, the searches placed otherwise): rows met, the LSB under the plan (pending ``plan_dac_lsb``). With every wire load doubled, on the DAC before its rebuild, 4.11 mV at ss (make wires2x, pending ``wire_ref_step``).
+     - With the code units on a shared source resistor, thresholds bisected directly: reach 170.3 / 176.1 / 156.8 mV, reversals 0, largest step 3.63 / 3.69 / 3.22 mV, LSB 3.10 / 3.20 / 2.88 mV at tt / ss / ff (sim 1c789b2): rows met, ff's LSB under the plan (pending ``plan_dac_lsb``). With every wire load doubled, on the DAC before its rebuild, 4.11 mV at ss (make wires2x, pending ``wire_ref_step``).
    * - R4
      - With h0 between 60 and 90 mV the error comparator pins at its end at ff, or the margin falls to about 25 mV at ss.
      - high
@@ -75,7 +76,7 @@ transistors (schematic, estimated wire loads).
      - high
      - Calibration switch with series PMOS from each tap to CTLE1's gate and shunt PMOS from each gate to the centre tap; 10 kΩ common-mode keeper; a quiet-input check with its own cause.
      - ``logic`` bench cases with the far end sending through a failed short and absent; the ``offset`` bench through the front end (``make offset``)
-     - PRBS through a failed short ends in INPUT_NOT_QUIET, an absent far end in NO_SIGNAL (CI 7cabe23). Three dies calibrate through the front end at every corner, worst residual 3.54 / 3.43 / 3.86 mV (make offset, 725d4a4).
+     - PRBS through a failed short ends in INPUT_NOT_QUIET, an absent far end in NO_SIGNAL (CI 7cabe23). Three dies calibrate through the front end at every corner, worst residual 3.46 / 5.54 / 3.76 mV (make offset, 1c789b2; ss's is one comparator a code high, over the 4 mV stretch bound).
    * - R7
      - The 40 latch lines change in eight groups 62.5 ps apart; with t_d of 70 to 80 ps no single 2 GHz edge finds them all stable.
      - high
@@ -105,7 +106,7 @@ transistors (schematic, estimated wire loads).
      - high
      - The input short of the plan: series PMOS of 80 fins from each tap to CTLE1's gate, opened in calibration, and shunt PMOS of 80 fins from each gate to the centre tap.
      - ``ctle`` bench leakage figures; the ``offset`` bench with a 1010 at the far end
-     - A static 1 leaves 0.0048 mV and a 1010 0.031 mV at the bank at ss (CI 7cabe23), against 0.5 mV; the die calibrated with a 1010 has residuals of 3.42 / 3.02 / 3.51 mV at tt / ss / ff (make offset, 725d4a4).
+     - A static 1 leaves 0.0048 mV and a 1010 0.031 mV at the bank at ss (CI 7cabe23), against 0.5 mV; the die calibrated with a 1010 has residuals of 3.00 / 3.52 / 3.01 mV at tt / ss / ff (make offset, 1c789b2).
    * - S3
      - At ±2 steps with 1.5 mV of noise a unanimous quiet check fails four calibrations in ten.
      - high
@@ -117,7 +118,7 @@ transistors (schematic, estimated wire loads).
      - high
      - The model bench takes the pulse responses, ``.noise`` and one comparator and its reference; the lane bisects only at the trained codes, beside its deck; the ``dac`` bench bisects eight codes in one run each; ``ref_dac7`` down from 78 to 57 devices; the offset and update benches, at 18 and 3 CPU-minutes a corner, run outside CI.
      - CI's CPU time printed by ``.ci/run`` and each bench's
-     - 135.1 CPU-minutes and 1417 s in all (CI c055f75): lane 16.4 / 15.4 / 16.7, dac 21.8 / 21.2 / 22.0, model 2.4 / 1.8 / 2.1 CPU-minutes a corner, logic 5.7, within the 150 and over the aim of 120 (pending ``plan_ci_time``); 161.5 and 1694 s in CI a432155; 77.2 and 882 s in CI 234e9a4 with the dynamic latches on a faster host; offset 18.2-18.4 (make offset, 725d4a4) and update 41 (make update, eight runs sharing the machine) outside CI.
+     - 135.1 CPU-minutes and 1417 s in all (CI c055f75): lane 16.4 / 15.4 / 16.7, dac 21.8 / 21.2 / 22.0, model 2.4 / 1.8 / 2.1 CPU-minutes a corner, logic 5.7, within the 150 and over the aim of 120 (pending ``plan_ci_time``); 161.5 and 1694 s in CI a432155; 77.2 and 882 s in CI 234e9a4 with the dynamic latches on a faster host; offset 35.2-37.6 (make offset, 1c789b2, every run from scratch: pending ``offset_nodesets``) and update 41 (make update, eight runs sharing the machine) outside CI.
    * - C2
      - A search stepping w3k0 from −8 to −4 around a zero at −7.1 reads 1 while the reference settles, ends at −4 or −3 and leaves 10 to 14 mV of offset.
      - high
@@ -135,13 +136,13 @@ transistors (schematic, estimated wire loads).
      - high
      - Each way's mean zero code within ±6 LSB of the bank's mean and the bank's within ±6 LSB of zero, with INPUT_NOT_QUIET naming the way or the bank.
      - ``logic`` cases: static 1 and 1010 through the working short, PRBS through a failed short; the ``offset`` bench's die with a 1010
-     - Static 1 and 1010 train, PRBS through the failed short ends in INPUT_NOT_QUIET (CI 7cabe23); the 1010 die calibrates like the idle ones (make offset, 725d4a4).
+     - Static 1 and 1010 train, PRBS through the failed short ends in INPUT_NOT_QUIET (CI 7cabe23); the 1010 die calibrates like the idle ones (make offset, 1c789b2).
    * - V1
      - Thresholds bisected directly at both codes of a carry put 62→63 at 5.11 / 5.62 / 5.44 mV at tt / ss / ff and 47→48 at 0.58 mV at ff, while the bench, reading steps from the DAC's settled current, reported 3.64 / 3.87 / 3.89 mV.
      - high
-     - ``ref_dac7`` rebuilt: degenerated units switched at their drains, so no off branch keeps a node that the array reaches; three 16-unit segments for the top bits; a 48-unit pedestal under each side; a cascode per side on ``vcas``; transmission-gate steering. The ``dac`` bench bisects both codes of every carry on three comparators, each carry after a forced 1 for the comparator's memory, and ±63 on all 20; the ``.dc`` sweep is gone.
+     - ``ref_dac7`` rebuilt: degenerated units switched at their drains, so no off branch keeps a node that the array reaches; three 16-unit segments for the top bits; a pedestal under each side; a cascode per side on ``vcas``; transmission-gate steering. The ``dac`` bench bisects both codes of every carry on three comparators, each carry after a forced 1 for the comparator's memory, and ±63 on all 20; the ``.dc`` sweep is gone.
      - ``ref_step``, ``ref_monotonic`` and ``ref_range`` at every corner (``dac`` bench)
-     - Largest step 3.61 / 3.61 / 3.43 mV, reversals 0 / 0 / 0, reach 165.6 / 168.3 / 153.0 mV at tt / ss / ff (CI a432155): rows met. Six attempts with dynamic code storage left ss at 4.12 mV; the seventh, with static latches, met it (3.85 mV at ss in CI d187eca); the eighth, a half unit for the matching at −0/+0, read 4.10 mV at ss and waits on a branch (runs/ref_dac/).
+     - Largest step 3.63 / 3.69 / 3.22 mV, reversals 0 / 0 / 0, reach 170.3 / 176.1 / 156.8 mV at tt / ss / ff (sim 1c789b2): rows met. Six attempts with dynamic code storage left ss at 4.12 mV; the seventh, with static latches, met it (3.85 mV at ss in CI d187eca); the eighth, a half unit for the matching at −0/+0, read 4.10 mV at ss and waits on a branch (runs/ref_dac/).
    * - V2 (analog)
      - A code whose bits straddle an edge makes one decision on a mixed code, about 100 mV off, and the logic cannot place its code outputs inside the DAC's 100 ps window.
      - high
@@ -229,6 +230,6 @@ transistors (schematic, estimated wire loads).
    * - V1 (crossings)
      - Slow transistors at 0.735 V: +62 to +63 steps 4.48 / 5.42 mV at −40 / 105 C.
      - high
-     - Not found in three attempts (runs/ref_dac/).
-     - ``make dac-ends``
-     - Unmet, pending ``crossed:spec:ref_step_high_supply``.
+     - The code units share 650 Ω of source, so the code current bends as the pair's gain does; eight sink units, 38-unit pedestal.
+     - ``make dac-ends``; the ``dac`` bench at tt, ss and ff
+     - 3.96 / 3.97 mV at −40 / 105 C, met by less than the bench's repeatability at ss (1c789b2); ``dac`` rows met at tt, ss and ff.

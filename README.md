@@ -32,11 +32,12 @@ Each figure names where it comes from: **lane** is the lane on transistors (ever
 block of the data path as ASAP7 transistors, schematic with estimated wire loads,
 no layout), **schematic** one block's own bench on transistors, **model** the
 Python model with the logic's RTL trained on it under Icarus, **layout** the logic
-routed by the kit's stock OpenROAD flow. The lane, model, reference, CTLE and logic
-figures come from *CI c055f75* (the whole `.ci/run` on a clean clone, 1417 s and
-135.1 CPU-minutes, SIGNOFF OPEN) with the lean logic on the DAC with static code
-latches; the offset after calibration comes from `make offset` on 725d4a4, and the
-layout figures from `make flow` on 7cabe23, on the logic before the lean one. In
+routed by the kit's stock OpenROAD flow. The lane, model, CTLE and logic figures
+come from *CI c055f75* (the whole `.ci/run` on a clean clone, 1417 s and 135.1
+CPU-minutes, SIGNOFF OPEN) with the lean logic on the DAC with static code latches,
+before its code units shared a source resistor; the references' figures come from
+`signoff sim` on 1c789b2 (that change), the offset after calibration from `make
+offset` on 1c789b2, and the layout figures from `make flow` on 7cabe23, on the logic before the lean one. In
 every lane run the codes are those that the RTL found on the model at the same
 corner.
 
@@ -51,8 +52,8 @@ corner.
 | eye height at an estimated 1e-12, trained codes against exact thresholds | 88.5 % | 87.4 | 91.9 | (95 % aimed at) | model |
 | training time, reset to TRAINED | 7.83 µs | 7.55 | 7.83 | < 10 µs (plan; stretch row) | model |
 | CTLE boost at 8 GHz over DC, into the bank | | 14.9 dB | | ≥ 12 at ss | schematic |
-| references: reach from 0 V; reversals; largest step | 166 mV; 0; 3.61 mV | 168; 0; 3.61 | 153; 0; 3.43 | ≥ 150; 0; ≤ 4 | schematic |
-| comparator offset after calibration, worst of 60 | 3.54 mV | 3.43 | 3.86 | ≤ 8 | schematic |
+| references: reach from 0 V; reversals; largest step | 170 mV; 0; 3.63 mV | 176; 0; 3.69 | 157; 0; 3.22 | ≥ 150; 0; ≤ 4 | schematic |
+| comparator offset after calibration, worst of 60 | 3.46 mV | 5.54 | 3.76 | ≤ 8 | schematic |
 | logic bench: failures in 23 cases; outputs unknown after reset | 0; 0 | | | 0; 0 | RTL under Icarus |
 | logic size by the stock flow's synthesis step | 9,792 asap7 cells | | | ≤ 10,000 | synthesis |
 | logic of 7cabe23 after global routing (not yet routed): worst setup / hold slack at the kit's slow and fast corners, 5 % derate | slow −0.247 / +0.045 ns; fast −0.079 / +0.004 ns | | | routed: 0 violations; ≥ 0 ns | layout |
@@ -61,11 +62,10 @@ corner and proves no low error rate. The horizontal opening is a model estimate
 with 0.3 ps rms random jitter, 1 ps of interleave skew and 3.3 mV rms of noise at a
 decision at tt. The offset bench, the live code-update bench and the flow run
 outside CI for their cost (`make offset`, `make update`, `make flow`); their rows
-stand on `signoff/pending` with these figures. The offset after calibration was
-measured on the DAC before its rebuild and has not been run since. The references
-meet their rows at tt, ss and ff; with slow transistors at 0.735 V their end step is
-4.48 / 5.42 mV at −40 / 105 C (`make dac-ends`, schematic), over the 4 mV row
-(pending `crossed:spec:ref_step_high_supply`).
+stand on `signoff/pending` with these figures. The references meet their rows at
+tt, ss and ff, and with slow transistors at 0.735 V their end step is 3.96 / 3.97 mV
+at −40 / 105 C (`make dac-ends` on 1c789b2, schematic), within the 4 mV row by less
+than the bench's repeatability at ss.
 
 The 20 comparators of the lane at tt (CI c055f75): the offset drawn for each
 (delvtrand σ 10.6 mV on each input device, seed 20261, dvtp − dvtn), the zero code

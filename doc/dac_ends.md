@@ -3,7 +3,7 @@ end steps and reach, the other 19 at +0, at each crossing.
 
 | bench | run | result | figures |
 |---|---|---|---|
-| dac_ends | ff_low_temp_-40 | finished | step_mv 2.771, range_mv 153.7, reversals 0, cpu_min 13.13 |
-| dac_ends | ff_low_temp_105 | finished | step_mv 2.999, range_mv 164.3, reversals 0, cpu_min 13.01 |
-| dac_ends | ss_high_temp_-40 | finished | step_mv 4.478, range_mv 223.1, reversals 0, cpu_min 13.24 |
-| dac_ends | ss_high_temp_105 | finished | step_mv 5.417, range_mv 219.6, reversals 0, cpu_min 12.6 |
+| dac_ends | ff_low_temp_-40 | finished | step_mv 2.444, range_mv 157.2, reversals 0, cpu_min 23.03 |
+| dac_ends | ff_low_temp_105 | finished | step_mv 2.84, range_mv 168.7, reversals 0, cpu_min 20.44 |
+| dac_ends | ss_high_temp_-40 | finished | step_mv 3.964, range_mv 228.6, reversals 0, cpu_min 21.1 |
+| dac_ends | ss_high_temp_105 | finished | step_mv 3.97, range_mv 226.5, reversals 0, cpu_min 19.73 |

@@ -200,8 +200,8 @@ at a decision listed below.
 | CTLE compression at ±400 mV at the pad | | 0.28 dB | | ≤ 1 (plan) | schematic | CI 7cabe23 |
 | front-end DC gain, pad to bank | | −16.3 dB | | — | schematic | CI 7cabe23 |
 | CTLE output noise, 10 MHz to 16 GHz | | 1.77 mV | | — | schematic | CI 7cabe23 |
-| references: reach, reversals, largest step | 166 mV, 0, 3.61 mV | 168, 0, 3.61 | 153, 0, 3.43 | ≥ 150; 0; ≤ 4 | schematic | CI c055f75 |
-| comparator offset after calibration, worst of 60 | 3.54 mV | 3.43 | 3.86 | ≤ 8 (stretch ≤ 4) | schematic | make offset, 725d4a4 (the DAC before its rebuild) |
+| references: reach, reversals, largest step | 170 mV, 0, 3.63 mV | 176, 0, 3.69 | 157, 0, 3.22 | ≥ 150; 0; ≤ 4 | schematic | signoff sim on 1c789b2 |
+| comparator offset after calibration, worst of 60 | 3.46 mV | 5.54 | 3.76 | ≤ 8 (stretch ≤ 4) | schematic | make offset, 1c789b2 |
 | channel SDD21 at 8 GHz | −16.0 dB | | | −16.0 ± 0.3 | model | pytest (`tests/test_channel.py`) |
 
 The CTLE at tt and ff (`signoff sim signoff/rx.toml ctle --corner tt` and `--corner
@@ -222,8 +222,10 @@ same CTLE), and the rest, the bank with its references, latches and clock buffer
 | bank: 20 comparators and references, 40 latches, clock buffers, code_sync; bias | 2.29 mW, 0.143 pJ/bit | 1.68 mW, 0.105 | 3.07 mW, 0.192 |
 | the IP, all it draws from vdd at 16 Gb/s | 4.96 mW, 0.310 pJ/bit | 3.95 mW, 0.247 | 6.10 mW, 0.381 |
 
-The references draw a steady current: the pedestal's 96 units and the code's, about
-70 to 115 µA a DAC at tt (about 0.72 µA a unit), from dp and dn in evaluation and from vdd in precharge.
+The references draw a steady current: the pedestal's 76 units and the code's, about
+70 to 115 µA a DAC at tt (a pedestal unit about 0.89 µA, a code unit 0.735 µA on
+average over full scale, `make dac-static` on 1c789b2), from dp and dn in evaluation
+and from vdd in precharge.
 
 ### Reference DAC
 
@@ -232,7 +234,12 @@ integration nodes (`spice/ref_dac7.sp`). Its units are 6 fins of lvt on 167 kΩ
 each, degenerated so that a unit's current follows its resistor. Bits 0 to 3 are
 binary branches, and the top two bits switch three 16-unit segments, so that a
 15/16, 31/32 or 47/48 carry trades 15 binary units for one segment. Each branch is
-switched at its drain. A pedestal of 48 units sits under each side at every code,
+switched at its drain. The code units' resistors meet on one node 650 Ω above vss,
+which every unit switched on raises, so the code current bends under full scale:
+its step runs from 1.22 units at +0/+1 to 0.82 at +62/+63 at tt (`make dac-static`).
+The input pair needs more input per unit of current as it is steered, and the two
+bends cancel, so the thresholds' steps come out even. A pedestal of 38 units, on
+their own resistors, sits under each side at every code,
 its copy on the other side, so that the sign switches, the cascodes and the steering
 carry the same current at code 0 as near full scale; the difference between the
 sides is the code. A cascode on the shared `vcas` holds the array while the
@@ -240,7 +247,7 @@ integration node falls. A transmission gate a side steers the current into dp or
 while the comparator evaluates, and a pmos draws it from vdd while it precharges.
 
 The unit current comes from `rx_bias`: a replica of the comparator's input pair
-driven by ±dV/2 about the bank's common mode, its difference current sunk by ten
+driven by ±dV/2 about the bank's common mode, its difference current sunk by eight
 units built as the DAC's. dV = 0.158·vdd − 0.057·cm, 82.1 mV at tt, rises faster
 than vdd, since the comparator's step per volt of dV falls from ss to ff. vbn_dac
 holds 10 pF and vcas, 0.7·vdd from a divider, 10 pF.
@@ -266,7 +273,7 @@ a trial forced 25 mV to a 1, and both codes of a carry are read after the same
 decision (notes/comparator-memory-with-code.md; its seat is the comparator's tail
 node, which the precharge leaves where the inputs and the last decision put it,
 notes/comparator-tail-memory.md): six searched trials in a run of
-twelve, about the line from the offset to ±63 bowed by 5.5 mV at mid-scale, to
+twelve, about the line from the offset to ±63 raised by 1 mV at mid-scale, to
 0.13 mV. A threshold moves with the codes of the other DACs on its bias
 (notes/dac-neighbour-codes.md), so both codes of a carry share a deck and a deck
 holds codes of about one magnitude. Reach counts from 0 V with each comparator's
@@ -274,46 +281,41 @@ offset in it, and a step counts as reversed once the brackets of its two codes
 part, from −0 to +0 too. Two searches of one comparator at +63, after a forced 1
 and after a forced 0, bound its memory.
 
-| dac bench (CI a432155) | tt | ss | ff | limit |
+| dac bench (signoff sim on 1c789b2) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| reach from 0 V, least of the 20 | 165.6 mV (w2k4 at +63) | 168.3 (w3k0 at −63) | 153.0 (w0k0 at +63) | ≥ 150 mV |
+| reach from 0 V, least of the 20 | 170.3 mV (w2k4 at +63) | 176.1 (w3k0 at −63) | 156.8 (w0k0 at +63) | ≥ 150 mV |
 | code steps where a reference falls | 0 | 0 | 0 | 0 |
-| largest step between adjacent codes | 3.61 mV (w3k0, +62 to +63) | 3.61 (w0k2, −63 to −62) | 3.43 (w3k0, −63 to −62) | ≤ 4 mV |
-| smallest carry step | 0.77 mV (w3k0, −0 to +0) | 1.03 (w2k4, −0 to +0) | 0.26 (w2k4, −0 to +0) | |
-| mean step (LSB), from ±63 of the 20 | 3.02 mV | 3.08 | 2.83 | 3.35 ± 8 % (plan) |
-| INL at the carry codes, endpoint fit | 2.04 LSB | 1.99 | 1.55 | ≤ 1 (plan) |
-| E-to-S step match within a way, worst | 0.68 % | 1.56 | 0.38 | ≤ 3 % (plan) |
-| memory of the last decision, w0k2 at +63 | ≥ 0.94 mV (a bound) | ≥ 0.29 (a bound) | 0.52 | |
-| CPU | 26.7 CPU-min | 26.1 | 26.7 | 5 (plan) |
+| largest step between adjacent codes | 3.63 mV (w0k2, +15 to +16) | 3.69 (w3k0, +15 to +16) | 3.22 (w0k2, −1 to −0) | ≤ 4 mV |
+| smallest carry step | 0.52 mV (w3k0, −0 to +0) | 1.03 (w3k0, −0 to +0) | 0.26 (w2k4, −0 to +0) | |
+| mean step (LSB), from ±63 of the 20 | 3.10 mV | 3.20 | 2.88 | 3.35 ± 8 % (plan) |
+| INL at the carry codes, endpoint fit | 0.49 LSB | 0.92 | 1.37 | ≤ 1 (plan) |
+| E-to-S step match within a way, worst | 0.58 % | 1.18 | 0.49 | ≤ 3 % (plan) |
+| memory of the last decision, w0k2 at +63 | 1.36 mV | ≥ 2.03 (a bound) | 0.52 | |
+| CPU | 20.2 CPU-min | 19.9 | 20.4 | 5 (plan) |
 
-Most carries step 2.0 to 3.6 mV. The steps grow towards full scale, where the
-input pair's transconductance falls with the input, and the largest lie at ±62/63.
-With dynamic code storage (e2073c8) ss's largest was 4.12 mV, w3k0 from +62 to +63
-at 219 mV of input; with the static latches it is 3.46 mV there, and every row is
-met at tt, ss and ff, the corners that the `dac` bench runs (runs/ref_dac/). In CI
-d187eca, on the same DAC with the carries placed from ±63 resolved to 0.04 mV, ss's
-largest was 3.85 mV (w2k4, −63 to −62): the searches' placing alone moved that step
-to 3.33 mV. Half a millivolt at ±62/63 is then the bench's repeatability at ss, and
-the 4 mV row is met by less than that; the comparator's memory
-(notes/comparator-tail-memory.md) is the likely cause, not a measured one.
+The carries step 2.4 to 3.7 mV, with no trend towards full scale: the largest lie
+at the 15/16 carries and at −1/−0, where the bent code current gives its largest
+units, and the INL is under the plan's 1 LSB at tt and ss. At ss a threshold read
+after forced 1s moves by about half a millivolt with how the search reaches it (in
+CI d187eca, on the DAC before this one, the searches' placing alone moved ss's
+largest step from 3.85 to 3.33 mV); the comparator's memory
+(notes/comparator-tail-memory.md) is the likely cause, not a measured one. The
+three corners ran at once beside the `dac_ends` bench, 20 to 24 ngspice processes
+on 8 cores, so their CPU figures stand above CI's.
 
-The LSB lies within 9 % over tt, ss and ff, 8 to 16 % under the plan's 3.35 mV. The
-bench's CPU in CI a432155 is more than twice that of CI 234e9a4 (12.1 CPU-minutes a
-corner): one bank deck with the static latches costs 18 % more alone, and the host
-ran the same deck of the older DAC 1.5 times slower than in that run (77.4 against
-about 50 CPU-s), and slower again on the day of CI a432155 (the lane's deck 7.6 CPU-s
-a bit at tt, against 6.1 in CI c452f59).
+The LSB lies within 11 % over tt, ss and ff, 4 to 14 % under the plan's 3.35 mV: it
+is held where fast transistors at 0.735 V keep 150 mV of reach for the comparator
+whose offset takes most from it.
 
-With slow transistors at 0.735 V the step row is not met. A nominal reference with
-the other 19 at +0 steps 4.48 mV from +62 to +63 at −40 C and 5.42 mV at 105 C
-(schematic, `make dac-ends` on the circuits of 37d1960, doc/dac_ends.md). The unit
-follows dV, which rises faster than vdd so as to follow the process at CI's corners,
-where ss runs at 0.665 V; with slow transistors at 0.735 V +63 reaches 220 to 223 mV
-in that run, where the end steps are steepest (notes/ref-step-high-supply.md, three
-attempts in runs/ref_dac/, pending `crossed:spec:ref_step_high_supply`). At the other
-end, fast transistors at 0.665 V, the nominal reference reaches 153.7 mV at −40 C and
-164.3 mV at 105 C; the least of the lane's draw, whose offsets reach 25 mV, has not
-been run there (pending `crossed_ref_range`).
+With slow transistors at 0.735 V, where the unit is largest, a nominal reference
+with the other 19 at +0 steps 3.96 mV at most at its ends at −40 C and 3.97 mV at
+105 C, and reaches 228.6 / 226.5 mV, past the 215 mV that the upper data level and
+the largest offset of the lane's draw need there (schematic, `make dac-ends` on
+1c789b2, doc/dac_ends.md). Both meet the 4 mV row by less than the half millivolt
+of the bench's repeatability at ss. With fast transistors at 0.665 V the nominal
+reference reaches 157.2 mV at −40 C and 168.7 mV at 105 C; the least of the lane's
+draw, whose offsets reach 25 mV, has not been run there (pending
+`crossed_ref_range`).
 
 `make dac-full` (doc/dac_full.md) searches every carry of all 20 comparators, as
 drawn and with delvtrand on every device of each DAC at 18.4 mV / √nfin over three
@@ -379,17 +381,23 @@ end idle, die 20264 with a 1010 at 16 Gb/s at full swing on the pads. The residu
 is each comparator's threshold at the code found, bisected on the bank with a clean
 input.
 
-| offset bench (make offset, 725d4a4) | tt | ss | ff |
+| offset bench (make offset, 1c789b2) | tt | ss | ff |
 |---|---|---|---|
-| residual, worst of 60 (row ≤ 8 mV, stretch ≤ 4 mV) | 3.54 mV | 3.43 mV | 3.86 mV |
-| die 20262 / 20263 (far end idle) | 3.47 / 3.54 mV | 3.43 / 3.06 | 3.86 / 3.16 |
-| die 20264 (1010 at the far end) | 3.42 mV | 3.02 | 3.51 |
-| differential at the bank in calibration, die 20264 | 0.25 mV | 0.22 | 0.21 |
-| CPU | 18.4 CPU-min | 18.2 | 18.3 |
+| residual, worst of 60 (row ≤ 8 mV, stretch ≤ 4 mV) | 3.46 mV | 5.54 mV | 3.76 mV |
+| die 20262 / 20263 (far end idle) | 3.46 / 2.84 mV | 5.54 / 3.50 | 3.76 / 3.38 |
+| die 20264 (1010 at the far end) | 3.00 mV | 3.52 | 3.01 |
+| differential at the bank in calibration, die 20264 | 0.19 mV | 0.15 | 0.24 |
+| CPU | 37.6 CPU-min | 35.7 | 35.2 |
 
 With no noise the counts at the last two codes always tie and keep the upper one,
 so each residual lies between 0 and about one step; noise on silicon lets the count
-keep the nearer code.
+keep the nearer code. One comparator of the 60 at ss, w2k4 of die 20262 (offset
++30.1 mV, code +11), kept a code one step higher, 5.54 mV from zero, where the other
+comparators of that die lie 0.2 to 3.0 mV from it: over the 4 mV stretch bound,
+within the 8 mV row. Its searches were not taken apart. Every run found its
+operating point from scratch, since the bench's DAC sweep for the nodesets does not
+give `ref_dac7` its `ld` and `vcas` ports (pending `offset_nodesets`), which doubles
+the bench's CPU against the run on 725d4a4 (18.2 to 18.4 CPU-minutes a corner).
 
 ### Live code updates
 
@@ -468,12 +476,12 @@ ctle bench first stopped because its evaluating bank settled on the wrong side;
 that bench fault was mended (notes/bank-latch-side.md). The lane was not run at any
 crossing.
 
-The table takes slow transistors at −40 C with 0.665 V only. With slow transistors at
-0.735 V the references' end step is over the 4 mV row at both ends of temperature,
-4.48 mV at −40 C and 5.42 mV at 105 C (schematic, `make dac-ends`, doc/dac_ends.md),
-and at −40 C the `model` bench's training on the model (`signoff sim`, same circuits)
-ended in INPUT_NOT_QUIET (pending `crossed:spec:ref_step_high_supply` and
-`crossed_ss_cold_high`).
+The table takes slow transistors at −40 C with 0.665 V only, and its references'
+figures are those of the DAC of 725d4a4. With slow transistors at 0.735 V the
+references' end steps are 3.96 mV at −40 C and 3.97 mV at 105 C on 1c789b2 (schematic,
+`make dac-ends`, doc/dac_ends.md), within the 4 mV row, and at −40 C the `model`
+bench's training on the model (`signoff sim`, on the circuits of 37d1960) ended in
+INPUT_NOT_QUIET (pending `crossed_ss_cold_high`).
 
 ### Doubled wire loads
 
@@ -738,7 +746,7 @@ kernel for each process (`model/spicerun.py`), never the wall clock.
 | flow by hand, to a routed layout (outside signoff) | 57 CPU-min | | | run by hand on the logic of c055f75 |
 | flow to global routing (outside CI) | 28 CPU-min | | | make flow |
 | flow, detailed routing's pin access and first pass | 83 CPU-min | | | make flow |
-| offset (outside CI) | 18.4 | 18.2 | 18.3 | make offset, 725d4a4 |
+| offset (outside CI) | 37.6 | 35.7 | 35.2 | make offset, 1c789b2 |
 
 The make and sim runs shared the machine's 8 cores with other ngspice runs (eight
 processes for update and dac_full), which raises a run's own CPU time as well as its

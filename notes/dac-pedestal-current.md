@@ -14,4 +14,5 @@ grew with it; the runs did not separate how.
 
 **Fix.** 38 pedestal units a side (228 fins on 4.39 kΩ) in place of 48, the
 pedestal's current back where it was. The same characterisation at ss, on a scratch
-copy with 230 fins, interleaved over 0.8 mV at +-32 and finished.
+copy with 230 fins, interleaved over 0.8 mV at +-32 and finished, and the lane bench
+at ss on 1c789b2 ran through (0 errors in 128 bits, margin 51.87 mV).

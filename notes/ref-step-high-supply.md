@@ -7,18 +7,18 @@
 crossed corners had taken slow transistors at −40 C with 0.665 V alone, so no run
 had put slow transistors at the high supply.
 
-**Cause.** `rx_bias` sets the unit from dV = 0.158·vdd − 0.057·cm, which rises about
-1.3 times as fast as vdd: the comparator's threshold per unit of dV is a process
-constant, 2.5 at ss against 2.0 to 2.2 at ff, and the supply is the share of the
-bias that follows the process at CI's corners, where ss runs at 0.665 V and ff at
-0.735 V. Slow transistors at 0.735 V take both, and +63 reaches 220 mV, where the
-input pair's transconductance has fallen so far that the last step is 1.19 times
-the mean one. At the other crossing the unit is least: fast transistors at 0.665 V
-reach 153.7 mV at −40 C.
+**Cause.** Two things add. `rx_bias` sets the unit from dV = 0.158·vdd − 0.057·cm,
+which rises about 1.3 times as fast as vdd so as to follow the process at CI's
+corners, where ss runs at 0.665 V and ff at 0.735 V; slow transistors at 0.735 V take
+both, and +63 reaches 220 mV. There the input pair's transconductance has fallen
+with the steering, so each unit of a linear current DAC costs more input: the last
+steps were 1.2 to 1.3 times the mean one.
 
-**Fix.** Not found. A stiffer comparator tail keeps the slope at +63 within 1.10 of
-the mean step, but with today's bias the unit then spreads wider over the crossings;
-a unit that tracks the process and not the supply needs a voltage in the bias that
-is flat with supply and temperature, and a threshold-difference reference tried for
-it drifted 5 % with temperature (runs/ref_dac/, attempts 9 to 11). The row stays on
-the pending list.
+**Fix.** The code units' resistors meet on one node 650 Ω above vss (`ref_dac7`), so
+the code current bends under full scale as the pair's gain does; `rx_bias` sinks its
+replica's current through eight units instead of ten to keep ±63 where it was, and
+the pedestal has 38 units a side to keep its current (notes/dac-pedestal-current.md).
+`make dac-ends` on 1c789b2 reads 3.96 mV at −40 C and 3.97 mV at 105 C, and the reach
+with fast transistors at 0.665 V is 157.2 / 168.7 mV; the `dac` bench meets its rows
+at tt, ss and ff with INL 0.49 / 0.92 / 1.37 LSB (runs/ref_dac/, attempt 12). The
+margin to 4 mV at the crossing is under the bench's repeatability at ss.

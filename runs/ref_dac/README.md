@@ -101,7 +101,7 @@ The DAC of attempt 5 with dV = 0.158·vdd − 0.057·cm, 82.1 mV at tt:
 | reversals | 0 | 0 | 0 |
 | LSB | 3.02 mV | 3.07 | 2.82 |
 
-## Attempt 7: static code latches (this change)
+## Attempt 7: static code latches (eaf4e91)
 
 The array and bias of attempt 6 with each bit held in a static latch (a two-fin
 transmission gate into a pair of one-fin inverters) instead of on the switch gates
@@ -206,20 +206,51 @@ C, 0.735 V), a spread of 1.23 against 1.46 today. The reference still rose 5 % f
 4.0 mV at ss, 105 C and 0.735 V, and +63 at ss, −40 C and 0.735 V fell from 223 to
 186 mV, where the front end gains most. Not built.
 
+### Attempt 12: the code units on a shared source resistor (1c789b2)
+
+The threshold's step per unit grows towards full scale because the pair's
+transconductance falls as it is steered; a code current that bends the other way
+cancels it. The resistors of the code array's units meet on one node, 650 Ω above
+vss, so every unit switched on lowers the others' current: the DAC's current step
+runs from 1.22 units at +0/+1 to 0.82 at +62/+63 at tt (`make dac-static`). `rx_bias`
+sinks its replica's difference current through eight units instead of ten, which
+keeps ±63 where it was, and the pedestal has 38 units a side instead of 48, which
+keeps its current where it was (notes/dac-pedestal-current.md).
+
+A scratch bench on a first cut (the 48-unit pedestal; one bank deck, a nominal
+comparator a code, every searched trial after a forced 1; estimates) read the steps
+at ss and 0.735 V within 3.5 to 4.2 mV from +1 to +63, where the DAC of 37d1960 read
+3.1 mV at the bottom and 4.3 to 4.5 mV at the top. The project's benches on 1c789b2,
+`make dac-ends` and `signoff sim signoff/rx.toml dac --corner tt|ss|ff`:
+
+| bench | crossing or corner | 37d1960 | 1c789b2 |
+|---|---|---|---|
+| make dac-ends: larger end step | ss, 0.735 V, −40 C | 4.48 mV | 3.96 (−62 to −63; +62 to +63 3.91) |
+| make dac-ends: larger end step | ss, 0.735 V, 105 C | 5.42 mV | 3.97 (−62 to −63; +62 to +63 3.36) |
+| make dac-ends: reach | ss, 0.735 V, −40 / 105 C | 223.1 / 219.6 mV | 228.6 / 226.5 |
+| make dac-ends: reach | ff, 0.665 V, −40 / 105 C | 153.7 / 164.3 mV | 157.2 / 168.7 |
+| dac bench: largest step | tt / ss / ff | 3.61 / 3.61 / 3.43 mV (CI a432155) | 3.63 / 3.69 / 3.22 |
+| dac bench: reach, least of 20 | tt / ss / ff | 165.6 / 168.3 / 153.0 mV | 170.3 / 176.1 / 156.8 |
+| dac bench: INL at the carries | tt / ss / ff | 2.04 / 1.99 / 1.55 LSB | 0.49 / 0.92 / 1.37 |
+| dac bench: LSB, from ±63 | tt / ss / ff | 3.02 / 3.08 / 2.83 mV | 3.10 / 3.20 / 2.88 |
+
+Every row is met at every corner and crossing that these benches run. The end steps
+at ss and 0.735 V meet the 4 mV row by 0.03 to 0.04 mV, less than the half
+millivolt that a threshold read after forced 1s moves with how it is read at ss
+(W3 of the review); the largest steps of the dac bench now lie at the 15/16 carries
+and at −1/−0, where the bent code current gives its largest units.
+
 ### Where the crossing stands
 
-The front end gains most at ss and −40 C (h0 113.5 mV at 0.665 V, doc/crossed.md),
-so the error comparator needs its whole reach there, and a cut of the unit at the
-high supply trades the step for the upper levels. With today's comparator the slope
-at +63 is 1.19 times the mean step at that input at ss, so a reach of 215 mV (an
-upper level near 190 mV and an offset of 25 mV, the largest of the lane's draw)
-comes with a step of about 4.1 mV whatever the bias does. Both hold only together: a
-comparator whose gain holds to about 240 mV of input (attempt 9 brings the slope to
-1.10 at ss and −40 C) and a unit that tracks the process within about 5 % and not
-the supply (attempts 10 and 11), which needs a voltage in the bias that is flat with
-supply and temperature. The model bench at ss, −40 C and 0.735 V did not give the
-upper level: its training ended in INPUT_NOT_QUIET (pending `crossed_ss_cold_high`).
-The row stays on the pending list (`crossed:spec:ref_step_high_supply`) with today's figures.
+With the bend in the code current the end steps no longer grow towards full scale,
+and `ref_step_high_supply` is met at both temperatures, by a margin smaller than the
+bench's repeatability at ss. The unit cannot fall to widen it: fast transistors at
+0.735 V and −40 C hold the least reach of CI's draw at 156.8 mV, and slow
+transistors at the same supply reach about 1.28 times as far (the scratch bench). What would widen it is
+a comparator that forgets its last decision (its tail node,
+notes/comparator-tail-memory.md), so that a step reads the same whatever the search's
+path. The model bench at ss, −40 C and 0.735 V has not been run on this DAC
+(pending `crossed_ss_cold_high`).
 
 ## Analysis
 
