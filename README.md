@@ -32,12 +32,11 @@ Each figure names where it comes from: **lane** is the lane on transistors (ever
 block of the data path as ASAP7 transistors, schematic with estimated wire loads,
 no layout), **schematic** one block's own bench on transistors, **model** the
 Python model with the logic's RTL trained on it under Icarus, **layout** the logic
-routed by the kit's stock OpenROAD flow. The lane, model, CTLE and logic figures
-come from *CI c055f75* (the whole `.ci/run` on a clean clone, 1417 s and 135.1
-CPU-minutes, SIGNOFF OPEN) with the lean logic on the DAC with static code latches,
-before its code units shared a source resistor; the references' figures come from
-`signoff sim` on 1c789b2 (that change), the offset after calibration from `make
-offset` on 1c789b2, and the layout figures from `make flow` on 7cabe23, on the logic before the lean one. In
+routed by the kit's stock OpenROAD flow. The lane, model, reference, CTLE and logic
+figures come from *CI 2d8d4ef* (the whole `.ci/run` on a clean clone, 1248 s and
+121.5 CPU-minutes, SIGNOFF OPEN) with the lean logic on the DAC whose code units
+share a source resistor; the offset after calibration comes from `make offset` on
+1c789b2 (the same circuits), and the layout figures from `make flow` on 7cabe23, on the logic before the lean one. In
 every lane run the codes are those that the RTL found on the model at the same
 corner.
 
@@ -45,12 +44,12 @@ corner.
 |---|---|---|---|---|---|
 | PRBS7 errors through pads and channel | 0 | 0 | 0 | 0 | lane |
 | bits compared, in one run | 128 | 128 | 128 | ≥ 127 | lane |
-| vertical margin, worst over the bits | 64.7 mV | 51.1 | 51.9 | ≥ 20 mV | lane |
-| analog energy (all that the IP draws from vdd) | 0.310 pJ/bit | 0.247 | 0.382 | ≤ 1.2 at tt | lane |
-| model against lane, worst of the eight eye halves | 8.2 % | 15.5 | 11.0 | ≤ 20 % | model and lane |
-| horizontal opening at an estimated 1e-12 | 0.651 UI | 0.620 | 0.652 | ≥ 0.2 UI | model |
-| eye height at an estimated 1e-12, trained codes against exact thresholds | 88.5 % | 87.4 | 91.9 | (95 % aimed at) | model |
-| training time, reset to TRAINED | 7.83 µs | 7.55 | 7.83 | < 10 µs (plan; stretch row) | model |
+| vertical margin, worst over the bits | 64.4 mV | 51.9 | 47.4 | ≥ 20 mV | lane |
+| analog energy (all that the IP draws from vdd) | 0.308 pJ/bit | 0.246 | 0.378 | ≤ 1.2 at tt | lane |
+| model against lane, worst of the eight eye halves | 12.2 % | 16.2 | 15.5 | ≤ 20 % | model and lane |
+| horizontal opening at an estimated 1e-12 | 0.670 UI | 0.615 | 0.623 | ≥ 0.2 UI | model |
+| eye height at an estimated 1e-12, trained codes against exact thresholds | 94.4 % | 91.1 | 87.6 | (95 % aimed at) | model |
+| training time, reset to TRAINED | 7.68 µs | 7.50 | 7.71 | < 10 µs (plan; stretch row) | model |
 | CTLE boost at 8 GHz over DC, into the bank | | 14.9 dB | | ≥ 12 at ss | schematic |
 | references: reach from 0 V; reversals; largest step | 170 mV; 0; 3.63 mV | 176; 0; 3.69 | 157; 0; 3.22 | ≥ 150; 0; ≤ 4 | schematic |
 | comparator offset after calibration, worst of 60 | 3.46 mV | 5.54 | 3.76 | ≤ 8 | schematic |
@@ -67,7 +66,7 @@ tt, ss and ff, and with slow transistors at 0.735 V their end step is 3.96 / 3.9
 at −40 / 105 C (`make dac-ends` on 1c789b2, schematic), within the 4 mV row by less
 than the bench's repeatability at ss.
 
-The 20 comparators of the lane at tt (CI c055f75): the offset drawn for each
+The 20 comparators of the lane at tt (CI c055f75, on the DAC before 1c789b2): the offset drawn for each
 (delvtrand σ 10.6 mV on each input device, seed 20261, dvtp − dvtn), the zero code
 and the code that the logic found on the model, the threshold that the model
 predicts at that code and the threshold measured on transistors. Comparator wNkM

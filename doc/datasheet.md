@@ -158,9 +158,13 @@ Each figure names where it comes from: **lane** is the lane on transistors (ever
 block of the data path as ASAP7 transistors, schematic with estimated wire loads,
 no layout), **schematic** one block's own bench on transistors, **model** the
 Python model, with the RTL trained on it under Icarus, **RTL** the logic's own
-bench, **layout** the logic routed by the kit's stock OpenROAD flow. *CI c055f75*
-is the whole `.ci/run` on a clean clone of c055f75, this revision: the lean logic
-on the circuits of a432155, whose references' figures it repeats. *CI d187eca*
+bench, **layout** the logic routed by the kit's stock OpenROAD flow. *CI 2d8d4ef*
+is the whole `.ci/run` on a clean clone of 2d8d4ef, this revision's circuits (the
+DAC of 1c789b2, whose code units share a source resistor) and logic: 1248 s and
+121.5 CPU-minutes on 8 cores, SIGNOFF OPEN. *signoff sim on 1c789b2* is `signoff
+sim signoff/rx.toml dac` at each corner on the same circuits. *CI c055f75* is the
+whole `.ci/run` on a clean clone of c055f75: the lean logic on the circuits of
+a432155, whose references' figures it repeats. *CI d187eca*
 is the whole `.ci/run` on a clean clone of d187eca, the DAC with static code latches
 (the model's block simulations, the logic trained on the model, the statistical
 eye, the lane on transistors, the references' thresholds, the CTLE bench and the
@@ -180,18 +184,18 @@ at a decision listed below.
 
 | figure | tt | ss | ff | limit | from | run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 | lane | CI c055f75 |
-| bits compared after the sync, in one run | 128 | 128 | 128 | ≥ 127 | lane | CI c055f75 |
-| vertical margin, worst over the bits | 64.7 mV | 51.1 | 51.9 | ≥ 20 mV | lane | CI c055f75 |
-| analog energy, all that the IP draws from vdd | 0.310 pJ/bit | 0.247 | 0.382 | ≤ 1.2 at tt | lane | CI c055f75 |
-| model eye halves against the lane's, worst of eight | 8.2 % | 15.5 | 11.0 | ≤ 20 % | model and lane | CI c055f75 |
-| horizontal opening at an estimated 1e-12 | 0.651 UI | 0.620 | 0.652 | ≥ 0.2 UI | model | CI c055f75 |
-| eye height at an estimated 1e-12, trained codes; with every threshold on its target | 43.8 mV; 49.5 | 37.7; 43.1 | 35.4; 38.6 | 95 % of the exact (aim) | model | CI c055f75 |
-| training time, reset release to TRAINED, link time | 7.83 µs | 7.55 | 7.83 | stretch; < 10 (plan) | model | CI c055f75 |
-| thresholds measured at the trained codes against the model's prediction, worst | 2.03 mV | 2.03 | 0.68 | — | lane | CI c055f75 |
-| capture window at the logic's instants (setup + hold) | 251 ps | 228 | 265 | > 0 | lane | CI c055f75 |
+| PRBS7 errors through pads and channel, trained codes | 0 | 0 | 0 | 0 | lane | CI 2d8d4ef |
+| bits compared after the sync, in one run | 128 | 128 | 128 | ≥ 127 | lane | CI 2d8d4ef |
+| vertical margin, worst over the bits | 64.4 mV | 51.9 | 47.4 | ≥ 20 mV | lane | CI 2d8d4ef |
+| analog energy, all that the IP draws from vdd | 0.308 pJ/bit | 0.246 | 0.378 | ≤ 1.2 at tt | lane | CI 2d8d4ef |
+| model eye halves against the lane's, worst of eight | 12.2 % | 16.2 | 15.5 | ≤ 20 % | model and lane | CI 2d8d4ef |
+| horizontal opening at an estimated 1e-12 | 0.670 UI | 0.615 | 0.623 | ≥ 0.2 UI | model | CI 2d8d4ef |
+| eye height at an estimated 1e-12, trained codes; with every threshold on its target | 46.7 mV; 49.5 | 39.3; 43.2 | 33.8; 38.6 | 95 % of the exact (aim) | model | CI 2d8d4ef |
+| training time, reset release to TRAINED, link time | 7.68 µs | 7.50 | 7.71 | stretch; < 10 (plan) | model | CI 2d8d4ef |
+| thresholds measured at the trained codes against the model's prediction, worst | 1.06 mV | 2.03 | 1.65 | — | lane | CI 2d8d4ef |
+| capture window at the logic's instants (setup + hold) | 248 ps | 208 | 265 | > 0 | lane | CI 2d8d4ef |
 | main cursor h0 / h1 / h2 at the bank | 79.3 / −17.2 / −4.4 mV | 70.0 / −11.2 / −7.8 | 67.4 / −13.0 / −0.0 | h0 70–80 (plan) | model's block simulation | CI d187eca |
-| reference step per code (one comparator, ±32) | 2.83 mV | 2.88 | 2.70 | 3.35 ± 8 % (plan) | schematic | CI d187eca |
+| reference step per code (one comparator, ±32) | 3.13 mV | 3.19 | 3.00 | 3.35 ± 8 % (plan) | schematic | CI 2d8d4ef |
 | noise at a decision: CTLE output (1 MHz to 100 GHz) / total with 1.5 mV of comparator | 2.97 / 3.33 mV | 2.59 / 2.99 | 2.95 / 3.31 | — | schematic | CI d187eca |
 | sampling instant after the way clock's 50 % crossing | 20.1 ps | 24.3 | 17.0 | — | schematic | CI d187eca |
 | t_d, way clock to latch line at 20 mV overdrive | 94 ps | 124 | 72 | ≤ 80 at ss (plan) | schematic | CI d187eca |
@@ -733,16 +737,16 @@ kernel for each process (`model/spicerun.py`), never the wall clock.
 
 | bench | tt | ss | ff | run |
 |---|---|---|---|---|
-| model | 2.4 CPU-min | 1.8 | 2.1 | CI c055f75 |
-| lane (model, threshold search and the transistor deck) | 16.4 | 15.4 | 16.7 | CI c055f75 |
-| lane deck | 12.4 | 11.7 | 12.8 | CI c055f75 |
-| lane deck, a bit | 5.8 CPU-s | 5.5 | 6.0 | CI c055f75 |
-| dac | 21.8 | 21.2 | 22.0 | CI c055f75 |
+| model | 1.3 CPU-min | 1.3 | 2.0 | CI 2d8d4ef |
+| lane (model, threshold search and the transistor deck) | 14.2 | 13.9 | 15.6 | CI 2d8d4ef |
+| lane deck | 11.3 | 11.0 | 11.7 | CI 2d8d4ef |
+| lane deck, a bit | 5.3 CPU-s | 5.1 | 5.5 | CI 2d8d4ef |
+| dac | 20.1 | 19.7 | 20.2 | CI 2d8d4ef |
 | dac_static (the fault's check, at tt only) | 0.6 | | | sim eaf4e91 |
 | dac_full (outside CI) | 360.8 | not run | not run | make dac-full, eaf4e91 |
 | code_sync (outside CI) | 3.0 | 2.8 | 4.8 | make sync, cb6a352 |
 | update (outside CI) | 41.4 | 40.7 | 41.8 | make update, DAC of eaf4e91 |
-| logic (cases, reset test and the cell count) | 5.7 CPU-min | | | CI c055f75 |
+| logic (cases, reset test and the cell count) | 5.4 CPU-min | | | CI 2d8d4ef |
 | flow by hand, to a routed layout (outside signoff) | 57 CPU-min | | | run by hand on the logic of c055f75 |
 | flow to global routing (outside CI) | 28 CPU-min | | | make flow |
 | flow, detailed routing's pin access and first pass | 83 CPU-min | | | make flow |
@@ -750,10 +754,11 @@ kernel for each process (`model/spicerun.py`), never the wall clock.
 
 The make and sim runs shared the machine's 8 cores with other ngspice runs (eight
 processes for update and dac_full), which raises a run's own CPU time as well as its
-wall time. The whole `.ci/run` on c055f75 (every bench of `signoff/rx.toml` at its
-corners, the three faults and the unit tests) took 1417 s of wall time and 135.1
+wall time. The whole `.ci/run` on 2d8d4ef (every bench of `signoff/rx.toml` at its
+corners, the three faults and the unit tests) took 1248 s of wall time and 121.5
 CPU-minutes on 8 cores, SIGNOFF OPEN with the figures above: within 30 minutes and
-the 150 CPU-minutes, over the aim of 120; on 0a0b348, whose logic bench's harness reads
+the 150 CPU-minutes, 1.5 over the aim of 120, the dac bench over its share of 14 at
+every corner. On c055f75, the DAC before it, CI took 1417 s and 135.1 CPU-minutes; on 0a0b348, whose logic bench's harness reads
 dac_code only where it changes, 1357 s and 131.0 with the same figures. On a432155 it took 1694 s and 161.5
 CPU-minutes and on d187eca 1447 s and 141.2, the same lane and dac decks on slower
 turns of the host; CI 234e9a4 took 882 s and 77.2 CPU-minutes with the dynamic
@@ -774,7 +779,7 @@ each over its share of 16 and 14 a corner at tt and ff (lane) and at every corne
 ![model bathtub at tt](model_bathtub_tt.png)
 
 The plots come from `make plots PLOT_RUN=` a folder holding the three corners' lane
-runs of CI c055f75 (the generator is `model/plots.py`, and `model/channel.py` for
+runs of CI 2d8d4ef (the generator is `model/plots.py`, and `model/channel.py` for
 the loss). The lane's eyes are the bank's input in the lane on transistors, 128
 bits a corner, folded on each way's clock edge, red for a 1 sent and blue for a 0;
 the dashed line is the comparators' sampling instant from the model's
@@ -784,7 +789,7 @@ probability against the sampling phase with the trained codes (an estimate, with
 the jitter and noise above), and the training trace the 20 codes that the logic
 latched from reset release, on the model at tt: the calibration a way at a time in
 turn, then E's level pairs and each S code when its pair is done, TRAINED at
-7.83 µs.
+7.68 µs.
 The routed logic's plot is under the logic's layout.
 
 ### Release
