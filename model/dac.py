@@ -44,8 +44,8 @@ FIRST_STEPS = 9
 CARRY_HALF = 8e-3
 # the mid codes' distance under the line from the offset to +-63 at 31/32, as a
 # parabola in the magnitude: with the code units on a shared source resistor
-# (ref_dac7) they lie from 0.7 mV under the line at ss to 2.8 mV over it at ff, so the
-# searches are placed 1 mV over it
+# (ref_dac7) they lie about 1 mV over the line at tt and ss and 3.5 mV over it at ff
+# (CI 2d8d4ef), so the searches are placed 1 mV over it
 BOW = -1.0e-3
 REACH_HALF = 12e-3
 # The comparator remembers its last decision over a band that grows with the code

@@ -110,7 +110,7 @@ Nsc xm gc dc vss nmos_lvt l=20n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(16)
 
 * pedestal: 38 units under each side at every code, so that the sign switches, cascodes and
 * steering carry the same current at code 0 as near full scale and the steps stay even;
-* 38 and not 48: a unit on its own resistor carries a quarter more than a code unit's
+* 38 and not 48: a unit on its own resistor carries about a fifth more than a code unit's
 * mean share of full scale, and 38 keep the pedestal's current where the linear DAC had it
 * (with 48 the comparator remembered more of its last decision, notes/dac-pedestal-current.md)
 Npd xm vbn pd vss nmos_lvt l=20n nfin=228 asej={aj(228)} adej={aj(228)} psej={pj(228)} pdej={pj(228)}

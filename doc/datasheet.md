@@ -481,11 +481,10 @@ that bench fault was mended (notes/bank-latch-side.md). The lane was not run at 
 crossing.
 
 The table takes slow transistors at −40 C with 0.665 V only, and its references'
-figures are those of the DAC of 725d4a4. With slow transistors at 0.735 V the
-references' end steps are 3.96 mV at −40 C and 3.97 mV at 105 C on 1c789b2 (schematic,
-`make dac-ends`, doc/dac_ends.md), within the 4 mV row, and at −40 C the `model`
-bench's training on the model (`signoff sim`, on the circuits of 37d1960) ended in
-INPUT_NOT_QUIET (pending `crossed_ss_cold_high`).
+figures are those of the DAC of 725d4a4; the references where slow transistors meet
+0.735 V and fast ones 0.665 V are under the reference DAC above (`make dac-ends`). At
+ss, −40 C and 0.735 V the `model` bench's training on the model (`signoff sim`, on
+the circuits of 37d1960) ended in INPUT_NOT_QUIET (pending `crossed_ss_cold_high`).
 
 ### Doubled wire loads
 
